@@ -1,0 +1,1 @@
+# Cell build and sign-off steps (placeholder; filled in by the layout work).

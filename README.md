@@ -1,0 +1,47 @@
+# DITAP
+
+Dual-edge TSPC timing cells for the IHP SG13G2 kit (ihp-sg13g2), built to abut and route
+beside the kit's sg13g2_stdcell. The product is defined in the DITAP specification; the
+contributor rules are in DEVELOPERS.md.
+
+## On a fresh machine
+
+    make lib          # builds the library: every cell from its Tcl layout source, then views/
+    bash .ci/run      # installs and checks the tools, runs the tests, prints UNMET.md
+
+`make lib` writes the committed views (views/lef, views/lib, views/verilog, views/cdl) from
+the sources. `.ci/run` calls `make test`, which rebuilds everything under build/ and compares
+it with the committed views; it never writes views/.
+
+## Tree
+
+| folder | what it holds |
+|---|---|
+| cells/<cell>/ | one cell: `<cell>.tcl` (layout source, Magic Tcl), `<cell>.cdl` (schematic source), `<cell>.v` (Verilog model; its specify block is written from the Liberty file), `<cell>.pins` (pin and function data) |
+| template/ | the row template (template.tcl), shared placing and wiring procs, kit values read at build time (kit_values.py) |
+| signoff/ | one small script per step (DRC, abutment DRC, LVS, extraction, LEF), each with one verdict parser |
+| char/ | ngspice benches and the Liberty writer |
+| views/ | committed library views: cdl, lef, lib, verilog, doc |
+| block/ | the ORFS block (spine block for now) |
+| tests/ | `t/` test scripts, `cases/` inputs written here, `fixtures/` files taken from elsewhere, `patches/` planted faults |
+| reports/ | short reports, each figure naming the run that made it |
+
+## Build products (not committed, under build/)
+
+| path | made by |
+|---|---|
+| build/<cell>/<cell>.gds | `make gds CELL=<cell>` (Magic, then the template's pSD band added with KLayout) |
+| build/<cell>/<cell>.lef | `make lef CELL=<cell>` |
+| build/<cell>/<cell>.lvs.spice | `make lvsnet CELL=<cell>` (Magic `extract style ngspice(lvs)`, no parasitics) |
+| build/<cell>/<cell>.pex.spice | `make pex CELL=<cell>` (Magic, coupling capacitance) |
+| build/template/kit.tcl | kit values read from the kit LEF and GDS |
+| build/lib/ | regenerated Liberty files |
+| build/block/ | the ORFS run |
+
+Variables: `CELL` (default dfpt_tspc_1); `KIT` (must be ihp-sg13g2, under `$PDK_ROOT`).
+The environment's `$PDK` is not read by the build.
+
+## Tool versions
+Run with Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, ngspice 45, OpenROAD 26Q2 with
+ORFS, OpenSTA 3.1.0, Yosys 0.69, Icarus Verilog 13.0, tclsh 8.6.16 (versions read on
+2026-12-17 on this machine).
