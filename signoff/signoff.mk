@@ -1,1 +1,81 @@
-# Cell build and sign-off steps (placeholder; filled in by the layout work).
+# Cell build (layout, GDS, LEF, netlists) and the cell sign-off steps C1, C2, C3, C7.
+# Per cell, under build/<cell>/:
+#   <cell>.mag, <cell>.magic.gds   Magic, from cells/<cell>/<cell>.tcl (template/build_cell.tcl)
+#   <cell>.gds                     the GDS with the template's pSD band (template/psd_band.py)
+#   <cell>.lef                     Magic's LEF, cleaned (signoff/lef_clean.tcl)
+#   <cell>.lvs.spice               Magic LVS extraction (M-lines)
+#   <cell>.pex.spice               Magic extraction with coupling capacitance (X-lines)
+# Sign-off runs write <run>/verdict.txt and fail the make target on FAIL.
+
+define CELL_RULES
+$(BUILD)/$(1)/$(1).mag $(BUILD)/$(1)/$(1).magic.gds &: cells/$(1)/$(1).tcl template/template.tcl template/build_cell.tcl $(BUILD)/template/kit.tcl
+	@mkdir -p $(BUILD)/$(1)
+	cd $(BUILD)/$(1) && DITAP_TOP=$(TOP) DITAP_CELL=$(1) DITAP_OUT=$(BUILD)/$(1) \
+	  $(MAGIC) $(TOP)/template/build_cell.tcl > $(BUILD)/$(1)/build.out 2>&1 \
+	  || { tail -20 $(BUILD)/$(1)/build.out; exit 1; }
+	@grep -q '^MAGIC_DRC ' $(BUILD)/$(1)/build.out || { echo "ERROR: Magic build of $(1) did not finish"; tail -20 $(BUILD)/$(1)/build.out; exit 1; }
+	@grep '^MAGIC_DRC ' $(BUILD)/$(1)/build.out
+
+$(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/$(1).magic.gds template/psd_band.py
+	$(PYTHON) template/psd_band.py $(BUILD)/template/kit.tcl $$< $(1) $$@.tmp
+	@mv $$@.tmp $$@
+
+$(BUILD)/$(1)/$(1).lef: $(BUILD)/$(1)/$(1).mag signoff/magic_views.tcl signoff/lef_clean.tcl
+	cd $(BUILD)/$(1) && DITAP_CELL=$(1) DITAP_OUT=$(BUILD)/$(1) DITAP_VIEW=lef \
+	  $(MAGIC) $(TOP)/signoff/magic_views.tcl > $(BUILD)/$(1)/lef.out 2>&1 || { tail $(BUILD)/$(1)/lef.out; exit 1; }
+	tclsh signoff/lef_clean.tcl $(1) $(BUILD)/$(1)/$(1).magic.lef $$@
+
+$(BUILD)/$(1)/$(1).lvs.spice: $(BUILD)/$(1)/$(1).mag signoff/magic_views.tcl
+	cd $(BUILD)/$(1) && DITAP_CELL=$(1) DITAP_OUT=$(BUILD)/$(1) DITAP_VIEW=lvsnet \
+	  $(MAGIC) $(TOP)/signoff/magic_views.tcl > $(BUILD)/$(1)/lvsnet.out 2>&1 || { tail $(BUILD)/$(1)/lvsnet.out; exit 1; }
+	@test -s $$@ || { echo "ERROR: no $$@"; exit 1; }
+
+$(BUILD)/$(1)/$(1).pex.spice: $(BUILD)/$(1)/$(1).mag signoff/magic_views.tcl
+	cd $(BUILD)/$(1) && DITAP_CELL=$(1) DITAP_OUT=$(BUILD)/$(1) DITAP_VIEW=pex \
+	  $(MAGIC) $(TOP)/signoff/magic_views.tcl > $(BUILD)/$(1)/pex.out 2>&1 || { tail $(BUILD)/$(1)/pex.out; exit 1; }
+	@test -s $$@ || { echo "ERROR: no $$@"; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+CB := $(BUILD)/$(CELL)
+.PHONY: gds lef lvsnet pex drc abut lvs lvsctx signoff cells-build cells-views lef-lib cdl-lib
+gds:    check-cell $(CB)/$(CELL).gds
+lef:    check-cell $(CB)/$(CELL).lef
+lvsnet: check-cell $(CB)/$(CELL).lvs.spice
+pex:    check-cell $(CB)/$(CELL).pex.spice
+
+# C1: kit DRC of the cell.
+drc: gds
+	signoff/drc.sh $(CB)/$(CELL).gds $(CELL) $(CB)/drc
+# C2: kit DRC of the abutment array (KLayout placement, kit cells around).
+abut: gds
+	@mkdir -p $(CB)/abut
+	$(PYTHON) signoff/abut.py $(KITDIR) $(CB)/$(CELL).gds $(CELL) $(CB)/abut/abut_$(CELL).gds
+	signoff/drc.sh $(CB)/abut/abut_$(CELL).gds abut_$(CELL) $(CB)/abut/drc
+# C3: LVS of the cell against its CDL source, and in context (port order of the .SUBCKT line).
+lvs: gds
+	signoff/lvs.sh $(CB)/$(CELL).gds cells/$(CELL)/$(CELL).cdl $(CELL) $(CB)/lvs
+lvsctx: gds
+	@mkdir -p $(CB)/ctx
+	$(PYTHON) signoff/lvs_ctx.py $(CB)/$(CELL).gds $(CELL) cells/$(CELL)/$(CELL).cdl cells/$(CELL)/$(CELL).v $(CB)/ctx
+	signoff/lvs.sh $(CB)/ctx/ctx_$(CELL).gds $(CB)/ctx/ctx_$(CELL).cdl ctx_$(CELL) $(CB)/ctx/lvs
+signoff: drc abut lvs lvsctx
+
+# Everything the tests read, for every cell (no sign-off runs: the tests run those).
+cells-build: check-kit $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds $(BUILD)/$(c)/$(c).lef $(BUILD)/$(c)/$(c).lvs.spice $(BUILD)/$(c)/$(c).pex.spice) lef-lib cdl-lib
+
+# Library LEF and CDL regenerated under build/views/; `make lib` copies them to views/.
+lef-lib: $(BUILD)/views/ditap.lef
+cdl-lib: $(BUILD)/views/ditap.cdl
+$(BUILD)/views/ditap.lef: $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).lef) signoff/lef_lib.tcl
+	@mkdir -p $(@D)
+	tclsh signoff/lef_lib.tcl $@ $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).lef)
+$(BUILD)/views/ditap.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
+	@mkdir -p $(@D)
+	{ echo "* DITAP library CDL: the cells' CDL sources (cells/<cell>/<cell>.cdl), concatenated by make."; \
+	  for f in $^; do echo; cat $$f; done; } > $@
+
+cells-views: check-kit lef-lib cdl-lib
+	@mkdir -p views/lef views/cdl
+	cp $(BUILD)/views/ditap.lef views/lef/ditap.lef
+	cp $(BUILD)/views/ditap.cdl views/cdl/ditap.cdl

@@ -31,16 +31,16 @@
 .SUBCKT dfpt_tspc_1 Q_N CLK D VDD VSS
 *.PININFO CLK:I D:I Q_N:O VDD:B VSS:B
 * stage 1
-M1 N3 D VDD VDD sg13_lv_pmos W=0.84u L=0.13u
-M2 N1 CLK N3 VDD sg13_lv_pmos W=0.84u L=0.13u
-M3 N1 D VSS VSS sg13_lv_nmos W=0.42u L=0.13u
+M1 N3 D VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+M2 N1 CLK N3 VDD sg13_lv_pmos W=0.90u L=0.13u
+M3 N1 D VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 * stage 2
-M4 n4a CLK VDD VDD sg13_lv_pmos W=0.84u L=0.13u
-M5 N2 N1 n4a VDD sg13_lv_pmos W=0.84u L=0.13u
-M6 N2 N1 n4b VSS sg13_lv_nmos W=0.42u L=0.13u
-M7 n4b CLK VSS VSS sg13_lv_nmos W=0.42u L=0.13u
+M4 n4a CLK VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+M5 N2 N1 n4a VDD sg13_lv_pmos W=0.90u L=0.13u
+M6 N2 N1 n4b VSS sg13_lv_nmos W=0.50u L=0.13u
+M7 n4b CLK VSS VSS sg13_lv_nmos W=0.50u L=0.13u
 * stage 3
-M8 Q_N N2 VDD VDD sg13_lv_pmos W=1.12u L=0.13u
-M9 Q_N CLK n9 VSS sg13_lv_nmos W=0.84u L=0.13u
-M10 n9 N2 VSS VSS sg13_lv_nmos W=0.84u L=0.13u
+M8 Q_N N2 VDD VDD sg13_lv_pmos W=0.90u L=0.13u
+M9 Q_N CLK n9 VSS sg13_lv_nmos W=0.56u L=0.13u
+M10 n9 N2 VSS VSS sg13_lv_nmos W=0.56u L=0.13u
 .ENDS
