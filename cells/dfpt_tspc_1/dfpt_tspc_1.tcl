@@ -18,9 +18,11 @@ set cellname dfpt_tspc_1
 set nsites 9
 
 # Device widths (um), L = 0.13 um; must equal dfpt_tspc_1.cdl (LVS, check C3, compares them).
+# Devices that share a diffusion have one width: a step in Activ next to a gate that runs on
+# into the band breaks the kit's rule Gat.d (GatPoly to Activ, 0.07 um).
 array set W {
     M1 0.90  M2 0.90  M4 0.90  M5 0.90  M8 0.90
-    M3 0.50  M6 0.50  M7 0.50  M9 0.56  M10 0.56
+    M3 0.56  M6 0.56  M7 0.56  M9 0.56  M10 0.56
 }
 
 # Rows: NMOS Activ bottom and PMOS Activ top. With the kit's pSD edges (pSD tie band top

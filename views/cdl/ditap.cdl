@@ -27,6 +27,11 @@
 *   CLK low : M2 on  -> N1 = not D;  M4 on, M7 off -> N2 can only rise; M9 off -> Q_N holds.
 *   CLK high: M2 off -> N1 can only fall; M7 on -> N2 = not N1 = D (falls only); Q_N = not N2.
 *
+* Sizing: PMOS 0.90 um and NMOS 0.56 um, the widest that fit the row template's
+* three-track band (cells/dfpt_tspc_1/dfpt_tspc_1.tcl). The second stage switches at VDD/2
+* (the source paper, section 3, for M5 and M6): `tclsh cells/dfpt_tspc_1/trip_m5m6.tcl`,
+* run on 2026-12-17 at tt, gave N1 = 0.607 V for N2 = 0.600 V.
+*
 * Port order: outputs, inputs, supplies, as the kit's sg13g2_stdcell CDL orders them; the
 * Verilog model lists Q_N, CLK, D in the same order.
 * A series stack is listed in its physical order, source side first.
@@ -35,12 +40,12 @@
 * stage 1
 M1 N3 D VDD VDD sg13_lv_pmos W=0.90u L=0.13u
 M2 N1 CLK N3 VDD sg13_lv_pmos W=0.90u L=0.13u
-M3 N1 D VSS VSS sg13_lv_nmos W=0.50u L=0.13u
+M3 N1 D VSS VSS sg13_lv_nmos W=0.56u L=0.13u
 * stage 2
 M4 n4a CLK VDD VDD sg13_lv_pmos W=0.90u L=0.13u
 M5 N2 N1 n4a VDD sg13_lv_pmos W=0.90u L=0.13u
-M6 N2 N1 n4b VSS sg13_lv_nmos W=0.50u L=0.13u
-M7 n4b CLK VSS VSS sg13_lv_nmos W=0.50u L=0.13u
+M6 N2 N1 n4b VSS sg13_lv_nmos W=0.56u L=0.13u
+M7 n4b CLK VSS VSS sg13_lv_nmos W=0.56u L=0.13u
 * stage 3
 M8 Q_N N2 VDD VDD sg13_lv_pmos W=0.90u L=0.13u
 M9 Q_N CLK n9 VSS sg13_lv_nmos W=0.56u L=0.13u

@@ -25,7 +25,7 @@ MACRO dfpt_tspc_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.371800 ;
+    ANTENNAGATEAREA 0.379600 ;
     PORT
       LAYER Metal1 ;
         RECT 0.555 1.590 3.705 1.850 ;
@@ -34,7 +34,7 @@ MACRO dfpt_tspc_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.182000 ;
+    ANTENNAGATEAREA 0.189800 ;
     PORT
       LAYER Metal1 ;
         RECT 0.890 2.030 1.590 2.290 ;
@@ -57,7 +57,7 @@ MACRO dfpt_tspc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 1.235 0.220 1.495 0.910 ;
+        RECT 1.235 0.220 1.495 0.970 ;
         RECT 2.765 0.220 3.025 0.970 ;
         RECT 0.000 -0.220 4.320 0.220 ;
     END
@@ -74,11 +74,11 @@ MACRO dfpt_tspc_1
         RECT 2.400 2.030 3.195 2.290 ;
         RECT 0.215 1.150 2.175 1.410 ;
         RECT 2.400 1.150 3.195 1.410 ;
-        RECT 0.725 0.910 0.885 1.150 ;
-        RECT 2.400 0.910 2.560 1.150 ;
-        RECT 0.725 0.550 0.985 0.910 ;
-        RECT 1.745 0.550 2.005 0.910 ;
-        RECT 2.255 0.740 2.560 0.910 ;
+        RECT 0.725 0.970 0.885 1.150 ;
+        RECT 2.400 0.970 2.560 1.150 ;
+        RECT 0.725 0.550 0.985 0.970 ;
+        RECT 1.745 0.550 2.005 0.970 ;
+        RECT 2.255 0.740 2.560 0.970 ;
         RECT 2.255 0.550 2.515 0.740 ;
         RECT 3.275 0.550 3.535 0.970 ;
   END
