@@ -9,13 +9,16 @@ KITDIR   := $(PDK_ROOT)/$(KIT)
 CORNERS  := tt ss ff
 export KIT PDK_ROOT
 
-.PHONY: all lib test check-kit check-cell help
+.PHONY: all lib test check-kit check-cell help list-cells
 all: lib
 
 help:
 	@echo "make lib                  build every cell and write views/"
 	@echo "make gds|lef|lvsnet|pex CELL=<cell>"
 	@echo "make test                 rebuild under build/ and run the tests"
+
+list-cells:
+	@echo $(CELLS)
 
 # Bad input stops the build before anything is written.
 check-kit:

@@ -79,3 +79,4 @@ cells-views: check-kit lef-lib cdl-lib
 	@mkdir -p views/lef views/cdl
 	cp $(BUILD)/views/ditap.lef views/lef/ditap.lef
 	cp $(BUILD)/views/ditap.cdl views/cdl/ditap.cdl
+-include signoff/extra.mk

@@ -1,0 +1,46 @@
+#!/usr/bin/env bash
+# Check C1 of the DITAP specification, section 10: the kit's KLayout DRC (run_drc.py
+# --no_density, main and maximal decks) of each cell rebuilt from source: 0 errors.
+# Cases: each cell's GDS (build/<cell>/<cell>.gds) must PASS. The verdict parser, on copies
+# of the real report: one marker added (just past the limit of 0) FAIL; the report removed
+# FAIL; the report cut short FAIL; the maximal deck's categories missing FAIL; another top
+# cell FAIL; and drc.sh on a GDS that does not exist FAIL.
+set -u
+TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}; cd "$TOP"
+TEST_DIR=${TEST_DIR:-$TOP/build/tests/10_cell_c1_drc}; mkdir -p "$TEST_DIR"
+. tests/cases/cell/lib.sh
+for c in $(cells); do
+  expect "$c" PASS signoff/drc.sh "build/$c/$c.gds" "$c" "$TEST_DIR/run_$c"
+done
+c=$(cells | awk '{print $1}')
+src=$(ls "$TEST_DIR/run_$c"/*_full.lyrdb 2>/dev/null | head -1)
+if [ -z "$src" ]; then echo "FAIL: no report of $c to plant cases in"; exit 1; fi
+mk() { rm -rf "$TEST_DIR/p_$1"; mkdir -p "$TEST_DIR/p_$1"; cp "$src" "$TEST_DIR/p_$1/"; echo "$TEST_DIR/p_$1/$(basename "$src")"; }
+f=$(mk one); $PY - "$f" <<'PY'
+import sys
+p = sys.argv[1]; s = open(p).read()
+item = ("<item><tags/><category>'M1.b'</category><cell>%s</cell><visited>false</visited>"
+        "<multiplicity>1</multiplicity><values><value>edge-pair: (0,0;0,1)/(0.1,0;0.1,1)</value></values></item>")
+top = s.split("<top-cell>")[1].split("</top-cell>")[0]
+if "<items/>" in s:
+    s = s.replace("<items/>", "<items>" + item % top + "</items>")
+else:
+    s = s.replace("<items>", "<items>" + item % top, 1)
+open(p, "w").write(s)
+PY
+expect one_marker FAIL $PY signoff/drc_verdict.py "$TEST_DIR/p_one" "$c"
+f=$(mk removed); rm -f "$f"
+expect report_removed FAIL $PY signoff/drc_verdict.py "$TEST_DIR/p_removed" "$c"
+f=$(mk cut); head -c 3000 "$src" > "$f"
+expect report_cut FAIL $PY signoff/drc_verdict.py "$TEST_DIR/p_cut" "$c"
+f=$(mk nomax); $PY - "$f" <<'PY'
+import re, sys
+p = sys.argv[1]; s = open(p).read()
+s = re.sub(r"<category>\s*<name>pSD\.b</name>.*?</category>", "", s, flags=re.S)
+open(p, "w").write(s)
+PY
+expect maximal_deck_missing FAIL $PY signoff/drc_verdict.py "$TEST_DIR/p_nomax" "$c"
+f=$(mk top); sed -i "s#<top-cell>$c</top-cell>#<top-cell>other</top-cell>#" "$f"
+expect other_top FAIL $PY signoff/drc_verdict.py "$TEST_DIR/p_top" "$c"
+expect no_gds FAIL signoff/drc.sh "$TEST_DIR/none.gds" "$c" "$TEST_DIR/run_none"
+finish
