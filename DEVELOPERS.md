@@ -46,7 +46,7 @@ Preferred language: Tcl; KLayout Python where GDS is read or written.
   `tests/fixtures/`; commit every fixture.
 - Tool facts: read_slang is built into yosys (no `-m slang`); $PYTHON_EXE has the klayout
   module; the flow's `make lvs` fails as installed (run the kit's run_lvs.py or netgen
-  yourself). Never compile with -march=native (gcc 12.2 miscompiles under it on some hosts).
+  yourself). Never compile for the native architecture (gcc option march=native: gcc 12.2 miscompiles under it on some hosts).
   See `../shared/notes/toolchain.md` for commands measured on this machine.
 
 ## Registries
