@@ -1,0 +1,45 @@
+# Extracted-netlist simulation (C4), kit-cell XOR (C11) and device counts (§6) of the DITAP
+# specification, §10 and §6. Included from signoff/signoff.mk.
+#   make e-build          all three for every cell of E_CELLS, into build/e/ (the tests read it)
+#   make e-c4 CELL=c      C4 of one cell: build/e/c4/<c>/ and <c>.txt (tt and ss at once,
+#                         one ngspice thread each)
+#   make e-c11 CELL=c     C11 of one cell: build/e/c11/<c>.txt
+#   make e-devcount CELL=c   device counts of one cell: build/e/devcount/<c>.txt
+# Inputs, made by cells-build: build/<c>/<c>.gds, <c>.lvs.spice, <c>.pex.spice; and the
+# Verilog model cells/<c>/<c>.v. A missing input or tool stops the target with an error (a
+# check that can't run fails). A gate's verdict is written beside its output (<c>.rc, 0 on
+# PASS), not acted on here: tests/t/40_*.sh judge it.
+E_CELLS ?= dfpt_tspc_1
+E_DIR   := $(BUILD)/e
+
+define E_RULES
+.PHONY: e-inputs-$(1) e-c4-$(1) e-c11-$(1) e-devcount-$(1)
+e-inputs-$(1): check-kit
+	@rc=0; for f in $(BUILD)/$(1)/$(1).gds $(BUILD)/$(1)/$(1).lvs.spice $(BUILD)/$(1)/$(1).pex.spice \
+	    cells/$(1)/$(1).v cells/$(1)/$(1).cdl; do \
+	  [ -f $$$$f ] || { echo "ERROR: e-build: $$$$f is missing" >&2; rc=1; }; done; \
+	for t in ngspice iverilog vvp tclsh; do \
+	  command -v $$$$t > /dev/null || { echo "ERROR: e-build: $$$$t not found" >&2; rc=1; }; done; \
+	[ -x "$$$${PYTHON_EXE:-}" ] || { echo "ERROR: e-build: PYTHON_EXE is not a program" >&2; rc=1; }; \
+	exit $$$$rc
+e-c4-$(1): e-inputs-$(1)
+	@mkdir -p $(E_DIR)/c4
+	@bash signoff/cosim/c4.sh $(1) $(BUILD)/$(1)/$(1).pex.spice cells/$(1)/$(1).v \
+	  $(E_DIR)/c4/$(1) cells/$(1)/$(1).cdl > $(E_DIR)/c4/$(1).txt 2>&1; \
+	  echo $$$$? > $(E_DIR)/c4/$(1).rc; cat $(E_DIR)/c4/$(1).txt
+e-c11-$(1): e-inputs-$(1)
+	@mkdir -p $(E_DIR)/c11
+	@"$$$$PYTHON_EXE" signoff/xor_kit.py $(BUILD)/$(1)/$(1).gds $(1) > $(E_DIR)/c11/$(1).txt 2>&1; \
+	  echo $$$$? > $(E_DIR)/c11/$(1).rc; cat $(E_DIR)/c11/$(1).txt
+e-devcount-$(1): e-inputs-$(1)
+	@mkdir -p $(E_DIR)/devcount
+	@tclsh signoff/devcount.tcl $(BUILD)/$(1)/$(1).lvs.spice $(1) > $(E_DIR)/devcount/$(1).txt 2>&1; \
+	  echo $$$$? > $(E_DIR)/devcount/$(1).rc; cat $(E_DIR)/devcount/$(1).txt
+endef
+$(foreach c,$(sort $(CELLS) $(E_CELLS)),$(eval $(call E_RULES,$(c))))
+
+.PHONY: e-build e-c4 e-c11 e-devcount
+e-build: $(foreach c,$(E_CELLS),e-devcount-$(c) e-c11-$(c) e-c4-$(c))
+e-c4: check-cell e-c4-$(CELL)
+e-c11: check-cell e-c11-$(CELL)
+e-devcount: check-cell e-devcount-$(CELL)
