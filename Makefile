@@ -12,6 +12,12 @@ export KIT PDK_ROOT
 .PHONY: all lib test check-kit check-cell help list-cells
 all: lib
 
+# The library build: every cell from its sources, then the committed views (views/lef,
+# views/cdl from signoff/signoff.mk; views/lib, views/verilog from char/char.mk).
+lib: check-kit
+	$(MAKE) cells-views
+	$(MAKE) lib-views
+
 help:
 	@echo "make lib                  build every cell and write views/"
 	@echo "make gds|lef|lvsnet|pex CELL=<cell>"
