@@ -1,0 +1,80 @@
+#!/usr/bin/env bash
+# Each least/greatest choice of the characterisation, on unequal inputs in both orders
+# (the DITAP developers' rules, "Checks that mean something"): ::ditap::util::greatest and least, the
+# waveform extremes ::ditap::sim::vmax and vmin, the
+# fixed-count bisection (the least passing value for setup/hold, the greatest passing
+# value for the CLK slew limit), and the Liberty writer's capacitance entries from a
+# results file whose two states are given in both orders: rise/fall_capacitance must be
+# the greater state, *_capacitance_range (least, greatest), capacitance the greater of
+# rise and fall, Q_N min/max_capacitance the least/greatest load.
+set -u
+TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
+TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_reduce}
+mkdir -p "$TEST_DIR"; cd "$TOP" || exit 1
+. "$TOP/tests/cases/char/lib.sh"
+
+out=$(tclsh <<'TCL' 2>&1
+source char/lib/util.tcl
+source char/lib/sim.tcl
+set n 0; set bad 0
+proc t {name got want} {
+    global n bad; incr n
+    if {$got != $want} { incr bad; puts "FAIL $name: got $got, want $want" } else { puts "ok $name: $got" }
+}
+t "greatest {1.5 2.5}" [::ditap::util::greatest {1.5 2.5}] 2.5
+t "greatest {2.5 1.5}" [::ditap::util::greatest {2.5 1.5}] 2.5
+t "greatest {-3 -1}" [::ditap::util::greatest {-3 -1}] -1
+t "greatest {-1 -3}" [::ditap::util::greatest {-1 -3}] -1
+t "least {1.5 2.5}" [::ditap::util::least {1.5 2.5}] 1.5
+t "least {2.5 1.5}" [::ditap::util::least {2.5 1.5}] 1.5
+t "least {-1 -3}" [::ditap::util::least {-1 -3}] -3
+t "least {3 1 2}" [::ditap::util::least {3 1 2}] 1
+t "greatest {1 3 2}" [::ditap::util::greatest {1 3 2}] 3
+# bisection: pass above 0.3 (setup-like): the least passing value, within one step above
+set v [::ditap::util::bisect 0.0 1.0 hi 12 {apply {x { expr {$x >= 0.3} }}}]
+t "bisect hi: least passing in (0.3, 0.3+1/4096]" [expr {$v >= 0.3 && $v <= 0.3 + 1.0/4096}] 1
+# pass below 0.7 (slew-limit-like): the greatest passing value, within one step below
+set v [::ditap::util::bisect 0.0 1.0 lo 10 {apply {x { expr {$x <= 0.7} }}}]
+t "bisect lo: greatest passing in [0.7-1/1024, 0.7]" [expr {$v <= 0.7 && $v >= 0.7 - 1.0/1024}] 1
+# the wrong side: the passing end fails -> error, never a value
+t "bisect with the sides exchanged is an error" [catch {::ditap::util::bisect 0.0 1.0 lo 10 {apply {x { expr {$x >= 0.3} }}}}] 1
+t "bisect with no failing end is an error" [catch {::ditap::util::bisect 0.0 1.0 hi 10 {apply {x { expr 1 }}}}] 1
+# interpolation on grid points and between
+set rows {{1 2} {3 4}}
+t "interp2 corner" [::ditap::util::interp2 {0 1} {0 1} $rows 1 1] 4
+t "interp2 middle" [::ditap::util::interp2 {0 1} {0 1} $rows 0.5 0.5] 2.5
+# waveform extremes (the ripple and the benches' hold checks) on samples in both orders
+t "vmax {1 3}" [::ditap::sim::vmax {0 1 2} {0 1 3} 1 2] 3
+t "vmax {3 1}" [::ditap::sim::vmax {0 1 2} {0 3 1} 1 2] 3
+t "vmin {1 3}" [::ditap::sim::vmin {0 1 2} {0 1 3} 1 2] 1
+t "vmin {3 1}" [::ditap::sim::vmin {0 1 2} {0 3 1} 1 2] 1
+puts "unit: $n tests, $bad failed"
+TCL
+)
+echo "$out"
+echo "$out" | grep -q "unit: .* 0 failed" || bad "unit tests of char/lib/util.tcl: $(echo "$out" | grep -c FAIL) failed"
+
+# the writer on a results file with unequal states in both orders
+res=build/char/pex/tt/dfpt_tspc_1.res
+[ -f "$res" ] || { bad "no results file $res (make char-build)"; finish 30_char_reduce; }
+[ -f build/dfpt_tspc_1/dfpt_tspc_1.lef ] || { bad "no LEF (make lef)"; finish 30_char_reduce; }
+for order in ab ba; do
+  d=$TEST_DIR/res_$order; mkdir -p "$d/tt"
+  if [ $order = ab ]; then a="0.002 0.003"; b="0.004 0.006"; else a="0.003 0.002"; b="0.006 0.004"; fi
+  awk -v a="$a" -v b="$b" '$1 == "clk_cap_rise" { print "clk_cap_rise {" a "}"; next } $1 == "d_cap_fall" { print "d_cap_fall {" b "}"; next } { print }' "$res" > "$d/tt/dfpt_tspc_1.res"
+  if ! tclsh char/liberty.tcl -corner tt -resdir "$d" -cells dfpt_tspc_1 -lefdir build -kitdir "$PDK_ROOT/ihp-sg13g2" -out "$d/x.lib" > "$d/writer.out" 2>&1; then
+    bad "writer failed ($order): $(tail -n 1 "$d/writer.out")"; continue
+  fi
+  C='cell(dfpt_tspc_1)/pin(CLK)/'; D='cell(dfpt_tspc_1)/pin(D)/'
+  chk() { local got; got=$(libval "$d/x.lib" "$1"); if awk -v g="$got" -v w="$2" 'BEGIN { exit !(g == w) }'; then ok "$order: $1 = $got"; else bad "$order: $1 = $got, want $2"; fi; }
+  chk "${C}rise_capacitance" 0.003
+  chk "${C}rise_capacitance_range[1]" 0.002
+  chk "${C}rise_capacitance_range[2]" 0.003
+  chk "${D}fall_capacitance" 0.006
+  chk "${D}fall_capacitance_range[1]" 0.004
+  chk "${D}fall_capacitance_range[2]" 0.006
+  fcl=$(libval "$d/x.lib" "${C}fall_capacitance"); chk "${C}capacitance" "$(awk -v a="$fcl" 'BEGIN { print (a > 0.003) ? a : 0.003 }')"
+  chk "cell(dfpt_tspc_1)/pin(Q_N)/max_capacitance" "$(awk '$1 == "loads" { gsub(/[{}]/, ""); m = $2; for (i = 2; i <= NF; i++) if ($i > m) m = $i; print m }' "$res")"
+  chk "cell(dfpt_tspc_1)/pin(Q_N)/min_capacitance" "$(awk '$1 == "loads" { gsub(/[{}]/, ""); m = $2; for (i = 2; i <= NF; i++) if ($i < m) m = $i; print m }' "$res")"
+done
+finish 30_char_reduce
