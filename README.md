@@ -35,8 +35,13 @@ it with the committed views; it never writes views/.
 | build/<cell>/<cell>.lvs.spice | `make lvsnet CELL=<cell>` (Magic `extract style ngspice(lvs)`, no parasitics) |
 | build/<cell>/<cell>.pex.spice | `make pex CELL=<cell>` (Magic, coupling capacitance) |
 | build/template/kit.tcl | kit values read from the kit LEF and GDS |
-| build/lib/ | regenerated Liberty files |
-| build/block/ | the ORFS run |
+| build/views/ditap.lef, ditap.cdl | the library LEF and CDL regenerated from source (`make lef-lib cdl-lib`) |
+| build/char/<NETLIST>/ | ngspice runs of the characterisation (`make char-build`, NETLIST=pex or cdl, default pex) |
+| build/lib/ | regenerated Liberty files, one per corner |
+| build/verilog/ditap.v | regenerated Verilog view, specify delays from the tt Liberty file |
+| build/e/ | C4 co-simulation, C11 XOR and device counts (`make e-build`) |
+| build/block/ | the ORFS run and its C6 sign-off runs (`make block-build`): libread/, flow/, sta/, drc/, lvs/, times.txt |
+| build/tests/ | one folder and one .out file per test (`make test`) |
 
 Variables: `CELL` (default dfpt_tspc_1); `KIT` (must be ihp-sg13g2, under `$PDK_ROOT`).
 The environment's `$PDK` is not read by the build.
