@@ -1,0 +1,157 @@
+#!/usr/bin/env bash
+# UNMET.md, the list of misses, parses by the format written at its top:
+#  - after the first "## " heading each line is a heading, a blank line, a row "- ID ...: reason"
+#    or a two-space continuation of a row;
+#  - ID is a "§N" section of the DITAP specification, an id of its machine-read tables of
+#    figures (§8), checks (§10) and faults (§11), or "test `NAME`" with tests/t/NAME.sh present;
+#    the ids are read from the specification itself, beside the repository (../shared/spec);
+#  - test rows stand only in "## Failing test cases", and tests/run.sh reads the same list.
+# Then eleven garbled copies of UNMET.md, each broken in one way, must each be refused for
+# that reason, and so must a missing UNMET.md and a missing specification.
+set -u
+TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
+cd "$TOP" || exit 1
+D=${TEST_DIR:-$TOP/build/tests/00_unmet_format}
+mkdir -p "$D"
+SPEC=${DITAP_SPEC:-$TOP/../shared/spec/ditap-specification.md}   # beside the repository; .ci/run sets DITAP_SPEC
+fails=0
+bad() { echo "FAIL: $*"; fails=$((fails + 1)); }
+
+cat > "$D/unmet_check.tcl" <<'TCL'
+# tclsh unmet_check.tcl SPEC UNMET TESTS_DIR -> exit 0 and "LISTED name" lines, or exit 1
+lassign $argv spec unmet tdir
+proc fail {msg} { puts "UNMET FORMAT ERROR: $msg"; exit 1 }
+if {![file readable $spec]} { fail "cannot read the DITAP specification at '$spec'" }
+if {![file readable $unmet]} { fail "cannot read '$unmet'" }
+set fh [open $spec]; set stext [read $fh]; close $fh
+set sections {}; set ids {}; set table ""
+foreach line [split $stext \n] {
+  if {[regexp {^## §([0-9]+) } $line -> n]} { lappend sections $n; set table $n; continue }
+  if {$table in {8 10 11} && [regexp {^\| *([FCPD][0-9]+) *\|} $line -> id]} { lappend ids $id }
+}
+foreach need {F1 F11 C1 C12 P1 P5 D1 D8} {
+  if {$need ni $ids} { fail "id $need not found in the specification's tables: cannot check ids" }
+}
+if {[llength $sections] < 14} { fail "the specification has [llength $sections] '## §N' sections, expected 14" }
+set fh [open $unmet]; set text [read $fh]; close $fh
+set in 0; set sec ""; set lineno 0; set nrows 0; set tests {}; set prev 0; set have_failing 0
+foreach line [split $text \n] {
+  incr lineno
+  if {[regexp {^## (.*)$} $line -> h]} {
+    set in 1; set sec [string trim $h]; set prev 0
+    if {$sec eq "Failing test cases"} { set have_failing 1 }
+    continue
+  }
+  if {!$in} continue
+  if {[string trim $line] eq ""} { set prev 0; continue }
+  if {[regexp {^  \S} $line]} {
+    if {!$prev} { fail "line $lineno: continuation line with no row above: $line" }
+    continue
+  }
+  if {![regexp {^- (.*)$} $line -> body]} { fail "line $lineno: not a heading, row or continuation: $line" }
+  if {[regexp {^test `([A-Za-z0-9_.-]+)`(.*)$} $body -> tname rest]} {
+    if {$sec ne "Failing test cases"} { fail "line $lineno: test row outside '## Failing test cases'" }
+    if {![file exists [file join $tdir $tname.sh]]} { fail "line $lineno: test '$tname' does not exist (tests/t/$tname.sh)" }
+    if {$tname in $tests} { fail "line $lineno: test '$tname' listed twice" }
+    lappend tests $tname
+  } elseif {[regexp {^§([0-9]+)(.*)$} $body -> n rest]} {
+    if {$n ni $sections} { fail "line $lineno: §$n is not a section of the specification" }
+  } elseif {[regexp {^([FCPD][0-9]+)(.*)$} $body -> id rest]} {
+    if {$id ni $ids} { fail "line $lineno: $id is not an id of the specification's tables" }
+  } else {
+    fail "line $lineno: row names no spec id or test: $line"
+  }
+  if {$sec eq "Failing test cases" && ![regexp {^test `} $body]} { fail "line $lineno: only test rows stand in '## Failing test cases'" }
+  if {![regexp {^([ ][^:]*)?:[ ]+\S} $rest]} { fail "line $lineno: no ': reason' after the id and subject: $line" }
+  incr nrows; set prev 1
+}
+if {!$in} { fail "no '## ' section" }
+if {!$have_failing} { fail "no '## Failing test cases' section" }
+if {$nrows == 0 && [string length [string trim $text]] == 0} { fail "empty file" }
+puts "UNMET.md parsed: $nrows rows, [llength $tests] failing tests listed"
+foreach t $tests { puts "LISTED $t" }
+exit 0
+TCL
+
+check() { tclsh "$D/unmet_check.tcl" "$1" "$2" "$TOP/tests/t"; }
+
+# 1. The real file passes, and the runner reads the same list of failing tests.
+if out=$(check "$SPEC" UNMET.md); then
+  echo "$out" | grep -v '^LISTED '
+  parser=$(echo "$out" | sed -n 's/^LISTED //p' | sort)
+  runner=$(bash tests/run.sh --list-unmet-tests | sort)
+  if [ "$parser" != "$runner" ]; then
+    bad "tests/run.sh reads other failing tests than the format check: run.sh [$runner] check [$parser]"
+  else
+    echo "ok: tests/run.sh lists the same failing tests: [${runner//$'\n'/ }]"
+  fi
+else
+  bad "UNMET.md does not parse: $out"
+fi
+
+# 1b. The runner on a copy that lists two tests (one with a continuation line).
+two=$(ls tests/t/*.sh | head -n 2 | xargs -n1 basename | sed 's/\.sh$//')
+if [ "$(echo "$two" | wc -l)" -eq 2 ]; then
+  t1=$(echo "$two" | sed -n 1p); t2=$(echo "$two" | sed -n 2p)
+  # the real test rows (and their continuation lines) out first, then the two planted rows
+  awk '/^- test `/ { skip = 1; next } skip && /^  [^ ]/ { next } { skip = 0; print }' UNMET.md | \
+    sed "/^## Failing test cases/a - test \`$t1\`: first listed case\\n  continued on a second line\\n- test \`$t2\`: second listed case" > "$D/two.md"
+  if out=$(check "$SPEC" "$D/two.md"); then
+    parser=$(echo "$out" | sed -n 's/^LISTED //p' | sort)
+    runner=$(bash tests/run.sh --list-unmet-tests "$D/two.md" | sort)
+    if [ "$parser" = "$(printf '%s\n' "$t1" "$t2" | sort)" ] && [ "$parser" = "$runner" ]; then
+      echo "ok: a copy listing $t1 and $t2 is read alike by the check and tests/run.sh"
+    else bad "a copy listing $t1 and $t2: check [$parser] run.sh [$runner]"; fi
+  else bad "a copy listing two existing tests does not parse: $out"; fi
+else
+  bad "fewer than two tests in tests/t to build the two-row case"
+fi
+
+# 2. Garbled copies: each must be refused.
+refuse() {   # name, file, the reason the refusal must give
+  local out
+  if out=$(check "$SPEC" "$2"); then bad "garbled case '$1' was accepted"
+  elif ! echo "$out" | grep -qF -- "$3"; then bad "garbled case '$1' refused for another reason than '$3': $out"
+  else echo "ok: garbled case '$1' refused: ${out#UNMET FORMAT ERROR: }"; fi
+}
+g=$D/garbled; mkdir -p "$g"
+base=$g/base.md
+cp UNMET.md "$base"
+grep -q '^## Failing test cases' "$base" || { bad "UNMET.md has no '## Failing test cases' heading to garble"; }
+# a failing-test row to build cases on: the first existing test
+some_test=$(ls tests/t/*.sh | head -n 1 | xargs -n1 basename | sed 's/\.sh$//')
+with_row() { sed "/^## Failing test cases/a $1" "$base"; }
+printf '%s\n' "- something without an id: reason" > "$base.noid"; cat "$base" "$base.noid" > "$g/noid.md"
+with_row '- C13 dfpt_tspc_1: a check id that the specification does not have' > "$g/c13.md"
+with_row '- F12 dfpt_tspc_1: a figure id that the specification does not have' > "$g/f12.md"
+sed '0,/^## §/{s/^## §\([0-9]*\).*/&\n- §15 nowhere: a section that the specification does not have/}' "$base" > "$g/s15.md"
+sed '0,/^## §/{s/^## §.*/&\n- C1 dfpt_tspc_1:/}' "$base" > "$g/noreason.md"
+with_row '- test `99_no_such_test`: a test that does not exist' > "$g/notest.md"
+sed "0,/^## §/{s/^## §.*/&\n- test \`$some_test\`: a test row outside its section/}" "$base" > "$g/testoutside.md"
+sed '0,/^## §/{s/^## §.*/&\nstray prose after the first heading/}' "$base" > "$g/prose.md"
+sed '/^## Failing test cases/d' "$base" > "$g/nofailing.md"
+: > "$g/empty.md"
+with_row "- C1 dfpt_tspc_1: a check row among the failing tests" > "$g/checkinfailing.md"
+while IFS='|' read -r c why; do
+  if cmp -s "$g/$c.md" UNMET.md; then bad "garbled case '$c' is not garbled (sed matched nothing)"; continue; fi
+  refuse "$c" "$g/$c.md" "$why"
+done <<'CASES'
+noid|names no spec id or test
+c13|C13 is not an id
+f12|F12 is not an id
+s15|§15 is not a section
+noreason|no ': reason'
+notest|does not exist
+testoutside|test row outside
+prose|not a heading, row or continuation
+nofailing|no '## Failing test cases' section
+empty|no '## ' section
+checkinfailing|only test rows stand
+CASES
+refuse missing-file "$g/no-such-UNMET.md" "cannot read '"
+if out=$(check "$g/no-such-spec.md" UNMET.md); then bad "a missing specification was accepted"
+elif ! echo "$out" | grep -qF "cannot read the DITAP specification"; then bad "a missing specification refused for another reason: $out"
+else echo "ok: missing specification refused: ${out#UNMET FORMAT ERROR: }"; fi
+
+if [ "$fails" -gt 0 ]; then echo "00_unmet_format: $fails failure(s)"; exit 1; fi
+echo "00_unmet_format: UNMET.md parses; every garbled case refused"
