@@ -13,7 +13,7 @@ finish() {
 FLAT="$TOP/char/check/libflat.awk"
 PLANT="$TOP/tests/cases/char/plant.awk"
 CORNER_LIBS="ditap_typ_1p20V_25C.lib ditap_slow_1p08V_125C.lib ditap_fast_1p32V_m40C.lib"
-SPEC=${SPEC:-$TOP/../shared/spec/ditap-specification.md}
+SPEC=${SPEC:-${DITAP_SPEC:-$TOP/../shared/spec/ditap-specification.md}}
 
 # libval FILE KEYSUFFIX: the value of the one figure whose key ends with KEYSUFFIX
 libval() {

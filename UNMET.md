@@ -15,12 +15,9 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
   counts as failed but does not fail CI (a listed miss); an unlisted failure fails CI.
 
 ## §3 Cell template
-- §3 row template: not built. template/ holds a placeholder .mk only: no 3.78 um row on the 0.48 um CoreSite, no rail width read from the kit LEF, no NWell and pSD edges read from the kit GDS, no ties, no pSD band added to the written GDS.
 - §3 bias rail pin: the Metal3 BIAS (and BIASP) rail, one y offset and one width defined once in the template, is not defined; the differential cells of §4 need it.
-- §3 abutment: no cell has been placed beside kit cells or flipped in the row above (check C2 below).
 
 ## §4 Cells
-- §4 dfpt_tspc_1: only its CDL source exists (cells/dfpt_tspc_1/dfpt_tspc_1.cdl); the layout source and every other view of §5 are missing (rows under §5).
 - §4 dfnt_tspc_1: not built (no CDL, no layout source, no view).
 - §4 dfdet_tspc_1: not built (no CDL, no layout source, no view).
 - §4 dfdet_tspc_2: not built (no CDL, no layout source, no view).
@@ -38,13 +35,8 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §4 Release 2: none of its cells is built (static master-slave and C-element dual-edge flops, the pulse-clocked split-output TSPC flop with its XNOR pulse generator, scan and reset variants).
 
 ## §5 Views of every cell
-- §5 dfpt_tspc_1 layout source: cells/dfpt_tspc_1/dfpt_tspc_1.tcl is not written; no GDS is built from source.
-- §5 dfpt_tspc_1 LEF: views/lef/ holds no LEF.
-- §5 dfpt_tspc_1 Verilog model: views/verilog/ holds no model; no specify block taken from the Liberty file.
-- §5 dfpt_tspc_1 Liberty tt: views/lib/ holds none; no ngspice characterisation has run.
-- §5 dfpt_tspc_1 Liberty ss: views/lib/ holds none; no ngspice characterisation has run.
-- §5 dfpt_tspc_1 Liberty ff: views/lib/ holds none; no ngspice characterisation has run.
-- §5 dfpt_tspc_1 datasheet: views/doc/ holds none.
+- §5 dfpt_tspc_1 Liberty: CLK min_pulse_width is not characterised; the setup and hold tables are measured at one load (0.010 pF); Q_N max_capacitance is the greatest characterised load, 0.0648 pF, below the §12 max capacitance of 0.300 pF, so a larger load is outside the tables.
+- §5 dfpt_tspc_1 datasheet: views/doc/ holds none; the one-page datasheet (area, pins, function, per-corner delay and energy, and the §7 figures) is not written.
 - §5 dfnt_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
 - §5 dfdet_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
 - §5 dfdet_tspc_2: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
@@ -54,13 +46,12 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §5 group 6 cells (dcodly_diff_2, dcocap_1, dcocap_2, dcocap_4, biasmir_1, biasfeed_1, d2s_1, tdcdly_1, tdcvern_1): no view of any.
 
 ## §6 Device counts
-- §6 dfpt_tspc_1: device count and clocked-device count not computed from an LVS-extracted netlist (no layout yet).
 - §6 dfnt_tspc_1: not computed (cell not built).
 - §6 dfdet_tspc_1: not computed (cell not built); to be printed beside the source paper's 24 and 8.
 - §6 dfdet_tspc_2: not computed (cell not built); to be printed beside the source paper's 24 and 8.
 
 ## §7 Datasheet of every dynamic flop
-- §7 dfpt_tspc_1: no datasheet: area, pins, function, per-corner delay and energy, lowest clock rate holding data at 125 C, clock slew limit (and CLK max_transition in Liberty), output ripple / VDD beside 10 %: none measured.
+- §7 dfpt_tspc_1: no datasheet. Not measured: energy per clock edge and per data bit; the lowest clock rate that holds data at 125 C (F4); the clock slew limit (F5: no capture failure was found up to 2.5074 ns, the kit's greatest slew index, so the CLK max_transition written to Liberty is the end of the search range, not a found limit). The output ripple was measured by the characterisation (2.35 % of VDD at tt) but is not yet in a datasheet or a report beside the source paper's 10 %.
 - §7 dfnt_tspc_1: no datasheet (cell not built).
 - §7 dfdet_tspc_1: no datasheet (cell not built).
 - §7 dfdet_tspc_2: no datasheet (cell not built).
@@ -70,8 +61,8 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - F2 post-extraction clk-to-Q of dfdet_tspc_1 beside sg13g2_dfrbp_1, tt and ss: not reported (cell not built; no bench).
 - F3 post-extraction energy per clock edge and per data bit: not reported (cell not built; no bench).
 - F4 lowest clock rate holding data at 125 C, each dynamic flop: not reported (no bench).
-- F5 clock slew limit, each dynamic flop: not reported and not written to Liberty (no bench).
-- F6 output ripple / VDD, each dynamic flop: not reported (no bench).
+- F5 clock slew limit, each dynamic flop: not found for dfpt_tspc_1 (no failure up to 2.5074 ns, the greatest slew searched; that value is written to Liberty as CLK max_transition); not reported for the other flops (not built).
+- F6 output ripple / VDD, each dynamic flop: measured for dfpt_tspc_1 by the characterisation but not reported beside 10 % in a datasheet; the other flops are not built.
 - F7 DETFF capture under Monte Carlo: not run (dfdet_tspc_1 not built; no Monte Carlo bench).
 - F8 PFD dead zone and offset under Monte Carlo: not run (pfd_tspc_1 not built).
 - F9 bbpd offset under Monte Carlo against one tdcvern_1 LSB: not run (bbpd_det_1 and tdcvern_1 not built).
@@ -81,26 +72,16 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §8 Monte Carlo gate: no check that fails when no mismatch model loads or all samples are equal.
 
 ## §9 The block
-- §9 spine block: block/ holds the ditap_spine sources, but no make target routes it yet and no merged GDS has passed the kit DRC (without density) or LVS.
 - §9 full block: the 4-stage DCO, the 16-stage TDC line sampled by the dual-edge flops, and pfd_tspc_1 with bbpd_det_1 need cells not yet built.
 
 ## §10 Sign-off checks
-- C1 dfpt_tspc_1: kit KLayout DRC (run_drc.py --no_density) of the cell rebuilt from source not run (no layout source).
-- C2 dfpt_tspc_1: DRC of the abutment array (kit cells on both sides, flipped row above) not run.
-- C3 dfpt_tspc_1: LVS against the CDL source not run; the LVS in context (the cell instantiated by position) not run.
-- C4 dfpt_tspc_1: ngspice on the extracted netlist with parasitics against the Verilog model, tt and ss: not run.
-- C6 Liberty and block: OpenSTA has read no Liberty file of the project; no block routed; no merged-GDS DRC or LVS.
-- C7 dfpt_tspc_1: no committed LEF to compare with a regenerated one.
-- C8 dfpt_tspc_1: no committed Liberty to compare with regenerated figures.
-- C9 dfpt_tspc_1: no Verilog specify block to compare with the Liberty file.
-- C10 dfpt_tspc_1: no arc re-simulated against a Liberty table.
-- C11 dfpt_tspc_1: no KLayout XOR of Activ, GatPoly and Metal1 against the kit cells (no GDS).
-- C12 CI run: no green run of .ci/run on a clean clone has been measured against 60 minutes.
+- C6 block: the block of §9 is the spine block only (dfpt_tspc_1 sampling a kit delay line); the full block needs the cells of §4 not yet built.
+- C4 dfpt_tspc_1: the co-simulation runs the cell's Verilog model source (cells/dfpt_tspc_1/dfpt_tspc_1.v), not the library view views/verilog/ditap.v with the Liberty delays.
+- C10 dfpt_tspc_1: the arc is re-simulated at tt only; the independent checks of each Liberty entry type run at tt only.
 - §10 cells other than dfpt_tspc_1: C1, C2, C3, C4 or C5 (as §10 states for each cell), C7 to C11: not run; the cells are not built.
 - C5 dcodly_diff_1, dcodly_diff_2, biasmir_1, d2s_1, dcocap_1, dcocap_2, dcocap_4, biasfeed_1: no stated swing or DC test (cells not built).
 
 ## §11 Faults
-- D6 dfpt_tspc_1: a Liberty delay halved, caught by the Liberty check (C8): written by the characterisation work (tests/t/30_char_d6.sh), not yet seen passing in a CI run.
 - §11 cells other than dfpt_tspc_1: D1 to D8 not run (the cells are not built); the gate runs one fixed list of faults on every design.
 - P1 dfdet_tspc_1 and dfdet_tspc_2: no patch (the dual-edge mux clock gates swapped; caught by simulation naming the lost edge).
 - P2 dfnt_tspc_1: no patch (node N4 cut; caught by LVS and simulation).
@@ -108,12 +89,11 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - P4 differential cells: no patch (BIAS and VDD ports swapped in the subcircuit line; caught by LVS).
 - P5 Monte Carlo: no patch (seeds fixed so that every sample is equal; caught by the spread check).
 
-## §12 Timing constraints and corner pairs
-- §12 constraints test: no test compares the project's SDC, derates, limits and corner-RC pairs with the values of §12 and the corner rows of §2.
-
 ## §13 CI order
 - §13 CI order: the build stage runs cells-build, char-build, block-build, e-build in that order; it does not yet stop the other cells until the central cells, the routed block and the sequential cells' Liberty arcs pass.
 
 ## Failing test cases
 
 ## Problems found in files the finder could not touch
+- §2 ngspice: ngspice 45 stopped with "Timestep too small" on some dfpt_tspc_1 decks whose largest time step was exactly 2 ps (3, 4 and 5 ps ran); the shared toolchain notes do not say so and are not this project's file. The characterisation uses 5 ps with gear integration; the independent bench uses 3 ps and reruns a stopped deck once at 4 ps.
+- §9 ORFS platform: the flow's ihp-sg13g2 platform holds older copies of the kit's Liberty files (revision 0.1.3, the kit under PDK_ROOT has 0.1.4, with other footprints and capacitance ranges); the flow's own corners read those, the sign-off STA reads the kit's.
