@@ -13,16 +13,7 @@ TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_c10}
 mkdir -p "$TEST_DIR"; cd "$TOP" || exit 1
 . "$TOP/tests/cases/char/lib.sh"
-CELL=dfpt_tspc_1
-NET=build/$CELL/$CELL.pex.spice
-L=views/lib/ditap_typ_1p20V_25C.lib
-for f in "$NET" "$L" "$SPEC"; do [ -f "$f" ] || bad "missing $f"; done
-[ "$fails" -eq 0 ] || finish 30_char_c10
-
-if ! bash char/check/indep.sh "$NET" $CELL tt "$L" "$SPEC" "$TEST_DIR/sim" arcs > "$TEST_DIR/sim.out" 2>&1; then
-  bad "independent simulation failed: $(tail -n 2 "$TEST_DIR/sim.out" | tr '\n' ' ')"; finish 30_char_c10
-fi
-SIM=$TEST_DIR/sim/sim.txt
+indep_run 30_char_c10 arcs
 CMP() { bash char/check/indep_cmp.sh "$1" "$2" $CELL c10; }
 expect pass real CMP "$SIM" "$L"
 

@@ -65,3 +65,19 @@ expect() {
     else bad "$label: expected a FAIL verdict, exit $rc: $last"; fi
   fi
 }
+
+# indep_run NAME WHAT: the independent simulation (char/check/indep.sh, WHAT = arcs or all)
+# of dfpt_tspc_1's extracted netlist at tt against the committed typical Liberty file.
+# Sets CELL, NET, L and SIM; a missing input or a failed simulation ends the test as failed.
+indep_run() {
+  CELL=dfpt_tspc_1
+  NET=build/$CELL/$CELL.pex.spice
+  L=views/lib/ditap_typ_1p20V_25C.lib
+  local f
+  for f in "$NET" "$L" "$SPEC"; do [ -f "$f" ] || bad "missing $f"; done
+  [ "$fails" -eq 0 ] || finish "$1"
+  if ! bash char/check/indep.sh "$NET" $CELL tt "$L" "$SPEC" "$TEST_DIR/sim" "$2" > "$TEST_DIR/sim.out" 2>&1; then
+    bad "independent simulation failed: $(tail -n 2 "$TEST_DIR/sim.out" | tr '\n' ' ')"; finish "$1"
+  fi
+  SIM=$TEST_DIR/sim/sim.txt
+}
