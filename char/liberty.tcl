@@ -80,6 +80,18 @@ proc lefsize {file cell} {
 proc fmt {x} { return [format %.6g $x] }
 proc q {s} { return "\"$s\"" }
 proc idx {l} { return "([q [join $l {, }]])" }
+# Capacitance lines of an input pin from its rise (rl, rh) and fall (fl, fh) ranges: each
+# range least first, the pin's rise/fall capacitance its greatest, the pin capacitance the
+# greater of the two greatest.
+proc pin_caps {rl rh fl fh} {
+    set g ::ditap::util::greatest; set l ::ditap::util::least
+    set out "      capacitance : [fmt [$g [list $rh $fh]]];\n"
+    append out "      rise_capacitance : [fmt [$g [list $rl $rh]]];\n"
+    append out "      rise_capacitance_range ([fmt [$l [list $rl $rh]]], [fmt [$g [list $rl $rh]]]);\n"
+    append out "      fall_capacitance : [fmt [$g [list $fl $fh]]];\n"
+    append out "      fall_capacitance_range ([fmt [$l [list $fl $fh]]], [fmt [$g [list $fl $fh]]]);\n"
+    return $out
+}
 
 # table text: name template rows (list of rows) with index lists
 proc table {ind name tmpl i1 i2 rows} {
@@ -187,11 +199,7 @@ foreach cell $cells {
     lassign [dict get $R clk_cap_fall] cfl cfh
     append out "    pin ($clk) \{\n      clock : true;\n      direction : \"input\";\n"
     append out "      max_transition : [fmt $slim];\n"
-    append out "      capacitance : [fmt [::ditap::util::greatest [list $crh $cfh]]];\n"
-    append out "      rise_capacitance : [fmt [::ditap::util::greatest [list $crl $crh]]];\n"
-    append out "      rise_capacitance_range ([fmt [::ditap::util::least [list $crl $crh]]], [fmt [::ditap::util::greatest [list $crl $crh]]]);\n"
-    append out "      fall_capacitance : [fmt [::ditap::util::greatest [list $cfl $cfh]]];\n"
-    append out "      fall_capacitance_range ([fmt [::ditap::util::least [list $cfl $cfh]]], [fmt [::ditap::util::greatest [list $cfl $cfh]]]);\n"
+    append out [pin_caps $crl $crh $cfl $cfh]
     # by the state (D, Q_N) at the CLK edge; a rise that changes Q_N (D differs from the
     # captured value) is 0 here: its energy is the Q_N arc's internal power
     set mr {}; set mf {}
@@ -219,11 +227,7 @@ foreach cell $cells {
     lassign [dict get $R d_cap_rise] drl drh
     lassign [dict get $R d_cap_fall] dfl dfh
     append out "    pin ($dp) \{\n      direction : \"input\";\n      nextstate_type : \"data\";\n"
-    append out "      capacitance : [fmt [::ditap::util::greatest [list $drh $dfh]]];\n"
-    append out "      rise_capacitance : [fmt [::ditap::util::greatest [list $drl $drh]]];\n"
-    append out "      rise_capacitance_range ([fmt [::ditap::util::least [list $drl $drh]]], [fmt [::ditap::util::greatest [list $drl $drh]]]);\n"
-    append out "      fall_capacitance : [fmt [::ditap::util::greatest [list $dfl $dfh]]];\n"
-    append out "      fall_capacitance_range ([fmt [::ditap::util::least [list $dfl $dfh]]], [fmt [::ditap::util::greatest [list $dfl $dfh]]]);\n"
+    append out [pin_caps $drl $drh $dfl $dfh]
     foreach kind {hold setup} {
         append out "      timing () \{\n        related_pin : [q $clk];\n        timing_type : ${kind}_rising;\n"
         append out [table "        " rise_constraint ditap_constraint_3x3 $slews $slews [dict get $R ${kind}_rise]]

@@ -19,15 +19,13 @@ GDS=build/block/flow/results/ihp-sg13g2/ditap_spine/base/6_final.gds
 KT=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech
 fails=0
 bad() { echo "FAIL: $*"; fails=$((fails + 1)); }
+. "$TOP/tests/cases/block/lib.sh"
 
 # expect NAME pass|fail FILE [REGEX ...]
 expect() {
   local name=$1 want=$2 file=$3; shift 3
-  $V "$file" ditap_spine > "$D/$name.out" 2>&1; local rc=$? ok=1
-  if [ "$want" = pass ]; then [ $rc -eq 0 ] && grep -q '^DRC VERDICT: PASS$' "$D/$name.out" || ok=0
-  else [ $rc -ne 0 ] && grep -q '^DRC VERDICT: FAIL$' "$D/$name.out" || ok=0; fi
-  for re in "$@"; do grep -Eq "$re" "$D/$name.out" || { ok=0; echo "    missing line: $re"; }; done
-  if [ $ok = 1 ]; then echo "ok   $name: $want"; else bad "$name: expected $want"; sed 's/^/    | /' "$D/$name.out"; fi
+  $V "$file" ditap_spine > "$D/$name.out" 2>&1
+  judge DRC "$name" "$want" $? "$@"
 }
 
 # ---- the real run --------------------------------------------------------------------------

@@ -22,17 +22,15 @@ CELLS=$(for f in cells/*/*.tcl; do basename "$(dirname "$f")"; done | sort -u | 
 CELLS=${CELLS% }
 fails=0
 bad() { echo "FAIL: $*"; fails=$((fails + 1)); }
+. "$TOP/tests/cases/block/lib.sh"
 [ -n "$CELLS" ] || { echo "FAIL: no DITAP cell found under cells/"; exit 1; }
 first_cell=${CELLS%% *}
 
 # expect NAME pass|fail DIR [REGEX ...]: verdict on DIR/{tt,ss,ff}.log
 expect() {
   local name=$1 want=$2 dir=$3; shift 3
-  $V "$CELLS" tt="$dir/tt.log" ss="$dir/ss.log" ff="$dir/ff.log" > "$D/$name.out" 2>&1; local rc=$? ok=1
-  if [ "$want" = pass ]; then [ $rc -eq 0 ] && grep -q '^LIBERTY VERDICT: PASS$' "$D/$name.out" || ok=0
-  else [ $rc -ne 0 ] && grep -q '^LIBERTY VERDICT: FAIL$' "$D/$name.out" || ok=0; fi
-  for re in "$@"; do grep -Eq "$re" "$D/$name.out" || { ok=0; echo "    missing line: $re"; }; done
-  if [ $ok = 1 ]; then echo "ok   $name: $want"; else bad "$name: expected $want"; sed 's/^/    | /' "$D/$name.out"; fi
+  $V "$CELLS" tt="$dir/tt.log" ss="$dir/ss.log" ff="$dir/ff.log" > "$D/$name.out" 2>&1
+  judge LIBERTY "$name" "$want" $? "$@"
 }
 
 # ---- the real run -------------------------------------------------------------------------

@@ -19,6 +19,7 @@ V="tclsh $TOP/block/sta_verdict.tcl"
 T=tests/cases/block/sta_corner.rpt.in
 fails=0
 bad() { echo "FAIL: $*"; fails=$((fails + 1)); }
+. "$TOP/tests/cases/block/lib.sh"
 [ -r "$T" ] || { echo "FAIL: no case template $T"; exit 1; }
 
 # gen DIR CORNER SETUP HOLD: one report from the template
@@ -42,15 +43,8 @@ run() { $V tt="$D/$1/tt.rpt" ss="$D/$1/ss.rpt" ff="$D/$1/ff.rpt" > "$D/$1.out" 2
 # expect NAME pass|fail [REGEX ...]: verdict on $D/NAME, and lines that must be printed
 expect() {
   local name=$1 want=$2; shift 2
-  run "$name"; local rc=$?
-  local ok=1
-  if [ "$want" = pass ]; then
-    [ $rc -eq 0 ] && grep -q '^STA VERDICT: PASS$' "$D/$name.out" || ok=0
-  else
-    [ $rc -ne 0 ] && grep -q '^STA VERDICT: FAIL$' "$D/$name.out" || ok=0
-  fi
-  for re in "$@"; do grep -Eq "$re" "$D/$name.out" || { ok=0; echo "    missing line: $re"; }; done
-  if [ $ok = 1 ]; then echo "ok   $name: $want"; else bad "$name: expected $want"; sed 's/^/    | /' "$D/$name.out"; fi
+  run "$name"
+  judge STA "$name" "$want" $? "$@"
 }
 
 # ---- the real run -------------------------------------------------------------------------
