@@ -6,9 +6,7 @@
 #   a column of the cell stacked in rows -1, 0, +1 at the right end (cell on cell).
 # The kit cells are read from the kit's sg13g2_stdcell GDS at run time; the array GDS is a
 # build product and is never committed.
-# Usage: $PYTHON_EXE abut.py <kit dir> <cell gds> <cell> <out gds> [dx_um]
-#   dx_um (default 0) moves every placement of the cell right by dx_um: a test input that
-#   makes the cell overlap its right-hand neighbour (a negative dx moves it into the left one).
+# Usage: $PYTHON_EXE abut.py <kit dir> <cell gds> <cell> <out gds>
 import sys
 
 import klayout.db as db
@@ -26,10 +24,9 @@ def die(msg):
 
 
 def main():
-    if len(sys.argv) not in (5, 6):
-        die("usage: abut.py <kit dir> <cell gds> <cell> <out gds> [dx_um]")
+    if len(sys.argv) != 5:
+        die("usage: abut.py <kit dir> <cell gds> <cell> <out gds>")
     kit, cgds, name, out = sys.argv[1:5]
-    dx = float(sys.argv[5]) if len(sys.argv) == 6 else 0.0
     ly = db.Layout()
     ly.read(kit + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
     dbu = ly.dbu
@@ -59,8 +56,6 @@ def main():
         return b.width()
 
     H = int(round(3.78 / dbu))
-    W = width(dut)
-    shift = int(round(dx / dbu))
 
     def put(c, x, row, mirror_x=False):
         """Place cell c with its boundary lower-left at x in row `row` (P&R orientations)."""
@@ -81,13 +76,13 @@ def main():
     xend = 0
     for row, (left, right) in zip((0, 1, -1), NEIGHBOURS):
         x = put(ly.cell(left), 0, row)
-        x = put(dut, x + shift, row) - shift
+        x = put(dut, x, row)
         if row == 1:
             x = put(ly.cell(right), x, row)
-            x = put(dut, x + shift, row) - shift
+            x = put(dut, x, row)
             x = put(ly.cell(left), x, row)
         else:
-            x = put(dut, x + shift, row, mirror_x=True) - shift
+            x = put(dut, x, row, mirror_x=True)
             x = put(ly.cell(right), x, row)
         xend = max(xend, x)
     # the cell stacked on itself, ten sites right of the rows

@@ -11,13 +11,23 @@
 #    TOP, TEST_NAME and TEST_DIR=build/tests/<name>/ (made empty first; a test writes only
 #    there) and its output goes to build/tests/<name>.out. A test that runs longer than
 #    TEST_TIMEOUT seconds (default 1200) is stopped and counts as failed.
+#    Before a test starts, the build outputs it reads are checked: a test declares them in
+#    its header comment, one or more lines "# reads: build/... build/..." (paths from the
+#    repository top; "<cell>" stands for each cell of `make list-cells`; a test without such
+#    a line reads no build output). Each must be a file target of an explicit make rule
+#    (make's database, `make -pq`) and up to date: `make -q FILE` exits 0, with the phony
+#    targets that are only order-only prerequisites (the input checks, check-kit ...) taken
+#    as made (-o). An output older than its sources, missing, or that no make rule writes
+#    fails the test, which is not run; such a failure fails the run even if UNMET.md lists
+#    the test (its verdict would be on old outputs).
 # 3. One line per test: PASS|FAIL name seconds; the tail of the output of each failure.
 #    A failing test listed in UNMET.md, section "## Failing test cases", as a row
 #    "- test `NAME`: reason" is a listed miss: it counts as failed but does not fail the run.
 #    A listed test that passes is reported so that its row can be removed.
 # 4. UNMET.md is printed (TESTS_PRINT_UNMET=0 leaves that to the caller, as .ci/run does),
 #    and the last line is "N passed, N failed".
-# Exit status: 1 on an unlisted failure, a failed build stage, or when no test ran; else 0.
+# Exit status: 1 on an unlisted failure, a stale-output failure, a failed build stage, or
+# when no test ran; else 0.
 # --no-build leaves the build stage out; such a run is no CI verdict and says so.
 set -u
 TOP=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -46,7 +56,7 @@ for a in "$@"; do
   case "$a" in
     --no-build) build=0 ;;
     --list-unmet-tests) shift; unmet_tests "${1:-$UNMET}"; exit 0 ;;
-    -h|--help) sed -n '2,22p' "$0"; exit 0 ;;
+    -h|--help) sed -n '2,31p' "$0"; exit 0 ;;
     -*) echo "ERROR: run.sh: unknown option '$a'" >&2; exit 2 ;;
     *) names+=("${a%.sh}") ;;
   esac
@@ -54,7 +64,7 @@ done
 
 mkdir -p "$OUT"
 passed=0; failed=0; hard=0
-hard_names=(); listed_pass=(); listed_fail=()
+hard_names=(); listed_pass=(); listed_fail=(); stale_names=()
 declare -A listed=()
 while IFS= read -r n; do [ -n "$n" ] && listed["$n"]=1; done < <(unmet_tests "$UNMET")
 
@@ -80,6 +90,104 @@ else
   echo "== build stage not run (--no-build): this run is no CI verdict"
 fi
 
+# ---- outputs a test reads ------------------------------------------------------------------
+# make without the caller's flags (run.sh may run under `make test`)
+make_q() { env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory "$@"; }
+declare -A mk_known=() mk_guard=() fresh=()
+mk_db_read=0; mk_db_err=""; mk_cells=""; mk_cells_read=0
+# make's database, read once: the explicit file targets, and the phony targets that stand
+# only as order-only prerequisites (-o lets `make -q` take them as made).
+read_make_db() {
+  if [ "$mk_db_read" = 1 ]; then [ -z "$mk_db_err" ]; return; fi
+  mk_db_read=1
+  local db kind name
+  declare -A phony=() oonly=()
+  if ! db=$(make_q -pq --eval='.ditap-runner-db: ;' .ditap-runner-db 2>/dev/null); then
+    mk_db_err="make -pq could not read the Makefile: $(make_q -pq --eval='.ditap-runner-db: ;' .ditap-runner-db 2>&1 > /dev/null | head -n 1)"
+    return 1
+  fi
+  while read -r kind name; do
+    case $kind in K) mk_known[$name]=1 ;; P) phony[$name]=1 ;; O) oonly[$name]=1 ;; esac
+  done < <(echo "$db" | awk '
+    function emit() { if (name != "") { if (ph) print "P", name; else if (!nt) print "K", name }; name = ""; nt = 0; ph = 0 }
+    /^# Files$/ { f = 1; next }
+    /^# files hash-table stats:/ { emit(); f = 0 }
+    !f { next }
+    /^# Not a target:$/ { emit(); nt = 1; next }
+    /^$/ { emit(); next }
+    name == "" && /^[^#\t]/ && index($0, ":") {
+      name = $0; sub(/:.*/, "", name); rest = $0; sub(/^[^:]*::?/, "", rest)
+      if ((i = index(rest, "|")) > 0) { n = split(substr(rest, i + 1), oo, " "); for (k = 1; k <= n; k++) print "O", oo[k] }
+      next
+    }
+    name != "" && /^#  Phony target/ { ph = 1 }
+    END { emit() }')
+  for name in "${!oonly[@]}"; do [ -n "${phony[$name]:-}" ] && mk_guard[$name]=1; done
+  [ ${#mk_known[@]} -gt 0 ] || { mk_db_err="make's database holds no file target"; return 1; }
+  return 0
+}
+# the cells, for "<cell>" in a reads line
+read_cells() {
+  [ "$mk_cells_read" = 1 ] && return 0
+  mk_cells_read=1
+  mk_cells=$(make_q -s list-cells 2>/dev/null) || mk_cells=""
+}
+# freshness FILE: sets fmsg to "" when FILE is up to date, else to why not (cached per run)
+fmsg=""
+freshness() {
+  local f=$1 tgt="" rc out g
+  local -a oflags=()
+  if [ -n "${fresh[$f]+x}" ]; then fmsg=${fresh[$f]}; return; fi
+  if ! read_make_db; then fmsg="$f: cannot be judged: $mk_db_err"
+  else
+    if [ -n "${mk_known[$f]:-}" ]; then tgt=$f; elif [ -n "${mk_known[$TOP/$f]:-}" ]; then tgt=$TOP/$f; fi
+    if [ -z "$tgt" ]; then
+      fmsg="$f: no make rule writes it (make knows no file target of that name), so it cannot be shown to be newer than its sources"
+    else
+      for g in "${!mk_guard[@]}"; do oflags+=(-o "$g"); done
+      out=$(make_q -q "${oflags[@]}" "$tgt" 2>&1); rc=$?
+      if [ $rc -eq 0 ]; then fmsg=""
+      elif [ $rc -eq 1 ] && [ -e "$f" ]; then fmsg="$f is older than its sources (make -q $f: exit 1)"
+      elif [ $rc -eq 1 ]; then fmsg="$f does not exist (make -q $f: exit 1)"
+      else fmsg="$f: make -q exited $rc: $(echo "$out" | head -n 1)"; fi
+    fi
+  fi
+  fresh[$f]=$fmsg
+}
+# check_reads NAME: every build output that tests/t/NAME.sh declares is up to date; prints
+# one line per one that is not (or per malformed reads line) and returns 1, else returns 0.
+# Runs in this shell (not in $(...)) so that the database and the answers are kept.
+check_reads() {
+  local t=tests/t/$1.sh kind rest e f c bad=0 n=0
+  local -a files=()
+  while read -r kind rest; do
+    if [ "$kind" = X ]; then echo "STALE CHECK: $t: $rest"; bad=1; continue; fi
+    for e in $rest; do
+      case $e in
+        /*|*..*) echo "STALE CHECK: $t reads '$e', which is not a path under the repository top"; bad=1; continue ;;
+      esac
+      if [[ "$e" == *"<cell>"* ]]; then
+        read_cells
+        if [ -z "$mk_cells" ]; then echo "STALE CHECK: $t reads '$e', and make list-cells gave no cell"; bad=1; continue; fi
+        for c in $mk_cells; do files+=("${e//<cell>/$c}"); done
+      else files+=("$e"); fi
+    done
+  done < <(awk '
+    NR == 1 && /^#!/ { next }
+    !body && /^#/ {
+      if ($0 ~ /^# *reads:/) { r = $0; sub(/^# *reads:[ \t]*/, "", r)
+        if (r ~ /^[ \t]*$/) print "X empty reads line (line " NR ")"; else print "E", r }
+      next }
+    { body = 1 }
+    body && /^# *reads:/ { print "X reads line below the header comment (line " NR "); it must stand in the header" }' "$t")
+  for f in "${files[@]}"; do
+    n=$((n + 1)); freshness "$f"
+    [ -n "$fmsg" ] && { echo "STALE: $fmsg"; bad=1; }
+  done
+  [ "$bad" = 0 ] && [ "$n" -gt 0 ] && echo "== reads $n build output(s), each up to date: ${files[*]}"
+  return $bad
+}
+
 # ---- 2. tests ----------------------------------------------------------------------------
 tests=()
 if [ ${#names[@]} -eq 0 ]; then
@@ -97,16 +205,25 @@ ran=0
 
 start_test() {
   local name=$1
-  rm -rf "${OUT:?}/$name" "$OUT/$name.out" "$OUT/$name.status"
   mkdir -p "$OUT/$name"
+  mv "$OUT/$name.reads" "$OUT/$name.out"
   (
     t0=$(date +%s)
     TOP=$TOP TEST_NAME=$name TEST_DIR=$TOP/$OUT/$name \
-      timeout -k 30 "$TIMEOUT" bash "tests/t/$name.sh" > "$OUT/$name.out" 2>&1 < /dev/null
+      timeout -k 30 "$TIMEOUT" bash "tests/t/$name.sh" >> "$OUT/$name.out" 2>&1 < /dev/null
     rc=$?
     echo "$rc $(( $(date +%s) - t0 ))" > "$OUT/$name.status"
   ) &
   pid_name[$!]=$name
+}
+
+# report_stale NAME: the test was not run: a build output it reads is not up to date
+report_stale() {
+  local name=$1
+  mv "$OUT/$name.reads" "$OUT/$name.out"
+  failed=$((failed + 1)); hard=1; stale_names+=("$name")
+  echo "FAIL $name 0s (not run: a build output it reads is not up to date; this fails the run, listed in UNMET.md or not)"
+  show_tail "$OUT/$name.out"
 }
 
 report_test() {
@@ -143,7 +260,8 @@ for name in "${tests[@]}"; do
     [ -n "$done_pid" ] && [ -n "${pid_name[$done_pid]:-}" ] || continue
     report_test "${pid_name[$done_pid]}"; unset "pid_name[$done_pid]"
   done
-  start_test "$name"
+  rm -rf "${OUT:?}/$name" "$OUT/$name.out" "$OUT/$name.status"
+  if check_reads "$name" > "$OUT/$name.reads" 2>&1; then start_test "$name"; else report_stale "$name"; fi
 done
 while [ ${#pid_name[@]} -gt 0 ]; do
   done_pid=""
@@ -159,6 +277,7 @@ done
 [ ${#listed_fail[@]} -gt 0 ] && echo "Listed misses (failed, listed in UNMET.md): ${listed_fail[*]}"
 [ ${#listed_pass[@]} -gt 0 ] && echo "Listed in UNMET.md but passed (remove their rows): ${listed_pass[*]}"
 [ ${#hard_names[@]} -gt 0 ] && echo "Unlisted failures (these fail the run): ${hard_names[*]}"
+[ ${#stale_names[@]} -gt 0 ] && echo "Not run, reading build outputs that are not up to date (these fail the run): ${stale_names[*]}"
 if [ "$ran" -eq 0 ]; then
   echo "ERROR: no test ran"
   hard=1

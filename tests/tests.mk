@@ -5,9 +5,11 @@
 #                      char-build   Liberty and Verilog model (char/char.mk)
 #                      block-build  the ORFS block (block/block.mk)
 #                      e-build      device counts, extracted-netlist simulation, kit-cell XOR
-# A target that no .mk file defines yet is an error here, never a skip: build-all names it
-# and fails. A failing target does not stop the others (so that every failure shows), but
-# build-all then fails.
+# build-all stops at the first area that fails, or that no .mk file defines yet (an error
+# here, never a skip): each later area reads the outputs of the ones before it, so it is not
+# run on what an earlier failure left behind. It names the failed area and the areas not
+# run, and fails (tests/run.sh then fails the run; a test that reads an output that is not up
+# to date fails too).
 BUILD_AREAS := cells-build char-build block-build e-build
 
 .PHONY: test build-all
@@ -16,16 +18,18 @@ test:
 	@bash tests/run.sh
 
 build-all: check-kit
-	@rc=0; \
-	for t in $(BUILD_AREAS); do \
+	@set -- $(BUILD_AREAS); \
+	while [ $$# -gt 0 ]; do \
+	  t=$$1; shift; \
 	  probe=$$($(MAKE) --no-print-directory -n $$t 2>&1); prc=$$?; \
 	  if [ $$prc -ne 0 ] && printf '%s\n' "$$probe" | grep -q "No rule to make target '$$t'\."; then \
-	    echo "ERROR: build-all: make target '$$t' is not defined by any .mk file yet" >&2; \
-	    rc=1; continue; \
+	    echo "ERROR: build-all: make target '$$t' is not defined by any .mk file yet; build-all stops; not run: $${*:-(none)}" >&2; \
+	    exit 1; \
 	  fi; \
 	  echo "== build-all: make $$t"; \
 	  if ! $(MAKE) --no-print-directory $$t; then \
-	    echo "ERROR: build-all: make $$t failed" >&2; rc=1; \
+	    echo "ERROR: build-all: make $$t failed; build-all stops; not run: $${*:-(none)}" >&2; \
+	    exit 1; \
 	  fi; \
 	done; \
-	exit $$rc
+	echo "== build-all: every area built: $(BUILD_AREAS)"

@@ -34,10 +34,16 @@ function numlist(key, s, cls,   n, a, i, v) {
   }
   return n
 }
-function axis_class(name, grp) {
-  # index_1 of every table here is a slew; index_2 is a slew only in constraint tables
+function axis_class(name, grp,   t) {
+  # index_1 of every table here is a slew; index_2 is a slew in constraint tables (a
+  # template or table whose name says constraint, in any case, or whose template's
+  # variable_2 is a transition), else a load
   if (name == "index_1") return "time"
-  if (name == "index_2" && (grp ~ /constraint/ || tmpl[path()] ~ /constraint/)) return "time"
+  if (name != "index_2") return "num"
+  if (tolower(grp) ~ /constraint/ || tolower(tmpl[path()]) ~ /constraint/) return "time"
+  t = (path() in tmpl) ? tmpl[path()] : grp
+  sub(/^[^(]*\(/, "", t); sub(/\)$/, "", t)
+  if (var2[t] ~ /transition/) return "time"
   return "num"
 }
 BEGIN { depth = 0; incomment = 0; buf = ""; ok = 1 }
@@ -73,6 +79,7 @@ BEGIN { depth = 0; incomment = 0; buf = ""; ok = 1 }
     name = s; sub(/[ \t]*:.*$/, "", name)
     val = s; sub(/^[^:]*:[ \t]*/, "", val); sub(/[ \t]*;[ \t]*$/, "", val); val = trim(val)
     key = path() "/" name
+    if (name == "variable_2" && (path() in tmpl)) var2[tmpl[path()]] = val
     if (val ~ /^"/) { gsub(/"/, "", val); emit("str", key, val, 1); next }
     if (isnum(val)) { emit(name == "max_transition" ? "time" : "num", key, val + 0, 1); next }
     if (val ~ /^[-+]?[0-9.]/) { emit("bad", key, val, 1); next }

@@ -1,9 +1,19 @@
-# DITAP characterisation: ngspice decks, a pool of ngspice processes, waveform measures.
-# Sourced by char/char.tcl. Tcl 8.6 (coroutines for the process pool).
+# DITAP characterisation: netlist conversion, ngspice sessions, waveform measures.
+# Sourced by char/char.tcl (Tcl 8.6: the benches run as coroutines).
 #
-# One thread per ngspice run (the run folder's .spiceinit sets num_threads=1); at most
-# $pool::max runs at a time. Each run writes its waveform with wrdata; the measures below
-# read it (linear interpolation between the simulator's time points).
+# A session is one ngspice process in pipe mode (`ngspice -p`) on one base deck: the deck
+# holds the cell, its supplies, one PWL source per driven input, DC sources for tied pins and
+# one capacitor per output. Each run of the session sets the sources and loads with
+# `alter`, runs `tran`, writes the waveform with `wrdata` and frees it; so the kit's model
+# library is parsed once per session instead of once per run. A session holds one slot of
+# the pool for its life: at most $pool::max ngspice processes at a time, one thread each
+# (the run folder's .spiceinit sets num_threads=1).
+#
+# Solver settings of every run (stated in the Liberty header): .option reltol=1e-4 trtol=1
+# method=gear; largest time step 50 ps unless a bench gives another. trtol=1 (ngspice's
+# default is 7) keeps the truncation error small where the step is large: on dfpt_tspc_1 at
+# tt a CLK->Q_N delay with the 50 ps largest step was 0.8 % from the one with a 2 ps step
+# (2026-12-17), where the default trtol gave 4 %.
 
 namespace eval ::ditap {}
 namespace eval ::ditap::pool {
@@ -34,14 +44,21 @@ namespace eval ::ditap::sim {
     variable kitdir ""
     variable cellnet ""      ;# simulation copy of the netlist (X-lines)
     variable cellports {}    ;# port order of the .subckt line
-    variable tstops          ;# run folder -> stop time of its deck
-    array set tstops {}
+    variable maxstep 50e-12
+    variable nsess 0
+    variable S;       array set S {}      ;# open sessions: id -> dict
+    # progress: runs done and planned, per key (cell and corner); printed every $pstep runs
+    variable done;    array set done {}
+    variable planned; array set planned {}
+    variable pstep 50
+    variable plabel "char.tcl"
 }
 
 # Convert a CDL or extracted netlist into one ngspice can simulate with the kit's models:
 # the kit's MOS devices are subcircuits, so M-lines become X-lines, and parameter names
 # are written in lower case (W= L= -> w= l=; NF= -> ng=). Continuation lines are joined.
-# Returns the port list of the subcircuit named $cell.
+# Every subcircuit of the file is kept (the kit's CDL holds the whole library). Returns
+# the port list of the subcircuit named $cell.
 proc ::ditap::sim::convert_netlist {src dst cell} {
     set f [open $src r]; set text [read $f]; close $f
     set lines {}
@@ -56,6 +73,7 @@ proc ::ditap::sim::convert_netlist {src dst cell} {
     set out {}
     set ports {}
     set ndev 0
+    set incell 0
     foreach l $lines {
         set t [string trim $l]
         if {$t eq "" || [string index $t 0] eq "*"} { lappend out $l; continue }
@@ -63,12 +81,15 @@ proc ::ditap::sim::convert_netlist {src dst cell} {
         regsub {\s+\$.*$} $t "" t
         set w [regexp -all -inline {\S+} $t]
         set first [string tolower [string index $t 0]]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
-            set ports [lrange $w 2 end]
+        set kw [string tolower [lindex $w 0]]
+        if {$kw eq ".subckt"} {
+            set incell [expr {[lindex $w 1] eq $cell}]
+            if {$incell} { set ports [lrange $w 2 end] }
             lappend out $t
             continue
         }
-        if {[string tolower [lindex $w 0]] eq ".option" || [string tolower [lindex $w 0]] eq ".options"} {
+        if {$kw eq ".ends"} { set incell 0; lappend out $t; continue }
+        if {$kw eq ".option" || $kw eq ".options"} {
             error "netlist $src: '$t' is not handled by the characteriser"
         }
         if {$first eq "m" || $first eq "x"} {
@@ -83,7 +104,7 @@ proc ::ditap::sim::convert_netlist {src dst cell} {
             }
             if {$mi != 5} { error "netlist $src: MOS line without 4 terminals: $t" }
             set model [string tolower [lindex $w $mi]]
-            if {![string match "sg13_lv_*" $model]} { error "netlist $src: device $model is not a 1.2 V core device (the DITAP specification, §2)" }
+            if {$incell && ![string match "sg13_lv_*" $model]} { error "netlist $src: device $model is not a 1.2 V core device (the DITAP specification, §2)" }
             set name [lindex $w 0]
             if {$first eq "m"} { set name "X$name" }
             set params {}
@@ -94,13 +115,13 @@ proc ::ditap::sim::convert_netlist {src dst cell} {
                 lappend params "$k=$v"
             }
             lappend out [join [concat [list $name] [lrange $w 1 4] [list $model] $params] " "]
-            incr ndev
+            if {$incell} { incr ndev }
             continue
         }
         lappend out $t
     }
     if {![llength $ports]} { error "netlist $src: no .subckt $cell line" }
-    if {$ndev == 0} { error "netlist $src: no kit MOS devices found" }
+    if {$ndev == 0} { error "netlist $src: no kit MOS devices found in $cell" }
     set f [open $dst w]
     puts $f "* simulation copy of $src: kit MOS devices as X-lines (written by char/lib/sim.tcl)"
     puts $f [join $out \n]
@@ -108,92 +129,162 @@ proc ::ditap::sim::convert_netlist {src dst cell} {
     return $ports
 }
 
-# PWL text for a full-swing signal. events: list of {t50 slew value}; slew is the 20-80 %
-# time (the kit Liberty's slew thresholds), so the 0-100 % ramp lasts slew/0.6.
-proc ::ditap::sim::pwl {v0 vdd events} {
-    set pts [list 0 [expr {$v0 ? $vdd : 0.0}]]
+# Points of a full-swing PWL waveform: events are {t50 slew value}; the slew is the 20-80 %
+# time (the kit Liberty's slew thresholds), so the 0-100 % ramp lasts slew/0.6. Returns a
+# flat list t v t v ... (seconds, volts).
+proc ::ditap::sim::pwl_points {v0 vdd events} {
+    set pts [list 0.0 [expr {$v0 ? $vdd : 0.0}]]
     set cur $v0
-    foreach e $events {
+    foreach e [lsort -real -index 0 $events] {
         lassign $e t50 slew val
         if {$val == $cur} continue
         set r [expr {$slew / 0.6}]
         set ta [expr {$t50 - $r / 2.0}]
         set tb [expr {$t50 + $r / 2.0}]
-        if {$ta <= [lindex $pts end-1]} { error "pwl: event at $t50 overlaps the previous one" }
+        if {$ta <= [lindex $pts end-1]} { error "pwl: event at $t50 s overlaps the previous one" }
         lappend pts $ta [expr {$cur ? $vdd : 0.0}] $tb [expr {$val ? $vdd : 0.0}]
         set cur $val
     }
-    set s {}
-    foreach {t v} $pts { append s [format " %.6gn %.6g" [expr {$t * 1e9}] $v] }
-    return "PWL($s)"
+    return $pts
 }
 
-# Write one deck. c: corner dict (section vdd temp); opts: dict with keys
-# clk d load tstop title [abstol] [save] [maxstep]. Times in seconds. The transient uses a
-# 5 ps largest step (ngspice 45 stopped with "timestep too small" at some PWL corners
-# with a 2 ps largest step on this cell).
-proc ::ditap::sim::deck {dir c cell opts} {
-    variable kitdir; variable cellnet; variable cellports; variable tstops
+# ---- sessions --------------------------------------------------------------------------
+# spec: dict with
+#   title    one line
+#   drive    list of input pins driven by PWL sources (e.g. {CLK D})
+#   ties     dict pin -> 0|1 (DC sources)
+#   outputs  list of output pins (each gets a capacitor C_<pin> to ground)
+# Node names: the pin name in lower case; supplies vdd and vss (0 V). Sources are named
+# V<pin> (lower case), so i(v<pin>) is the pin's source current; i(vdd) the supply's.
+proc ::ditap::sim::session_open {dir c cell spec} {
+    variable kitdir; variable cellnet; variable cellports; variable nsess
     file mkdir $dir
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1"
     puts $f "osdi $kitdir/libs.tech/ngspice/osdi/psp103.osdi"
     puts $f "osdi $kitdir/libs.tech/ngspice/osdi/psp103_nqs.osdi"
     close $f
+    set vdd [dict get $c vdd]
     set nodes {}
+    set known [concat [dict get $spec drive] [dict keys [dict get $spec ties]] [dict get $spec outputs] {VDD VSS}]
     foreach p $cellports {
-        switch -- [string toupper $p] {
-            VDD { lappend nodes vdd } VSS { lappend nodes vss }
-            default { lappend nodes [string tolower $p] }
-        }
+        set P [string toupper $p]
+        if {[lsearch -exact [string toupper $known] $P] < 0} { error "port $p of $cell is neither driven, tied, an output nor a supply" }
+        lappend nodes [string tolower $p]
     }
-    set d "* [dict get $opts title]\n"
+    set d "* [dict get $spec title]\n"
     append d ".lib $kitdir/libs.tech/ngspice/models/cornerMOSlv.lib [dict get $c section]\n"
     append d ".include $cellnet\n"
     append d ".temp [dict get $c temp]\n"
-    set ot ""
-    if {[dict exists $opts abstol]} { set ot " abstol=[dict get $opts abstol]" }
-    append d ".option reltol=1e-4 method=gear$ot\n"
-    append d "VDD vdd 0 [dict get $c vdd]\nVSS vss 0 0\n"
-    append d "VCLK clk 0 [dict get $opts clk]\n"
-    append d "VD d 0 [dict get $opts d]\n"
-    append d "X1 $nodes $cell\n"
-    append d "CL q_n 0 [dict get $opts load]\n"
-    set ms 5e-12
-    if {[dict exists $opts maxstep]} { set ms [dict get $opts maxstep] }
-    append d [format ".tran %.6gp %.6gn 0 %.6gp\n" [expr {$ms*1e12}] [expr {[dict get $opts tstop]*1e9}] [expr {$ms*1e12}]]
-    set save "v(q_n) v(clk) v(d) i(VDD) i(VCLK) i(VD)"
-    if {[dict exists $opts save]} { set save [dict get $opts save] }
-    append d ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-    append d "wrdata wave.dat $save\nquit 0\n.endc\n.end\n"
-    set f [open [file join $dir deck.sp] w]; puts -nonewline $f $d; close $f
-    set tstops($dir) [dict get $opts tstop]
+    append d ".option reltol=1e-4 trtol=1 method=gear\n"
+    append d "Vvdd vdd 0 $vdd\nVvss vss 0 0\n"
+    foreach p [dict get $spec drive] { append d "V[string tolower $p] [string tolower $p] 0 PWL(0 0 1 0)\n" }
+    dict for {p v} [dict get $spec ties] { append d "V[string tolower $p] [string tolower $p] 0 [expr {$v ? $vdd : 0}]\n" }
+    foreach p [dict get $spec outputs] { append d "C_[string tolower $p] [string tolower $p] 0 1e-15\n" }
+    append d "X1 $nodes $cell\n.end\n"
+    set fd [open [file join $dir deck.sp] w]; puts -nonewline $fd $d; close $fd
+    ::ditap::pool::acquire
+    set ch [open [list |sh -c "cd '$dir' && exec ngspice -p 2>&1"] r+]
+    fconfigure $ch -buffering line -blocking 0
+    set id s[incr nsess]
+    variable S
+    set S($id) [dict create ch $ch dir $dir n 0 spec $spec vdd $vdd]
+    fileevent $ch readable [list [info coroutine]]
+    puts $ch "source deck.sp\nset wr_singlescale\nset wr_vecnames\necho @@END@@ 0"
+    if {[catch {session_wait $id 0} lines]} {
+        session_close $id
+        error "ngspice session in $dir did not start: $lines"
+    }
+    foreach l $lines {
+        if {[regexp -nocase {error|not found|unknown} $l]} { session_close $id; error "ngspice session in $dir: $l" }
+    }
+    return $id
 }
 
-# Run ngspice in $dir (inside a coroutine); returns the waveform dict.
-proc ::ditap::sim::run {dir} {
-    ::ditap::pool::acquire
-    file delete -force [file join $dir wave.dat]
-    set co [info coroutine]
-    set cmd [list sh -c "cd '$dir' && exec ngspice -b deck.sp > ngspice.out 2>&1"]
-    set p [open |$cmd r]
-    fconfigure $p -blocking 0
-    fileevent $p readable [list $co]
+proc ::ditap::sim::session_wait {id n} {
+    variable S
+    set ch [dict get $S($id) ch]
+    set lines {}
     while 1 {
+        while {[gets $ch l] >= 0} {
+            if {$l eq "@@END@@ $n" || [string match "*-> @@END@@ $n" $l] || [string match "@@END@@ $n" [string trim $l]]} { return $lines }
+            lappend lines $l
+        }
+        if {[eof $ch]} { error "ngspice ended: [join [lrange $lines end-5 end] { | }]" }
         yield
-        read $p
-        if {[eof $p]} break
     }
-    fconfigure $p -blocking 1
-    set rc [catch {close $p} err]
+}
+
+proc ::ditap::sim::session_close {id} {
+    variable S
+    if {![info exists S($id)]} return
+    set ch [dict get $S($id) ch]
+    unset S($id)
+    catch {fileevent $ch readable {}}
+    catch {puts $ch "quit"}
+    catch {fconfigure $ch -blocking 1}
+    catch {close $ch}
     ::ditap::pool::release
-    if {$rc} { error "ngspice failed in $dir: $err" }
-    set f [open [file join $dir ngspice.out] r]; set log [read $f]; close $f
-    if {[regexp -line {^.*(aborted|Timestep too small|[Ee]rror).*$} $log line]} { error "ngspice in $dir: $line" }
-    set w [read_wave [file join $dir wave.dat]]
-    variable tstops
-    if {[lindex [dict get $w t] end] < $tstops($dir) - 1e-13} { error "ngspice in $dir stopped at [lindex [dict get $w t] end] s, before [set tstops($dir)] s" }
+}
+
+# One run. set: dict with
+#   pwl    dict pin -> {v0 events} (events as pwl_points takes them)
+#   loads  dict output pin -> capacitance (pF)
+#   tstop  seconds; maxstep (optional, seconds); save (optional list of vectors)
+# Returns the waveform dict (see read_wave). Any ngspice error, a stop before tstop or an
+# unreadable waveform is an error, never a value.
+proc ::ditap::sim::session_run {id set} {
+    variable maxstep; variable S
+    set s $S($id)
+    set ch [dict get $s ch]
+    set vdd [dict get $s vdd]
+    set n [expr {[dict get $s n] + 1}]
+    dict set S($id) n $n
+    set cmd ""
+    dict for {p w} [dict get $set pwl] {
+        lassign $w v0 ev
+        set pts {}
+        foreach x [pwl_points $v0 $vdd $ev] { lappend pts [format %.9g $x] }
+        append cmd "alter @v[string tolower $p]\[pwl\] = \[ [join $pts { }] \]\n"
+    }
+    if {[dict exists $set loads]} {
+        dict for {p cl} [dict get $set loads] { append cmd "alter c_[string tolower $p] = [format %.9g [expr {$cl * 1e-12}]]\n" }
+    }
+    set ms $maxstep
+    if {[dict exists $set maxstep]} { set ms [dict get $set maxstep] }
+    set tstop [dict get $set tstop]
+    append cmd [format "tran %.6g %.9g 0 %.6g\n" $ms $tstop $ms]
+    set save {}
+    foreach p [dict get $s spec outputs] { lappend save "v([string tolower $p])" }
+    foreach p [dict get $s spec drive] { lappend save "v([string tolower $p])" "i(v[string tolower $p])" }
+    lappend save "i(vvdd)"
+    if {[dict exists $set save]} { set save [dict get $set save] }
+    set wf [file join [dict get $s dir] wave$n.dat]
+    file delete -force $wf
+    append cmd "wrdata wave$n.dat [join $save { }]\ndestroy all\necho @@END@@ $n"
+    puts $ch $cmd
+    set lines [session_wait $id $n]
+    foreach l $lines {
+        if {[regexp -nocase {error|timestep too small|aborted|singular|not found} $l]} { error "ngspice in [dict get $s dir], run $n: $l" }
+    }
+    set w [read_wave $wf]
+    file delete -force $wf
+    if {[lindex [dict get $w t] end] < $tstop - 1e-13} { error "ngspice in [dict get $s dir], run $n stopped at [lindex [dict get $w t] end] s, before $tstop s" }
+    progress [dict get $set key]
     return $w
+}
+
+# progress KEY: one more run done for KEY ("cell corner"); a line every $pstep runs and at
+# the last planned one.
+proc ::ditap::sim::progress {key} {
+    variable done; variable planned; variable pstep; variable plabel
+    if {![info exists done($key)]} { set done($key) 0 }
+    incr done($key)
+    set p [expr {[info exists planned($key)] ? $planned($key) : "?"}]
+    if {$done($key) % $pstep == 0 || $done($key) == $p} {
+        puts stdout "$plabel: $key: $done($key) of $p ngspice runs done"
+        flush stdout
+    }
 }
 
 proc ::ditap::sim::read_wave {file} {
@@ -216,20 +307,18 @@ proc ::ditap::sim::read_wave {file} {
     set wave [dict create]
     set i 0
     foreach n $names {
-        switch -glob -- $n {
-            time { dict set wave t $c($i) }
-            v(q_n) { dict set wave qn $c($i) }
-            v(clk) { dict set wave clk $c($i) }
-            v(d) { dict set wave d $c($i) }
-            i(vdd) - vdd#branch { dict set wave ivdd $c($i) }
-            i(vclk) - vclk#branch { dict set wave iclk $c($i) }
-            i(vd) - vd#branch { dict set wave id $c($i) }
+        if {$n eq "time"} {
+            dict set wave t $c($i)
+        } elseif {[regexp {^v\((.*)\)$} $n -> x]} {
+            dict set wave v:$x $c($i)
+        } elseif {[regexp {^i\(v(.*)\)$} $n -> x] || [regexp {^v(.*)#branch$} $n -> x]} {
+            dict set wave i:$x $c($i)
+        } else {
+            error "$file: unknown column $n"
         }
         incr i
     }
-    foreach k {t qn} {
-        if {![dict exists $wave $k]} { error "$file: no column for $k (header: $head)" }
-    }
+    if {![dict exists $wave t]} { error "$file: no time column (header: $head)" }
     set t [dict get $wave t]
     if {[llength $t] < 10} { error "$file: too few points" }
     foreach k [dict keys $wave] {
@@ -313,10 +402,11 @@ proc ::ditap::sim::integ {t v t0 t1} {
     return $s
 }
 
-# greatest (which = max) or least (which = min) sample of v over [t0, t1], the value at t0
-# included
+# greatest (which = max) or least (which = min) sample of v over [t0, t1], the values at
+# t0 and t1 included
 proc ::ditap::sim::vext {t v t0 t1 which} {
     set m [at $t $v $t0]
+    set m [expr "$which\($m, [at $t $v $t1]\)"]
     set n [llength $t]
     for {set i [idx $t $t0]} {$i < $n} {incr i} {
         if {[lindex $t $i] > $t1} break

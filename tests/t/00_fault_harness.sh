@@ -3,8 +3,12 @@
 # TEST_DIR: a Makefile whose `check` target prints the verdict line that a file `mode`
 # selects, and patches that change `mode`. Every way the harness must refuse is planted:
 # a wrong verdict, a FAIL for another reason than the fault's (a crash, a missing file),
-# no verdict line, an exit status that disagrees with the verdict, a patch that does not
-# say it is a deliberate test bug, a patch that does not apply, and one that changes nothing.
+# no verdict line, an exit status that disagrees with the verdict, a FAIL case with no
+# reason that names the fault, a patch that does not say it is a deliberate test bug, a
+# patch that does not apply, and one that changes nothing.
+# Then the fault patches of tests/patches/faults/ must be the ones that their generator,
+# tests/cases/faults/regen.py, writes from the current sources (run here with --out into
+# this test's folder): a patch not made again after a change of the files it touches fails.
 set -u
 REAL_TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$REAL_TOP/build/tests/00_fault_harness}
@@ -51,6 +55,7 @@ expect_ok  check_case c-mism     "$TEST_DIR/mismatch.patch" FAIL "netlists don't
 expect_bad "expected PASS" check_case c-mism-p   "$TEST_DIR/mismatch.patch" PASS ""                     LVS toy make check
 expect_bad "expected FAIL matching" check_case c-mism-re  "$TEST_DIR/mismatch.patch" FAIL 'M1\.b:'               LVS toy make check
 expect_bad "expected FAIL matching" check_case c-crash    "$TEST_DIR/crash.patch"    FAIL "netlists don't match" LVS toy make check
+expect_bad "needs a REASON_RE" check_case c-noreason "$TEST_DIR/mismatch.patch" FAIL ""                     LVS toy make check
 expect_bad "printed no" check_case c-silent   "$TEST_DIR/silent.patch"   FAIL "netlists don't match" LVS toy make check
 expect_bad "exited 0" check_case c-liar     "$TEST_DIR/liar.patch"     FAIL "netlists don't match" LVS toy make check
 expect_bad "printed no" check_case c-other    "$TEST_DIR/otherpass.patch" PASS ""                    LVS toy make check
@@ -67,5 +72,21 @@ for p in "$REAL_TOP"/tests/patches/*/*.patch; do
   else echo "FAIL: ${p#$REAL_TOP/} does not say in its first lines that it is a deliberate test bug"; own_fails=$((own_fails + 1)); fi
 done
 [ "$npatch" -gt 0 ] || { echo "FAIL: no patch found under tests/patches/"; own_fails=$((own_fails + 1)); }
+
+# The fault patches are the generator's output for the current sources.
+RG=$TEST_DIR/regen; rm -rf "$RG"; mkdir -p "$RG"
+if python3 "$REAL_TOP/tests/cases/faults/regen.py" --out "$RG" > "$TEST_DIR/regen.out" 2>&1; then
+  for p in "$RG"/*.patch "$REAL_TOP"/tests/patches/faults/*.patch; do
+    [ -f "$p" ] || continue; b=$(basename "$p")
+    if [ ! -f "$RG/$b" ]; then echo "FAIL: tests/patches/faults/$b is not written by tests/cases/faults/regen.py"; own_fails=$((own_fails + 1))
+    elif [ ! -f "$REAL_TOP/tests/patches/faults/$b" ]; then echo "FAIL: regen.py writes $b, which tests/patches/faults/ lacks"; own_fails=$((own_fails + 1))
+    elif [ "$p" = "$RG/$b" ]; then
+      if cmp -s "$RG/$b" "$REAL_TOP/tests/patches/faults/$b"; then echo "ok: tests/patches/faults/$b is the one regen.py writes from the current sources"
+      else echo "FAIL: tests/patches/faults/$b differs from the one regen.py writes from the current sources (run python3 tests/cases/faults/regen.py): $(diff "$REAL_TOP/tests/patches/faults/$b" "$RG/$b" | grep '^[<>]' | head -n 2 | tr '\n' ' ')"; own_fails=$((own_fails + 1)); fi
+    fi
+  done
+else
+  echo "FAIL: tests/cases/faults/regen.py failed: $(tail -n 1 "$TEST_DIR/regen.out")"; own_fails=$((own_fails + 1))
+fi
 fails=$own_fails
 finish 00_fault_harness

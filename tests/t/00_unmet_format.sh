@@ -122,7 +122,7 @@ grep -q '^## Failing test cases' "$base" || { bad "UNMET.md has no '## Failing t
 some_test=$(ls tests/t/*.sh | head -n 1 | xargs -n1 basename | sed 's/\.sh$//')
 with_row() { sed "/^## Failing test cases/a $1" "$base"; }
 printf '%s\n' "- something without an id: reason" > "$base.noid"; cat "$base" "$base.noid" > "$g/noid.md"
-with_row '- C13 dfpt_tspc_1: a check id that the specification does not have' > "$g/c13.md"
+with_row '- C14 dfpt_tspc_1: a check id that the specification does not have' > "$g/c14.md"
 with_row '- F12 dfpt_tspc_1: a figure id that the specification does not have' > "$g/f12.md"
 sed '0,/^## §/{s/^## §\([0-9]*\).*/&\n- §15 nowhere: a section that the specification does not have/}' "$base" > "$g/s15.md"
 sed '0,/^## §/{s/^## §.*/&\n- C1 dfpt_tspc_1:/}' "$base" > "$g/noreason.md"
@@ -137,7 +137,7 @@ while IFS='|' read -r c why; do
   refuse "$c" "$g/$c.md" "$why"
 done <<'CASES'
 noid|names no spec id or test
-c13|C13 is not an id
+c14|C14 is not an id
 f12|F12 is not an id
 s15|§15 is not a section
 noreason|no ': reason'

@@ -7,11 +7,14 @@
 # run: the verdict line removed FAIL; a "Netlists don't match" line FAIL; a pin missing from
 # the extracted top subcircuit FAIL; the log removed FAIL. lvs_ctx.py without a Verilog
 # model FAIL; lvs.sh on a GDS that does not exist FAIL. (Damaged designs: faults D2, D3, D4,
-# D7 and D8 in tests/t/90_fault_*.sh.)
+# D7 and D8 in tests/t/90_fault_*.sh.) Each FAIL case counts only when its verdict names the
+# planted fault (expect_fail, tests/cases/expect_fail.sh).
+# reads: build/<cell>/<cell>.gds
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}; cd "$TOP"
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/10_cell_c3_lvs}; mkdir -p "$TEST_DIR"
 . tests/cases/cell/lib.sh
+. tests/cases/expect_fail.sh
 names=()
 for c in $(cells); do
   expect_bg "${c}_lvs" PASS signoff/lvs.sh "build/$c/$c.gds" "cells/$c/$c.cdl" "$c" "$TEST_DIR/run_$c"
@@ -29,17 +32,18 @@ run=$TEST_DIR/run_$c
 [ -f "$run/$c.log" ] || { echo "FAIL: no LVS log of $c to plant cases in"; exit 1; }
 mk() { rm -rf "$TEST_DIR/p_$1"; cp -r "$run" "$TEST_DIR/p_$1"; echo "$TEST_DIR/p_$1"; }
 d=$(mk noverdict); sed -i '/Congratulations! Netlists match./d' "$d/$c.log"
-expect verdict_line_removed FAIL $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
+expect_fail verdict_line_removed "LVS FAIL $c: no verdict line in the LVS log" $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
 d=$(mk mismatch); echo "ERROR : Netlists don't match" >> "$d/$c.log"
-expect mismatch_line FAIL $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
+expect_fail mismatch_line "LVS FAIL $c: netlists don't match" $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
 d=$(mk pin); sed -i -E "s/^(\.SUBCKT $c .*) D( |$)/\1\2/" "$d/${c}_extracted.cir"
 grep -q "^.SUBCKT $c .* D\b" "$d/${c}_extracted.cir" && { echo "FAIL: could not remove pin D from the copy"; fails=$((fails+1)); }
-expect pin_missing FAIL $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
+expect_fail pin_missing "LVS FAIL $c: pins not found in the layout: D\$" $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
 d=$(mk nolog); rm -f "$d/$c.log"
-expect log_removed FAIL $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
+expect_fail log_removed "LVS FAIL $c: no LVS log" $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
 mkdir -p "$TEST_DIR/nomodel"
 if $PY signoff/lvs_ctx.py "build/$c/$c.gds" "$c" "cells/$c/$c.cdl" "$TEST_DIR/none.v" "$TEST_DIR/nomodel" > "$TEST_DIR/nomodel.out" 2>&1; then
   echo "FAIL: lvs_ctx.py ran without a Verilog model"; fails=$((fails+1))
-else echo "ok: lvs_ctx.py without a Verilog model fails: $(tail -1 "$TEST_DIR/nomodel.out")"; fi
-expect no_gds FAIL signoff/lvs.sh "$TEST_DIR/none.gds" "cells/$c/$c.cdl" "$c" "$TEST_DIR/run_none"
+elif grep -q 'ERROR: cannot read the Verilog model' "$TEST_DIR/nomodel.out"; then echo "ok: lvs_ctx.py without a Verilog model fails: $(tail -1 "$TEST_DIR/nomodel.out")"
+else echo "FAIL: lvs_ctx.py without a Verilog model fails for another reason: $(tail -1 "$TEST_DIR/nomodel.out")"; fails=$((fails+1)); fi
+expect_fail no_gds "LVS FAIL $c: no file .*/none\.gds" signoff/lvs.sh "$TEST_DIR/none.gds" "cells/$c/$c.cdl" "$c" "$TEST_DIR/run_none"
 finish

@@ -5,19 +5,23 @@
 # regenerated LEF lies on the Metal1 island that carries the pin's label in the cell's GDS.
 # Cases: the real files PASS (both checks, every cell); a copy with one pin rectangle moved
 # 0.005 um FAIL (both checks); a copy with a pin moved onto another net's metal FAIL (pins);
-# the committed LEF removed FAIL; cut short FAIL.
+# the committed LEF removed FAIL; cut short FAIL. Each FAIL case counts only when its
+# verdict names the planted fault (the moved pin and its rectangle, the missing file, the
+# cut: expect_fail, tests/cases/expect_fail.sh).
+# reads: build/views/ditap.lef build/<cell>/<cell>.gds
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}; cd "$TOP"
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/10_cell_c7_lef}; mkdir -p "$TEST_DIR"
 . tests/cases/cell/lib.sh
+. tests/cases/expect_fail.sh
 reg=build/views/ditap.lef
 expect equal PASS $PY signoff/lef_check.py compare views/lef/ditap.lef "$reg"
 for c in $(cells); do
   expect "${c}_pins" PASS $PY signoff/lef_check.py pins "$reg" "build/$c/$c.gds"
 done
 c=$(cells | awk '{print $1}')
-# the first RECT of the first signal pin, moved 0.005 um up
-$PY - "$reg" "$TEST_DIR/moved.lef" "$TEST_DIR/other.lef" <<'PY'
+# the first RECT of the first signal pin, moved 0.005 um up (prints the pin and the new RECT)
+read -r pin rect < <($PY - "$reg" "$TEST_DIR/moved.lef" "$TEST_DIR/other.lef" <<'PY'
 import re, sys
 src, moved, other = sys.argv[1:]
 t = open(src).read()
@@ -27,16 +31,19 @@ if not m:
 x1, y1, x2, y2 = (float(v) for v in m.group(3, 4, 5, 6))
 new = "RECT %.3f %.3f %.3f %.3f ;" % (x1, y1 + 0.005, x2, y2 + 0.005)
 open(moved, "w").write(t[:m.start(3) - 5] + new + t[m.end(6) + 2:])
+print(m.group(1), new[5:-2])
 # other: the same pin's first RECT replaced by the VDD rail rectangle (another net's metal)
 r = re.search(r"PIN VDD.*?RECT ([-\d.]+ [-\d.]+ [-\d.]+ [-\d.]+) ;", t, re.S)
 open(other, "w").write(t[:m.start(3) - 5] + "RECT %s ;" % r.group(1) + t[m.end(6) + 2:])
 PY
-[ -s "$TEST_DIR/moved.lef" ] || { echo "FAIL: could not plant the moved pin"; exit 1; }
-expect moved_compare FAIL $PY signoff/lef_check.py compare "$TEST_DIR/moved.lef" "$reg"
-expect moved_pins FAIL $PY signoff/lef_check.py pins "$TEST_DIR/moved.lef" "build/$c/$c.gds"
-expect other_net_pins FAIL $PY signoff/lef_check.py pins "$TEST_DIR/other.lef" "build/$c/$c.gds"
-expect committed_removed FAIL $PY signoff/lef_check.py compare "$TEST_DIR/none.lef" "$reg"
+)
+[ -s "$TEST_DIR/moved.lef" ] && [ -n "${rect:-}" ] || { echo "FAIL: could not plant the moved pin"; exit 1; }
+R=$(re_quote "$rect")
+expect_fail moved_compare "LEF FAIL compare: differ at line [0-9]+: 'RECT $R ;'" $PY signoff/lef_check.py compare "$TEST_DIR/moved.lef" "$reg"
+expect_fail moved_pins "LEF FAIL pins: $c: pin $pin RECT $R is off its shape" $PY signoff/lef_check.py pins "$TEST_DIR/moved.lef" "build/$c/$c.gds"
+expect_fail other_net_pins "LEF FAIL pins: $c: pin $pin " $PY signoff/lef_check.py pins "$TEST_DIR/other.lef" "build/$c/$c.gds"
+expect_fail committed_removed "LEF FAIL compare: cannot read: .*none\.lef" $PY signoff/lef_check.py compare "$TEST_DIR/none.lef" "$reg"
 head -c 600 views/lef/ditap.lef > "$TEST_DIR/cut.lef"
-expect committed_cut FAIL $PY signoff/lef_check.py compare "$TEST_DIR/cut.lef" "$reg"
-expect cut_pins FAIL $PY signoff/lef_check.py pins "$TEST_DIR/cut.lef" "build/$c/$c.gds"
+expect_fail committed_cut "LEF FAIL compare: a LEF has no END LIBRARY \(cut short\)" $PY signoff/lef_check.py compare "$TEST_DIR/cut.lef" "$reg"
+expect_fail cut_pins "LEF FAIL pins: " $PY signoff/lef_check.py pins "$TEST_DIR/cut.lef" "build/$c/$c.gds"
 finish

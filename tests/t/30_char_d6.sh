@@ -1,9 +1,14 @@
 #!/usr/bin/env bash
 # Fault D6 (the DITAP specification, §11): a Liberty delay halved. The patch
-# tests/patches/char/d6_liberty_delay_halved.patch halves cell_rise at the second table
+# tests/patches/char/d6_liberty_delay_halved.patch halves cell_rise[2][2], a C10 table
 # point of dfpt_tspc_1 in a copy of views/lib. The Liberty checks must fail on the patched
 # copy and pass on the undamaged copy: C8 (char/check/libcmp.sh against build/lib) and C10
 # (char/check/indep_cmp.sh against an independent simulation of the arc).
+# The halved figure is read from the copies, not from the patch: exactly one figure of the
+# copy differs from views/lib, and it is a value of the cell_rise table of the rising_edge
+# arc of Q_N (found by tabkey, whatever the table's template and size), halved. Each check
+# must fail naming that value (expect_fail, tests/cases/char/lib.sh).
+# reads: build/lib/ditap_typ_1p20V_25C.lib build/dfpt_tspc_1/dfpt_tspc_1.pex.spice
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_d6}
@@ -20,17 +25,31 @@ if ! patch -p1 -d "$TEST_DIR/damaged" --forward --batch --fuzz=0 --no-backup-if-
   bad "the patch does not apply to views/lib: $(tail -n 1 "$TEST_DIR/patch.out")"; finish 30_char_d6
 fi
 cmp -s "$TEST_DIR/damaged/views/lib/$TT" "views/lib/$TT" && bad "the patch changed nothing"
-k='pin(Q_N)/timing#1/cell_rise(ditap_delay_3x3)/values[2][2]'
-a=$(libval "views/lib/$TT" "$k"); b=$(libval "$TEST_DIR/damaged/views/lib/$TT" "$k")
-awk -v a="$a" -v b="$b" 'BEGIN { d = b - a / 2; exit !(d < 1e-6 && d > -1e-6) }' && ok "the patch halves cell_rise[2][2]: $a -> $b" || bad "cell_rise[2][2] $a -> $b is not halved"
+# the one figure that differs, and the cell_rise table it must belong to
+tab=$(tabkey "views/lib/$TT" dfpt_tspc_1 Q_N rising_edge cell_rise 1 1) || bad "no cell_rise table of the rising_edge arc of Q_N in views/lib/$TT"
+tab=${tab%/values*}
+diffs=$(join -t $'\t' -j 1 -o 0,1.2,2.2 \
+  <(awk -f "$FLAT" "views/lib/$TT" | awk -F'\t' '{ print $2 "\t" $3 }' | LC_ALL=C sort -t $'\t' -k1,1) \
+  <(awk -f "$FLAT" "$TEST_DIR/damaged/views/lib/$TT" | awk -F'\t' '{ print $2 "\t" $3 }' | LC_ALL=C sort -t $'\t' -k1,1) | awk -F'\t' '$2 != $3')
+n=$(printf '%s' "$diffs" | grep -c .)
+IFS=$'\t' read -r k a b <<< "$diffs"
+k=${k#library(*)/}
+if [ "$n" != 1 ]; then bad "the patch changes $n figures, not one: $(printf '%s' "$diffs" | cut -f1 | tr '\n' ' ')"
+elif [ "${k%/values\[*}" != "$tab" ]; then bad "the patch changes $k, not a value of $tab"
+elif awk -v a="$a" -v b="$b" 'BEGIN { d = b - a / 2; exit !(d < 1e-6 && d > -1e-6) }'; then ok "the patch halves $k: $a -> $b"
+else bad "$k $a -> $b is not halved"; fi
+[ "$fails" -eq 0 ] || finish 30_char_d6
+ij=${k##*/values}   # [i][j]
+KRE=$(re_quote "$k")
 
 expect pass c8_clean char/check/libcmp.sh -dir "$TEST_DIR/clean/views/lib" build/lib
-expect fail c8_damaged char/check/libcmp.sh -dir "$TEST_DIR/damaged/views/lib" build/lib
-grep -q 'cell_rise(ditap_delay_3x3)/values\[2\]\[2\]' "$TEST_DIR/c8_damaged.out" && ok "C8 names the halved figure" || bad "C8 does not name cell_rise values[2][2]"
+expect_fail c8_damaged "out of tolerance: library\(${TT%.lib}\)/$KRE committed $(re_quote "$b") " char/check/libcmp.sh -dir "$TEST_DIR/damaged/views/lib" build/lib
 
 if bash char/check/indep.sh build/dfpt_tspc_1/dfpt_tspc_1.pex.spice dfpt_tspc_1 tt "views/lib/$TT" "$SPEC" "$TEST_DIR/sim" arcs > "$TEST_DIR/sim.out" 2>&1; then
   expect pass c10_clean bash char/check/indep_cmp.sh "$TEST_DIR/sim/sim.txt" "$TEST_DIR/clean/views/lib/$TT" dfpt_tspc_1 c10
-  expect fail c10_damaged bash char/check/indep_cmp.sh "$TEST_DIR/sim/sim.txt" "$TEST_DIR/damaged/views/lib/$TT" dfpt_tspc_1 c10
+  # C10 must name the halved point (a point that C10 does not compare is not caught)
+  expect_fail c10_damaged "FAIL cell_rise$(re_quote "$ij"): Liberty $(re_quote "$b")," \
+    bash char/check/indep_cmp.sh "$TEST_DIR/sim/sim.txt" "$TEST_DIR/damaged/views/lib/$TT" dfpt_tspc_1 c10
 else
   bad "independent simulation failed: $(tail -n 1 "$TEST_DIR/sim.out")"
 fi

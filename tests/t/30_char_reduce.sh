@@ -3,10 +3,15 @@
 # (the DITAP developers' rules, "Checks that mean something"): ::ditap::util::greatest and least, the
 # waveform extremes ::ditap::sim::vmax and vmin, the
 # fixed-count bisection (the least passing value for setup/hold, the greatest passing
-# value for the CLK slew limit), and the Liberty writer's capacitance entries from a
+# value for the CLK slew limit), the reductions of ::ditap::flop::assemble on synthetic
+# bench results (the greatest delay, transition and energy over the data histories, the
+# greatest clock pin energy per state, the pin capacitance ranges, the lesser of the clock
+# slew limit and the greatest slew, a failed capture in and beyond the limit:
+# tests/cases/char/assemble_unit.tcl), and the Liberty writer's capacitance entries from a
 # results file whose two states are given in both orders: rise/fall_capacitance must be
 # the greater state, *_capacitance_range (least, greatest), capacitance the greater of
 # rise and fall, Q_N min/max_capacitance the least/greatest load.
+# reads: build/char/pex/tt/dfpt_tspc_1.res build/dfpt_tspc_1/dfpt_tspc_1.lef
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_reduce}
@@ -54,14 +59,33 @@ TCL
 echo "$out"
 echo "$out" | grep -q "unit: .* 0 failed" || bad "unit tests of char/lib/util.tcl: $(echo "$out" | grep -c FAIL) failed"
 
+# the reductions of the results (::ditap::flop::assemble) on synthetic bench results, both orders
+out=$(tclsh tests/cases/char/assemble_unit.tcl 2>&1)
+echo "$out"
+echo "$out" | grep -q "^unit: .* 0 failed" || bad "assemble: $(echo "$out" | grep -c '^FAIL') failed: $(echo "$out" | grep '^FAIL' | head -n 3 | tr '\n' ' ')"
+
 # the writer on a results file with unequal states in both orders
 res=build/char/pex/tt/dfpt_tspc_1.res
 [ -f "$res" ] || { bad "no results file $res (make char-build)"; finish 30_char_reduce; }
 [ -f build/dfpt_tspc_1/dfpt_tspc_1.lef ] || { bad "no LEF (make lef)"; finish 30_char_reduce; }
+# the planting script writes only its second argument, a copy under TEST_DIR
+cat > "$TEST_DIR/plant_states.tcl" <<'TCL'
+lassign $argv in out a b
+if {[file normalize $out] eq [file normalize $in]} { error "the copy would overwrite the results file" }
+set f [open $in]; set lines [split [read $f] \n]; close $f
+set o [open $out w]
+foreach l $lines {
+    if {[llength $l] == 2 && [lindex $l 0] eq "clk_cap"} { set v [lindex $l 1]; dict set v rise $a; set l [list clk_cap $v] }
+    if {[llength $l] == 2 && [lindex $l 0] eq "d_cap"} { set v [lindex $l 1]; dict set v fall $b; set l [list d_cap $v] }
+    puts $o $l
+}
+close $o
+TCL
 for order in ab ba; do
   d=$TEST_DIR/res_$order; mkdir -p "$d/tt"
   if [ $order = ab ]; then a="0.002 0.003"; b="0.004 0.006"; else a="0.003 0.002"; b="0.006 0.004"; fi
-  awk -v a="$a" -v b="$b" '$1 == "clk_cap_rise" { print "clk_cap_rise {" a "}"; next } $1 == "d_cap_fall" { print "d_cap_fall {" b "}"; next } { print }' "$res" > "$d/tt/dfpt_tspc_1.res"
+  if ! tclsh "$TEST_DIR/plant_states.tcl" "$res" "$d/tt/dfpt_tspc_1.res" "$a" "$b" > "$d/plant.out" 2>&1
+  then bad "cannot plant the states ($order): $(tail -n 1 "$d/plant.out")"; continue; fi
   if ! tclsh char/liberty.tcl -corner tt -resdir "$d" -cells dfpt_tspc_1 -lefdir build -kitdir "$PDK_ROOT/ihp-sg13g2" -out "$d/x.lib" > "$d/writer.out" 2>&1; then
     bad "writer failed ($order): $(tail -n 1 "$d/writer.out")"; continue
   fi
@@ -74,7 +98,8 @@ for order in ab ba; do
   chk "${D}fall_capacitance_range[1]" 0.004
   chk "${D}fall_capacitance_range[2]" 0.006
   fcl=$(libval "$d/x.lib" "${C}fall_capacitance"); chk "${C}capacitance" "$(awk -v a="$fcl" 'BEGIN { print (a > 0.003) ? a : 0.003 }')"
-  chk "cell(dfpt_tspc_1)/pin(Q_N)/max_capacitance" "$(awk '$1 == "loads" { gsub(/[{}]/, ""); m = $2; for (i = 2; i <= NF; i++) if ($i > m) m = $i; print m }' "$res")"
-  chk "cell(dfpt_tspc_1)/pin(Q_N)/min_capacitance" "$(awk '$1 == "loads" { gsub(/[{}]/, ""); m = $2; for (i = 2; i <= NF; i++) if ($i < m) m = $i; print m }' "$res")"
+  loads=$(sed -nE 's/^grid .*loads \{([^}]*)\}.*/\1/p' "$res")
+  chk "cell(dfpt_tspc_1)/pin(Q_N)/max_capacitance" "$(echo $loads | awk '{ m = $1; for (i = 1; i <= NF; i++) if ($i > m) m = $i; print m }')"
+  chk "cell(dfpt_tspc_1)/pin(Q_N)/min_capacitance" "$(echo $loads | awk '{ m = $1; for (i = 1; i <= NF; i++) if ($i < m) m = $i; print m }')"
 done
 finish 30_char_reduce

@@ -2,6 +2,7 @@
 # OpenSTA reads each committed and each regenerated Liberty file of the library and finds
 # dfpt_tspc_1 with its CLK->Q_N arc and its setup and hold checks on D (part of check C6 of
 # the DITAP specification, §10, for the characterisation's files). A cut copy must fail.
+# reads: build/lib/ditap_typ_1p20V_25C.lib build/lib/ditap_slow_1p08V_125C.lib build/lib/ditap_fast_1p32V_m40C.lib
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_sta}

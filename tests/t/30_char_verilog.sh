@@ -5,6 +5,7 @@
 # changes on the falling edge or on D alone, and the CLK->Q_N delays are the specify
 # values. The module's ports are the CDL .SUBCKT ports without the supplies, in order.
 # A planted view with Q_N not inverted, and one that captures on the falling edge, fail.
+# reads: build/verilog/ditap.v
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_verilog}

@@ -5,7 +5,7 @@
 # VDD and temperature must be the specification's, and C4's corners tt and ss (§10 C4) must
 # both be there. Damaged copies must be refused: the ss VDD changed and the tt section changed
 # in the corner table, ss dropped from the C4 list, the corner table missing, and a
-# specification without §2.
+# specification without §2; each refusal must name its planted fault.
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1
@@ -54,8 +54,10 @@ tclsh "$D/check.tcl" "$SPEC" $C4C $TAB > "$D/real.out" 2>&1; rc=$?
 cat "$D/real.out"
 [ $rc -eq 0 ] && grep -q '^C4 CORNERS PASS' "$D/real.out" || bad "the C4 corners differ from §2"
 
-planted() {  # NAME SED-EXPR WHICH(corners|table|spec): a damaged copy must be refused
-  local name=$1 expr=$2 which=$3 c=$C4C t=$TAB s=$SPEC src copy
+planted() {  # NAME SED-EXPR WHICH(corners|table|spec) REGEX: a damaged copy must be refused,
+             # its "C4 CORNERS FAIL" line matching REGEX (naming the planted fault)
+  local name=$1 expr=$2 which=$3 re=$4 c=$C4C t=$TAB s=$SPEC src copy
+  [ -n "$re" ] || { bad "$name: bad case: no REGEX names the planted fault"; return; }
   case $which in
     corners) src=$C4C;  c=$D/$name.tcl; copy=$c ;;
     table)   src=$TAB;  t=$D/$name.txt; copy=$t ;;
@@ -64,14 +66,16 @@ planted() {  # NAME SED-EXPR WHICH(corners|table|spec): a damaged copy must be r
   sed "$expr" "$src" > "$copy"
   cmp -s "$copy" "$src" && { bad "$name: the copy is unchanged"; return; }
   if tclsh "$D/check.tcl" "$s" "$c" "$t" > "$D/$name.out" 2>&1; then bad "$name: accepted"; cat "$D/$name.out"
-  else echo "ok: $name refused: $(tail -n 1 "$D/$name.out")"; fi
+  elif grep '^C4 CORNERS FAIL' "$D/$name.out" | grep -qE -- "$re"; then echo "ok: $name refused: $(tail -n 1 "$D/$name.out")"
+  else bad "$name: refused for another reason than /$re/"; cat "$D/$name.out"; fi
 }
-planted ss_vdd_changed 's/^\(ss .* mos_ss *\)1\.08 /\11.10 /' table
-planted tt_section_changed 's/^\(tt .*\) mos_tt / \1 mos_ff /' table
-planted ss_dropped 's/^set ::c4_periods {tt 2.0e-9 ss 3.0e-9}$/set ::c4_periods {tt 2.0e-9}/' corners
-planted spec_without_s2 's/^## §2 /## §2x /' spec
+planted ss_vdd_changed 's/^\(ss .* mos_ss *\)1\.08 /\11.10 /' table 'ss: VDD 1\.10, §2 says 1\.08$'
+planted tt_section_changed 's/^\(tt .*\) mos_tt / \1 mos_ff /' table 'tt: section mos_ff, §2 says mos_tt$'
+planted ss_dropped 's/^set ::c4_periods {tt 2.0e-9 ss 3.0e-9}$/set ::c4_periods {tt 2.0e-9}/' corners 'corner ss of §10 C4 is not a C4 corner'
+planted spec_without_s2 's/^## §2 /## §2x /' spec 'no corner rows found in §2'
 if tclsh "$D/check.tcl" "$SPEC" $C4C "$D/absent.txt" > "$D/table_missing.out" 2>&1; then bad "table_missing: accepted"
-else echo "ok: table_missing refused: $(tail -n 1 "$D/table_missing.out")"; fi
+elif grep -qE "^C4 CORNERS FAIL: .*corner table '.*/absent\.txt' not found" "$D/table_missing.out"; then echo "ok: table_missing refused: $(tail -n 1 "$D/table_missing.out")"
+else bad "table_missing: refused for another reason than the missing corner table"; cat "$D/table_missing.out"; fi
 
 echo "40_c4_corners: $fails failed checks"
 [ "$fails" -eq 0 ]

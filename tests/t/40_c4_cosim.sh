@@ -19,7 +19,9 @@
 # is dropped; a capacitor line with any other extra token (a bare '**FLOATING' too), ports
 # out of the CDL order, an extra port other than a substrate port, an unparsed device line
 # and a netlist without devices are refused; the .spiceinit sets one thread and loads the
-# two PSP OSDI files.
+# two PSP OSDI files. A failing or refused case counts only when its "C4 FAIL" line (or the
+# deck writer's message) names the planted fault.
+# reads: build/<cell>/<cell>.pex.spice build/e/c4/<cell>.txt
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1
@@ -29,24 +31,26 @@ mkdir -p "$D"
 CMP=signoff/cosim/compare.tcl
 C4=signoff/cosim/c4.sh
 
-verdict() {  # NAME EXPECT(pass|fail) OUTFILE RC
-  local name=$1 want=$2 out=$3 rc=$4
+verdict() {  # NAME EXPECT(pass|fail) OUTFILE RC [REGEX]: a fail needs a "C4 FAIL" line that
+             # matches REGEX (names the planted fault)
+  local name=$1 want=$2 out=$3 rc=$4 re=${5:-}
+  if [ "$want" = fail ] && [ -z "$re" ]; then bad "$name: bad case: no REGEX names the planted fault"; return; fi
   if [ "$want" = pass ] && [ "$rc" -eq 0 ] && grep -q '^C4 PASS' "$out" && ! grep -q '^C4 FAIL' "$out"; then
     ok "$name passes"
-  elif [ "$want" = fail ] && [ "$rc" -ne 0 ] && grep -q '^C4 FAIL' "$out" && ! grep -q '^C4 PASS' "$out"; then
+  elif [ "$want" = fail ] && [ "$rc" -ne 0 ] && grep '^C4 FAIL' "$out" | grep -qE -- "$re" && ! grep -q '^C4 PASS' "$out"; then
     ok "$name fails: $(grep '^C4 FAIL' "$out")"
   else
     bad "$name: expected $want, got exit $rc"; sed 's/^/    /' "$out"
   fi
 }
-judge() {  # NAME EXPECT RUNDIR: the comparer on a run folder
+judge() {  # NAME EXPECT RUNDIR [REGEX]: the comparer on a run folder
   tclsh $CMP "$3" > "$D/$1.out" 2>&1
-  verdict "$1" "$2" "$D/$1.out" $?
+  verdict "$1" "$2" "$D/$1.out" $? "${4:-}"
 }
-c4run() {  # NAME EXPECT CELL NETLIST MODEL [PATH]: a full C4 run into this test's folder
+c4run() {  # NAME EXPECT CELL NETLIST MODEL [REGEX]: a full C4 run into this test's folder
   local name=$1 want=$2 cell=$3 net=$4 model=$5
   bash $C4 "$cell" "$net" "$model" "$D/$name" "cells/$cell/$cell.cdl" > "$D/$name.out" 2>&1
-  verdict "$name" "$want" "$D/$name.out" $?
+  verdict "$name" "$want" "$D/$name.out" $? "${6:-}"
 }
 clean() {  # OUTFILE CORNER: that corner's line shows no failed sample
   grep -qE "^C4 $2: [0-9]+ samples compared, 0 differ, 0 undecided" "$1" || { bad "$(basename "$1"): corner $2 not clean"; sed 's/^/    /' "$1"; }
@@ -74,16 +78,16 @@ tree=$D/tree
 rm -rf "$tree"; mkdir -p "$tree/cells/$c"
 cp "$MODEL" "$tree/cells/$c/" || bad "no model $MODEL to copy"
 if fault_apply "$tree" tests/patches/cosim/${c}_model_inverted.patch; then
-  c4run model_inverted fail $c "$PEX" "$tree/cells/$c/$c.v"
+  c4run model_inverted fail $c "$PEX" "$tree/cells/$c/$c.v" "^C4 FAIL: tt: [1-9][0-9]* failed samples; ss: [1-9][0-9]* failed samples"
   differs "$D/model_inverted.out" tt; differs "$D/model_inverted.out" ss
 else
   bad "the inverted-model patch does not apply"
 fi
 # the netlist removed, and cut in half
-c4run netlist_removed fail $c "$D/absent.pex.spice" "$MODEL"
+c4run netlist_removed fail $c "$D/absent.pex.spice" "$MODEL" "^C4 FAIL: tt: deck writer exited with '1' \(deck\.tcl: netlist '.*/absent\.pex\.spice' not found\)"
 if [ -f "$PEX" ]; then
   n=$(wc -l < "$PEX"); head -n $((n / 2)) "$PEX" > "$D/half.pex.spice"
-  c4run netlist_half fail $c "$D/half.pex.spice" "$MODEL"
+  c4run netlist_half fail $c "$D/half.pex.spice" "$MODEL" "^C4 FAIL: tt: deck writer exited with '1' \(deck\.tcl: no \.ends for \.subckt $c\)"
 else
   bad "no $PEX to cut"
 fi
@@ -102,7 +106,7 @@ for k in tt ss; do
       awk -v v="$v" '$1=="C4SAMPLE" && $2==7 {$3 = ($3 > v / 2) ? 0 : v} {print}' "$f" > "$f.new" && mv "$f.new" "$f"
     fi
     cmp -s "$f" "build/e/c4/$c/$k/$(basename "$f")" && { bad "flip_${what}_$k: nothing flipped"; continue; }
-    judge "flip_${what}_$k" fail "$r"
+    judge "flip_${what}_$k" fail "$r" "^C4 FAIL: $k: 1 failed samples\$"
     differs "$D/flip_${what}_$k.out" $k; clean "$D/flip_${what}_$k.out" $o
   done
 done
@@ -111,7 +115,8 @@ r=$D/line_removed
 rm -rf "$r"; cp -r "build/e/c4/$c" "$r" 2>/dev/null || bad "no build/e/c4/$c to copy"
 if [ -f "$r/tt/analog.out" ]; then
   awk '!($1=="C4SAMPLE" && $2==11)' "$r/tt/analog.out" > "$r/x" && mv "$r/x" "$r/tt/analog.out"
-  judge line_removed fail "$r"
+  n=$(grep -c '^C4SAMPLE' "build/e/c4/$c/tt/analog.out")
+  judge line_removed fail "$r" "^C4 FAIL: tt: analog output has $((n - 1)) samples, $n expected"
 fi
 # ngspice crashing: a stand-in first on PATH prints part of a run, then exits 139
 mkdir -p "$D/crashbin"
@@ -123,35 +128,37 @@ exit 139
 SH
 chmod +x "$D/crashbin/ngspice"
 PATH=$D/crashbin:$PATH bash $C4 $c "$PEX" "$MODEL" "$D/crash" "cells/$c/$c.cdl" > "$D/crash.out" 2>&1
-verdict ngspice_crash fail "$D/crash.out" $?
+verdict ngspice_crash fail "$D/crash.out" $? "^C4 FAIL: tt: ngspice exited with '139'"
 grep -q "ngspice exited with '139'" "$D/crash.out" || bad "ngspice_crash: exit 139 not reported"
 
 # ---- the deck writer on netlists made here from the CDL source --------------------------------
 tclsh signoff/cosim/stim.tcl tt "$D/stim_tt.txt" || bad "stim.tcl failed"
 CDL=cells/$c/$c.cdl
-deck() {  # NAME EXPECT(pass|fail) SED-EXPR: deck.tcl on a copy of the CDL as the netlist
-  local name=$1 want=$2 f=$D/deck_$1.spice
+deck() {  # NAME EXPECT(pass|fail) SED-EXPR [REGEX]: deck.tcl on a copy of the CDL as the
+          # netlist; a refusal must name the planted fault (its message matches REGEX)
+  local name=$1 want=$2 f=$D/deck_$1.spice re=${4:-}
+  if [ "$want" = fail ] && [ -z "$re" ]; then bad "deck $name: bad case: no REGEX names the planted fault"; return; fi
   sed "$3" "$CDL" > "$f"
   tclsh signoff/cosim/deck.tcl $c "$CDL" "$f" "$D/stim_tt.txt" "$D/deck_$name" Q_N > "$D/deck_$name.out" 2>&1
   local rc=$?
   if [ "$want" = pass ] && [ $rc -eq 0 ]; then ok "deck $name accepted"
-  elif [ "$want" = fail ] && [ $rc -ne 0 ]; then ok "deck $name refused: $(cat "$D/deck_$name.out")"
-  else bad "deck $name: expected $want, got exit $rc"; cat "$D/deck_$name.out"; fi
+  elif [ "$want" = fail ] && [ $rc -ne 0 ] && grep -qE -- "$re" "$D/deck_$name.out"; then ok "deck $name refused: $(cat "$D/deck_$name.out")"
+  else bad "deck $name: expected $want${re:+ naming /$re/}, got exit $rc"; cat "$D/deck_$name.out"; fi
 }
 deck as_is pass ''
 grep -q '^XM1 N3 D VDD VDD sg13_lv_pmos ' "$D/deck_as_is/dut.spice" || bad "deck as_is: M1 not written as an X-line"
 deck floating_cap pass 's/^\.ENDS/C1 N1 VSS 0.3f $ **FLOATING\n.ENDS/'
 grep -qx 'C1 N1 VSS 0.3f' "$D/deck_floating_cap/dut.spice" || bad "deck floating_cap: capacitor not written without its comment"
-deck cap_bare_marker fail 's/^\.ENDS/C1 N1 VSS 0.3f **FLOATING\n.ENDS/'
-deck cap_extra_token fail 's/^\.ENDS/C1 N1 VSS 0.3f junk\n.ENDS/'
-deck cap_no_value fail 's/^\.ENDS/C1 N1 VSS\n.ENDS/'
-deck ports_swapped fail 's/^\.SUBCKT dfpt_tspc_1 Q_N CLK D /.SUBCKT dfpt_tspc_1 Q_N D CLK /'
-deck port_missing fail 's/^\.SUBCKT dfpt_tspc_1 Q_N CLK D VDD VSS/.SUBCKT dfpt_tspc_1 Q_N CLK D VDD/'
+deck cap_bare_marker fail 's/^\.ENDS/C1 N1 VSS 0.3f **FLOATING\n.ENDS/' "C line not parsed: 'C1 N1 VSS 0\.3f \*\*FLOATING'"
+deck cap_extra_token fail 's/^\.ENDS/C1 N1 VSS 0.3f junk\n.ENDS/' "C line not parsed: 'C1 N1 VSS 0\.3f junk'"
+deck cap_no_value fail 's/^\.ENDS/C1 N1 VSS\n.ENDS/' "C line not parsed: 'C1 N1 VSS'"
+deck ports_swapped fail 's/^\.SUBCKT dfpt_tspc_1 Q_N CLK D /.SUBCKT dfpt_tspc_1 Q_N D CLK /' "ports 'Q_N D CLK VDD VSS' do not start with the CDL ports 'Q_N CLK D VDD VSS'"
+deck port_missing fail 's/^\.SUBCKT dfpt_tspc_1 Q_N CLK D VDD VSS/.SUBCKT dfpt_tspc_1 Q_N CLK D VDD/' "ports 'Q_N CLK D VDD' do not start with the CDL ports"
 deck substrate_port pass 's/^\.SUBCKT dfpt_tspc_1 Q_N CLK D VDD VSS/.SUBCKT dfpt_tspc_1 Q_N CLK D VDD VSS VSUBS/'
 grep -q '^xdut q_n clk d vdd vss vss dfpt_tspc_1$' "$D/deck_substrate_port/deck.spice" || bad "deck substrate_port: VSUBS not tied to VSS"
-deck other_port fail 's/^\.SUBCKT dfpt_tspc_1 Q_N CLK D VDD VSS/.SUBCKT dfpt_tspc_1 Q_N CLK D VDD VSS FOO/'
-deck device_unparsed fail 's/^M10 n9 N2 VSS VSS /M10 n9 N2 VSS /'
-deck no_device fail '/^M/d'
+deck other_port fail 's/^\.SUBCKT dfpt_tspc_1 Q_N CLK D VDD VSS/.SUBCKT dfpt_tspc_1 Q_N CLK D VDD VSS FOO/' "extra port 'FOO'"
+deck device_unparsed fail 's/^M10 n9 N2 VSS VSS /M10 n9 N2 VSS /' "device line not parsed .*'M10 n9 N2 VSS sg13_lv_nmos"
+deck no_device fail '/^M/d' "extracted subckt has no kit MOS device"
 grep -q "^set num_threads=1$" "$D/deck_as_is/.spiceinit" || bad "deck as_is: .spiceinit does not set one thread"
 grep -q "^osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'$" "$D/deck_as_is/.spiceinit" || bad "deck as_is: .spiceinit has no psp103 osdi line"
 grep -q "^osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'$" "$D/deck_as_is/.spiceinit" || bad "deck as_is: .spiceinit has no psp103_nqs osdi line"

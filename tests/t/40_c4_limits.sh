@@ -4,7 +4,10 @@
 # at a time. Checks each limit from both sides (0.2 and 0.8 VDD, the plausible range -0.2 to
 # 1.2 VDD, the least sample count), a single failing corner while the other passes (both
 # orders), every kind of missing or garbled input, and the reported worst sample on unequal
-# inputs in both orders.
+# inputs in both orders. A failing case counts only when its "C4 FAIL" line names the
+# planted fault (the corner and what failed there: the failed samples, the missing or
+# garbled file or line, the exit status); where a sample fails, the comparer's line for that
+# sample is required too (expect_line).
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1
@@ -47,10 +50,12 @@ truncate_to() {
   done
 }
 
-# run NAME EXPECT(pass|fail) MODIFIER... ; then optional pattern checks with expect_line
+# run NAME pass MODIFIER... | run NAME fail REGEX MODIFIER... ; then optional pattern checks
+# with expect_line. A fail needs a "C4 FAIL" line that matches REGEX.
 last=""
 run() {
-  local name=$1 want=$2; shift 2
+  local name=$1 want=$2 re=""; shift 2
+  if [ "$want" = fail ]; then re=$1; shift; [ -n "$re" ] || { bad "$name: bad case: no REGEX names the planted fault"; return; }; fi
   local d=$D/$name
   rm -rf "$d"; cp -r "$base" "$d"
   "$@" "$d" || { bad "$name: could not make the case"; return; }
@@ -58,7 +63,8 @@ run() {
   local rc=$?
   last=$d.out
   if [ "$want" = pass ] && [ $rc -eq 0 ] && grep -q '^C4 PASS' "$d.out"; then ok "$name passes"
-  elif [ "$want" = fail ] && [ $rc -ne 0 ] && grep -q '^C4 FAIL' "$d.out" && ! grep -q '^C4 PASS' "$d.out"; then ok "$name fails"
+  elif [ "$want" = fail ] && [ $rc -ne 0 ] && grep '^C4 FAIL' "$d.out" | grep -qE -- "$re" && ! grep -q '^C4 PASS' "$d.out"; then
+    ok "$name fails: $(grep '^C4 FAIL' "$d.out" | head -n 1)"
   else bad "$name: expected $want, got exit $rc"; sed 's/^/    /' "$d.out"; fi
 }
 expect_line() {  # PATTERN: the last case's output must hold a line matching it
@@ -72,10 +78,12 @@ clean_line tt; clean_line ss
 
 # ---- limits, each side, one corner failing while the other passes -------------------------
 
-case_val() {  # NAME EXPECT CORNER FILE K FIELD VALUE
-  local name=$1 want=$2 c=$3 file=$4 k=$5 i=$6 v=$7
+case_val() {  # NAME EXPECT CORNER FILE K FIELD VALUE [REGEX]: a fail without REGEX must fail
+              # on that corner's samples alone ("C4 FAIL: CORNER: 1 failed samples")
+  local name=$1 want=$2 c=$3 file=$4 k=$5 i=$6 v=$7 re=${8:-}
   mod() { setf "$1" "$c" "$file" "$k" "$i" "$v"; }
-  run "$name" "$want" mod
+  if [ "$want" = fail ]; then run "$name" fail "${re:-^C4 FAIL: $c: 1 failed samples\$}" mod
+  else run "$name" "$want" mod; fi
 }
 for c in tt ss; do
   o=$([ $c = tt ] && echo ss || echo tt)
@@ -106,33 +114,35 @@ for c in tt ss; do
   expect_line "^C4 $c:   sample $k1 .*analog D"; clean_line $o
   case_val "${c}_model_x"            fail $c digital.out "$k1" 3 x
   expect_line "^C4 $c:   sample $k1 .*model output 'x'"; clean_line $o
-  case_val "${c}_analog_not_number"  fail $c analog.out "$k1" 3 "1.2.3"
-  case_val "${c}_model_not_logic"    fail $c digital.out "$k1" 3 2
+  case_val "${c}_analog_not_number"  fail $c analog.out "$k1" 3 "1.2.3" "^C4 FAIL: $c: analog sample $k1 not a number: 'C4SAMPLE $k1 1\.2\.3 "
+  case_val "${c}_model_not_logic"    fail $c digital.out "$k1" 3 2 "^C4 FAIL: $c: digital sample $k1 not a logic value: 'C4SAMPLE $k1 2 "
   # missing, repeated and unfinished output
-  mod() { delk "$1" $c analog.out 5; };  run "${c}_analog_line_missing" fail mod
-  mod() { delk "$1" $c digital.out 5; }; run "${c}_model_line_missing" fail mod
-  mod() { grep -v '^C4END' "$1/$c/analog.out" > "$1/x" && mv "$1/x" "$1/$c/analog.out"; }; run "${c}_analog_no_end" fail mod
-  mod() { grep -m1 '^C4SAMPLE' "$1/$c/analog.out" >> "$1/$c/analog.out"; }; run "${c}_analog_sample_twice" fail mod
-  mod() { : > "$1/$c/analog.out"; }; run "${c}_analog_empty" fail mod
-  mod() { rm -f "$1/$c/analog.out"; }; run "${c}_analog_missing" fail mod
-  mod() { rm -f "$1/$c/digital.out"; }; run "${c}_model_missing" fail mod
-  mod() { sed -i 's/^C4THREADS 1$/C4THREADS 2/' "$1/$c/analog.out"; }; run "${c}_two_threads" fail mod
-  mod() { sed -i '/^C4THREADS/d' "$1/$c/analog.out"; }; run "${c}_threads_unknown" fail mod
-  mod() { echo "C4SAMPLE junk" >> "$1/$c/analog.out"; }; run "${c}_analog_line_garbled" fail mod
+  n=$(grep -c '^C4SAMPLE' "$base/$c/analog.out")
+  mod() { delk "$1" $c analog.out 5; };  run "${c}_analog_line_missing" fail "^C4 FAIL: $c: analog output has $((n - 1)) samples, $n expected" mod
+  mod() { delk "$1" $c digital.out 5; }; run "${c}_model_line_missing" fail "^C4 FAIL: $c: digital output has $((n - 1)) samples, $n expected" mod
+  mod() { grep -v '^C4END' "$1/$c/analog.out" > "$1/x" && mv "$1/x" "$1/$c/analog.out"; }; run "${c}_analog_no_end" fail "^C4 FAIL: $c: analog output has no end line" mod
+  mod() { grep -m1 '^C4SAMPLE' "$1/$c/analog.out" >> "$1/$c/analog.out"; }; run "${c}_analog_sample_twice" fail "^C4 FAIL: $c: analog sample [0-9]+ twice" mod
+  mod() { : > "$1/$c/analog.out"; }; run "${c}_analog_empty" fail "^C4 FAIL: $c: analog output has no end line" mod
+  mod() { rm -f "$1/$c/analog.out"; }; run "${c}_analog_missing" fail "^C4 FAIL: $c: analog\.out missing" mod
+  mod() { rm -f "$1/$c/digital.out"; }; run "${c}_model_missing" fail "^C4 FAIL: $c: digital\.out missing" mod
+  mod() { sed -i 's/^C4THREADS 1$/C4THREADS 2/' "$1/$c/analog.out"; }; run "${c}_two_threads" fail "^C4 FAIL: $c: ngspice ran with num_threads '2', 1 expected" mod
+  mod() { sed -i '/^C4THREADS/d' "$1/$c/analog.out"; }; run "${c}_threads_unknown" fail "^C4 FAIL: $c: ngspice ran with num_threads '', 1 expected" mod
+  mod() { echo "C4SAMPLE junk" >> "$1/$c/analog.out"; }; run "${c}_analog_line_garbled" fail "^C4 FAIL: $c: analog line not parsed: 'C4SAMPLE junk'" mod
   for r in deck analog digital; do
-    mod() { echo 1 > "$1/$c/$r.rc"; }; run "${c}_${r}_exit_1" fail mod
-    mod() { rm -f "$1/$c/$r.rc"; };    run "${c}_${r}_rc_missing" fail mod
+    case $r in deck) who="deck writer" ;; analog) who=ngspice ;; digital) who=vvp ;; esac
+    mod() { echo 1 > "$1/$c/$r.rc"; }; run "${c}_${r}_exit_1" fail "^C4 FAIL: $c: $who exited with '1'" mod
+    mod() { rm -f "$1/$c/$r.rc"; };    run "${c}_${r}_rc_missing" fail "^C4 FAIL: $c: $r\.rc missing" mod
   done
-  mod() { rm -rf "$1/$c"; }; run "${c}_corner_missing" fail mod
-  mod() { rm -f "$1/$c/stim.txt"; }; run "${c}_stim_missing" fail mod
-  mod() { sed -i '/^# sample 3 /d' "$1/$c/stim.txt"; }; run "${c}_stim_sample_missing" fail mod
+  mod() { rm -rf "$1/$c"; }; run "${c}_corner_missing" fail "^C4 FAIL: $c: stim\.txt missing" mod
+  mod() { rm -f "$1/$c/stim.txt"; }; run "${c}_stim_missing" fail "^C4 FAIL: $c: stim\.txt missing" mod
+  mod() { sed -i '/^# sample 3 /d' "$1/$c/stim.txt"; }; run "${c}_stim_sample_missing" fail "^C4 FAIL: $c: stimulus sample 4 out of order" mod
 done
-mod() { echo 1 > "$1/compile.rc"; }; run model_compile_failed fail mod
-mod() { rm -f "$1/compile.rc"; };    run model_compile_rc_missing fail mod
+mod() { echo 1 > "$1/compile.rc"; }; run model_compile_failed fail "^C4 FAIL: model: iverilog exited with '1'" mod
+mod() { rm -f "$1/compile.rc"; };    run model_compile_rc_missing fail "^C4 FAIL: model: compile\.rc missing" mod
 
 # ---- the least sample count (64), each side -------------------------------------------------
 mod() { truncate_to "$1" 64; }; run samples_64 pass mod
-mod() { truncate_to "$1" 62; }; run samples_62 fail mod
+mod() { truncate_to "$1" 62; }; run samples_62 fail "^C4 FAIL: tt: 62 samples, fewer than the least 64; ss: 62 samples, fewer than the least 64" mod
 expect_line "fewer than the least 64"
 
 # ---- a model output that never changes proves nothing ---------------------------------------
@@ -144,7 +154,7 @@ const1() {
     awk -v v="$V" '$1=="C4SAMPLE"{$3=v} {print}' "$1/$c/analog.out" > "$1/x" && mv "$1/x" "$1/$c/analog.out"
   done
 }
-run output_constant fail const1
+run output_constant fail "^C4 FAIL: tt: 1 failed samples; ss: 1 failed samples" const1
 expect_line "does not take both values"
 
 # ---- the reported worst sample, unequal inputs in both orders ---------------------------------

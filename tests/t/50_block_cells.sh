@@ -7,6 +7,7 @@
 # taken out, and with one delay cell taken out, must fail.
 # Printed, not judged: the orientation of each DITAP instance and the cells it abuts in its
 # row (read from 6_final.odb with openroad).
+# reads: build/block/flow/results/ihp-sg13g2/ditap_spine/base/6_final.v build/block/flow/results/ihp-sg13g2/ditap_spine/base/6_final.odb
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1

@@ -7,6 +7,7 @@
 # category (the extra deck) taken out. And the kit DRC itself, run on a copy of the GDS
 # with the planted fault tests/patches/block/drc_m2_spacing.py (a Metal2 gap of 0.10 um),
 # must give M2.b markers and fail, where the same table on the undamaged GDS gives none.
+# reads: build/block/drc.rc build/block/flow/results/ihp-sg13g2/ditap_spine/base/6_final.gds
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1
@@ -61,7 +62,8 @@ if [ -s "$GDS" ]; then
         --table=metaln --run_dir="$D/drc_$g" > "$D/drc_$g.log" 2>&1 < /dev/null
     done
     # one table only: the verdict also refuses the missing categories; the markers are read here
-    expect m2_table_clean fail "$D/drc_clean/clean_ditap_spine_metaln.lyrdb" '^markers total 0$'
+    expect m2_table_clean fail "$D/drc_clean/clean_ditap_spine_metaln.lyrdb" '^markers total 0$' \
+      '^FAIL rule category [^ ]+ not in the database'
     expect m2_table_fault fail "$D/drc_m2/m2_ditap_spine_metaln.lyrdb" '^markers M2.b [1-9][0-9]*$' \
       '^FAIL [1-9][0-9]* DRC markers'
   else

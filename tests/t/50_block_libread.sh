@@ -9,6 +9,7 @@
 # does not know (a warning), tt with the cell renamed (cell missing), ss file removed.
 # And the verdict must fail on a log with a warning line, on a cut-short, empty or missing
 # log, and on a log naming another corner.
+# reads: build/block/libread.rc
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1

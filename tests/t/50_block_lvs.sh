@@ -10,6 +10,7 @@
 # Then the kit LVS itself, run on the routed GDS against a copy of the block CDL with the
 # planted fault tests/patches/block/lvs_swap_tspc_d.py (the D nets of two dfpt_tspc_1
 # samplers swapped), must give a mismatch.
+# reads: build/block/lvs.rc build/block/flow/results/ihp-sg13g2/ditap_spine/base/6_final.gds
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1

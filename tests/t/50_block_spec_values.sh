@@ -6,9 +6,13 @@
 #     `make block-build` (build/block/sta: Liberty and RC rules each corner read) must pass;
 #  2. each planted copy must fail, naming the changed value: block/ with one patch of
 #     tests/patches/block/spec_*.patch (a period, an uncertainty, a derate, a limit, an
-#     output delay, one corner-RC pair swapped); the STA run with the ss report naming
+#     output delay, one corner-RC pair swapped), each applied exactly (no fuzz) and required
+#     to change only its file and, there, the value it is written for, from the value of
+#     block/ to the planted one (read here from the patched copy, named on failure);
+#     the STA run with the ss report naming
 #     the min rules, with the tt report reading the ss Liberty, with the ff extraction log
 #     naming the max rules; the specification without §12, and with §12's period changed.
+# reads: build/block/sta.rc
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1
@@ -30,11 +34,17 @@ expect() {
     if [ $rc -eq 0 ] && grep -q '^SPEC VALUES: PASS$' "$D/$name.out"; then echo "ok   $name: passes"
     else bad "$name: expected a pass, exit $rc"; sed 's/^/    | /' "$D/$name.out" | grep FAIL; fi
   else
-    if [ $rc -ne 0 ] && grep -q '^SPEC VALUES: FAIL$' "$D/$name.out" && grep -Eq "$line" "$D/$name.out"; then
-      echo "ok   $name: fails ($(grep -E "$line" "$D/$name.out" | head -n 1))"
-    else bad "$name: expected a failure with a line matching '$line', exit $rc"; sed 's/^/    | /' "$D/$name.out"; fi
+    # a planted case fails for its own reason: its failure line (tests/cases/expect_fail.sh)
+    # names the changed value
+    local hit
+    if [ -z "$line" ]; then bad "$name: bad case: no expected failure line names the planted value"; return; fi
+    hit=$(names_failure "$D/$name.out" "$line")
+    if [ $rc -ne 0 ] && grep -q '^SPEC VALUES: FAIL$' "$D/$name.out" && [ -n "$hit" ]; then
+      echo "ok   $name: fails ($hit)"
+    else bad "$name: expected a failure with a failure line matching '$line', exit $rc"; sed 's/^/    | /' "$D/$name.out"; fi
   fi
 }
+. "$TOP/tests/cases/expect_fail.sh"
 
 [ -r "$SPEC" ] || { echo "FAIL: cannot read the DITAP specification at $SPEC"; exit 1; }
 
@@ -50,14 +60,59 @@ declare -A want=(
   [spec_iodelay]='^FAIL output delay \(ns, 20 % of 2\.000\): SDC 0\.5, specification 0\.4$'
   [spec_rcpair]='^FAIL ss: RC rules ihp-sg13g2\.min\.magic\.rules, §2 says ihp-sg13g2\.max\.magic\.rules$'
 )
+# the value each patch is written for: FILE|VALUE|in block/|in the patched copy (";" between two)
+declare -A change=(
+  [spec_period]='block/ditap_spine.sdc|set clk_period|2.000|2.100'
+  [spec_uncertainty]='block/ditap_spine.sdc|set unc_hold|0.020|0.025'
+  [spec_derate]='block/ditap_spine.sdc|set derate_late|1.05|1.10'
+  [spec_limit]='block/ditap_spine.sdc|set max_cap|0.300|0.350'
+  [spec_iodelay]='block/ditap_spine.sdc|set_output_delay|$clk_period * $io_pct / 100.0|$clk_period * 25 / 100.0'
+  [spec_rcpair]='block/corners.tcl|rules ss|ihp-sg13g2.max.magic.rules|ihp-sg13g2.min.magic.rules;block/corners.tcl|rules ff|ihp-sg13g2.min.magic.rules|ihp-sg13g2.max.magic.rules'
+)
+# value_of FILE VALUE: "set NAME" (the value of a Tcl set line), "set_output_delay" (the
+# expression of the output delay), "rules CORNER" (the RC rules of a corner of corners.tcl)
+value_of() {
+  case $2 in
+    "set "*) awk -v n="${2#set }" '$1 == "set" && $2 == n { print $3 }' "$1" ;;
+    set_output_delay) sed -n 's/^set_output_delay \[expr {\(.*\)}\] .*/\1/p' "$1" ;;
+    "rules "*) awk -v c="${2#rules }" '$1 == c && NF == 4 { v = $4; sub(/}$/, "", v); print v }' "$1" ;;
+  esac
+}
+# changed NAME: the patched copy differs from block/ in the patch's file only, and there in
+# the value(s) it is written for (one line each, no other), from the value in block/ to
+# the planted one
+changed() {
+  local name=$1 c f what was now a b files ok=1
+  files=$(diff -rq block "$D/$name/block" 2>&1 | sed -n 's|^Files block/\([^ ]*\) and .* differ$|block/\1|p' | sort -u | tr '\n' ' ')
+  [ -n "$files" ] || { bad "$name: the patched copy does not differ from block/"; return 1; }
+  [ "$(diff -rq block "$D/$name/block" | grep -vc '^Files .* differ$')" = 0 ] || { bad "$name: the patch adds or removes files: $(diff -rq block "$D/$name/block" | grep -v '^Files .* differ$' | head -n 2)"; ok=0; }
+  local IFS=';'
+  for c in ${change[$name]}; do
+    IFS='|' read -r f what was now <<< "$c"
+    a=$(value_of "$f" "$what"); b=$(value_of "$D/$name/$f" "$what")
+    if [ "$a" != "$was" ]; then bad "$name: $what in $f is '$a', not the '$was' the patch is written for"; ok=0
+    elif [ "$b" != "$now" ]; then bad "$name: $what in $f is '$b' after the patch, not '$now': the intended value did not change"; ok=0
+    else echo "ok   $name: $what in $f changed from $a to $b"; fi
+    files=${files/"$f "/}
+  done
+  [ -z "${files// /}" ] || { bad "$name: the patch also changes $files"; ok=0; }
+  # one changed line for each value it is written for, and no other
+  local nv nl
+  nv=$(printf '%s\n' "${change[$name]}" | tr ';' '\n' | grep -c .)
+  nl=$(diff -r block "$D/$name/block" | grep -c '^>')
+  [ "$nl" = "$nv" ] || { bad "$name: the patch changes $nl line(s), not the $nv of its value(s)"; ok=0; }
+  [ $ok = 1 ]
+}
 n=0
 for p in tests/patches/block/spec_*.patch; do
   name=$(basename "$p" .patch)
   [ -n "${want[$name]:-}" ] || { bad "$name: no expected failure line in this test"; continue; }
+  [ -n "${change[$name]:-}" ] || { bad "$name: no changed value stated in this test"; continue; }
   rm -rf "$D/$name" && mkdir -p "$D/$name" && cp -r block "$D/$name/"
-  if ! patch -s -p1 -d "$D/$name" < "$p" > "$D/$name.patch.out" 2>&1; then
-    bad "$name: the patch does not apply"; cat "$D/$name.patch.out"; continue
+  if ! patch -p1 -d "$D/$name" --forward --batch --fuzz=0 --no-backup-if-mismatch -r - < "$p" > "$D/$name.patch.out" 2>&1; then
+    bad "$name: the patch does not apply exactly (no fuzz)"; cat "$D/$name.patch.out"; continue
   fi
+  changed "$name" || continue
   expect "$name" 1 "${want[$name]}" "$SPEC" "$D/$name/block/ditap_spine.sdc" "$D/$name/block/corners.tcl"
   n=$((n + 1))
 done

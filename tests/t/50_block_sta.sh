@@ -10,6 +10,7 @@
 # warning, a dangling pin that is not an unannotated driver), and on a missing, empty, cut-short, garbled or inconsistent report. Slack
 # 0.000 (at the limit) passes. The worst setup and hold slack over the corners is checked on
 # unequal inputs in both orders.
+# reads: build/block/sta.rc
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1
@@ -111,9 +112,9 @@ base order_d; gen "$D/order_d" tt 0.447 0.090; gen "$D/order_d" ff 0.500 0.050
 expect order_d pass '^worst hold_wns 0.050 \(corner ff\)$'
 # two corners failing, unequal, both orders: the worst is the most negative
 base neg_a; gen "$D/neg_a" tt -0.010 0.273; gen "$D/neg_a" ss -0.200 0.150
-expect neg_a fail '^worst setup_wns -0.200 \(corner ss\)$'
+expect neg_a fail '^worst setup_wns -0.200 \(corner ss\)$' '^FAIL ss: setup worst slack -0.200 < 0$' '^FAIL tt: setup worst slack -0.010 < 0$'
 base neg_b; gen "$D/neg_b" tt -0.200 0.273; gen "$D/neg_b" ss -0.010 0.150
-expect neg_b fail '^worst setup_wns -0.200 \(corner tt\)$'
+expect neg_b fail '^worst setup_wns -0.200 \(corner tt\)$' '^FAIL tt: setup worst slack -0.200 < 0$' '^FAIL ss: setup worst slack -0.010 < 0$'
 
 # missing, empty, cut short, garbled, inconsistent, a section left out
 base missing; rm -f "$D/missing/ss.rpt"

@@ -3,7 +3,9 @@
 # Cases, each in its own copy of the tree (build/tests/90_fault_d3/<case>/):
 #   clean   the undamaged copy: `make lvs` must PASS;
 #   fault   tests/patches/faults/d3_pins_d_clk_swapped.patch applied: `make lvs` must FAIL, its verdict
-#           matching /netlists don't match/ (a crash or a missing file is not the fault being caught).
+#           matching /netlists don't match/ (a crash or a missing file is not the fault being caught),
+#           and the LVS cross-reference must pair the schematic's D with the layout's CLK and CLK with D
+#           (tests/cases/faults/lvsdb_report.py).
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/90_fault_d3}
@@ -12,4 +14,5 @@ mkdir -p "$TEST_DIR"
 C=dfpt_tspc_1
 check_case clean -                                        PASS ""  LVS $C make --no-print-directory lvs CELL=$C
 check_case fault "$TOP/tests/patches/faults/d3_pins_d_clk_swapped.patch" FAIL "netlists don't match" LVS $C make --no-print-directory lvs CELL=$C
+lvs_names fault build/$C/lvs/$C.lvsdb '^LVSDB pin D/CLK: .*names differ$' '^LVSDB pin CLK/D: .*names differ$'
 finish 90_fault_d3

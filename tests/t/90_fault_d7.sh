@@ -8,7 +8,9 @@
 #               header gives its figure): LVS must fail (netlists don't match);
 #   over-minus  the same, too narrow: LVS must fail;
 #   inside-plus, inside-minus  about 0.5e-6 off, inside the tolerance: LVS must still match.
-# The patches are written by tests/patches/faults/regen.py from the current CDL.
+# A failing case counts only when the LVS cross-reference names device M3 with the patch's W
+# against the layout's (tests/cases/faults/lvsdb_report.py).
+# The patches are written by tests/cases/faults/regen.py from the current CDL.
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/90_fault_d7}
@@ -20,6 +22,11 @@ REASON="netlists don't match"
 check_case clean        -                               PASS ""        LVS $C make --no-print-directory lvs CELL=$C
 check_case over-plus    "$P/d7_m3_w_over_plus.patch"    FAIL "$REASON" LVS $C make --no-print-directory lvs CELL=$C
 check_case over-minus   "$P/d7_m3_w_over_minus.patch"   FAIL "$REASON" LVS $C make --no-print-directory lvs CELL=$C
+for v in over-plus over-minus; do   # the W that the patch writes for M3
+  w=$(sed -n 's/^+M3 .* W=\([0-9.]*\)u.*/\1/p' "$P/d7_m3_w_${v/-/_}.patch")
+  [ -n "$w" ] || { bad "$v: no W of M3 in the patch"; continue; }
+  lvs_names "$v" build/$C/lvs/$C.lvsdb "^LVSDB device M3 \(layout [^)]*\): [a-z ]+: W layout [0-9.]+, schematic ${w//./\\.}\$"
+done
 check_case inside-plus  "$P/d7_m3_w_inside_plus.patch"  PASS ""        LVS $C make --no-print-directory lvs CELL=$C
 check_case inside-minus "$P/d7_m3_w_inside_minus.patch" PASS ""        LVS $C make --no-print-directory lvs CELL=$C
 finish 90_fault_d7

@@ -1,16 +1,63 @@
-/* DITAP library ditap_fast_1p32V_m40C: written by char/liberty.tcl from ngspice runs of
-   char/char.tcl (models cornerMOSlv.lib mos_ff, 1.32 V, -40 C).
-   Units, thresholds and operating conditions as in the kit's sg13g2_stdcell_fast_1p32V_m40C.
-   Measured so: delay CLK 50 % to Q_N 50 %; transition 20-80 %; input slews are 20-80 %
-   times of rail-to-rail ramps. Setup and hold: 12-step bisection of the D-to-CLK skew; a
-   capture passes when Q_N takes the value with a CLK->Q_N delay at most 10 % above the
-   delay with D 1 ns from the edge and still holds it 1.2 ns after the edge (load
-   0.010 pF). Internal energy: supply energy of the event less leakage over the window,
-   less C_load*VDD^2 for a rising Q_N. Pin capacitance: charge from the pin's source
-   over its ramp / VDD, the greatest of the measured states. Leakage: supply power over
-   0.80-0.95 us of a 1 us hold of each state. CLK max_transition: the greatest CLK slew
-   (up to the kit's greatest slew index) at which captures 1,0,0,1,1,0 are right.
-   Regenerate with make char-build; do not edit. */
+/* DITAP library ditap_fast_1p32V_m40C, written by char/liberty.tcl from ngspice runs of char/char.tcl
+   (models cornerMOSlv.lib mos_ff, 1.32 V, -40 C, .option reltol=1e-4
+   trtol=1 method=gear, largest time step 50 ps, one thread). Units, thresholds, operating
+   conditions and table templates (names and index values) as in the kit's sg13g2_stdcell_fast_1p32V_m40C.
+   Regenerate with make char-build; do not edit.
+   How each entry was measured (char/kinds/flop.tcl):
+   - delay: clock 50 % to output 50 %; transition: 20-80 %; input slews are 20-80 % times of
+     rail-to-rail ramps (slew/0.6 from rail to rail).
+   - output tables: at each (clock slew, load) the worst (greatest) delay, transition and
+     internal energy over the data histories of a 14-edge sequence: each change of the
+     captured value arrives in the phase after the previous active edge or in the phase
+     before the edge, after a cycle that also changed the output or one that did not (four
+     histories per output direction); D slew 0.100 ns; each clock phase flat for
+     max(2 ns, 80 ns/pF x load). Other outputs of the cell carry the least load index.
+     Rows at clock slews above the CLK max_transition (the clock slew limit) are measured
+     over the histories that still capture right; no timing tool reads them below the limit.
+   - internal power and the output load: internal energy = VDD supply energy of the event
+     window (from the clock ramp to the middle of the next flat part) less the mean leakage
+     over the window, less C_load x VDD^2 for every output that rises in the event, shared
+     equally among the outputs that switch. A timing tool adds 0.5 x C x VDD^2 per output
+     transition, so a rise and a fall together give the supply energy of both events.
+   - clock pin internal power: per state (D and outputs at the edge) on edges that move no
+     output, the greatest over the sequence; 0 for a state whose edge moves the output (that
+     energy is in the output's internal power).
+   - D pin internal power: per state of the outputs, a D change in the phase after the
+     active clock edge, where D driven by a flop of the same clock changes (window: the D
+     ramp to 1 ns after it). A D change in the other phase draws more (its first stage
+     switches at the D change instead of at the next clock edge); those energies are in
+     the results file of char/char.tcl, not here.
+   - the input pins have no internal_power group without "when": the states of each pin
+     cover every case, and OpenSTA 3.1.0 adds a group without "when" to the state groups
+     (weight 1), which would count the pin's energy twice.
+   - pin capacitance: charge from the pin's source from the start of its ramp to 1 ns after
+     its end, / VDD, at slew 0.100 ns and load 0.010 pF (the DITAP specification, §12), per
+     state; rise/fall_capacitance the greatest state, ranges (least, greatest), capacitance
+     the greater of rise and fall.
+   - setup and hold: 13-step bisection of the D-to-clock 50 % skew between -ref and +ref
+     (ref = 1 ns + half of both ramps, whose delays are the reference); a step passes when
+     every output crosses VDD/2 towards the captured value with a delay at most 1.10 x the
+     reference delay and stays on that side until 0.5 ns after the ramp of the clock edge
+     that ends the phase after the judged edge; that phase lasts 5.0 ns (half of the §12
+     ref_clk period, the slowest clock of the specification); load 0.010 pF. The value is
+     the passing end of the final interval.
+   - min_pulse_width: the least width (50 % to 50 %) of the pulse, at whose edges captures of
+     1 and of 0 pass as setup and hold do (the phase after the judged edge: 5.0 ns);
+     12-step bisection between the triangular pulse (width = slew/0.6) and 5 ns + slew/0.6;
+     a triangular pulse that passes gives its width.
+   - CLK max_transition: the lesser of 0.95 x the clock slew limit (a guard: another data
+     history may fail slightly below the limit this sequence finds) and the greatest table
+     slew. The
+     limit: the greatest clock slew (10-step bisection of log(slew) between the least index
+     and 20 ns) at which the history sequence (D moving in either clock phase, least load
+     index) captures every value right at VDD/2 with no other output crossing of VDD/2.
+   - D max_transition: the greatest index of its constraint and power tables.
+   - leakage: each state set by a capture and held up to 81.92 us, outputs loaded with 0.010 pF
+     (the §12 output load); the supply power mean over
+     doubling windows from [10, 20] ns; the value is the first window mean within 5 % of the
+     next one while the outputs are still right (a state that does not settle so takes the
+     least mean while the outputs are right, and is a listed miss).
+   - cell_leakage_power: the mean of the states. */
 library (ditap_fast_1p32V_m40C) {
   comment : "DITAP dual-edge TSPC timing cells for ihp-sg13g2";
   delay_model : table_lookup;
@@ -47,128 +94,156 @@ library (ditap_fast_1p32V_m40C) {
     voltage : 1.32;
   }
   default_operating_conditions : ditap_fast_1p32V_m40C;
-  lu_table_template (ditap_delay_3x3) {
+  lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.001, 0.0234, 0.0648");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  lu_table_template (ditap_constraint_3x3) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.0186, 0.0966, 0.3294");
-  }
-  power_lut_template (ditap_power_3x3) {
+  power_lut_template (POWER_7x7ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.001, 0.0234, 0.0648");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (ditap_passive_3) {
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.3294");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (dfpt_tspc_1) {
     area : 16.3296;
     cell_footprint : "dfpt_tspc";
-    cell_leakage_power : 179.539;
+    cell_leakage_power : 165.441;
     leakage_power () {
-      value : 236.914;
-      when : "!CLK&!D&!Q_N";
-    }
-    leakage_power () {
-      value : 196.491;
+      value : 236.185;
       when : "!CLK&!D&Q_N";
     }
     leakage_power () {
-      value : 252.358;
-      when : "!CLK&D&!Q_N";
+      value : 230.955;
+      when : "!CLK&!D&!Q_N";
     }
     leakage_power () {
-      value : 233.721;
+      value : 193.948;
       when : "!CLK&D&Q_N";
     }
     leakage_power () {
-      value : 188.212;
-      when : "CLK&!D&!Q_N";
+      value : 256.822;
+      when : "!CLK&D&!Q_N";
     }
     leakage_power () {
-      value : 189.991;
+      value : 143.38;
       when : "CLK&!D&Q_N";
     }
     leakage_power () {
-      value : 79.0939;
-      when : "CLK&D&!Q_N";
+      value : 137.031;
+      when : "CLK&!D&!Q_N";
     }
     leakage_power () {
-      value : 59.5287;
+      value : 61.115;
       when : "CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 64.0905;
+      when : "CLK&D&!Q_N";
     }
     pin (Q_N) {
       direction : "output";
       function : "IQN";
       min_capacitance : 0.001;
-      max_capacitance : 0.0648;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0578395, 0.110571, 0.200747", \
-            "0.0847177, 0.13863, 0.229141", \
-            "0.111692, 0.17122, 0.262326" \
+            "0.0583369, 0.111278, 0.145473, 0.201857, 0.295855, 0.451642, 0.711063", \
+            "0.0858368, 0.139526, 0.173956, 0.230191, 0.324583, 0.480597, 0.740188", \
+            "0.10132, 0.157178, 0.191508, 0.247916, 0.342269, 0.49816, 0.758016", \
+            "0.117671, 0.177, 0.211654, 0.268112, 0.362318, 0.518576, 0.778366", \
+            "0.126603, 0.192901, 0.227767, 0.284407, 0.379298, 0.534867, 0.794832", \
+            "0.0959163, 0.180723, 0.217425, 0.274201, 0.36843, 0.524385, 0.784625", \
+            "-0.0536572, 0.0650569, 0.109038, 0.169005, 0.263133, 0.418708, 0.677971" \
           );
         }
-        rise_transition (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0183828, 0.0862495, 0.216856", \
-            "0.0207843, 0.086745, 0.216988", \
-            "0.0246877, 0.0883316, 0.217351" \
+            "0.0183129, 0.0868181, 0.136435, 0.218882, 0.356328, 0.583096, 0.962907", \
+            "0.0207531, 0.087347, 0.136644, 0.218969, 0.356419, 0.583316, 0.963093", \
+            "0.0219603, 0.0880634, 0.136927, 0.219011, 0.356366, 0.583556, 0.963023", \
+            "0.0258856, 0.0887586, 0.136828, 0.219028, 0.356245, 0.583582, 0.963004", \
+            "0.0381085, 0.0948922, 0.139754, 0.219556, 0.355814, 0.583275, 0.962793", \
+            "0.0473971, 0.104605, 0.146428, 0.221415, 0.356666, 0.583229, 0.962759", \
+            "0.0743389, 0.135791, 0.171054, 0.236766, 0.362254, 0.583616, 0.962555" \
           );
         }
-        cell_fall (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0231456, 0.102211, 0.245386", \
-            "0.0436652, 0.134337, 0.280916", \
-            "0.0495553, 0.217523, 0.373207" \
+            "0.0232701, 0.103942, 0.158395, 0.248601, 0.398644, 0.648642, 1.06574", \
+            "0.0438882, 0.135437, 0.190848, 0.28236, 0.435444, 0.690645, 1.1161", \
+            "0.0514607, 0.16576, 0.221291, 0.313433, 0.466785, 0.723988, 1.15296", \
+            "0.0530235, 0.219388, 0.281751, 0.373863, 0.528327, 0.786975, 1.21823", \
+            "0.0338227, 0.286969, 0.377905, 0.493215, 0.6511, 0.910875, 1.34414", \
+            "-0.0427334, 0.352884, 0.490564, 0.660999, 0.875898, 1.15233, 1.58716", \
+            "-0.266202, 0.368276, 0.58187, 0.841764, 1.16363, 1.56342, 2.06598" \
           );
         }
-        fall_transition (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0145705, 0.122285, 0.321732", \
-            "0.0280565, 0.124921, 0.328522", \
-            "0.0645404, 0.166706, 0.338389" \
+            "0.014538, 0.122929, 0.198444, 0.32336, 0.531926, 0.878245, 1.45665", \
+            "0.0292452, 0.1258, 0.202649, 0.330311, 0.543365, 0.897062, 1.48742", \
+            "0.0429616, 0.134941, 0.205983, 0.332596, 0.547022, 0.903422, 1.49814", \
+            "0.0683733, 0.169498, 0.229234, 0.341902, 0.549918, 0.908264, 1.50639", \
+            "0.132555, 0.251033, 0.307495, 0.397559, 0.575625, 0.913342, 1.51306", \
+            "0.160809, 0.42804, 0.484415, 0.575475, 0.714936, 0.990363, 1.53097", \
+            "0.269371, 0.571261, 1.18593, 1.04223, 1.13862, 1.34725, 1.75128" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (ditap_power_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00383407, 0.00415425, 0.00426866", \
-            "0.00296458, 0.00319015, 0.00344323", \
-            "0.00279463, 0.00289571, 0.0031205" \
+            "0.00379834, 0.00411413, 0.00411043, 0.00409548, 0.00428097, 0.00443775, 0.00449391", \
+            "0.0029594, 0.00311887, 0.00321117, 0.00329068, 0.0035372, 0.00374011, 0.00385352", \
+            "0.00286407, 0.00294298, 0.00301894, 0.00312657, 0.0033917, 0.00362396, 0.00379474", \
+            "0.00294625, 0.00303732, 0.00301043, 0.00301779, 0.00334988, 0.00369706, 0.00388583", \
+            "0.00351633, 0.00338025, 0.00344299, 0.00353648, 0.0037103, 0.00398253, 0.00423225", \
+            "0.00451932, 0.00406717, 0.00402329, 0.00396347, 0.00425964, 0.00457669, 0.0047165", \
+            "0.00505643, 0.0042274, 0.00408888, 0.00394351, 0.00410428, 0.00436023, 0.00454479" \
           );
         }
-        fall_power (ditap_power_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00180521, -0.00187769, -0.00189129", \
-            "-0.00205752, -0.00216501, -0.00218045", \
-            "-0.00202647, -0.00229747, -0.00233415" \
+            "-0.00180473, -0.00186655, -0.00188269, -0.00188514, -0.00189308, -0.00188555, -0.00188896", \
+            "-0.00205183, -0.00216452, -0.00217656, -0.00219175, -0.0021958, -0.00219014, -0.00219455", \
+            "-0.00207096, -0.00224993, -0.00226637, -0.00228227, -0.00228492, -0.00229317, -0.00229421", \
+            "-0.00195346, -0.00229601, -0.0023257, -0.00235341, -0.00235979, -0.00236231, -0.00236527", \
+            "-0.00170735, -0.00228005, -0.00233488, -0.0023745, -0.00239915, -0.00241274, -0.00242007", \
+            "-0.00162777, -0.00216314, -0.00227247, -0.0023487, -0.00240211, -0.00243488, -0.00245496", \
+            "-0.00165395, -0.00192395, -0.00208977, -0.00223536, -0.00234029, -0.00241145, -0.00245679" \
           );
         }
       }
@@ -176,83 +251,85 @@ library (ditap_fast_1p32V_m40C) {
     pin (CLK) {
       clock : true;
       direction : "input";
-      max_transition : 2.5074;
-      capacitance : 0.00768922;
-      rise_capacitance : 0.00653193;
-      rise_capacitance_range (0.00587841, 0.00653193);
-      fall_capacitance : 0.00768922;
-      fall_capacitance_range (0.0059489, 0.00768922);
+      max_transition : 0.9211;
+      capacitance : 0.0077812;
+      rise_capacitance : 0.00664665;
+      rise_capacitance_range (0.0058945, 0.00664665);
+      fall_capacitance : 0.0077812;
+      fall_capacitance_range (0.00579679, 0.0077812);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.061291, 0.8616, 2.106, 4.18" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0698342, 0.8616, 2.106, 4.18" \
+          );
+        }
+      }
       internal_power () {
         when : "!D&Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00609611, -0.00614262, -0.00647862" \
+            "-0.00601179, -0.00619333, -0.0063135, -0.00652291, -0.00664707, -0.00668284, -0.00670422" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0080967, 0.00815403, 0.00793121" \
-          );
-        }
-      }
-      internal_power () {
-        when : "D&!Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "-0.00311545, -0.00334888, -0.0034861" \
-          );
-        }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0.00384624, 0.00402602, 0.0038692" \
-          );
-        }
-      }
-      internal_power () {
-        when : "D&Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0, 0, 0" \
-          );
-        }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0.0128438, 0.0128153, 0.0126727" \
+            "0.00805875, 0.00813179, 0.00807782, 0.00795135, 0.00752943, 0.00676007, 0.00671592" \
           );
         }
       }
       internal_power () {
         when : "!D&!Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0, 0, 0" \
+            "0, 0, 0, 0, 0, 0, 0" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0117472, 0.0117424, 0.0117417" \
+            "0.0116123, 0.0115087, 0.0115703, 0.0115198, 0.0119225, 0.0119225, 0.0119225" \
           );
         }
       }
       internal_power () {
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        when : "D&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00230289, -0.00237287, -0.00249118" \
+            "0, 0, 0, 0, 0, 0, 0" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00913349, 0.00918444, 0.0090537" \
+            "0.0126029, 0.0125276, 0.0124652, 0.0123328, 0.0125153, 0.0125153, 0.0125153" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00310411, -0.00335446, -0.00343517, -0.00349797, -0.00353901, -0.00357309, -0.00360178" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0038256, 0.00405025, 0.00402431, 0.00390408, 0.00365142, 0.00358186, 0.0036129" \
           );
         }
       }
@@ -260,96 +337,87 @@ library (ditap_fast_1p32V_m40C) {
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00360246;
-      rise_capacitance : 0.00358978;
-      rise_capacitance_range (0.00288578, 0.00358978);
-      fall_capacitance : 0.00360246;
-      fall_capacitance_range (0.00290555, 0.00360246);
+      max_transition : 2.5074;
+      capacitance : 0.00362183;
+      rise_capacitance : 0.00362183;
+      rise_capacitance_range (0.00289953, 0.00362183);
+      fall_capacitance : 0.00361992;
+      fall_capacitance_range (0.00290951, 0.00361992);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0312988, 0.0603516, 0.0840088", \
-            "0.022583, 0.0516357, 0.0723877", \
-            "0.0283936, 0.0657471, 0.0806885" \
+            "0.0309602, 0.097775, 0.118647, 0.118647", \
+            "0.0349449, 0.0990261, 0.0872859, 0.0872859", \
+            "0.0787617, 0.162449, 0.112192, 0.112192", \
+            "0.159192, 0.287874, 0.176965, 0.176965" \
           );
         }
-        fall_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0338623, -0.0550293, -0.0678955", \
-            "-0.0504639, -0.0683105, -0.0803467", \
-            "-0.0695557, -0.0828369, -0.0965332" \
+            "-0.0314636, -0.0278853, -0.0278853, -0.0278853", \
+            "-0.0723606, -0.0699542, -0.0699542, -0.0699542", \
+            "-0.121172, -0.133354, -0.133354, -0.133354", \
+            "-0.157676, -0.243189, -0.243189, 4.8452" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0943604, 0.10498, 0.140869", \
-            "0.123291, 0.133179, 0.167969", \
-            "0.171265, 0.179688, 0.211548" \
+            "0.0946426, 0.157781, 0.293337, 0.692106", \
+            "0.19555, 0.246202, 0.377633, 0.789721", \
+            "0.265568, 0.306713, 0.431334, 0.855501", \
+            "0.341125, 0.372948, 0.488424, 0.919222" \
           );
         }
-        fall_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0584717, 0.0822754, 0.125488", \
-            "0.0819092, 0.100586, 0.141235", \
-            "0.117432, 0.128784, 0.165771" \
-          );
-        }
-      }
-      internal_power () {
-        when : "CLK";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "-0.00159627, -0.00172749, -0.00172338" \
-          );
-        }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0.00301063, 0.00302121, 0.00299105" \
+            "0.0588999, 0.13625, 0.262034, 0.673912", \
+            "0.138368, 0.196235, 0.344901, 0.82839", \
+            "0.203973, 0.258827, 0.406318, 0.406318", \
+            "0.285787, 0.342012, 0.481346, 0.481346" \
           );
         }
       }
       internal_power () {
-        when : "!CLK";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        when : "Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00440069, 0.00445915, 0.00587703" \
+            "-0.000761786, -0.000922752, -0.000964967, -0.000967679, -0.000987392, -0.000983858, -0.000981066" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00962339, 0.00948868, 0.0103147" \
+            "0.00262442, 0.00264835, 0.00263544, 0.00261135, 0.00260556, 0.00261332, 0.00262248" \
           );
         }
       }
       internal_power () {
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        when : "!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00140221, 0.00136583, 0.00207683" \
+            "-0.00244444, -0.00253359, -0.00255781, -0.00256233, -0.00257662, -0.00258634, -0.00259532" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00631701, 0.00625494, 0.00665287" \
+            "0.00342681, 0.00340987, 0.00339102, 0.00338364, 0.00339439, 0.00340876, 0.00341315" \
           );
         }
       }

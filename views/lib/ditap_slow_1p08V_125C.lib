@@ -1,16 +1,63 @@
-/* DITAP library ditap_slow_1p08V_125C: written by char/liberty.tcl from ngspice runs of
-   char/char.tcl (models cornerMOSlv.lib mos_ss, 1.08 V, 125 C).
-   Units, thresholds and operating conditions as in the kit's sg13g2_stdcell_slow_1p08V_125C.
-   Measured so: delay CLK 50 % to Q_N 50 %; transition 20-80 %; input slews are 20-80 %
-   times of rail-to-rail ramps. Setup and hold: 12-step bisection of the D-to-CLK skew; a
-   capture passes when Q_N takes the value with a CLK->Q_N delay at most 10 % above the
-   delay with D 1 ns from the edge and still holds it 1.2 ns after the edge (load
-   0.010 pF). Internal energy: supply energy of the event less leakage over the window,
-   less C_load*VDD^2 for a rising Q_N. Pin capacitance: charge from the pin's source
-   over its ramp / VDD, the greatest of the measured states. Leakage: supply power over
-   0.80-0.95 us of a 1 us hold of each state. CLK max_transition: the greatest CLK slew
-   (up to the kit's greatest slew index) at which captures 1,0,0,1,1,0 are right.
-   Regenerate with make char-build; do not edit. */
+/* DITAP library ditap_slow_1p08V_125C, written by char/liberty.tcl from ngspice runs of char/char.tcl
+   (models cornerMOSlv.lib mos_ss, 1.08 V, 125 C, .option reltol=1e-4
+   trtol=1 method=gear, largest time step 50 ps, one thread). Units, thresholds, operating
+   conditions and table templates (names and index values) as in the kit's sg13g2_stdcell_slow_1p08V_125C.
+   Regenerate with make char-build; do not edit.
+   How each entry was measured (char/kinds/flop.tcl):
+   - delay: clock 50 % to output 50 %; transition: 20-80 %; input slews are 20-80 % times of
+     rail-to-rail ramps (slew/0.6 from rail to rail).
+   - output tables: at each (clock slew, load) the worst (greatest) delay, transition and
+     internal energy over the data histories of a 14-edge sequence: each change of the
+     captured value arrives in the phase after the previous active edge or in the phase
+     before the edge, after a cycle that also changed the output or one that did not (four
+     histories per output direction); D slew 0.100 ns; each clock phase flat for
+     max(2 ns, 80 ns/pF x load). Other outputs of the cell carry the least load index.
+     Rows at clock slews above the CLK max_transition (the clock slew limit) are measured
+     over the histories that still capture right; no timing tool reads them below the limit.
+   - internal power and the output load: internal energy = VDD supply energy of the event
+     window (from the clock ramp to the middle of the next flat part) less the mean leakage
+     over the window, less C_load x VDD^2 for every output that rises in the event, shared
+     equally among the outputs that switch. A timing tool adds 0.5 x C x VDD^2 per output
+     transition, so a rise and a fall together give the supply energy of both events.
+   - clock pin internal power: per state (D and outputs at the edge) on edges that move no
+     output, the greatest over the sequence; 0 for a state whose edge moves the output (that
+     energy is in the output's internal power).
+   - D pin internal power: per state of the outputs, a D change in the phase after the
+     active clock edge, where D driven by a flop of the same clock changes (window: the D
+     ramp to 1 ns after it). A D change in the other phase draws more (its first stage
+     switches at the D change instead of at the next clock edge); those energies are in
+     the results file of char/char.tcl, not here.
+   - the input pins have no internal_power group without "when": the states of each pin
+     cover every case, and OpenSTA 3.1.0 adds a group without "when" to the state groups
+     (weight 1), which would count the pin's energy twice.
+   - pin capacitance: charge from the pin's source from the start of its ramp to 1 ns after
+     its end, / VDD, at slew 0.100 ns and load 0.010 pF (the DITAP specification, §12), per
+     state; rise/fall_capacitance the greatest state, ranges (least, greatest), capacitance
+     the greater of rise and fall.
+   - setup and hold: 13-step bisection of the D-to-clock 50 % skew between -ref and +ref
+     (ref = 1 ns + half of both ramps, whose delays are the reference); a step passes when
+     every output crosses VDD/2 towards the captured value with a delay at most 1.10 x the
+     reference delay and stays on that side until 0.5 ns after the ramp of the clock edge
+     that ends the phase after the judged edge; that phase lasts 5.0 ns (half of the §12
+     ref_clk period, the slowest clock of the specification); load 0.010 pF. The value is
+     the passing end of the final interval.
+   - min_pulse_width: the least width (50 % to 50 %) of the pulse, at whose edges captures of
+     1 and of 0 pass as setup and hold do (the phase after the judged edge: 5.0 ns);
+     12-step bisection between the triangular pulse (width = slew/0.6) and 5 ns + slew/0.6;
+     a triangular pulse that passes gives its width.
+   - CLK max_transition: the lesser of 0.95 x the clock slew limit (a guard: another data
+     history may fail slightly below the limit this sequence finds) and the greatest table
+     slew. The
+     limit: the greatest clock slew (10-step bisection of log(slew) between the least index
+     and 20 ns) at which the history sequence (D moving in either clock phase, least load
+     index) captures every value right at VDD/2 with no other output crossing of VDD/2.
+   - D max_transition: the greatest index of its constraint and power tables.
+   - leakage: each state set by a capture and held up to 81.92 us, outputs loaded with 0.010 pF
+     (the §12 output load); the supply power mean over
+     doubling windows from [10, 20] ns; the value is the first window mean within 5 % of the
+     next one while the outputs are still right (a state that does not settle so takes the
+     least mean while the outputs are right, and is a listed miss).
+   - cell_leakage_power: the mean of the states. */
 library (ditap_slow_1p08V_125C) {
   comment : "DITAP dual-edge TSPC timing cells for ihp-sg13g2";
   delay_model : table_lookup;
@@ -47,128 +94,156 @@ library (ditap_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : ditap_slow_1p08V_125C;
-  lu_table_template (ditap_delay_3x3) {
+  lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.001, 0.0234, 0.0648");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  lu_table_template (ditap_constraint_3x3) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.0186, 0.0966, 0.3294");
-  }
-  power_lut_template (ditap_power_3x3) {
+  power_lut_template (POWER_7x7ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.001, 0.0234, 0.0648");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (ditap_passive_3) {
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.3294");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (dfpt_tspc_1) {
     area : 16.3296;
     cell_footprint : "dfpt_tspc";
-    cell_leakage_power : 561.054;
+    cell_leakage_power : 533.518;
     leakage_power () {
-      value : 637.702;
-      when : "!CLK&!D&!Q_N";
-    }
-    leakage_power () {
-      value : 91.5498;
+      value : 209.026;
       when : "!CLK&!D&Q_N";
     }
     leakage_power () {
-      value : 862.482;
-      when : "!CLK&D&!Q_N";
+      value : 341.895;
+      when : "!CLK&!D&!Q_N";
     }
     leakage_power () {
-      value : 478.395;
+      value : 587.428;
       when : "!CLK&D&Q_N";
     }
     leakage_power () {
-      value : 715.437;
-      when : "CLK&!D&!Q_N";
+      value : 952.413;
+      when : "!CLK&D&!Q_N";
     }
     leakage_power () {
-      value : 498.279;
+      value : 495.961;
       when : "CLK&!D&Q_N";
     }
     leakage_power () {
-      value : 584.166;
-      when : "CLK&D&!Q_N";
+      value : 542.26;
+      when : "CLK&!D&!Q_N";
     }
     leakage_power () {
-      value : 620.419;
+      value : 704.518;
       when : "CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 434.642;
+      when : "CLK&D&!Q_N";
     }
     pin (Q_N) {
       direction : "output";
       function : "IQN";
       min_capacitance : 0.001;
-      max_capacitance : 0.0648;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.125644, 0.253085, 0.475144", \
-            "0.169491, 0.297972, 0.520476", \
-            "0.256891, 0.389014, 0.611858" \
+            "0.1266, 0.254326, 0.338568, 0.4766, 0.707454, 1.09196, 1.73261", \
+            "0.16896, 0.297854, 0.382118, 0.520558, 0.751569, 1.13635, 1.77729", \
+            "0.204372, 0.33295, 0.417269, 0.556131, 0.787162, 1.17238, 1.81351", \
+            "0.259906, 0.391867, 0.476475, 0.615027, 0.846438, 1.23135, 1.8728", \
+            "0.338149, 0.47754, 0.562584, 0.701353, 0.932526, 1.31751, 1.95857", \
+            "0.433772, 0.585749, 0.671018, 0.810563, 1.04236, 1.42706, 2.06783", \
+            "0.516553, 0.698939, 0.785683, 0.924478, 1.15598, 1.54146, 2.18304" \
           );
         }
-        rise_transition (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0388945, 0.205537, 0.521462", \
-            "0.0410362, 0.206472, 0.522022", \
-            "0.0465324, 0.207585, 0.522308" \
+            "0.0402525, 0.207037, 0.326788, 0.523289, 0.852758, 1.40259, 2.31926", \
+            "0.0422519, 0.207814, 0.327667, 0.523755, 0.853248, 1.40307, 2.31978", \
+            "0.0439022, 0.208399, 0.32779, 0.524087, 0.853459, 1.40328, 2.31995", \
+            "0.0490189, 0.209209, 0.328275, 0.524118, 0.853472, 1.4034, 2.32013", \
+            "0.0564319, 0.211706, 0.329223, 0.524611, 0.85375, 1.40325, 2.32009", \
+            "0.0727546, 0.217643, 0.331911, 0.525982, 0.854459, 1.40348, 2.31976", \
+            "0.115336, 0.244008, 0.345783, 0.531069, 0.855544, 1.4047, 2.32031" \
           );
         }
-        cell_fall (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0457822, 0.232714, 0.572625", \
-            "0.0808142, 0.272115, 0.619362", \
-            "0.139612, 0.375857, 0.731288" \
+            "0.0459575, 0.236693, 0.365993, 0.579235, 0.935919, 1.53074, 2.52212", \
+            "0.0800461, 0.27398, 0.405241, 0.622137, 0.985889, 1.59199, 2.60295", \
+            "0.106007, 0.308944, 0.441399, 0.659832, 1.02586, 1.6382, 2.66074", \
+            "0.139668, 0.377462, 0.511136, 0.73277, 1.10422, 1.72326, 2.75521", \
+            "0.179742, 0.513508, 0.649586, 0.873139, 1.2476, 1.87197, 2.91286", \
+            "0.206772, 0.723634, 0.908547, 1.14563, 1.52216, 2.15086, 3.19939", \
+            "0.167109, 0.990836, 1.27438, 1.62359, 2.06254, 2.69399, 3.74833" \
           );
         }
-        fall_transition (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0332233, 0.283002, 0.744665", \
-            "0.0381944, 0.289331, 0.760994", \
-            "0.0822306, 0.298784, 0.776665" \
+            "0.0344896, 0.284664, 0.458957, 0.746459, 1.22809, 2.0319, 3.37226", \
+            "0.0402859, 0.290699, 0.468805, 0.762068, 1.2543, 2.07479, 3.44295", \
+            "0.0559391, 0.293735, 0.473501, 0.769662, 1.26706, 2.09535, 3.4773", \
+            "0.0889836, 0.302179, 0.478291, 0.778326, 1.28033, 2.11799, 3.51456", \
+            "0.141017, 0.350524, 0.502344, 0.786127, 1.29164, 2.1366, 3.54548", \
+            "0.235925, 0.503364, 0.621943, 0.85399, 1.31178, 2.15207, 3.572", \
+            "0.448482, 0.795577, 0.941603, 1.13919, 1.49337, 2.21958, 3.5932" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (ditap_power_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00286087, 0.00310809, 0.00305054", \
-            "0.00248815, 0.00264018, 0.0026107", \
-            "0.00198245, 0.00213771, 0.00209451" \
+            "0.00281158, 0.00303685, 0.00311611, 0.00319366, 0.0032463, 0.0032711, 0.00331739", \
+            "0.00239806, 0.0025369, 0.00264167, 0.00273114, 0.00281424, 0.00285497, 0.00289271", \
+            "0.00221103, 0.00232994, 0.00243692, 0.00256279, 0.00264035, 0.00270738, 0.00277508", \
+            "0.00195235, 0.00210131, 0.00221717, 0.00235049, 0.00245145, 0.00253209, 0.00259289", \
+            "0.00189545, 0.00198019, 0.00207699, 0.00224325, 0.00236072, 0.00246157, 0.00253847", \
+            "0.00195735, 0.00204077, 0.00216236, 0.00225325, 0.00237184, 0.00248828, 0.00258609", \
+            "0.00224606, 0.00224548, 0.0023093, 0.00244111, 0.00255171, 0.00265272, 0.00276756" \
           );
         }
-        fall_power (ditap_power_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000867409, -0.000942337, -0.000959574", \
-            "-0.00101167, -0.00108348, -0.00110282", \
-            "-0.00115015, -0.00121025, -0.00123376" \
+            "-0.00086389, -0.00094159, -0.000934712, -0.000946451, -0.000959149, -0.000953044, -0.000955384", \
+            "-0.0010293, -0.00107855, -0.00109513, -0.00109624, -0.00109485, -0.00110258, -0.00110384", \
+            "-0.00107543, -0.00114236, -0.00114913, -0.00115577, -0.00115675, -0.00116029, -0.00116239", \
+            "-0.00113679, -0.00121613, -0.00122635, -0.00122953, -0.00123037, -0.00123457, -0.00122635", \
+            "-0.00113385, -0.00125785, -0.00126974, -0.00127583, -0.00127764, -0.0012798, -0.00128038", \
+            "-0.00106358, -0.00127502, -0.00129623, -0.00130926, -0.00131547, -0.00131872, -0.00132025", \
+            "-0.000915658, -0.00125413, -0.00129327, -0.00132065, -0.00133788, -0.0013479, -0.00135212" \
           );
         }
       }
@@ -177,82 +252,84 @@ library (ditap_slow_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00637842;
-      rise_capacitance : 0.00637842;
-      rise_capacitance_range (0.00540965, 0.00637842);
-      fall_capacitance : 0.00618779;
-      fall_capacitance_range (0.00546682, 0.00618779);
+      capacitance : 0.00714351;
+      rise_capacitance : 0.00622221;
+      rise_capacitance_range (0.00531283, 0.00622221);
+      fall_capacitance : 0.00714351;
+      fall_capacitance_range (0.0052159, 0.00714351);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.128416, 0.8616, 2.106, 4.18" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.162589, 0.8616, 2.106, 4.18" \
+          );
+        }
+      }
       internal_power () {
         when : "!D&Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00371439, -0.00369709, -0.00378641" \
+            "-0.003635, -0.00373809, -0.00378231, -0.00381256, -0.00386054, -0.00396603, -0.00408331" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00490348, 0.00501404, 0.00500209" \
-          );
-        }
-      }
-      internal_power () {
-        when : "D&!Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "-0.00188823, -0.00199019, -0.00209973" \
-          );
-        }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0.00237657, 0.00246608, 0.00252986" \
-          );
-        }
-      }
-      internal_power () {
-        when : "D&Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0, 0, 0" \
-          );
-        }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0.00810896, 0.00814146, 0.00806728" \
+            "0.00483601, 0.00493741, 0.00498637, 0.00499754, 0.00499519, 0.00494815, 0.00472786" \
           );
         }
       }
       internal_power () {
         when : "!D&!Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0, 0, 0" \
+            "0, 0, 0, 0, 0, 0, 0" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00758983, 0.00756066, 0.00751493" \
+            "0.00744903, 0.00738637, 0.00737271, 0.00740304, 0.00739521, 0.00740775, 0.00750547" \
           );
         }
       }
       internal_power () {
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        when : "D&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00140065, -0.00142182, -0.00147153" \
+            "0, 0, 0, 0, 0, 0, 0" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00574471, 0.00579556, 0.00577854" \
+            "0.00794575, 0.007972, 0.00796817, 0.00789061, 0.00785013, 0.0078379, 0.00795163" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00190107, -0.00200314, -0.00204661, -0.00210754, -0.00215082, -0.00218463, -0.00220997" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00237189, 0.00243599, 0.00250941, 0.00254617, 0.00254643, 0.00247868, 0.00233098" \
           );
         }
       }
@@ -260,96 +337,87 @@ library (ditap_slow_1p08V_125C) {
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00313161;
-      rise_capacitance : 0.00313161;
-      rise_capacitance_range (0.00259059, 0.00313161);
-      fall_capacitance : 0.00298374;
-      fall_capacitance_range (0.00261373, 0.00298374);
+      max_transition : 2.5074;
+      capacitance : 0.00328227;
+      rise_capacitance : 0.00328215;
+      rise_capacitance_range (0.00261249, 0.00328215);
+      fall_capacitance : 0.00328227;
+      fall_capacitance_range (0.00259291, 0.00328227);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0707275, 0.114307, 0.20437", \
-            "0.04375, 0.0885742, 0.178638", \
-            "0.0200928, 0.0707275, 0.159131" \
+            "0.0707302, 0.256262, 0.371089, 0.441947", \
+            "0.0102364, 0.213951, 0.306107, 0.35662", \
+            "0.00252441, 0.251553, 0.331271, 0.354942", \
+            "0.0242578, 0.354042, 0.422694, 0.414725" \
           );
         }
-        fall_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0753662, -0.107739, -0.179541", \
-            "-0.105664, -0.137207, -0.204028", \
-            "-0.16626, -0.193652, -0.250928" \
+            "-0.0651926, -0.179666, -0.208517, -0.118257", \
+            "-0.174018, -0.273003, -0.300652, -0.202801", \
+            "-0.231741, -0.318836, -0.352496, -0.258875", \
+            "-0.297158, -0.378963, -0.409548, -0.321159" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.222168, 0.230957, 0.284424", \
-            "0.25769, 0.266113, 0.320312", \
-            "0.348145, 0.356567, 0.408936" \
+            "0.222007, 0.322975, 0.438238, 0.571575", \
+            "0.399925, 0.499673, 0.600697, 0.720115", \
+            "0.547293, 0.640097, 0.735315, 0.843366", \
+            "0.711057, 0.794877, 0.882804, 0.972327" \
           );
         }
-        fall_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.132812, 0.155884, 0.237915", \
-            "0.163574, 0.186279, 0.266479", \
-            "0.243408, 0.261353, 0.328735" \
-          );
-        }
-      }
-      internal_power () {
-        when : "CLK";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "-0.000779644, -0.000909253, -0.000963145" \
-          );
-        }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0.00181201, 0.00183335, 0.00182173" \
+            "0.134413, 0.280618, 0.38977, 0.482124", \
+            "0.29156, 0.407915, 0.51038, 0.606684", \
+            "0.417538, 0.495226, 0.597349, 0.702805", \
+            "0.553381, 0.597232, 0.688648, 0.797839" \
           );
         }
       }
       internal_power () {
-        when : "!CLK";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        when : "Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00304658, 0.0029525, 0.00294614" \
+            "-0.000209633, -0.000331669, -0.000344276, -0.000388945, -0.000385501, -0.000370634, -0.000363656" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00611284, 0.00599846, 0.00588282" \
+            "0.00154934, 0.00160448, 0.00161183, 0.00161539, 0.00160993, 0.00159523, 0.00158875" \
           );
         }
       }
       internal_power () {
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        when : "!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00113347, 0.00102162, 0.000991497" \
+            "-0.00143893, -0.00151587, -0.00151564, -0.0015266, -0.00153833, -0.00155109, -0.00155993" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00396242, 0.0039159, 0.00385228" \
+            "0.00208081, 0.00208868, 0.00205766, 0.00206814, 0.00207357, 0.00208354, 0.00208613" \
           );
         }
       }

@@ -1,16 +1,63 @@
-/* DITAP library ditap_typ_1p20V_25C: written by char/liberty.tcl from ngspice runs of
-   char/char.tcl (models cornerMOSlv.lib mos_tt, 1.20 V, 25 C).
-   Units, thresholds and operating conditions as in the kit's sg13g2_stdcell_typ_1p20V_25C.
-   Measured so: delay CLK 50 % to Q_N 50 %; transition 20-80 %; input slews are 20-80 %
-   times of rail-to-rail ramps. Setup and hold: 12-step bisection of the D-to-CLK skew; a
-   capture passes when Q_N takes the value with a CLK->Q_N delay at most 10 % above the
-   delay with D 1 ns from the edge and still holds it 1.2 ns after the edge (load
-   0.010 pF). Internal energy: supply energy of the event less leakage over the window,
-   less C_load*VDD^2 for a rising Q_N. Pin capacitance: charge from the pin's source
-   over its ramp / VDD, the greatest of the measured states. Leakage: supply power over
-   0.80-0.95 us of a 1 us hold of each state. CLK max_transition: the greatest CLK slew
-   (up to the kit's greatest slew index) at which captures 1,0,0,1,1,0 are right.
-   Regenerate with make char-build; do not edit. */
+/* DITAP library ditap_typ_1p20V_25C, written by char/liberty.tcl from ngspice runs of char/char.tcl
+   (models cornerMOSlv.lib mos_tt, 1.20 V, 25 C, .option reltol=1e-4
+   trtol=1 method=gear, largest time step 50 ps, one thread). Units, thresholds, operating
+   conditions and table templates (names and index values) as in the kit's sg13g2_stdcell_typ_1p20V_25C.
+   Regenerate with make char-build; do not edit.
+   How each entry was measured (char/kinds/flop.tcl):
+   - delay: clock 50 % to output 50 %; transition: 20-80 %; input slews are 20-80 % times of
+     rail-to-rail ramps (slew/0.6 from rail to rail).
+   - output tables: at each (clock slew, load) the worst (greatest) delay, transition and
+     internal energy over the data histories of a 14-edge sequence: each change of the
+     captured value arrives in the phase after the previous active edge or in the phase
+     before the edge, after a cycle that also changed the output or one that did not (four
+     histories per output direction); D slew 0.100 ns; each clock phase flat for
+     max(2 ns, 80 ns/pF x load). Other outputs of the cell carry the least load index.
+     Rows at clock slews above the CLK max_transition (the clock slew limit) are measured
+     over the histories that still capture right; no timing tool reads them below the limit.
+   - internal power and the output load: internal energy = VDD supply energy of the event
+     window (from the clock ramp to the middle of the next flat part) less the mean leakage
+     over the window, less C_load x VDD^2 for every output that rises in the event, shared
+     equally among the outputs that switch. A timing tool adds 0.5 x C x VDD^2 per output
+     transition, so a rise and a fall together give the supply energy of both events.
+   - clock pin internal power: per state (D and outputs at the edge) on edges that move no
+     output, the greatest over the sequence; 0 for a state whose edge moves the output (that
+     energy is in the output's internal power).
+   - D pin internal power: per state of the outputs, a D change in the phase after the
+     active clock edge, where D driven by a flop of the same clock changes (window: the D
+     ramp to 1 ns after it). A D change in the other phase draws more (its first stage
+     switches at the D change instead of at the next clock edge); those energies are in
+     the results file of char/char.tcl, not here.
+   - the input pins have no internal_power group without "when": the states of each pin
+     cover every case, and OpenSTA 3.1.0 adds a group without "when" to the state groups
+     (weight 1), which would count the pin's energy twice.
+   - pin capacitance: charge from the pin's source from the start of its ramp to 1 ns after
+     its end, / VDD, at slew 0.100 ns and load 0.010 pF (the DITAP specification, §12), per
+     state; rise/fall_capacitance the greatest state, ranges (least, greatest), capacitance
+     the greater of rise and fall.
+   - setup and hold: 13-step bisection of the D-to-clock 50 % skew between -ref and +ref
+     (ref = 1 ns + half of both ramps, whose delays are the reference); a step passes when
+     every output crosses VDD/2 towards the captured value with a delay at most 1.10 x the
+     reference delay and stays on that side until 0.5 ns after the ramp of the clock edge
+     that ends the phase after the judged edge; that phase lasts 5.0 ns (half of the §12
+     ref_clk period, the slowest clock of the specification); load 0.010 pF. The value is
+     the passing end of the final interval.
+   - min_pulse_width: the least width (50 % to 50 %) of the pulse, at whose edges captures of
+     1 and of 0 pass as setup and hold do (the phase after the judged edge: 5.0 ns);
+     12-step bisection between the triangular pulse (width = slew/0.6) and 5 ns + slew/0.6;
+     a triangular pulse that passes gives its width.
+   - CLK max_transition: the lesser of 0.95 x the clock slew limit (a guard: another data
+     history may fail slightly below the limit this sequence finds) and the greatest table
+     slew. The
+     limit: the greatest clock slew (10-step bisection of log(slew) between the least index
+     and 20 ns) at which the history sequence (D moving in either clock phase, least load
+     index) captures every value right at VDD/2 with no other output crossing of VDD/2.
+   - D max_transition: the greatest index of its constraint and power tables.
+   - leakage: each state set by a capture and held up to 81.92 us, outputs loaded with 0.010 pF
+     (the §12 output load); the supply power mean over
+     doubling windows from [10, 20] ns; the value is the first window mean within 5 % of the
+     next one while the outputs are still right (a state that does not settle so takes the
+     least mean while the outputs are right, and is a listed miss).
+   - cell_leakage_power: the mean of the states. */
 library (ditap_typ_1p20V_25C) {
   comment : "DITAP dual-edge TSPC timing cells for ihp-sg13g2";
   delay_model : table_lookup;
@@ -47,128 +94,156 @@ library (ditap_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : ditap_typ_1p20V_25C;
-  lu_table_template (ditap_delay_3x3) {
+  lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.001, 0.0234, 0.0648");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  lu_table_template (ditap_constraint_3x3) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.0186, 0.0966, 0.3294");
-  }
-  power_lut_template (ditap_power_3x3) {
+  power_lut_template (POWER_7x7ds1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.3294");
-    index_2 ("0.001, 0.0234, 0.0648");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (ditap_passive_3) {
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.3294");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   cell (dfpt_tspc_1) {
     area : 16.3296;
     cell_footprint : "dfpt_tspc";
-    cell_leakage_power : 98.4588;
+    cell_leakage_power : 85.9665;
     leakage_power () {
-      value : 124.271;
-      when : "!CLK&!D&!Q_N";
-    }
-    leakage_power () {
-      value : 47.0292;
+      value : 92.0893;
       when : "!CLK&!D&Q_N";
     }
     leakage_power () {
-      value : 145.258;
-      when : "!CLK&D&!Q_N";
+      value : 86.7427;
+      when : "!CLK&!D&!Q_N";
     }
     leakage_power () {
-      value : 99.9559;
+      value : 64.3515;
       when : "!CLK&D&Q_N";
     }
     leakage_power () {
-      value : 117.549;
-      when : "CLK&!D&!Q_N";
+      value : 142.936;
+      when : "!CLK&D&!Q_N";
     }
     leakage_power () {
-      value : 135.899;
+      value : 82.0881;
       when : "CLK&!D&Q_N";
     }
     leakage_power () {
-      value : 58.8023;
-      when : "CLK&D&!Q_N";
+      value : 90.705;
+      when : "CLK&!D&!Q_N";
     }
     leakage_power () {
-      value : 58.9059;
+      value : 86.8673;
       when : "CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 41.9521;
+      when : "CLK&D&!Q_N";
     }
     pin (Q_N) {
       direction : "output";
       function : "IQN";
       min_capacitance : 0.001;
-      max_capacitance : 0.0648;
+      max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0815422, 0.163105, 0.305112", \
-            "0.118121, 0.200375, 0.342803", \
-            "0.176882, 0.264409, 0.40717" \
+            "0.0823021, 0.164077, 0.217995, 0.306593, 0.454091, 0.699768, 1.10914", \
+            "0.118544, 0.200671, 0.254514, 0.343241, 0.491247, 0.737152, 1.14679", \
+            "0.14526, 0.228822, 0.282681, 0.371735, 0.519765, 0.76553, 1.17525", \
+            "0.180983, 0.26801, 0.322174, 0.411521, 0.559238, 0.805105, 1.21482", \
+            "0.224597, 0.317953, 0.372532, 0.461989, 0.610098, 0.855839, 1.26569", \
+            "0.263181, 0.370099, 0.424824, 0.51387, 0.661919, 0.908428, 1.31799", \
+            "0.242684, 0.382984, 0.441225, 0.530731, 0.67837, 0.92412, 1.33404" \
           );
         }
-        rise_transition (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0257097, 0.133066, 0.337512", \
-            "0.0274713, 0.13369, 0.337845", \
-            "0.0320625, 0.135291, 0.338132" \
+            "0.0261566, 0.134058, 0.211661, 0.340279, 0.552885, 0.90826, 1.50156", \
+            "0.0279157, 0.134648, 0.211982, 0.340553, 0.552988, 0.908621, 1.50181", \
+            "0.0302755, 0.13495, 0.212125, 0.340589, 0.553284, 0.908801, 1.50196", \
+            "0.0337072, 0.136115, 0.212451, 0.340288, 0.55329, 0.908654, 1.50189", \
+            "0.0414466, 0.138005, 0.213476, 0.339924, 0.553412, 0.908804, 1.50178", \
+            "0.0609974, 0.148373, 0.217747, 0.341925, 0.55351, 0.908785, 1.50153", \
+            "0.0810531, 0.308008, 0.345017, 0.432597, 0.608546, 0.934539, 1.50923" \
           );
         }
-        cell_fall (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0307547, 0.144397, 0.350637", \
-            "0.0603326, 0.18039, 0.391448", \
-            "0.0928456, 0.278728, 0.494068" \
+            "0.0308611, 0.14682, 0.225403, 0.354651, 0.571186, 0.931786, 1.53281", \
+            "0.0599152, 0.181579, 0.261798, 0.393171, 0.613537, 0.982109, 1.59603", \
+            "0.07659, 0.214893, 0.295008, 0.427805, 0.649483, 1.02102, 1.64047", \
+            "0.0941645, 0.280271, 0.361008, 0.494473, 0.71903, 1.09359, 1.71805", \
+            "0.106319, 0.387621, 0.49036, 0.627656, 0.853434, 1.23043, 1.85891", \
+            "0.0873013, 0.525452, 0.679218, 0.87077, 1.1157, 1.49427, 2.12598", \
+            "-0.0316733, 0.67035, 0.908266, 1.1993, 1.56115, 2.01314, 2.64868" \
           );
         }
-        fall_transition (ditap_delay_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0202768, 0.172604, 0.454321", \
-            "0.0311559, 0.176558, 0.464619", \
-            "0.0700645, 0.199699, 0.472408" \
+            "0.0207276, 0.173385, 0.280195, 0.456461, 0.750142, 1.23996, 2.05688", \
+            "0.0321996, 0.1771, 0.286489, 0.466561, 0.766572, 1.26733, 2.10267", \
+            "0.0470332, 0.180958, 0.288986, 0.470861, 0.773777, 1.27926, 2.12179", \
+            "0.0755515, 0.20186, 0.299073, 0.474637, 0.779998, 1.28937, 2.13882", \
+            "0.122304, 0.276954, 0.352243, 0.501971, 0.78686, 1.29762, 2.15298", \
+            "0.220245, 0.422092, 0.508606, 0.629625, 0.861601, 1.31933, 2.16423", \
+            "0.302459, 0.72005, 0.818459, 0.961918, 1.16619, 1.51691, 2.2396" \
           );
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (ditap_power_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00334352, 0.00364801, 0.0037145", \
-            "0.00276043, 0.00294423, 0.00310329", \
-            "0.00220109, 0.00237902, 0.00257275" \
+            "0.00329642, 0.00356831, 0.00359444, 0.00371759, 0.00378028, 0.00385869, 0.00390713", \
+            "0.0027177, 0.00286597, 0.00290943, 0.00307471, 0.00320559, 0.00331355, 0.00338029", \
+            "0.00239593, 0.00256601, 0.00264463, 0.00281634, 0.00297102, 0.00309664, 0.00317637", \
+            "0.00227706, 0.00236224, 0.00242848, 0.002633, 0.00282355, 0.00297211, 0.00307765", \
+            "0.00230677, 0.00241329, 0.00248698, 0.00253209, 0.00279355, 0.00297469, 0.0031155", \
+            "0.00268208, 0.00265563, 0.00267824, 0.0028737, 0.00305427, 0.00318452, 0.00334144", \
+            "0.00337463, 0.00320658, 0.00319294, 0.00331737, 0.00348972, 0.0036345, 0.0037621" \
           );
         }
-        fall_power (ditap_power_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.001, 0.0234, 0.0648");
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00126156, -0.00134023, -0.00135236", \
-            "-0.0014665, -0.00155111, -0.00156346", \
-            "-0.00159886, -0.00169546, -0.00171043" \
+            "-0.00127236, -0.00134337, -0.00133607, -0.00134549, -0.00134082, -0.00135033, -0.0013532", \
+            "-0.00147346, -0.0015512, -0.00155845, -0.00156538, -0.00156624, -0.00156593, -0.00157275", \
+            "-0.0015464, -0.00163822, -0.0016441, -0.00165137, -0.00165404, -0.00165238, -0.00166235", \
+            "-0.00156794, -0.00170309, -0.00171641, -0.00172216, -0.00171987, -0.00172595, -0.00172645", \
+            "-0.00148349, -0.00173239, -0.00175439, -0.00176563, -0.00177265, -0.00177722, -0.00177917", \
+            "-0.00128307, -0.00171947, -0.00176135, -0.00179006, -0.0018074, -0.00181607, -0.00182119", \
+            "-0.00117654, -0.00163083, -0.00171321, -0.00177086, -0.00180994, -0.00183449, -0.00184929" \
           );
         }
       }
@@ -176,83 +251,85 @@ library (ditap_typ_1p20V_25C) {
     pin (CLK) {
       clock : true;
       direction : "input";
-      max_transition : 2.5074;
-      capacitance : 0.00691127;
-      rise_capacitance : 0.00674463;
-      rise_capacitance_range (0.00563296, 0.00674463);
-      fall_capacitance : 0.00691127;
-      fall_capacitance_range (0.00570062, 0.00691127);
+      max_transition : 2.34364;
+      capacitance : 0.00745671;
+      rise_capacitance : 0.00645282;
+      rise_capacitance_range (0.00555724, 0.00645282);
+      fall_capacitance : 0.00745671;
+      fall_capacitance_range (0.00545669, 0.00745671);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0832593, 0.8616, 2.106, 4.18" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.107668, 0.8616, 2.106, 8.81286" \
+          );
+        }
+      }
       internal_power () {
         when : "!D&Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00475194, -0.00477269, -0.0049219" \
+            "-0.00469312, -0.00483141, -0.0048633, -0.00496129, -0.00507657, -0.00523311, -0.00527457" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0063411, 0.00645517, 0.00639429" \
-          );
-        }
-      }
-      internal_power () {
-        when : "D&!Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "-0.00242378, -0.00258828, -0.00272116" \
-          );
-        }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0.00303139, 0.00318215, 0.00320825" \
-          );
-        }
-      }
-      internal_power () {
-        when : "D&Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0, 0, 0" \
-          );
-        }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0.0102744, 0.0103246, 0.0101893" \
+            "0.00625965, 0.00639515, 0.00642445, 0.00640065, 0.00636996, 0.00611127, 0.00549517" \
           );
         }
       }
       internal_power () {
         when : "!D&!Q_N";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0, 0, 0" \
+            "0, 0, 0, 0, 0, 0, 0" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00951342, 0.00950289, 0.00945246" \
+            "0.00937301, 0.00930811, 0.0092955, 0.00927152, 0.00930689, 0.00943592, 0.0115769" \
           );
         }
       }
       internal_power () {
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        when : "D&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00179393, -0.00184024, -0.00191077" \
+            "0, 0, 0, 0, 0, 0, 0" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00729008, 0.0073662, 0.00731107" \
+            "0.0100534, 0.0100783, 0.00999796, 0.00992902, 0.00987011, 0.00996399, 0.0105718" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00242041, -0.00260607, -0.00266355, -0.0027338, -0.00277644, -0.00280955, -0.00283607" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00300485, 0.00317297, 0.00323349, 0.00323069, 0.00315543, 0.00296524, 0.00285605" \
           );
         }
       }
@@ -260,96 +337,87 @@ library (ditap_typ_1p20V_25C) {
     pin (D) {
       direction : "input";
       nextstate_type : "data";
-      capacitance : 0.00339536;
-      rise_capacitance : 0.00339536;
-      rise_capacitance_range (0.00273017, 0.00339536);
-      fall_capacitance : 0.00328229;
-      fall_capacitance_range (0.00275222, 0.00328229);
+      max_transition : 2.5074;
+      capacitance : 0.00344456;
+      rise_capacitance : 0.00344267;
+      rise_capacitance_range (0.00273994, 0.00344267);
+      fall_capacitance : 0.00344456;
+      fall_capacitance_range (0.00274789, 0.00344456);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.04375, 0.0802734, 0.140454", \
-            "0.0263184, 0.064502, 0.122192", \
-            "0.0163574, 0.0624268, 0.120117" \
+            "0.0437974, 0.172254, 0.217604, 0.238788", \
+            "0.0127072, 0.156716, 0.17639, 0.173584", \
+            "0.0252441, 0.214578, 0.21074, 0.169887", \
+            "0.0644348, 0.338575, 0.301347, 0.206098" \
           );
         }
-        fall_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0500488, -0.0786865, -0.123926", \
-            "-0.0757812, -0.101099, -0.143433", \
-            "-0.11189, -0.132642, -0.172485" \
+            "-0.0450559, -0.112247, -0.0605859, 0.393431", \
+            "-0.113659, -0.172614, -0.122443, 0.371229", \
+            "-0.155504, -0.210335, -0.164498, 0.317526", \
+            "-0.224385, -0.286156, -0.255841, 0.182074" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.1427, 0.152222, 0.200562", \
-            "0.176758, 0.185913, 0.234985", \
-            "0.244873, 0.253296, 0.300537" \
+            "0.142467, 0.226259, 0.309998, 0.482882", \
+            "0.280265, 0.35931, 0.424307, 0.593794", \
+            "0.380682, 0.453402, 0.50714, 0.675502", \
+            "0.491979, 0.552547, 0.596626, 0.758643" \
           );
         }
-        fall_constraint (ditap_constraint_3x3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          index_2 ("0.0186, 0.0966, 0.3294");
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.0877686, 0.111938, 0.179321", \
-            "0.114868, 0.138306, 0.202026", \
-            "0.174194, 0.190308, 0.243408" \
-          );
-        }
-      }
-      internal_power () {
-        when : "CLK";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "-0.00113681, -0.00127916, -0.00132892" \
-          );
-        }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
-          values ( \
-            "0.00233125, 0.00236522, 0.00235174" \
+            "0.0883499, 0.202963, 0.263044, 0.418447", \
+            "0.204728, 0.292536, 0.356418, 0.537938", \
+            "0.289298, 0.350356, 0.417689, 0.611794", \
+            "0.391157, 0.441694, 0.513705, 0.714388" \
           );
         }
       }
       internal_power () {
-        when : "!CLK";
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        when : "Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00368943, 0.00357581, 0.00384005" \
+            "-0.000453334, -0.000595119, -0.000652198, -0.000688972, -0.000679238, -0.00066082, -0.000663572" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00771737, 0.00757864, 0.00754479" \
+            "0.00201253, 0.0020745, 0.00207085, 0.00207377, 0.00205335, 0.00204229, 0.00205032" \
           );
         }
       }
       internal_power () {
-        rise_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        when : "!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00127631, 0.00114832, 0.00125556" \
+            "-0.00188688, -0.00196396, -0.00198597, -0.00199129, -0.00200557, -0.00201627, -0.00202372" \
           );
         }
-        fall_power (ditap_passive_3) {
-          index_1 ("0.0186, 0.0966, 0.3294");
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00502431, 0.00497193, 0.00494827" \
+            "0.0026834, 0.00266849, 0.00265452, 0.00265407, 0.00266797, 0.00267752, 0.0026743" \
           );
         }
       }

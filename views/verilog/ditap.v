@@ -56,9 +56,9 @@ module dfpt_tspc_1 (Q_N, CLK, D);
 	// Timing
 
 	specify
-		(posedge CLK => (Q_N : D)) = (0.152, 0.109);
-		$setuphold (posedge CLK, posedge D, 0.188, 0.065, notifier,,, delayed_CLK, delayed_D);
-		$setuphold (posedge CLK, negedge D, 0.140, -0.102, notifier,,, delayed_CLK, delayed_D);
+		(posedge CLK => (Q_N : D)) = (0.153, 0.110);
+		$setuphold (posedge CLK, posedge D, 0.179, 0.060, notifier,,, delayed_CLK, delayed_D);
+		$setuphold (posedge CLK, negedge D, 0.125, -0.067, notifier,,, delayed_CLK, delayed_D);
 	endspecify
 
 endmodule

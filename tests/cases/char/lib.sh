@@ -1,6 +1,11 @@
 # Shell helpers for the characterisation tests (tests/t/30_char_*.sh). Test code, not
 # product code: it makes planted copies of Liberty and Verilog files under TEST_DIR.
 # Source it after setting TOP and TEST_DIR.
+# A case that must pass:  expect pass LABEL CMD...
+# A planted case:         expect_fail LABEL REGEX CMD...  (tests/cases/expect_fail.sh): ok
+#   only when CMD exits non-zero, its verdict line (C8|C9|C10|ENTRIES PASS|FAIL) says FAIL,
+#   and a failure line of its output matches REGEX, the planted figure's name or key.
+# Keys of table values are found with tabkey, whatever the table's template and size.
 
 fails=0
 bad() { echo "FAIL: $*"; fails=$((fails + 1)); }
@@ -9,6 +14,8 @@ finish() {
   if [ "$fails" -gt 0 ]; then echo "$1: $fails failure(s)"; exit 1; fi
   echo "$1: all checks passed"; exit 0
 }
+. "$TOP/tests/cases/expect_fail.sh"
+VERDICT_RE='^(C8|C9|C10|ENTRIES) (PASS|FAIL)'
 
 FLAT="$TOP/char/check/libflat.awk"
 PLANT="$TOP/tests/cases/char/plant.awk"
@@ -50,34 +57,64 @@ swap() {
   local rc=$?; rm -f "$2.swap1"; return $rc
 }
 
-# expect WANT LABEL CMD...: run CMD (output to TEST_DIR/LABEL.out); WANT pass|fail is the
-# exit status wanted (0 or non-zero), and its verdict line is shown
+# expect pass LABEL CMD...: run CMD (output to TEST_DIR/LABEL.out); the case is ok when CMD
+# exits 0; its verdict line is shown. A planted case that must fail is no `expect fail`:
+# it is written expect_fail LABEL REGEX CMD..., with REGEX naming the planted figure, so
+# that a failure for another reason is not taken for it.
 expect() {
   local want=$1 label=$2; shift 2
+  if [ "$want" != pass ]; then
+    bad "$label: 'expect $want' is no case: a planted case is written expect_fail LABEL REGEX CMD... (REGEX names the planted figure)"
+    return 1
+  fi
   local log="$TEST_DIR/$label.out" rc
   "$@" > "$log" 2>&1; rc=$?
-  local last; last=$(grep -E '^(C8|C9|C10|ENTRIES) (PASS|FAIL)' "$log" | tail -n 1)
+  local last; last=$(grep -E "$VERDICT_RE" "$log" | tail -n 1)
   [ -n "$last" ] || last=$(tail -n 1 "$log")
-  if [ "$want" = pass ]; then
-    if [ $rc -eq 0 ]; then ok "$label: passes: $last"; else bad "$label: expected to pass, exit $rc: $last"; fi
-  else
-    if [ $rc -ne 0 ] && [[ "$last" == *FAIL* ]]; then ok "$label: fails: $last"
-    else bad "$label: expected a FAIL verdict, exit $rc: $last"; fi
-  fi
+  if [ $rc -eq 0 ]; then ok "$label: passes: $last"; else bad "$label: expected to pass, exit $rc: $last"; fi
 }
 
-# indep_run NAME WHAT: the independent simulation (char/check/indep.sh, WHAT = arcs or all)
-# of dfpt_tspc_1's extracted netlist at tt against the committed typical Liberty file.
-# Sets CELL, NET, L and SIM; a missing input or a failed simulation ends the test as failed.
-indep_run() {
-  CELL=dfpt_tspc_1
-  NET=build/$CELL/$CELL.pex.spice
-  L=views/lib/ditap_typ_1p20V_25C.lib
-  local f
-  for f in "$NET" "$L" "$SPEC"; do [ -f "$f" ] || bad "missing $f"; done
-  [ "$fails" -eq 0 ] || finish "$1"
-  if ! bash char/check/indep.sh "$NET" $CELL tt "$L" "$SPEC" "$TEST_DIR/sim" "$2" > "$TEST_DIR/sim.out" 2>&1; then
-    bad "independent simulation failed: $(tail -n 2 "$TEST_DIR/sim.out" | tr '\n' ' ')"; finish "$1"
-  fi
-  SIM=$TEST_DIR/sim/sim.txt
+# tabkey FILE CELL PIN TYPE TABLE I J: the key (from "cell(" on) of value [I][J] of the
+# table TABLE (cell_rise, fall_transition, rise_constraint ...) of the one timing group of
+# CELL/PIN with timing_type TYPE (rising_edge, setup_rising ...), whatever the template
+# that the table names and whatever its size: I or J "n" is the table's last index, read
+# from the table's values. Fails unless that group, that table and that value are found
+# once each.
+tabkey() {
+  awk -f "$FLAT" "$1" | awk -F'\t' -v c="$2" -v p="$3" -v t="$4" -v tab="$5" -v I="$6" -v J="$7" '
+    { k = $2; sub(/^library\([^)]*\)\//, "", k); K[NR] = k }
+    index(k, "cell(" c ")/pin(" p ")/timing#") == 1 && k ~ /\/timing_type$/ && $3 == t { g = k; sub(/\/timing_type$/, "", g); ng++ }
+    END {
+      if (ng != 1) { printf "tabkey: %d timing groups %s of %s/%s\n", ng, t, c, p > "/dev/stderr"; exit 1 }
+      mi = 0; mj = 0
+      for (n = 1; n <= NR; n++) {
+        k = K[n]
+        if (!(index(k, g "/" tab "(") == 1 || index(k, g "/" tab "#") == 1)) continue
+        if (k !~ /\/values\[[0-9]+\]\[[0-9]+\]$/) continue
+        tb = k; sub(/\/values\[[0-9]+\]\[[0-9]+\]$/, "", tb)
+        if (!(tb in T)) { T[tb] = 1; nt++ }
+        ij = k; sub(/^.*\/values\[/, "", ij); sub(/\]$/, "", ij); split(ij, a, /\]\[/)
+        if (a[1] + 0 > mi) mi = a[1] + 0
+        if (a[2] + 0 > mj) mj = a[2] + 0
+        V[k] = 1
+      }
+      if (nt != 1) { printf "tabkey: %d tables %s in %s\n", nt, tab, g > "/dev/stderr"; exit 1 }
+      i = (I == "n") ? mi : I; j = (J == "n") ? mj : J
+      key = tb "/values[" i "][" j "]"
+      if (!(key in V)) { printf "tabkey: no value %s (the table has %d x %d)\n", key, mi, mj > "/dev/stderr"; exit 1 }
+      print key
+    }'
+}
+
+# tabshift IN OUT KEYPREFIX DELTA: copy IN to OUT with every value of the table KEYPREFIX
+# (a key from tabkey without its /values[i][j]) raised by DELTA
+tabshift() {
+  local in=$1 out=$2 pre=$3 d=$4 k n=0
+  cp "$in" "$out.shift0" || return 1
+  while IFS= read -r k; do
+    plant "$out.shift$n" "$out.shift$((n + 1))" "$k" add "$d" || { rm -f "$out".shift*; return 1; }
+    rm -f "$out.shift$n"; n=$((n + 1))
+  done < <(awk -f "$FLAT" "$in" | awk -F'\t' -v p="/$pre/values[" 'index($2, p) { sub(/^library\([^)]*\)\//, "", $2); print $2 }')
+  [ "$n" -gt 0 ] || { echo "tabshift: no values under $pre" >&2; rm -f "$out".shift*; return 1; }
+  mv "$out.shift$n" "$out"
 }

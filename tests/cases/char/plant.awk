@@ -5,8 +5,16 @@ function isname(c) { return c ~ /[A-Za-z_]/ }
 {
   if (NR != L) { print; next }
   s = $0; out = ""; n = 0; done = 0
-  while (match(s, /[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?/)) {
-    pre = substr(s, 1, RSTART - 1); tok = substr(s, RSTART, RLENGTH)
+  # the next number: mawk's match() with a leading optional sign can skip to a later match
+  # (mawk 1.3.4 found "+06" first in "4.04898e+06"), so find the first digit, step back over
+  # a "." and a sign, and take the number from there with an anchored pattern
+  while ((i = match(s, /[0-9]/)) > 0) {
+    st = i
+    if (st > 1 && substr(s, st - 1, 1) == ".") st--
+    if (st > 1 && substr(s, st - 1, 1) ~ /[-+]/) st--
+    match(substr(s, st), /^[-+]?[0-9]*\.?[0-9]*([eE][-+]?[0-9]+)?/); ln = RLENGTH
+    pre = substr(s, 1, st - 1); tok = substr(s, st, ln)
+    RSTART = st; RLENGTH = ln
     prevc = (length(out pre) > 0) ? substr(out pre, length(out pre), 1) : ""
     if (isname(prevc) || prevc ~ /[0-9.]/) { out = out pre tok; s = substr(s, RSTART + RLENGTH); continue }
     n++

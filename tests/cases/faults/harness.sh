@@ -7,6 +7,8 @@
 fails=${fails:-0}
 bad() { echo "FAIL: $*"; fails=$((fails + 1)); }
 ok()  { echo "ok: $*"; }
+# failure_lines, names_failure, expect_fail, re_quote: what a planted failing case must show
+. "$TOP/tests/cases/expect_fail.sh"
 
 # tree_copy DEST: copy the repository's work tree (tracked files and untracked ones that
 # .gitignore does not hide, as they are now on disk; never build/ or .git) to DEST.
@@ -80,15 +82,33 @@ verdict_line() {
   grep -E "^$2 (PASS|FAIL) $3: " "$1" 2>/dev/null | tail -n 1
 }
 
+# lvs_names LABEL LVSDB REGEX...: after a planted LVS fault failed in the copy of case LABEL,
+#   the LVS cross-reference LVSDB (a path in that copy) must name the planted fault: every
+#   REGEX must match a line of tests/cases/faults/lvsdb_report.py's report on it (written
+#   to TEST_DIR/LABEL.lvsdb.txt), e.g. the device and its W, or the net that was cut.
+lvs_names() {
+  local label=$1 db=$TEST_DIR/$1/$2 rep=$TEST_DIR/$1.lvsdb.txt re miss=""; shift 2
+  [ $# -gt 0 ] || { bad "$label: bad case: no REGEX names the planted fault in the LVS report"; return; }
+  if ! "${PYTHON_EXE:-python3}" "$TOP/tests/cases/faults/lvsdb_report.py" "$db" > "$rep" 2>&1; then
+    bad "$label: the LVS cross-reference $db cannot be read: $(tail -n 1 "$rep")"; return
+  fi
+  for re in "$@"; do grep -qE -- "$re" "$rep" || miss="$miss /$re/"; done
+  if [ -z "$miss" ]; then ok "$label: the LVS report names the planted fault: $(grep -E -- "$1" "$rep" | head -n 1)"
+  else bad "$label: the LVS report does not name the planted fault (no line matches$miss): $(tr '\n' ' ' < "$rep" | cut -c1-300)"; fi
+}
+
 # check_case LABEL PATCH|- WANT REASON_RE KIND TOP CMD...
 #   Copies the tree to TEST_DIR/LABEL, applies PATCH (or nothing for "-"), runs CMD there
 #   (a make target, or a sign-off script), and reads the verdict line of KIND for TOP.
 #   WANT=PASS: CMD exits 0 and the verdict is PASS.
 #   WANT=FAIL: CMD exits non-zero and the verdict is FAIL with a message matching
-#   REASON_RE (so that a crash or a missing file is not taken for the planted fault).
+#   REASON_RE (so that a crash or a missing file is not taken for the planted fault); a
+#   FAIL case without a REASON_RE is a bad case. The verdict line is a failure line in the
+#   sense of tests/cases/expect_fail.sh, and REASON_RE must match that line itself.
 check_case() {
   local label=$1 p=$2 want=$3 re=$4 kind=$5 top=$6; shift 6
   local dir=$TEST_DIR/$label log=$TEST_DIR/$label.out rc v
+  if [ "$want" = FAIL ] && [ -z "$re" ]; then bad "$label: bad case: a FAIL case needs a REASON_RE that names the planted fault"; return; fi
   if ! tree_copy "$dir"; then bad "$label: cannot copy the tree"; return; fi
   if [ "$p" != - ] && ! fault_apply "$dir" "$p" > "$TEST_DIR/$label.patch.out" 2>&1; then
     bad "$label: $(tail -n 1 "$TEST_DIR/$label.patch.out")"; return

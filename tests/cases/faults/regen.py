@@ -1,10 +1,25 @@
-# Writes the planted-fault patches of tests/patches/faults/ again from the current sources,
-# after a change to a cell's layout source or CDL moved the lines they touch:
-#     python3 tests/patches/faults/regen.py
-# Each patch is one edit of one source line (or two), made here by a regular expression
-# that must match exactly as often as stated, else nothing is written. The tests
-# tests/t/90_fault_*.sh apply the patches to copies of the tree and judge them; this script
-# only writes them. D7's widths are computed from the current W of M3 in the CDL.
+# Generator of the planted-fault patches (test code, not product code; it plants nothing
+# itself).
+#
+# What it writes: the ten patches of tests/patches/faults/ (faults D1, D2, D3, D4, D5, D7
+# and D8 of the DITAP specification, §11): d1_m1_space_r2_r3, d2_d_gate_contact_removed,
+# d3_pins_d_clk_swapped, d4_n2_cut, d5_lef_pin_d_moved, d7_m3_w_{over,inside}_{plus,minus}
+# and d8_subckt_clk_d_swapped (.patch), each with its header ("Deliberate test bug ...").
+#
+# From what: the current files that the patches touch, read from the repository:
+# cells/dfpt_tspc_1/dfpt_tspc_1.tcl (D1-D4), cells/dfpt_tspc_1/dfpt_tspc_1.cdl (D7, D8:
+# D7's widths are computed from the current W of M3) and views/lef/ditap.lef (D5). Each
+# patch is one edit of one source line (or two), made by a regular expression that must
+# match exactly as often as stated, else it stops and writes nothing more.
+#
+# When it must be run: whenever one of those three files changes, the patches must be made
+# again (a patch is a diff of fixed lines; a stale one no longer applies, or plants its
+# fault at the wrong place):
+#     python3 tests/cases/faults/regen.py                 writes tests/patches/faults/*.patch
+#     python3 tests/cases/faults/regen.py --out DIR       writes them into DIR instead
+# tests/t/00_fault_harness.sh runs it with --out and fails when a committed patch differs
+# from the one written from the current files. The tests tests/t/90_fault_*.sh apply the
+# patches to copies of the tree and judge them; this script only writes them.
 import os
 import re
 import subprocess
@@ -13,6 +28,7 @@ import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 TOP = os.path.abspath(os.path.join(HERE, "..", "..", ".."))
+OUT = os.path.join(TOP, "tests", "patches", "faults")   # --out DIR replaces it
 TCL = "cells/dfpt_tspc_1/dfpt_tspc_1.tcl"
 CDL = "cells/dfpt_tspc_1/dfpt_tspc_1.cdl"
 LEF = "views/lef/ditap.lef"
@@ -51,9 +67,9 @@ def write_patch(name, rel, new_text, header):
                            capture_output=True, text=True)
     if r.returncode != 1:
         sys.exit("regen: diff failed for %s: %s" % (name, r.stderr))
-    with open(os.path.join(HERE, name + ".patch"), "w") as f:
+    with open(os.path.join(OUT, name + ".patch"), "w") as f:
         f.write(header.rstrip("\n") + "\n" + r.stdout)
-    print("wrote tests/patches/faults/%s.patch" % name)
+    print("wrote %s" % os.path.relpath(os.path.join(OUT, name + ".patch"), TOP))
 
 
 def fmt(v):
@@ -61,6 +77,14 @@ def fmt(v):
 
 
 def main():
+    global OUT
+    args = sys.argv[1:]
+    if args[:1] == ["--out"] and len(args) == 2:
+        OUT = os.path.abspath(args[1])
+    elif args:
+        sys.exit("usage: regen.py [--out DIR]")
+    if not os.path.isdir(OUT):
+        sys.exit("regen: no folder %s" % OUT)
     tcl, cdl = read(TCL), read(CDL)
 
     write_patch("d1_m1_space_r2_r3", TCL, sub1(

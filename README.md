@@ -10,17 +10,19 @@ contributor rules are in DEVELOPERS.md.
     bash .ci/run      # installs and checks the tools, runs the tests, prints UNMET.md
 
 `make lib` writes the committed views (views/lef, views/lib, views/verilog, views/cdl) from
-the sources. `.ci/run` calls `make test`, which rebuilds everything under build/ and compares
+the sources. The characterisation is its long part: it prints, per cell and corner, how many
+ngspice runs are done of at most how many (`char.tcl: dfpt_tspc_1 tt: 250 of at most 1231
+ngspice runs done`). `.ci/run` calls `make test`, which rebuilds everything under build/ and compares
 it with the committed views; it never writes views/.
 
 ## Tree
 
 | folder | what it holds |
 |---|---|
-| cells/<cell>/ | one cell: `<cell>.tcl` (layout source, Magic Tcl), `<cell>.cdl` (schematic source), `<cell>.v` (Verilog model; its specify block is written from the Liberty file), `<cell>.pins` (pin and function data) |
+| cells/<cell>/ | one cell: `<cell>.tcl` (layout source, Magic Tcl), `<cell>.cdl` (schematic source), `<cell>.v` (Verilog model; its specify block is written from the Liberty file), `char.tcl` (characterisation data: the kind of benches, clock edge, pins and their functions) |
 | template/ | the row template (template.tcl), shared placing and wiring procs, kit values read at build time (kit_values.py) |
 | signoff/ | one small script per step (DRC, abutment DRC, LVS, extraction, LEF), each with one verdict parser |
-| char/ | ngspice benches and the Liberty writer |
+| char/ | the characteriser (`char.tcl`; benches by cell kind in `kinds/`, e.g. `kinds/flop.tcl` for edge-triggered flops), the Liberty writer, the Verilog view writer, and `check/`: the checks of the Liberty files (C8, the independent simulation of C10 and of each entry type, C13 against the kit's own Liberty, total energy against OpenSTA) |
 | views/ | committed library views: cdl, lef, lib, verilog, doc |
 | block/ | the ORFS block (spine block for now) |
 | tests/ | `t/` test scripts, `cases/` inputs written here, `fixtures/` files taken from elsewhere, `patches/` planted faults |
@@ -36,10 +38,10 @@ it with the committed views; it never writes views/.
 | build/<cell>/<cell>.pex.spice | `make pex CELL=<cell>` (Magic, coupling capacitance) |
 | build/template/kit.tcl | kit values read from the kit LEF and GDS |
 | build/views/ditap.lef, ditap.cdl | the library LEF and CDL regenerated from source (`make lef-lib cdl-lib`) |
-| build/char/<NETLIST>/ | ngspice runs of the characterisation (`make char-build`, NETLIST=pex or cdl, default pex) |
-| build/lib/ | regenerated Liberty files, one per corner |
+| build/char/<NETLIST>/ | ngspice runs of the characterisation (`make char-build`, NETLIST=pex or cdl, default pex); one results file per corner and cell, `<corner>/<cell>.res` |
+| build/lib/ | regenerated Liberty files, one per corner, from the extracted netlists (NETLIST=cdl writes build/lib-cdl/ instead) |
 | build/verilog/ditap.v | regenerated Verilog view, specify delays from the tt Liberty file |
-| build/e/ | C4 co-simulation, C11 XOR and device counts (`make e-build`) |
+| build/e/ | C4 co-simulation, C11 XOR and device counts, C13 (the characteriser on the kit's sg13g2_dfrbp_1 against the kit's Liberty: `e-c13`, build/e/c13/) and the total energy of OpenSTA against ngspice (`e-energy`, build/e/energy/) (`make e-build`) |
 | build/block/ | the ORFS run and its C6 sign-off runs (`make block-build`): libread/, flow/, sta/, drc/, lvs/, times.txt |
 | build/tests/ | one folder and one .out file per test (`make test`) |
 

@@ -9,7 +9,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - after the first `## ` heading, every line is a `## ` heading, a blank line, a row, or a
   continuation of the row above (indented by two spaces);
 - a row is `- ID subject: reason`. ID is a section of the DITAP specification (`§4`), a
-  figure, check or fault id of its machine-read tables (`F1`..`F11`, `C1`..`C12`, `P1`..`P5`,
+  figure, check or fault id of its machine-read tables (`F1`..`F11`, `C1`..`C13`, `P1`..`P5`,
   `D1`..`D8`), or a test, `` test `NAME` `` for `tests/t/NAME.sh`; the reason is not empty;
 - test rows stand only in the section "Failing test cases": a test listed there that fails
   counts as failed but does not fail CI (a listed miss); an unlisted failure fails CI.
@@ -35,7 +35,8 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §4 Release 2: none of its cells is built (static master-slave and C-element dual-edge flops, the pulse-clocked split-output TSPC flop with its XNOR pulse generator, scan and reset variants).
 
 ## §5 Views of every cell
-- §5 dfpt_tspc_1 Liberty: CLK min_pulse_width is not characterised; the setup and hold tables are measured at one load (0.010 pF); Q_N max_capacitance is the greatest characterised load, 0.0648 pF, below the §12 max capacitance of 0.300 pF, so a larger load is outside the tables.
+- §5 dfpt_tspc_1 Liberty, table points above the clock slew limit: the §5 rule "each table value is the worst over the data histories the cell can see" cannot hold where the cell does not capture every history: at tt the Q_N tables at clock slew 2.5074 ns (load 0.001 pF: 4 of 8 histories fail), at ff at 1.263 and 2.5074 ns (every load), are the worst over the histories that capture; at ff the setup, hold and low-pulse entries at those clock slews, where no capture was found, repeat the value of the next lower clock slew (at least the triangular pulse). CLK max_transition (tt 2.344, ff 0.921 ns: 0.95 x the clock slew limit) stops a timing tool below them; the results files name each point (beyond_limit).
+- §5 dfpt_tspc_1 Liberty, leakage: at ss and ff the state CLK&D&Q_N does not settle by the rule of the Liberty header while Q_N still holds its value (a dynamic node drifts); its value is the least window mean while Q_N is right.
 - §5 dfpt_tspc_1 datasheet: views/doc/ holds none; the one-page datasheet (area, pins, function, per-corner delay and energy, and the §7 figures) is not written.
 - §5 dfnt_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
 - §5 dfdet_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
@@ -51,7 +52,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §6 dfdet_tspc_2: not computed (cell not built); to be printed beside the source paper's 24 and 8.
 
 ## §7 Datasheet of every dynamic flop
-- §7 dfpt_tspc_1: no datasheet. Not measured: energy per clock edge and per data bit; the lowest clock rate that holds data at 125 C (F4); the clock slew limit (F5: no capture failure was found up to 2.5074 ns, the kit's greatest slew index, so the CLK max_transition written to Liberty is the end of the search range, not a found limit). The output ripple was measured by the characterisation (2.35 % of VDD at tt) but is not yet in a datasheet or a report beside the source paper's 10 %.
+- §7 dfpt_tspc_1: no datasheet. Not measured: energy per clock edge and per data bit; the lowest clock rate that holds data at 125 C (F4). Measured by the characterisation but in no datasheet: the clock slew limit (F5) and the output ripple at the §12 point (F6); see the rows of F5 and F6.
 - §7 dfnt_tspc_1: no datasheet (cell not built).
 - §7 dfdet_tspc_1: no datasheet (cell not built).
 - §7 dfdet_tspc_2: no datasheet (cell not built).
@@ -61,8 +62,8 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - F2 post-extraction clk-to-Q of dfdet_tspc_1 beside sg13g2_dfrbp_1, tt and ss: not reported (cell not built; no bench).
 - F3 post-extraction energy per clock edge and per data bit: not reported (cell not built; no bench).
 - F4 lowest clock rate holding data at 125 C, each dynamic flop: not reported (no bench).
-- F5 clock slew limit, each dynamic flop: not found for dfpt_tspc_1 (no failure up to 2.5074 ns, the greatest slew searched; that value is written to Liberty as CLK max_transition); not reported for the other flops (not built).
-- F6 output ripple / VDD, each dynamic flop: measured for dfpt_tspc_1 by the characterisation but not reported beside 10 % in a datasheet; the other flops are not built.
+- F5 clock slew limit, each dynamic flop: found for dfpt_tspc_1 by the characterisation (data moving in either clock phase, searched up to 20 ns) and written to Liberty as CLK max_transition (capped at the greatest table slew), but not reported in a datasheet; the other flops are not built.
+- F6 output ripple / VDD, each dynamic flop: measured for dfpt_tspc_1 by the characterisation at the §12 point (results files, key ripple) but not reported beside 10 % in a datasheet; the other flops are not built.
 - F7 DETFF capture under Monte Carlo: not run (dfdet_tspc_1 not built; no Monte Carlo bench).
 - F8 PFD dead zone and offset under Monte Carlo: not run (pfd_tspc_1 not built).
 - F9 bbpd offset under Monte Carlo against one tdcvern_1 LSB: not run (bbpd_det_1 and tdcvern_1 not built).
@@ -77,9 +78,11 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 ## §10 Sign-off checks
 - C6 block: the block of §9 is the spine block only (dfpt_tspc_1 sampling a kit delay line); the full block needs the cells of §4 not yet built.
 - C4 dfpt_tspc_1: the co-simulation runs the cell's Verilog model source (cells/dfpt_tspc_1/dfpt_tspc_1.v), not the library view views/verilog/ditap.v with the Liberty delays.
-- C10 dfpt_tspc_1: the arc is re-simulated at tt only; the independent checks of each Liberty entry type run at tt only.
 - §10 cells other than dfpt_tspc_1: C1, C2, C3, C4 or C5 (as §10 states for each cell), C7 to C11: not run; the cells are not built.
 - C5 dcodly_diff_1, dcodly_diff_2, biasmir_1, d2s_1, dcocap_1, dcocap_2, dcocap_4, biasfeed_1: no stated swing or DC test (cells not built).
+- C6 cells other than dfpt_tspc_1: not in the block and no Liberty file of theirs read by OpenSTA; the cells are not built.
+- C12 CI run on a machine with 2 cores: no such run is recorded; `.ci/run` judges its own wall time against 60 minutes on whatever machine runs it, and the run named in the report of dfpt_tspc_1 (504 s) does not state its core count.
+- C13 the characteriser run on the kit's sg13g2_dfrbp_1 against the kit's published Liberty: being built; not yet gated.
 
 ## §11 Faults
 - §11 cells other than dfpt_tspc_1: D1 to D8 not run (the cells are not built); the gate runs one fixed list of faults on every design.
@@ -95,5 +98,6 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 ## Failing test cases
 
 ## Problems found in files the finder could not touch
-- §2 ngspice: ngspice 45 stopped with "Timestep too small" on some dfpt_tspc_1 decks whose largest time step was exactly 2 ps (3, 4 and 5 ps ran); the shared toolchain notes do not say so and are not this project's file. The characterisation uses 5 ps with gear integration; the independent bench uses 3 ps and reruns a stopped deck once at 4 ps.
+- §2 ngspice: ngspice 45 stopped with "Timestep too small" on some dfpt_tspc_1 decks whose largest time step was exactly 2 ps (3, 4 and 5 ps ran); the shared toolchain notes do not say so and are not this project's file. The characterisation now runs with a 50 ps largest step and trtol=1 (no stop seen); a deck that stops is a failed run in the characterisation and in the independent bench.
+- §5 kit Liberty energy: OpenSTA's total power of the kit's sg13g2_dfrbp_1 with the kit's own Liberty is 1.75 (tt) and 1.73 (ss) times the ngspice supply power of the cell extracted from the kit GDS on the same stimulus (make e-energy, 2026-12-17): its internal_power groups without "when" are added by OpenSTA to the state groups, and its Q and Q_N tables each hold the whole event energy with half of C x VDD^2 in it. A finding about the kit's file, which this project does not edit.
 - §9 ORFS platform: the flow's ihp-sg13g2 platform holds older copies of the kit's Liberty files (revision 0.1.3, the kit under PDK_ROOT has 0.1.4, with other footprints and capacitance ranges); the flow's own corners read those, the sign-off STA reads the kit's.

@@ -11,4 +11,6 @@
   version of the block whose CDL had the D nets of two kit flops swapped (a run here on
   2026-12-17): its header, option and comparison lines and its summary, time stamps kept,
   paths shortened to build/...; the other lines left out.
-- `lib.sh`: `judge`, the verdict check that the DRC, LVS, Liberty-read and STA block tests share.
+- `lib.sh`: `judge`, the verdict check that the DRC, LVS, Liberty-read and STA block tests share;
+  a planted failing case needs a pattern that matches a failure line of the verdict (the
+  line that names the planted figure).
