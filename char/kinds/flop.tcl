@@ -160,6 +160,17 @@ proc ::ditap::flop::hist_events {cfg L w vdd} {
     set clk [string tolower [dict get $cfg clock]]
     set ic {}; foreach iv [dict get $w i:$clk] { lappend ic [expr {-$iv}] }
     set pol [expr {[dict get $cfg edge] eq "rise"}]
+    # E, T, cdir, q of a clock edge at te (ns) whose clock pin moves in direction cdir: the
+    # window from its ramp (less 20 ps) to the middle of the flat part that follows (less
+    # the half D ramp and 20 ps); the pin's charge over its ramp + 1 ns
+    set window [list apply {{t pw ic r F rd te cdir} {
+        set ns 1e-9
+        set w0 [expr {$te - $r/2.0 - 0.02}]
+        set w1 [expr {$te + $r/2.0 + $F/2.0 - $rd/2.0 - 0.02}]
+        set q [::ditap::sim::integ $t $ic [expr {($te - $r/2.0)*$ns}] [expr {($te + $r/2.0 + 1.0)*$ns}]]
+        return [dict create E [expr {[::ditap::sim::integ $t $pw [expr {$w0*$ns}] [expr {$w1*$ns}]] * 1e12}] \
+            T [expr {$w1 - $w0}] cdir $cdir q [expr {$q * 1e12 * ($cdir eq "rise" ? 1 : -1)}]]
+    }} $t $pw $ic $r $F $rd]
     set out {}
     set n [llength $BITS]
     for {set k 1} {$k < $n} {incr k} {
@@ -169,13 +180,7 @@ proc ::ditap::flop::hist_events {cfg L w vdd} {
         set rec [dict create k $k kind [expr {$b != $bp ? "change" : "hold"}] edge active class [lindex $CLASSES $k]]
         dict set rec state [dict create [dict get $cfg data] $b]
         dict for {p f} [dict get $cfg outputs] { dict set rec state $p [oval $f $bp] }
-        set w0 [expr {$tk - $r/2.0 - 0.02}]
-        set w1 [expr {$tk + $r/2.0 + $F/2.0 - $rd/2.0 - 0.02}]
-        dict set rec E [expr {[::ditap::sim::integ $t $pw [expr {$w0*$ns}] [expr {$w1*$ns}]] * 1e12}]
-        dict set rec T [expr {$w1 - $w0}]
-        set q [::ditap::sim::integ $t $ic [expr {($tk - $r/2.0)*$ns}] [expr {($tk + $r/2.0 + 1.0)*$ns}]]
-        dict set rec cdir [expr {$pol ? "rise" : "fall"}]
-        dict set rec q [expr {$q * 1e12 * ($pol ? 1 : -1)}]
+        set rec [dict merge $rec [{*}$window $tk [expr {$pol ? "rise" : "fall"}]]]
         set tnext [expr {$k + 1 < $n ? [lindex [dict get $L act] [expr {$k+1}]] - $r/2.0 : [dict get $L tend]}]
         dict for {p f} [dict get $cfg outputs] {
             set v [wv $w $p]
@@ -217,13 +222,7 @@ proc ::ditap::flop::hist_events {cfg L w vdd} {
             set rec [dict create k $k kind inactive edge inactive]
             dict set rec state [dict create [dict get $cfg data] $dnext]
             dict for {p f} [dict get $cfg outputs] { dict set rec state $p [oval $f $b] }
-            set w0 [expr {$ti - $r/2.0 - 0.02}]
-            set w1 [expr {$ti + $r/2.0 + $F/2.0 - $rd/2.0 - 0.02}]
-            dict set rec E [expr {[::ditap::sim::integ $t $pw [expr {$w0*$ns}] [expr {$w1*$ns}]] * 1e12}]
-            dict set rec T [expr {$w1 - $w0}]
-            set q [::ditap::sim::integ $t $ic [expr {($ti - $r/2.0)*$ns}] [expr {($ti + $r/2.0 + 1.0)*$ns}]]
-            dict set rec cdir [expr {$pol ? "fall" : "rise"}]
-            dict set rec q [expr {$q * 1e12 * ($pol ? -1 : 1)}]
+            set rec [dict merge $rec [{*}$window $ti [expr {$pol ? "fall" : "rise"}]]]
             lappend out $rec
         }
     }

@@ -122,11 +122,62 @@ proc ::ditap::sim::convert_netlist {src dst cell} {
     }
     if {![llength $ports]} { error "netlist $src: no .subckt $cell line" }
     if {$ndev == 0} { error "netlist $src: no kit MOS devices found in $cell" }
+    set out [canonical $out $cell]
     set f [open $dst w]
     puts $f "* simulation copy of $src: kit MOS devices as X-lines (written by char/lib/sim.tcl)"
     puts $f [join $out \n]
     close $f
     return $ports
+}
+
+# Canonical order of the cell's subcircuit body: Magic writes the same devices and
+# capacitors in another order from one extraction to the next (its hash order), and the
+# order changes ngspice's node numbering and so the last digits of every result (about
+# 0.1 %, seen on dfpt_tspc_1, 2026-12-17). Here devices keep their lines but are sorted by
+# their text after the name, and two-terminal capacitors and resistors get their terminals
+# in alphabetical order, are sorted, and are renamed C0, C1 ... (R0 ...) in that order; so
+# the same extraction always gives the same simulation input.
+proc ::ditap::sim::canonical {lines cell} {
+    set out {}; set body {}; set in 0
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        set kw [string tolower [lindex $w 0]]
+        if {$kw eq ".subckt" && [lindex $w 1] eq $cell} { set in 1; lappend out $l; continue }
+        if {$in && $kw eq ".ends"} {
+            set dev {}; set pas {}; set other {}
+            foreach b $body {
+                set bw [regexp -all -inline {\S+} $b]
+                set f [string tolower [string index [lindex $bw 0] 0]]
+                if {$f eq "x"} {
+                    lappend dev [list [lrange $bw 1 end] [lindex $bw 0]]
+                } elseif {($f eq "c" || $f eq "r") && [llength $bw] == 4} {
+                    lassign [lrange $bw 1 2] a z
+                    if {[string compare $a $z] > 0} { set t $a; set a $z; set z $t }
+                    lappend pas [list $f $a $z [lindex $bw 3]]
+                } else {
+                    lappend other $b
+                }
+            }
+            foreach d [lsort -index 0 $dev] { lappend out [join [concat [lindex $d 1] [lindex $d 0]] " "] }
+            set n(c) 0; set n(r) 0
+            foreach p [lsort $pas] {
+                lassign $p f a z v
+                lappend out "[string toupper $f][incr n($f) 0] $a $z $v"
+                incr n($f)
+            }
+            foreach o $other { lappend out $o }
+            lappend out $l
+            set in 0; set body {}
+            continue
+        }
+        if {$in} {
+            if {[string trim $l] eq "" || [string index [string trim $l] 0] eq "*"} continue
+            lappend body $l
+        } else {
+            lappend out $l
+        }
+    }
+    return $out
 }
 
 # Points of a full-swing PWL waveform: events are {t50 slew value}; the slew is the 20-80 %

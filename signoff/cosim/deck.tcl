@@ -40,29 +40,9 @@ proc main {argv} {
         lappend extra $p
     }
     if {![llength [dict get $x mos]]} { error "extracted subckt has no kit MOS device" }
-    set sc [dict get $x scale]
     file mkdir $run
     # The flat subckt, kit devices as X-lines.
-    set f [open [file join $run dut.spice] w]
-    puts $f "* $cell: extracted netlist rewritten by signoff/cosim/deck.tcl (kit devices as X-lines)"
-    puts $f ".subckt $cell $ports"
-    foreach d [dict get $x mos] {
-        set ps {}
-        dict for {k v} [dict get $d params] {
-            if {$sc != 1.0 && $k in {w l ps pd}} {
-                set v [format %.6g [expr {[spicenet_num $v] * $sc}]]
-            } elseif {$sc != 1.0 && $k in {as ad}} {
-                set v [format %.6g [expr {[spicenet_num $v] * $sc * $sc}]]
-            }
-            lappend ps "$k=$v"
-        }
-        set nm [dict get $d name]
-        if {[string toupper [string index $nm 0]] ne "X"} { set nm "X$nm" }
-        puts $f "$nm [dict get $d d] [dict get $d g] [dict get $d s] [dict get $d b] [dict get $d model] [join $ps]"
-    }
-    foreach o [dict get $x other] { puts $f [lindex $o 1] }
-    puts $f ".ends"
-    close $f
+    spicenet_write [file join $run dut.spice] $cell $ports $x "$cell: extracted netlist rewritten by signoff/cosim/deck.tcl (kit devices as X-lines)"
     # .spiceinit: read first from the deck's folder.
     set f [open [file join $run .spiceinit] w]
     puts $f "* written by signoff/cosim/deck.tcl"

@@ -131,3 +131,30 @@ proc spicenet_subckt {path cell {allow {}}} {
     if {$in} { error "no .ends for .subckt $cell" }
     return [dict create ports $ports mos $mos other $other scale $scale]
 }
+
+# Write the subcircuit x (from spicenet_subckt) to file path as a flat .subckt named cell with
+# the port list ports: the kit devices as X-lines (w, l, ps, pd scaled by the netlist's
+# scale, as and ad by its square), every other element as it was. title: the comment line.
+proc spicenet_write {path cell ports x title} {
+    set sc [dict get $x scale]
+    set f [open $path w]
+    puts $f "* $title"
+    puts $f ".subckt $cell $ports"
+    foreach m [dict get $x mos] {
+        set ps {}
+        dict for {k v} [dict get $m params] {
+            if {$sc != 1.0 && $k in {w l ps pd}} {
+                set v [format %.6g [expr {[spicenet_num $v] * $sc}]]
+            } elseif {$sc != 1.0 && $k in {as ad}} {
+                set v [format %.6g [expr {[spicenet_num $v] * $sc * $sc}]]
+            }
+            lappend ps "$k=$v"
+        }
+        set nm [dict get $m name]
+        if {[string toupper [string index $nm 0]] ne "X"} { set nm "X$nm" }
+        puts $f "$nm [dict get $m d] [dict get $m g] [dict get $m s] [dict get $m b] [dict get $m model] [join $ps]"
+    }
+    foreach o [dict get $x other] { puts $f [lindex $o 1] }
+    puts $f ".ends"
+    close $f
+}

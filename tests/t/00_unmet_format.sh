@@ -129,7 +129,7 @@ sed '0,/^## §/{s/^## §.*/&\n- C1 dfpt_tspc_1:/}' "$base" > "$g/noreason.md"
 with_row '- test `99_no_such_test`: a test that does not exist' > "$g/notest.md"
 sed "0,/^## §/{s/^## §.*/&\n- test \`$some_test\`: a test row outside its section/}" "$base" > "$g/testoutside.md"
 sed '0,/^## §/{s/^## §.*/&\nstray prose after the first heading/}' "$base" > "$g/prose.md"
-sed '/^## Failing test cases/d' "$base" > "$g/nofailing.md"
+sed -e '/^## Failing test cases/d' -e '/^- test `/d' "$base" > "$g/nofailing.md"
 : > "$g/empty.md"
 with_row "- C1 dfpt_tspc_1: a check row among the failing tests" > "$g/checkinfailing.md"
 while IFS='|' read -r c why; do

@@ -179,7 +179,7 @@ fac_cases() {
 
 # kp KEY I: the kit template's place of our place I on an axis of KEY (slews loads cslews
 # mslews pslews), by the points of the run
-kp() { tclsh <<< "set p {$PTS}; if {\$p eq {all} || !\[dict exists \$p $1\]} { puts $2 } else { puts \[lindex \[dict get \$p $1\] [expr {$2 - 1}]\] }"; }
+kp() { tclsh <<< "set p {$PTS}; if {\$p eq {all} || ![dict exists \$p $1]} { puts $2 } else { puts [lindex [dict get \$p $1] [expr {$2 - 1}]] }"; }
 # nvals FILE KEYPREFIX: the number of values of the table KEYPREFIX (a key from fkey
 # without its /values[i][j]); nrow FILE KEYPREFIX: its greatest row
 nvals() { awk -f "$FLAT" "$1" | awk -F'\t' -v p="$2/values[" 'index($2, p) { n++ } END { print n + 0 }'; }
@@ -376,6 +376,13 @@ expect_fail points_other_setting "$(re_quote "Q cell_rise: index_1 of ours is ("
 # a verdict over comparisons of other points than points.txt names: stale
 mkdir -p "$D/stale"; cp "$R/tt.txt" "$R/tt.rc" "$R/ss.txt" "$R/ss.rc" "$D/stale/"; echo "$other" > "$D/stale/points.txt"
 expect_fail points_stale "$(re_quote "tt: the comparison in $D/stale/tt.txt is of points '$PTS'")" bash $VER "$D/stale" "$CORNERS"
+
+# a verdict without the points setting fails; a garbled setting and a position past the
+# kit's template fail in the comparer
+mkdir -p "$D/nopoints"; cp "$R/tt.txt" "$R/tt.rc" "$R/ss.txt" "$R/ss.rc" "$D/nopoints/"
+expect_fail points_missing "$(re_quote "no points setting in $D/nopoints/points.txt")" bash $VER "$D/nopoints" "$CORNERS"
+expect_fail points_garbled "$(re_quote "-points slews: position 'x' is not a whole number")" tclsh $CMP -cfg $CFG -points "slews {1 x}" "$TT" "$KT" $CELL tt
+expect_fail points_past_template "$(re_quote "-points slews: position 8 of 7")" tclsh $CMP -cfg $CFG -points "slews {1 8}" "$TT" "$KT" $CELL tt
 
 # ---- output internal power: the event basis ----------------------------------------------------
 ki=$(kp slews 2); kj=$(kp loads 2)

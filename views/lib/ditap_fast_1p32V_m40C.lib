@@ -169,10 +169,10 @@ library (ditap_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0583369, 0.111278, 0.145473, 0.201857, 0.295855, 0.451642, 0.711063", \
-            "0.0858368, 0.139526, 0.173956, 0.230191, 0.324583, 0.480597, 0.740188", \
-            "0.10132, 0.157178, 0.191508, 0.247916, 0.342269, 0.49816, 0.758016", \
-            "0.117671, 0.177, 0.211654, 0.268112, 0.362318, 0.518576, 0.778366", \
+            "0.0583706, 0.111346, 0.145469, 0.201828, 0.295795, 0.451591, 0.711066", \
+            "0.0858366, 0.139591, 0.173921, 0.230461, 0.324753, 0.48055, 0.740185", \
+            "0.101279, 0.157183, 0.191501, 0.247822, 0.342268, 0.498322, 0.758017", \
+            "0.117671, 0.176999, 0.211654, 0.268112, 0.362318, 0.518576, 0.778366", \
             "0.126603, 0.192901, 0.227767, 0.284407, 0.379298, 0.534867, 0.794832", \
             "0.0959163, 0.180723, 0.217425, 0.274201, 0.36843, 0.524385, 0.784625", \
             "-0.0536572, 0.0650569, 0.109038, 0.169005, 0.263133, 0.418708, 0.677971" \
@@ -182,10 +182,10 @@ library (ditap_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0183129, 0.0868181, 0.136435, 0.218882, 0.356328, 0.583096, 0.962907", \
-            "0.0207531, 0.087347, 0.136644, 0.218969, 0.356419, 0.583316, 0.963093", \
-            "0.0219603, 0.0880634, 0.136927, 0.219011, 0.356366, 0.583556, 0.963023", \
-            "0.0258856, 0.0887586, 0.136828, 0.219028, 0.356245, 0.583582, 0.963004", \
+            "0.0183158, 0.0867089, 0.136435, 0.218879, 0.356362, 0.583008, 0.962965", \
+            "0.0206813, 0.0873543, 0.136644, 0.219047, 0.356483, 0.583564, 0.963112", \
+            "0.021971, 0.0880629, 0.136912, 0.21901, 0.356365, 0.583507, 0.963055", \
+            "0.0258856, 0.088676, 0.136828, 0.219028, 0.356245, 0.583582, 0.963004", \
             "0.0381085, 0.0948922, 0.139754, 0.219556, 0.355814, 0.583275, 0.962793", \
             "0.0473971, 0.104605, 0.146428, 0.221415, 0.356666, 0.583229, 0.962759", \
             "0.0743389, 0.135791, 0.171054, 0.236766, 0.362254, 0.583616, 0.962555" \
@@ -195,9 +195,9 @@ library (ditap_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0232701, 0.103942, 0.158395, 0.248601, 0.398644, 0.648642, 1.06574", \
-            "0.0438882, 0.135437, 0.190848, 0.28236, 0.435444, 0.690645, 1.1161", \
-            "0.0514607, 0.16576, 0.221291, 0.313433, 0.466785, 0.723988, 1.15296", \
+            "0.0232566, 0.103751, 0.158491, 0.24858, 0.398673, 0.648797, 1.0656", \
+            "0.0438837, 0.13546, 0.190937, 0.282422, 0.435458, 0.690591, 1.11612", \
+            "0.0514571, 0.165761, 0.221337, 0.31333, 0.466813, 0.724072, 1.15296", \
             "0.0530235, 0.219388, 0.281751, 0.373863, 0.528327, 0.786975, 1.21823", \
             "0.0338227, 0.286969, 0.377905, 0.493215, 0.6511, 0.910875, 1.34414", \
             "-0.0427334, 0.352884, 0.490564, 0.660999, 0.875898, 1.15233, 1.58716", \
@@ -208,9 +208,9 @@ library (ditap_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.014538, 0.122929, 0.198444, 0.32336, 0.531926, 0.878245, 1.45665", \
-            "0.0292452, 0.1258, 0.202649, 0.330311, 0.543365, 0.897062, 1.48742", \
-            "0.0429616, 0.134941, 0.205983, 0.332596, 0.547022, 0.903422, 1.49814", \
+            "0.0145309, 0.122905, 0.198444, 0.323362, 0.53226, 0.878383, 1.45658", \
+            "0.029245, 0.125577, 0.202641, 0.330274, 0.543394, 0.897071, 1.48742", \
+            "0.0429539, 0.134798, 0.205962, 0.332514, 0.546988, 0.903443, 1.49816", \
             "0.0683733, 0.169498, 0.229234, 0.341902, 0.549918, 0.908264, 1.50639", \
             "0.132555, 0.251033, 0.307495, 0.397559, 0.575625, 0.913342, 1.51306", \
             "0.160809, 0.42804, 0.484415, 0.575475, 0.714936, 0.990363, 1.53097", \
@@ -224,10 +224,10 @@ library (ditap_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00379834, 0.00411413, 0.00411043, 0.00409548, 0.00428097, 0.00443775, 0.00449391", \
-            "0.0029594, 0.00311887, 0.00321117, 0.00329068, 0.0035372, 0.00374011, 0.00385352", \
-            "0.00286407, 0.00294298, 0.00301894, 0.00312657, 0.0033917, 0.00362396, 0.00379474", \
-            "0.00294625, 0.00303732, 0.00301043, 0.00301779, 0.00334988, 0.00369706, 0.00388583", \
+            "0.00378548, 0.00408944, 0.00409185, 0.00410627, 0.00430818, 0.00442912, 0.00449378", \
+            "0.00296096, 0.0031343, 0.00321261, 0.00327125, 0.00352508, 0.00374073, 0.00385342", \
+            "0.00286379, 0.00293713, 0.00302169, 0.00311253, 0.00339179, 0.00365199, 0.00379443", \
+            "0.00294625, 0.0030373, 0.00301043, 0.00301779, 0.00334988, 0.00369706, 0.00388583", \
             "0.00351633, 0.00338025, 0.00344299, 0.00353648, 0.0037103, 0.00398253, 0.00423225", \
             "0.00451932, 0.00406717, 0.00402329, 0.00396347, 0.00425964, 0.00457669, 0.0047165", \
             "0.00505643, 0.0042274, 0.00408888, 0.00394351, 0.00410428, 0.00436023, 0.00454479" \
@@ -237,10 +237,10 @@ library (ditap_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00180473, -0.00186655, -0.00188269, -0.00188514, -0.00189308, -0.00188555, -0.00188896", \
-            "-0.00205183, -0.00216452, -0.00217656, -0.00219175, -0.0021958, -0.00219014, -0.00219455", \
-            "-0.00207096, -0.00224993, -0.00226637, -0.00228227, -0.00228492, -0.00229317, -0.00229421", \
-            "-0.00195346, -0.00229601, -0.0023257, -0.00235341, -0.00235979, -0.00236231, -0.00236527", \
+            "-0.00180507, -0.00186957, -0.00188269, -0.0018885, -0.00187713, -0.00189659, -0.00189385", \
+            "-0.00205207, -0.00216447, -0.00218733, -0.00219036, -0.00219724, -0.00219012, -0.00220062", \
+            "-0.00207096, -0.00224996, -0.00226398, -0.00228479, -0.00228492, -0.00229306, -0.00229391", \
+            "-0.00195256, -0.00229601, -0.0023257, -0.00235341, -0.00235979, -0.00236231, -0.00236527", \
             "-0.00170735, -0.00228005, -0.00233488, -0.0023745, -0.00239915, -0.00241274, -0.00242007", \
             "-0.00162777, -0.00216314, -0.00227247, -0.0023487, -0.00240211, -0.00243488, -0.00245496", \
             "-0.00165395, -0.00192395, -0.00208977, -0.00223536, -0.00234029, -0.00241145, -0.00245679" \
@@ -252,11 +252,11 @@ library (ditap_fast_1p32V_m40C) {
       clock : true;
       direction : "input";
       max_transition : 0.9211;
-      capacitance : 0.0077812;
-      rise_capacitance : 0.00664665;
-      rise_capacitance_range (0.0058945, 0.00664665);
-      fall_capacitance : 0.0077812;
-      fall_capacitance_range (0.00579679, 0.0077812);
+      capacitance : 0.00778161;
+      rise_capacitance : 0.00664666;
+      rise_capacitance_range (0.0058945, 0.00664666);
+      fall_capacitance : 0.00778161;
+      fall_capacitance_range (0.0057982, 0.00778161);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -278,13 +278,13 @@ library (ditap_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00601179, -0.00619333, -0.0063135, -0.00652291, -0.00664707, -0.00668284, -0.00670422" \
+            "-0.00600415, -0.00618039, -0.0063119, -0.00652291, -0.00664707, -0.00668284, -0.00670422" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00805875, 0.00813179, 0.00807782, 0.00795135, 0.00752943, 0.00676007, 0.00671592" \
+            "0.00806843, 0.00811738, 0.00808702, 0.00795135, 0.00752943, 0.00676007, 0.00671592" \
           );
         }
       }
@@ -299,7 +299,7 @@ library (ditap_fast_1p32V_m40C) {
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0116123, 0.0115087, 0.0115703, 0.0115198, 0.0119225, 0.0119225, 0.0119225" \
+            "0.0116297, 0.0115087, 0.0115761, 0.0115198, 0.0119225, 0.0119225, 0.0119225" \
           );
         }
       }
@@ -314,7 +314,7 @@ library (ditap_fast_1p32V_m40C) {
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0126029, 0.0125276, 0.0124652, 0.0123328, 0.0125153, 0.0125153, 0.0125153" \
+            "0.0126028, 0.0125276, 0.0124652, 0.012333, 0.0125153, 0.0125153, 0.0125153" \
           );
         }
       }
@@ -323,13 +323,13 @@ library (ditap_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00310411, -0.00335446, -0.00343517, -0.00349797, -0.00353901, -0.00357309, -0.00360178" \
+            "-0.0031175, -0.00335037, -0.00343622, -0.00349797, -0.00353901, -0.00357309, -0.00360178" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0038256, 0.00405025, 0.00402431, 0.00390408, 0.00365142, 0.00358186, 0.0036129" \
+            "0.00382743, 0.00405026, 0.00403814, 0.00390434, 0.00365142, 0.00358186, 0.0036129" \
           );
         }
       }
@@ -338,11 +338,11 @@ library (ditap_fast_1p32V_m40C) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 2.5074;
-      capacitance : 0.00362183;
-      rise_capacitance : 0.00362183;
-      rise_capacitance_range (0.00289953, 0.00362183);
-      fall_capacitance : 0.00361992;
-      fall_capacitance_range (0.00290951, 0.00361992);
+      capacitance : 0.00361937;
+      rise_capacitance : 0.00361937;
+      rise_capacitance_range (0.00289945, 0.00361937);
+      fall_capacitance : 0.00361629;
+      fall_capacitance_range (0.00290951, 0.00361629);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -396,7 +396,7 @@ library (ditap_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000761786, -0.000922752, -0.000964967, -0.000967679, -0.000987392, -0.000983858, -0.000981066" \
+            "-0.000761787, -0.000922753, -0.000964968, -0.000967679, -0.000987392, -0.000983858, -0.000981066" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
@@ -411,13 +411,13 @@ library (ditap_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00244444, -0.00253359, -0.00255781, -0.00256233, -0.00257662, -0.00258634, -0.00259532" \
+            "-0.00244444, -0.00253359, -0.00255798, -0.00256233, -0.00257662, -0.00258634, -0.00259532" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00342681, 0.00340987, 0.00339102, 0.00338364, 0.00339439, 0.00340876, 0.00341315" \
+            "0.00342681, 0.00340988, 0.00338314, 0.00338364, 0.00339439, 0.00340876, 0.00341315" \
           );
         }
       }

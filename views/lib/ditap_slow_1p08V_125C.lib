@@ -169,9 +169,9 @@ library (ditap_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.1266, 0.254326, 0.338568, 0.4766, 0.707454, 1.09196, 1.73261", \
-            "0.16896, 0.297854, 0.382118, 0.520558, 0.751569, 1.13635, 1.77729", \
-            "0.204372, 0.33295, 0.417269, 0.556131, 0.787162, 1.17238, 1.81351", \
+            "0.126722, 0.254567, 0.338678, 0.476605, 0.707267, 1.09203, 1.73264", \
+            "0.168826, 0.297542, 0.382315, 0.520572, 0.75136, 1.13633, 1.77731", \
+            "0.203777, 0.33295, 0.417269, 0.556178, 0.787335, 1.17262, 1.81348", \
             "0.259906, 0.391867, 0.476475, 0.615027, 0.846438, 1.23135, 1.8728", \
             "0.338149, 0.47754, 0.562584, 0.701353, 0.932526, 1.31751, 1.95857", \
             "0.433772, 0.585749, 0.671018, 0.810563, 1.04236, 1.42706, 2.06783", \
@@ -182,11 +182,11 @@ library (ditap_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0402525, 0.207037, 0.326788, 0.523289, 0.852758, 1.40259, 2.31926", \
-            "0.0422519, 0.207814, 0.327667, 0.523755, 0.853248, 1.40307, 2.31978", \
-            "0.0439022, 0.208399, 0.32779, 0.524087, 0.853459, 1.40328, 2.31995", \
-            "0.0490189, 0.209209, 0.328275, 0.524118, 0.853472, 1.4034, 2.32013", \
-            "0.0564319, 0.211706, 0.329223, 0.524611, 0.85375, 1.40325, 2.32009", \
+            "0.0402542, 0.206966, 0.326988, 0.523338, 0.852771, 1.40261, 2.31923", \
+            "0.0424123, 0.207827, 0.327742, 0.523862, 0.853238, 1.40308, 2.31973", \
+            "0.0439181, 0.208365, 0.32793, 0.524087, 0.853259, 1.4033, 2.31994", \
+            "0.0490189, 0.209212, 0.328275, 0.524118, 0.853472, 1.4034, 2.32013", \
+            "0.0564319, 0.211706, 0.329222, 0.524611, 0.85375, 1.40325, 2.32009", \
             "0.0727546, 0.217643, 0.331911, 0.525982, 0.854459, 1.40348, 2.31976", \
             "0.115336, 0.244008, 0.345783, 0.531069, 0.855544, 1.4047, 2.32031" \
           );
@@ -195,9 +195,9 @@ library (ditap_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0459575, 0.236693, 0.365993, 0.579235, 0.935919, 1.53074, 2.52212", \
-            "0.0800461, 0.27398, 0.405241, 0.622137, 0.985889, 1.59199, 2.60295", \
-            "0.106007, 0.308944, 0.441399, 0.659832, 1.02586, 1.6382, 2.66074", \
+            "0.0459625, 0.236744, 0.366022, 0.579207, 0.935969, 1.53059, 2.52212", \
+            "0.0800463, 0.273802, 0.404817, 0.622142, 0.986012, 1.59231, 2.60323", \
+            "0.10577, 0.308931, 0.441465, 0.659834, 1.02633, 1.63862, 2.65994", \
             "0.139668, 0.377462, 0.511136, 0.73277, 1.10422, 1.72326, 2.75521", \
             "0.179742, 0.513508, 0.649586, 0.873139, 1.2476, 1.87197, 2.91286", \
             "0.206772, 0.723634, 0.908547, 1.14563, 1.52216, 2.15086, 3.19939", \
@@ -208,9 +208,9 @@ library (ditap_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0344896, 0.284664, 0.458957, 0.746459, 1.22809, 2.0319, 3.37226", \
-            "0.0402859, 0.290699, 0.468805, 0.762068, 1.2543, 2.07479, 3.44295", \
-            "0.0559391, 0.293735, 0.473501, 0.769662, 1.26706, 2.09535, 3.4773", \
+            "0.0343129, 0.284663, 0.458957, 0.746459, 1.22813, 2.0319, 3.3722", \
+            "0.0398404, 0.290647, 0.468807, 0.762063, 1.25396, 2.07465, 3.44286", \
+            "0.055939, 0.293727, 0.473501, 0.769662, 1.26692, 2.09537, 3.47745", \
             "0.0889836, 0.302179, 0.478291, 0.778326, 1.28033, 2.11799, 3.51456", \
             "0.141017, 0.350524, 0.502344, 0.786127, 1.29164, 2.1366, 3.54548", \
             "0.235925, 0.503364, 0.621943, 0.85399, 1.31178, 2.15207, 3.572", \
@@ -224,10 +224,10 @@ library (ditap_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00281158, 0.00303685, 0.00311611, 0.00319366, 0.0032463, 0.0032711, 0.00331739", \
-            "0.00239806, 0.0025369, 0.00264167, 0.00273114, 0.00281424, 0.00285497, 0.00289271", \
-            "0.00221103, 0.00232994, 0.00243692, 0.00256279, 0.00264035, 0.00270738, 0.00277508", \
-            "0.00195235, 0.00210131, 0.00221717, 0.00235049, 0.00245145, 0.00253209, 0.00259289", \
+            "0.00281273, 0.00304548, 0.00312689, 0.00320328, 0.00323901, 0.00326901, 0.00330458", \
+            "0.002396, 0.00254857, 0.00263582, 0.00273226, 0.00281009, 0.00285183, 0.0028967", \
+            "0.00219856, 0.00232994, 0.00243692, 0.00256367, 0.00264581, 0.00271467, 0.00276125", \
+            "0.00195235, 0.00210132, 0.00221717, 0.00235049, 0.00245145, 0.00253209, 0.00259289", \
             "0.00189545, 0.00198019, 0.00207699, 0.00224325, 0.00236072, 0.00246157, 0.00253847", \
             "0.00195735, 0.00204077, 0.00216236, 0.00225325, 0.00237184, 0.00248828, 0.00258609", \
             "0.00224606, 0.00224548, 0.0023093, 0.00244111, 0.00255171, 0.00265272, 0.00276756" \
@@ -237,9 +237,9 @@ library (ditap_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00086389, -0.00094159, -0.000934712, -0.000946451, -0.000959149, -0.000953044, -0.000955384", \
-            "-0.0010293, -0.00107855, -0.00109513, -0.00109624, -0.00109485, -0.00110258, -0.00110384", \
-            "-0.00107543, -0.00114236, -0.00114913, -0.00115577, -0.00115675, -0.00116029, -0.00116239", \
+            "-0.00087408, -0.000930078, -0.000935086, -0.000951326, -0.00094438, -0.000959127, -0.000952955", \
+            "-0.0010293, -0.00107856, -0.00108137, -0.00109624, -0.00110305, -0.00109558, -0.00110728", \
+            "-0.00107894, -0.00114236, -0.00114913, -0.00115576, -0.00116582, -0.00117062, -0.00116204", \
             "-0.00113679, -0.00121613, -0.00122635, -0.00122953, -0.00123037, -0.00123457, -0.00122635", \
             "-0.00113385, -0.00125785, -0.00126974, -0.00127583, -0.00127764, -0.0012798, -0.00128038", \
             "-0.00106358, -0.00127502, -0.00129623, -0.00130926, -0.00131547, -0.00131872, -0.00132025", \
@@ -252,11 +252,11 @@ library (ditap_slow_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00714351;
-      rise_capacitance : 0.00622221;
-      rise_capacitance_range (0.00531283, 0.00622221);
-      fall_capacitance : 0.00714351;
-      fall_capacitance_range (0.0052159, 0.00714351);
+      capacitance : 0.00714324;
+      rise_capacitance : 0.00622236;
+      rise_capacitance_range (0.00531283, 0.00622236);
+      fall_capacitance : 0.00714324;
+      fall_capacitance_range (0.00523177, 0.00714324);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -278,13 +278,13 @@ library (ditap_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.003635, -0.00373809, -0.00378231, -0.00381256, -0.00386054, -0.00396603, -0.00408331" \
+            "-0.00362942, -0.00373801, -0.00378231, -0.00381256, -0.00386054, -0.00396603, -0.00408331" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00483601, 0.00493741, 0.00498637, 0.00499754, 0.00499519, 0.00494815, 0.00472786" \
+            "0.00481867, 0.00494585, 0.00498631, 0.00499754, 0.00499519, 0.00494815, 0.00472786" \
           );
         }
       }
@@ -299,7 +299,7 @@ library (ditap_slow_1p08V_125C) {
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00744903, 0.00738637, 0.00737271, 0.00740304, 0.00739521, 0.00740775, 0.00750547" \
+            "0.00744904, 0.00738637, 0.00737271, 0.00740302, 0.00739521, 0.00740775, 0.00750547" \
           );
         }
       }
@@ -314,7 +314,7 @@ library (ditap_slow_1p08V_125C) {
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00794575, 0.007972, 0.00796817, 0.00789061, 0.00785013, 0.0078379, 0.00795163" \
+            "0.00794574, 0.007972, 0.00796817, 0.00789061, 0.00785013, 0.0078379, 0.00795163" \
           );
         }
       }
@@ -323,13 +323,13 @@ library (ditap_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00190107, -0.00200314, -0.00204661, -0.00210754, -0.00215082, -0.00218463, -0.00220997" \
+            "-0.00189927, -0.00200314, -0.0020693, -0.00210754, -0.00215082, -0.00218463, -0.00220997" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00237189, 0.00243599, 0.00250941, 0.00254617, 0.00254643, 0.00247868, 0.00233098" \
+            "0.0023747, 0.00243779, 0.00250895, 0.00254617, 0.00254643, 0.00247868, 0.00233098" \
           );
         }
       }
@@ -338,11 +338,11 @@ library (ditap_slow_1p08V_125C) {
       direction : "input";
       nextstate_type : "data";
       max_transition : 2.5074;
-      capacitance : 0.00328227;
-      rise_capacitance : 0.00328215;
-      rise_capacitance_range (0.00261249, 0.00328215);
-      fall_capacitance : 0.00328227;
-      fall_capacitance_range (0.00259291, 0.00328227);
+      capacitance : 0.00329541;
+      rise_capacitance : 0.00329541;
+      rise_capacitance_range (0.0026143, 0.00329541);
+      fall_capacitance : 0.00327726;
+      fall_capacitance_range (0.00259291, 0.00327726);
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -396,7 +396,7 @@ library (ditap_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000209633, -0.000331669, -0.000344276, -0.000388945, -0.000385501, -0.000370634, -0.000363656" \
+            "-0.000209633, -0.000331669, -0.000344276, -0.000388944, -0.000385501, -0.000370634, -0.000363656" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
@@ -411,13 +411,13 @@ library (ditap_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00143893, -0.00151587, -0.00151564, -0.0015266, -0.00153833, -0.00155109, -0.00155993" \
+            "-0.0014302, -0.0015154, -0.00151577, -0.0015266, -0.00153833, -0.00155109, -0.00155993" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00208081, 0.00208868, 0.00205766, 0.00206814, 0.00207357, 0.00208354, 0.00208613" \
+            "0.00206701, 0.00208515, 0.00205764, 0.00206814, 0.00207357, 0.00208354, 0.00208613" \
           );
         }
       }

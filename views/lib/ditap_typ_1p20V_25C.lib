@@ -169,9 +169,9 @@ library (ditap_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0823021, 0.164077, 0.217995, 0.306593, 0.454091, 0.699768, 1.10914", \
-            "0.118544, 0.200671, 0.254514, 0.343241, 0.491247, 0.737152, 1.14679", \
-            "0.14526, 0.228822, 0.282681, 0.371735, 0.519765, 0.76553, 1.17525", \
+            "0.0823082, 0.164067, 0.217977, 0.306591, 0.454078, 0.699761, 1.10915", \
+            "0.118522, 0.200737, 0.254529, 0.343346, 0.491281, 0.737288, 1.1468", \
+            "0.145262, 0.228823, 0.282681, 0.3716, 0.519787, 0.76553, 1.17521", \
             "0.180983, 0.26801, 0.322174, 0.411521, 0.559238, 0.805105, 1.21482", \
             "0.224597, 0.317953, 0.372532, 0.461989, 0.610098, 0.855839, 1.26569", \
             "0.263181, 0.370099, 0.424824, 0.51387, 0.661919, 0.908428, 1.31799", \
@@ -182,9 +182,9 @@ library (ditap_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0261566, 0.134058, 0.211661, 0.340279, 0.552885, 0.90826, 1.50156", \
-            "0.0279157, 0.134648, 0.211982, 0.340553, 0.552988, 0.908621, 1.50181", \
-            "0.0302755, 0.13495, 0.212125, 0.340589, 0.553284, 0.908801, 1.50196", \
+            "0.0261056, 0.13405, 0.211607, 0.340273, 0.552659, 0.908305, 1.50155", \
+            "0.0278554, 0.134635, 0.211985, 0.340562, 0.553019, 0.908523, 1.50191", \
+            "0.0306859, 0.13495, 0.212125, 0.34063, 0.553254, 0.908801, 1.50197", \
             "0.0337072, 0.136115, 0.212451, 0.340288, 0.55329, 0.908654, 1.50189", \
             "0.0414466, 0.138005, 0.213476, 0.339924, 0.553412, 0.908804, 1.50178", \
             "0.0609974, 0.148373, 0.217747, 0.341925, 0.55351, 0.908785, 1.50153", \
@@ -195,9 +195,9 @@ library (ditap_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0308611, 0.14682, 0.225403, 0.354651, 0.571186, 0.931786, 1.53281", \
-            "0.0599152, 0.181579, 0.261798, 0.393171, 0.613537, 0.982109, 1.59603", \
-            "0.07659, 0.214893, 0.295008, 0.427805, 0.649483, 1.02102, 1.64047", \
+            "0.0308631, 0.146742, 0.225556, 0.354814, 0.571175, 0.931852, 1.53262", \
+            "0.0598353, 0.181577, 0.26176, 0.393214, 0.613878, 0.982017, 1.59547", \
+            "0.0765312, 0.214734, 0.295423, 0.427854, 0.649909, 1.02106, 1.64047", \
             "0.0941645, 0.280271, 0.361008, 0.494473, 0.71903, 1.09359, 1.71805", \
             "0.106319, 0.387621, 0.49036, 0.627656, 0.853434, 1.23043, 1.85891", \
             "0.0873013, 0.525452, 0.679218, 0.87077, 1.1157, 1.49427, 2.12598", \
@@ -208,10 +208,10 @@ library (ditap_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0207276, 0.173385, 0.280195, 0.456461, 0.750142, 1.23996, 2.05688", \
-            "0.0321996, 0.1771, 0.286489, 0.466561, 0.766572, 1.26733, 2.10267", \
-            "0.0470332, 0.180958, 0.288986, 0.470861, 0.773777, 1.27926, 2.12179", \
-            "0.0755515, 0.20186, 0.299073, 0.474637, 0.779998, 1.28937, 2.13882", \
+            "0.0207379, 0.173396, 0.280135, 0.456381, 0.750221, 1.23998, 2.05703", \
+            "0.0323893, 0.177157, 0.286495, 0.466528, 0.76672, 1.26733, 2.10267", \
+            "0.0470331, 0.180959, 0.28898, 0.470851, 0.773781, 1.27926, 2.12185", \
+            "0.0755515, 0.201859, 0.299073, 0.474637, 0.779903, 1.28937, 2.13882", \
             "0.122304, 0.276954, 0.352243, 0.501971, 0.78686, 1.29762, 2.15298", \
             "0.220245, 0.422092, 0.508606, 0.629625, 0.861601, 1.31933, 2.16423", \
             "0.302459, 0.72005, 0.818459, 0.961918, 1.16619, 1.51691, 2.2396" \
@@ -224,10 +224,10 @@ library (ditap_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00329642, 0.00356831, 0.00359444, 0.00371759, 0.00378028, 0.00385869, 0.00390713", \
-            "0.0027177, 0.00286597, 0.00290943, 0.00307471, 0.00320559, 0.00331355, 0.00338029", \
-            "0.00239593, 0.00256601, 0.00264463, 0.00281634, 0.00297102, 0.00309664, 0.00317637", \
-            "0.00227706, 0.00236224, 0.00242848, 0.002633, 0.00282355, 0.00297211, 0.00307765", \
+            "0.00329786, 0.00356631, 0.00360995, 0.00371741, 0.00377956, 0.00386108, 0.00390543", \
+            "0.0027203, 0.00286723, 0.00290628, 0.0030752, 0.00320522, 0.0033163, 0.00338052", \
+            "0.00239595, 0.00256673, 0.00264463, 0.00281936, 0.00296979, 0.00309663, 0.00317505", \
+            "0.00227706, 0.00236224, 0.00242848, 0.002633, 0.00282357, 0.00297211, 0.00307765", \
             "0.00230677, 0.00241329, 0.00248698, 0.00253209, 0.00279355, 0.00297469, 0.0031155", \
             "0.00268208, 0.00265563, 0.00267824, 0.0028737, 0.00305427, 0.00318452, 0.00334144", \
             "0.00337463, 0.00320658, 0.00319294, 0.00331737, 0.00348972, 0.0036345, 0.0037621" \
@@ -237,10 +237,10 @@ library (ditap_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00127236, -0.00134337, -0.00133607, -0.00134549, -0.00134082, -0.00135033, -0.0013532", \
-            "-0.00147346, -0.0015512, -0.00155845, -0.00156538, -0.00156624, -0.00156593, -0.00157275", \
-            "-0.0015464, -0.00163822, -0.0016441, -0.00165137, -0.00165404, -0.00165238, -0.00166235", \
-            "-0.00156794, -0.00170309, -0.00171641, -0.00172216, -0.00171987, -0.00172595, -0.00172645", \
+            "-0.00127222, -0.00133078, -0.0013347, -0.00134042, -0.00134382, -0.00134594, -0.0013587", \
+            "-0.00147331, -0.00155122, -0.00155876, -0.00156538, -0.00156382, -0.00156844, -0.0015733", \
+            "-0.00153893, -0.00162898, -0.00164244, -0.00164797, -0.00165402, -0.00165238, -0.00166095", \
+            "-0.00156794, -0.00170309, -0.00171641, -0.00172216, -0.00171983, -0.00172595, -0.00172645", \
             "-0.00148349, -0.00173239, -0.00175439, -0.00176563, -0.00177265, -0.00177722, -0.00177917", \
             "-0.00128307, -0.00171947, -0.00176135, -0.00179006, -0.0018074, -0.00181607, -0.00182119", \
             "-0.00117654, -0.00163083, -0.00171321, -0.00177086, -0.00180994, -0.00183449, -0.00184929" \
@@ -252,11 +252,11 @@ library (ditap_typ_1p20V_25C) {
       clock : true;
       direction : "input";
       max_transition : 2.34364;
-      capacitance : 0.00745671;
-      rise_capacitance : 0.00645282;
-      rise_capacitance_range (0.00555724, 0.00645282);
-      fall_capacitance : 0.00745671;
-      fall_capacitance_range (0.00545669, 0.00745671);
+      capacitance : 0.00745666;
+      rise_capacitance : 0.00645212;
+      rise_capacitance_range (0.00555724, 0.00645212);
+      fall_capacitance : 0.00745666;
+      fall_capacitance_range (0.00549018, 0.00745666);
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -278,13 +278,13 @@ library (ditap_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00469312, -0.00483141, -0.0048633, -0.00496129, -0.00507657, -0.00523311, -0.00527457" \
+            "-0.00468268, -0.0048289, -0.00486328, -0.00496129, -0.00507657, -0.00523311, -0.00527457" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00625965, 0.00639515, 0.00642445, 0.00640065, 0.00636996, 0.00611127, 0.00549517" \
+            "0.0062581, 0.00639467, 0.00642443, 0.00640065, 0.00636996, 0.00611127, 0.00549517" \
           );
         }
       }
@@ -299,7 +299,7 @@ library (ditap_typ_1p20V_25C) {
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00937301, 0.00930811, 0.0092955, 0.00927152, 0.00930689, 0.00943592, 0.0115769" \
+            "0.00937301, 0.00930789, 0.00929703, 0.00927152, 0.00930689, 0.00943592, 0.0115769" \
           );
         }
       }
@@ -314,7 +314,7 @@ library (ditap_typ_1p20V_25C) {
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0100534, 0.0100783, 0.00999796, 0.00992902, 0.00987011, 0.00996399, 0.0105718" \
+            "0.0100534, 0.0100735, 0.00999794, 0.00992902, 0.00987011, 0.00996399, 0.0105718" \
           );
         }
       }
@@ -323,13 +323,13 @@ library (ditap_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00242041, -0.00260607, -0.00266355, -0.0027338, -0.00277644, -0.00280955, -0.00283607" \
+            "-0.00242431, -0.00260188, -0.00266254, -0.0027338, -0.00277644, -0.00280955, -0.00283607" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00300485, 0.00317297, 0.00323349, 0.00323069, 0.00315543, 0.00296524, 0.00285605" \
+            "0.00300481, 0.0031643, 0.00323379, 0.00323069, 0.00315543, 0.00296524, 0.00285605" \
           );
         }
       }
@@ -339,8 +339,8 @@ library (ditap_typ_1p20V_25C) {
       nextstate_type : "data";
       max_transition : 2.5074;
       capacitance : 0.00344456;
-      rise_capacitance : 0.00344267;
-      rise_capacitance_range (0.00273994, 0.00344267);
+      rise_capacitance : 0.00343994;
+      rise_capacitance_range (0.00274, 0.00343994);
       fall_capacitance : 0.00344456;
       fall_capacitance_range (0.00274789, 0.00344456);
       timing () {
@@ -396,7 +396,7 @@ library (ditap_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000453334, -0.000595119, -0.000652198, -0.000688972, -0.000679238, -0.00066082, -0.000663572" \
+            "-0.000453334, -0.000595119, -0.000652198, -0.000688972, -0.000679238, -0.00066082, -0.000663571" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
@@ -411,13 +411,13 @@ library (ditap_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00188688, -0.00196396, -0.00198597, -0.00199129, -0.00200557, -0.00201627, -0.00202372" \
+            "-0.00188601, -0.00196676, -0.00198597, -0.00199129, -0.00200557, -0.00201627, -0.00202372" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0026834, 0.00266849, 0.00265452, 0.00265407, 0.00266797, 0.00267752, 0.0026743" \
+            "0.00267339, 0.00266021, 0.00265452, 0.00265407, 0.00266797, 0.00267752, 0.0026743" \
           );
         }
       }

@@ -9,21 +9,23 @@
 #                                                                   status, report table
 #                       verdict.txt, verdict.rc                     both corners (verdict.sh)
 #                       run/char.txt, run/lib_<corner>.txt,         each step's command,
-#                       run/compare_<corner>.txt                    start and end date
+#                       run/compare_<corner>.txt                    start and end date (and
+#                                                                   the make command)
+#                       points.txt                                  the points run (C13_POINTS)
 #                     The verdict is written, not acted on here: tests/t/40_c13_kit.sh
 #                     judges it. A missing input or tool, or a failed run, stops the target.
-#                       points.txt                                  the points run (C13_POINTS)
 #   make c13-report   reports/char-vs-kit.md from the results in build/e/c13 (report.sh):
 #                     the section of the run found there (by its points); the section of a
 #                     run of the other points setting is kept as it was written. It does
 #                     not run the characterisation.
 # C13_POINTS: the kit index points characterised and compared, by position in the kit's
 #   templates (char/char.tcl -points, a Tcl dict of the keys slews loads cslews mslews
-#   pslews). The default is a fixed subset (the first, middle and last of 7, the first and
-#   fourth of 4), which CI runs, to stay within the CI time of the DITAP specification,
-#   §10 C12; C13_POINTS=all runs every kit index point (about 25 minutes with 2 jobs),
-#   into the same folder. points.txt holds the setting and is rewritten only when it
-#   changes; it is a prerequisite of every step, so a change of C13_POINTS runs them again.
+#   pslews). The default is a fixed subset (the first, middle and last of each 7-point
+#   axis, the first and last of each 4-point axis), which CI runs, to stay within the CI
+#   time of the DITAP specification, §10 C12; C13_POINTS=all runs every kit index point
+#   (about 25 minutes with 2 jobs), into the same folder. points.txt holds the setting and is rewritten only when it
+#   changes; it is a prerequisite of every step, so a change of C13_POINTS runs them again
+#   (and the comparer checks that each table holds the points the setting selects).
 # CHAR_JOBS (char/char.mk) ngspice processes at a time, one thread each.
 C13_CELL    := sg13g2_dfrbp_1
 C13_CORNERS := tt ss

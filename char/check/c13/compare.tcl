@@ -75,10 +75,11 @@
 # table of each output holds about the whole event's energy: its Q and Q_N tables of one
 # event agree (within 8.1 % at tt and 5.0 % at ss, less 0.5*C*VDD^2, as this comparer
 # measured the kit's files on 2026-12-17), and the project's energy check (make e-energy,
-# 2026-12-17) found OpenSTA with the kit's file at 1.75 (tt) and 1.73 (ss) times the
-# ngspice energy of the kit's cell on the same stimulus, as counting each event once per
-# output gives, while the ngspice energy of an output-changing clock phase less the
-# load's C*VDD^2 (31 to 34 fJ at tt) is near one kit table (about 30 fJ). Compared on the
+# 2026-12-17, its results file of the kit's cell at tt) measured in ngspice 31 to 34 fJ in
+# a clock phase whose edge changes the outputs (supply energy less the load's C*VDD^2),
+# near one kit table (about 30 fJ less 0.5*C*VDD^2), while OpenSTA with the kit's file
+# books the event on both outputs (17.9 uW from CLK->Q and as much from CLK->Q_N; in all
+# 1.75 times the ngspice energy at tt, 1.73 at ss). Compared on the
 # event: at each point, the sum over the outputs of our tables of the event (e.g. Q
 # rise_power + Q_N fall_power) against the kit's table of each output (less 0.5*C*VDD^2),
 # factor 1.5 as above. Two conditions of this basis are checked first, at every compared
@@ -564,6 +565,13 @@ proc sel_positions {tm ax} {
     if {[lindex $pos end] > [llength $full]} { return "!-points $pk: position [lindex $pos end] of [llength $full] (template $tm, index_$ax)" }
     return $pos
 }
+# every position of the setting within the kit's templates (checked once, before any table)
+foreach ta [lsort [array names TAXIS]] {
+    lassign [split $ta ,] tm ax
+    if {![llength [tmpl_index $tm $ax]]} continue
+    set pos [sel_positions $tm $ax]
+    if {[string match !* $pos]} { fatal [string range $pos 1 end] }
+}
 proc same_num {x y} { expr {abs($x - $y) <= 1e-6 * max(abs($x), abs($y), 1e-9)} }
 proc same_index {a b} {
     if {[llength $a] != [llength $b]} { return 0 }
@@ -650,7 +658,8 @@ proc record {k name desc o q} {
     lappend ::RES($k) [list $name $desc $o $q $ratio $usage $floor]
     if {$usage > 1} {
         set rt [expr {$ratio eq "" ? "no ratio" : [format "ratio %.4g" $ratio]}]
-        set msg [format "%s%s ours %.6g kit %.6g (%s; %s)" $name [expr {$desc ne "" ? " ($desc)" : ""}] $o $q $rt [limtext $k]]
+        set lab [expr {$k eq "power_share" ? {ours %.6g against ours %.6g} : {ours %.6g kit %.6g}}]
+        set msg [format "%s%s $lab (%s; %s)" $name [expr {$desc ne "" ? " ($desc)" : ""}] $o $q $rt [limtext $k]]
         lappend ::outs [format "%s %s" $name $rt]
         puts "  out of limit: $msg"
     }
@@ -784,12 +793,14 @@ foreach who {ours kit} {
 set ACTIVE [expr {$EDGE eq "rise" ? 1 : ($EDGE eq "fall" ? 0 : "")}]
 if {$ACTIVE eq ""} { problem "cell data file: edge '$EDGE' is neither rise nor fall (the data pin's states need the clock's active level)" }
 set bases [lsort -unique [concat [dict keys $SCOPE(ours)] [dict keys $SCOPE(kit)]]]
+set POUT_IDS {}    ;# output internal power entries in scope, either file
+set POUT_USED {}   ;# those the event comparison read
 foreach b $bases {
     set oids [expr {[dict exists $SCOPE(ours) $b] ? [dict get $SCOPE(ours) $b] : {}}]
     set kids [expr {[dict exists $SCOPE(kit) $b] ? [dict get $SCOPE(kit) $b] : {}}]
     set k [kind_of [lindex [concat $oids $kids] 0]]
-    # output internal power: per event, below
-    if {$k eq "power_out"} continue
+    # output internal power: per event, below (every entry of the kind is accounted for there)
+    if {$k eq "power_out"} { foreach id [concat $oids $kids] { lappend POUT_IDS $id }; continue }
     set ostates {}; set odef ""
     foreach id $oids { if {[when_of $id] eq ""} { set odef $id } else { lappend ostates $id } }
     set kstates {}; set kdef ""
@@ -879,6 +890,7 @@ if {[llength $FF] != 2} {
             if {![info exists E_ours($id)]} { problem "missing in ours: [ename $id]"; set ok 0 }
             if {![info exists E_kit($id)]} { problem "ours has, the kit's file lacks: [ename $id]"; set ok 0 }
             lappend parts [list $o $id]
+            lappend POUT_USED $id
         }
         if {!$ok || ![llength $parts]} continue
         set evname [join [lmap p $parts { set o [lindex $p 0]; string cat $o " " [out_dir $o $ev] }] ", "]
@@ -903,6 +915,7 @@ if {[llength $FF] != 2} {
             if {$pts eq ""} { set ok 0; break }
             if {[is_scalar $E_kit($id)]} { problem "[ename $id]: a scalar in the kit's file, a table is needed"; set ok 0; break }
             incr NSUB(power_out) $nsub
+            if {$o eq $o0} { incr NSUB(power_share) $nsub }
             dict set PTS $o $pts
             extra_points [ename $id] $E_ours($id)
         }
@@ -958,6 +971,9 @@ if {[llength $FF] != 2} {
         }
     }
 }
+foreach id [lsort -unique $POUT_IDS] {
+    if {$id ni $POUT_USED} { problem "not compared: [ename $id] (the event comparison reads the rise_power and fall_power of each output from $CLKP, without \"when\")" }
+}
 if {$KAGREE ne ""} {
     puts [format "C13 %s kit power basis: the kit's output tables of one event agree within %.1f %% (greatest ratio %.4g: %s), less 0.5*C*VDD^2; 10 %% at most" $CORNER [expr {([lindex $KAGREE 0] - 1) * 100}] [lindex $KAGREE 0] [lindex $KAGREE 1]]
 }
@@ -1002,7 +1018,8 @@ foreach k $KINDS {
     set wrt [expr {$wr eq "" ? "no ratio" : [format "ratio %.4g" $wr]}]
     set range [expr {$lo eq "" ? "no ratio" : [format "%.4g .. %.4g" $lo $hi]}]
     set v [expr {$nout ? "FAIL ($nout out)" : "PASS"}]
-    puts [format "C13 %s %s: %d points (%d under the floor), %d kit points not characterised (subset), ours/kit %s; worst %s%s ours %.6g kit %.6g %s, %.2f of the limit (%s): %s" \
+    set lab [expr {$k eq "power_share" ? {ours/ours %s; worst %s%s ours %.6g against ours %.6g} : {ours/kit %s; worst %s%s ours %.6g kit %.6g}}]
+    puts [format "C13 %s %s: %d points (%d under the floor), %d kit points not characterised (subset), $lab %s, %.2f of the limit (%s): %s" \
         $CORNER $k $n $nf $NSUB($k) $range $wname [expr {$wdesc ne "" ? " ($wdesc)" : ""}] $wo $wq $wrt $wuse [limtext $k] $v]
     lappend md [format "| %s | %s | %d | %d | %d | %s | %s | %s: %.4g, %.4g (%s) | %s |" \
         $KTITLE($k) [limtext $k] $n $nf $NSUB($k) [f3 $lo] [f3 $hi] "$wname[expr {$wdesc ne "" ? " ($wdesc)" : ""}]" $wo $wq $wrt $v]

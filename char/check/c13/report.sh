@@ -39,9 +39,11 @@ rel() { sed "s#$tree/##g; s#$here/##g; s#${PDK_ROOT:-/nonexistent}/#\$PDK_ROOT/#
 secs() { date -d "$1" +%s 2>/dev/null; }
 
 # ---- the section of this run
-if [ "$pts" = all ]; then title="every kit index point (C13_POINTS=all)"; else title="the CI subset of the kit's index points (C13_POINTS default)"; fi
 mk=$(field "$dir/run/char.txt" make)
-[ -n "$mk" ] || mk="make e-c13 (the make command was not recorded)"
+[ -n "$mk" ] || die "$dir/run/char.txt names no make command (a result of an older c13.mk; make e-c13)"
+if [ "$pts" = all ]; then title="every kit index point (C13_POINTS=all)"; short="every kit index point"
+elif [[ "$mk" == *C13_POINTS=* ]]; then title="a subset of the kit's index points (C13_POINTS='$pts')"; short="subset $pts"
+else title="the CI subset of the kit's index points (C13_POINTS default)"; short="CI subset"; fi
 t0=$(field "$dir/run/char.txt" started); t1=$(field "$dir/run/char.txt" ended)
 s0=$(secs "$t0"); s1=$(secs "${t1%%,*}")
 wall=""; [ -n "$s0" ] && [ -n "$s1" ] && wall=$(( s1 - s0 ))
@@ -72,13 +74,14 @@ sed 's/\(figure(s) out of limit\): .*/\1 (listed below)/' "$dir/verdict.txt"
 echo '```'
 for k in $corners; do
   echo
-  echo "### $k ($title)"
+  echo "### $k, $short"
   echo
   grep -E "^C13 $k kit power basis:" "$dir/$k.txt" | sed 's/^C13 [a-z]* kit power basis: /- kit power basis: /'
   echo
   cat "$dir/$k.md"
+  echo
   # the ratios, for the summary at the top of the report (kind, least, greatest, verdict)
-  awk -F'|' -v k="$k" -v p="$pts" 'NR > 2 && NF > 9 { for (i = 2; i <= 10; i++) { gsub(/^ +| +$/, "", $i) }
+  awk -F'|' -v k="$k" -v p="$short" 'NR > 2 && NF > 9 { for (i = 2; i <= 10; i++) { gsub(/^ +| +$/, "", $i) }
       printf "<!-- c13 ratio | %s | %s | %s | %s | %s | %s | %s -->\n", p, k, $2, $4, $7, $8, $10 }' "$dir/$k.md"
   echo
   echo "Verdict at $k: \`$(grep -E "^C13 (PASS|FAIL) $k:" "$dir/$k.txt" | sed 's/\(figure(s) out of limit\): .*/\1/')\`"
@@ -175,7 +178,7 @@ equal-shares row is ours against ours), and the verdict of the kind.
 EOF
 awk -F' \\| ' '/^<!-- c13 ratio \| / {
     sub(/ -->$/, ""); p = $2; k = $3; kind = $4; n = $5; lo = $6; hi = $7; v = $8
-    col = (p == "all" ? "every point" : "CI subset") ", " k
+    col = p ", " k
     if (!(col in C)) { C[col] = 1; cols[++nc] = col }
     if (!(kind in K)) { K[kind] = 1; kinds[++nk] = kind }
     cell[kind, col] = (lo == "" || lo == "-" ? "-" : lo " .. " hi) " (" n " pts) " v }
@@ -228,9 +231,11 @@ cat <<'EOF'
   says so): each of its tables holds a share. The kit's table of each output holds about
   the whole event's energy: its Q and Q_N tables of one event agree (within 8.1 % at tt and
   5.0 % at ss, less 0.5*C*VDD^2, as the comparer measured the kit's files on 2026-12-17),
-  and the project's energy check (`make e-energy`, 2026-12-17) found OpenSTA with the kit's
-  file at 1.75 (tt) and 1.73 (ss) times the ngspice energy of the kit's cell on the same
-  stimulus, as counting each event once per output gives. So the figure compared is the
+  and the project's energy check (`make e-energy`, 2026-12-17, the kit's cell at tt)
+  measured in ngspice 31 to 34 fJ in a clock phase whose edge changes the outputs (supply
+  energy less the load's C*VDD^2), near one kit table (about 30 fJ less 0.5*C*VDD^2),
+  while OpenSTA with the kit's file books the event on both outputs (17.9 uW from CLK->Q
+  and as much from CLK->Q_N). So the figure compared is the
   event's: at each point, the sum of our tables of the event (Q rise_power + Q_N
   fall_power, and Q fall_power + Q_N rise_power) against the kit's table of each output
   less 0.5*C*VDD^2, factor 1.5. Two conditions of this basis are checked first, at every

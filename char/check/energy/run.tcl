@@ -189,27 +189,7 @@ proc ::energy::deck {dir kit} {
     # The netlist: kit devices as X-lines (signoff/cosim/spicenet.tcl reads it); ports by name.
     set x [spicenet_subckt [dict get $run netlist] $design {C R}]
     if {![llength [dict get $x mos]]} { error "extracted netlist has no kit MOS device" }
-    set sc [dict get $x scale]
-    set f [open [file join $dir dut.spice] w]
-    puts $f "* $design: [dict get $run netlist], kit devices as X-lines (char/check/energy/run.tcl)"
-    puts $f ".subckt $design [dict get $x ports]"
-    foreach m [dict get $x mos] {
-        set ps {}
-        dict for {k v} [dict get $m params] {
-            if {$sc != 1.0 && $k in {w l ps pd}} {
-                set v [format %.6g [expr {[spicenet_num $v] * $sc}]]
-            } elseif {$sc != 1.0 && $k in {as ad}} {
-                set v [format %.6g [expr {[spicenet_num $v] * $sc * $sc}]]
-            }
-            lappend ps "$k=$v"
-        }
-        set nm [dict get $m name]
-        if {[string toupper [string index $nm 0]] ne "X"} { set nm "X$nm" }
-        puts $f "$nm [dict get $m d] [dict get $m g] [dict get $m s] [dict get $m b] [dict get $m model] [join $ps]"
-    }
-    foreach o [dict get $x other] { puts $f [lindex $o 1] }
-    puts $f ".ends"
-    close $f
+    spicenet_write [file join $dir dut.spice] $design [dict get $x ports] $x "$design: [dict get $run netlist], kit devices as X-lines (char/check/energy/run.tcl)"
     lassign [ports_of $design] ins outs
     set nodes {}
     foreach p [dict get $x ports] {

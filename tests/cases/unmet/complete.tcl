@@ -19,8 +19,9 @@
 # Everything else must have a row in UNMET.md (outside "## Failing test cases"):
 #   §4 cell          a row "- §4 ..." naming the cell;
 #   §5 view          a row "- §5 ..." naming the cell and the view's word (CDL, layout source,
-#                    LEF, Verilog, Liberty with the corner name, datasheet); for an unbuilt
-#                    cell a row "- §5 ..." naming the cell;
+#                    LEF, Verilog, Liberty with the corner name, datasheet) and saying it is
+#                    absent (no view, not present, missing, not built, not written, holds
+#                    none); for an unbuilt cell a row "- §5 ..." naming the cell;
 #   §6, §7 and cell  a row "- §6 ..." ("- §7 ...") naming the cell;
 #   id and cell      a row that holds the id (or a range "C7 to C11", "D1..D8") and names the
 #                    cell, or a group of SCOPE by its phrase, or "cells other than A, B"
@@ -198,11 +199,15 @@ set prow {}
 foreach r $rows { lappend prow [row_parse $r] }
 
 # a row for §N naming the cell (and, if given, matching the regexp of a view)
+# (a row for a missing view must also say that it is absent: "no view", "not present",
+# "missing", "not built", "not written" or "holds none"; a row about a property of a view
+# that is there does not stand for the view itself)
 proc listed_sec {n cell {viewre ""}} {
   set ::by ""
   foreach p $::prow {
     if {[dict get $p lead] ne "§$n" || $cell ni [dict get $p named]} continue
     if {$viewre ne "" && ![regexp -nocase -- $viewre [dict get $p text]]} continue
+    if {$viewre ne "" && ![regexp -nocase -- {\m(no views?|not present|missing|not built|not written|holds none)\M} [dict get $p text]]} continue
     set ::by [dict get $p body]
     return 1
   }

@@ -10,9 +10,7 @@ Runs named below:
 - **CI-f89b61c**: `HOME=$(mktemp -d) bash .ci/run` on a clean clone of main at commit
   f89b61c, 2026-12-17: 41 passed, 0 failed, wall time 504 s (the specification's C12 limit
   is 60 minutes). Every check result below is from a test of that run.
-- **CHAR**: `make lib` (characterisation with `make char-build`, NETLIST=pex, on the
-  extracted netlist), 2026-12-17; its Liberty files are the committed views/lib files, and
-  CI-f89b61c found the regenerated figures within the C8 limit of them.
+- **CHAR2**: the characterisation, described under "Timing and power" below.
 - **TRIP**: `tclsh cells/dfpt_tspc_1/trip_m5m6.tcl`, 2026-12-17.
 
 ## Layout
@@ -49,21 +47,41 @@ moved 0.005 um, LEF check), D6 (a Liberty delay halved, C8 and C10), D7 (M3's W 
 the LVS tolerance of 1e-6 relative, both ways, LVS alone), D8 (CLK and D swapped in the
 .SUBCKT line, LVS in context): each made its check fail.
 
-## Timing (post-extraction, from the Liberty tables of CHAR)
-At input transition 0.100 ns and load 0.010 pF (the DITAP specification, §12), bilinear
-interpolation of the 3 x 3 tables:
+## Timing and power (post-extraction, run CHAR2)
+Run **CHAR2**: `make char-build CHAR_JOBS=5` (char/char.tcl on the extracted netlist at tt,
+ss and ff, then char/liberty.tcl), 2026-12-17, 1231 ngspice runs at most per corner, 4 min 32 s
+wall on 5 jobs; its Liberty files are the committed views/lib files. How each entry is
+measured is written in the header of each Liberty file. Tables on the kit's own index
+values: 7 x 7 delay, transition and power (to 2.5074 ns and 0.3 pF), 4 x 4 setup and hold,
+min_pulse_width on the kit's 4 clock slews.
 
-| corner | CLK->Q_N rise | CLK->Q_N fall | setup D rise / fall | hold D rise / fall |
+At the DITAP specification, §12 point (input transition 0.100 ns, load 0.010 pF):
+
+| corner | CLK->Q_N rise / fall, simulated at the point (worst of 8 data histories) | the same from the Liberty tables (bilinear) | setup D rise / fall (Liberty) | hold D rise / fall (Liberty) |
 |---|---|---|---|---|
-| tt (1.20 V, 25 C) | 152.1 ps | 109.4 ps | 187.6 / 140.0 ps | 65.3 / -102.2 ps |
-| ss (1.08 V, 125 C) | 222.4 ps | 158.8 ps | 268.2 / 188.5 ps | 89.6 / -139.0 ps |
-| ff (1.32 V, -40 C) | 106.8 ps | 80.6 ps | 134.4 / 101.6 ps | 52.1 / -68.7 ps |
+| tt (1.20 V, 25 C) | 155.0 / 113.7 ps | 152.7 / 109.8 ps | 178.6 / 125.4 ps | 60.1 / -67.0 ps |
+| ss (1.08 V, 125 C) | 225.5 / 161.3 ps | 222.3 / 159.3 ps | 267.6 / 183.2 ps | 91.7 / -101.3 ps |
+| ff (1.32 V, -40 C) | 110.3 / 88.7 ps | 108.1 / 81.4 ps | 121.1 / 84.0 ps | 42.5 / -37.6 ps |
 
-Setup and hold: CLK->Q_N push-out of at most 10 %, 12-step bisection at 0.010 pF.
-Pin capacitance at tt: CLK 6.9 fF, D 3.4 fF. Leakage (mean of the 8 states): 98.5 pW at tt,
-561 pW at ss, 180 pW at ff. Output ripple from clock feed-through: 2.35 % of VDD at tt
-(slew 0.0966 ns, load 0.0234 pF), CHAR; the source paper reports about 10 % for its 90 nm
-flop (compared, not a pass mark).
+Setup and hold: 10 % CLK->Q_N push-out, with Q_N watched until 0.5 ns after the clock edge
+that ends a 5 ns high phase (half the §12 ref_clk period), 13-step bisection, 0.010 pF.
+
+| corner | clock slew limit (F5), data moving in either phase | CLK max_transition (0.95 x F5, at most 2.5074 ns) | least CLK high / low pulse at 0.0186 ns | output ripple at the §12 point (F6) | leakage, mean of 8 states |
+|---|---|---|---|---|---|
+| tt | 2.467 ns | 2.344 ns | 83.3 / 107.7 ps | 4.96 % of VDD | 86.0 pW |
+| ss | 4.845 ns | 2.5074 ns | 128.4 / 162.6 ps | 4.76 % of VDD | 533.5 pW |
+| ff | 0.970 ns | 0.921 ns | 61.3 / 69.8 ps | 4.98 % of VDD | 165.4 pW |
+
+The source paper reports about 10 % ripple for its 90 nm flop (compared, not a pass mark).
+Pin capacitance (greatest state): CLK 7.46 fF, D 3.44 fF at tt. Above the clock slew limit
+the cell does not capture every data history: the table points there are listed in UNMET.md.
+
+Total energy, OpenSTA against ngspice (`make e-energy`, 2026-12-17; a one-flop design, CLK
+1 GHz, fixed-seed random D moving 0.2 ns after each rising edge, 200 cycles): OpenSTA with
+the Liberty files of CHAR2's code / ngspice on the extracted netlist = 0.999 (tt), 0.998 (ss),
+1.003 (ff), within the 10 % of the DITAP specification, §5. The same bench on the kit's
+sg13g2_dfrbp_1 with the kit's own Liberty gives 1.75 (tt) and 1.73 (ss) (a finding about the
+kit's file, listed in UNMET.md).
 
 ## Spine block (run CI-f89b61c)
 ORFS on ihp-sg13g2: four dfpt_tspc_1 sampling a 4-tap kit delay line, kit flops and gates
@@ -80,6 +98,6 @@ Block stage times in that run: flow 68 s, merged-GDS DRC 65 s, LVS 10 s.
 
 ## Not done
 Listed in UNMET.md: the datasheet; energy per edge and per bit; the lowest clock rate that
-holds data at 125 C (F4); the clock slew limit (F5: no failure up to 2.5074 ns, the
-greatest slew searched, which is written to Liberty as CLK max_transition); CLK
-min_pulse_width; Q_N characterised only to 0.0648 pF; C10 and the entry checks at tt only.
+holds data at 125 C (F4); the table points above the clock slew limit, which cannot be the
+worst over every data history; the one leakage state per corner at ss and ff that does not
+settle while Q_N holds.
