@@ -12,7 +12,8 @@
 # Runs go to build/char/<NETLIST>/, at most CHAR_JOBS ngspice processes at a time (one
 # thread each); char/char.tcl prints per cell and corner how many ngspice runs are done.
 # Every output here is a file target with its sources as prerequisites, so `make -q` on
-# it tells whether it is older than its sources.
+# it tells whether it is older than its sources; the results files take the time the run
+# started, so a source edited during a run leaves them older than that source.
 
 NETLIST   ?= pex
 # ngspice processes at a time: 4, or fewer on a machine with fewer cores
@@ -43,9 +44,10 @@ check-char: check-cell check-netlist
 # results of one cell at every corner (one char.tcl run for all corners)
 define CHAR_RULES
 $(foreach k,$(CORNERS),$(CHAR_DIR)/$(k)/$(1).res) &: $(call char_net,$(1)) cells/$(1)/char.tcl $(CHAR_SRC) $(KIT_LIBS) | check-char
-	@mkdir -p $(CHAR_DIR)
+	@mkdir -p $(CHAR_DIR) && touch $(CHAR_DIR)/.start-$(1)
 	tclsh char/char.tcl -cell $(1) -netlist $(call char_net,$(1)) -kitdir $(KITDIR) \
 	  -rundir $(CHAR_DIR) -corners "$(CORNERS)" -jobs $(CHAR_JOBS)
+	@touch -r $(CHAR_DIR)/.start-$(1) $(foreach k,$(CORNERS),$(CHAR_DIR)/$(k)/$(1).res)
 endef
 $(foreach c,$(CHAR_CELLS),$(eval $(call CHAR_RULES,$(c))))
 

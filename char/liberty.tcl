@@ -78,7 +78,12 @@ proc readres {file} {
 proc lefsize {file cell} {
     if {![file readable $file]} { die "no LEF $file: the area is read from its SIZE (make lef CELL=$cell)" }
     set f [open $file r]; set text [read $f]; close $f
-    if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text -> w h]} { die "$file: no SIZE for MACRO $cell" }
+    # the MACRO's own text (a regexp over a whole library LEF with a lazy .* is slow in Tcl)
+    if {![regexp -indices -line "^\\s*MACRO\\s+$cell\\s*\$" $text m]} { die "$file: no MACRO $cell" }
+    set rest [string range $text [lindex $m 1] end]
+    set e [string first "\nEND $cell" $rest]
+    if {$e < 0} { die "$file: no END $cell" }
+    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [string range $rest 0 $e] -> w h]} { die "$file: no SIZE for MACRO $cell" }
     foreach x [list $w $h] { if {![string is double -strict $x] || $x <= 0} { die "$file: SIZE $w BY $h" } }
     return [list $w $h]
 }

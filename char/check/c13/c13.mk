@@ -26,6 +26,8 @@
 #   (about 25 minutes with 2 jobs), into the same folder. points.txt holds the setting and is rewritten only when it
 #   changes; it is a prerequisite of every step, so a change of C13_POINTS runs them again
 #   (and the comparer checks that each table holds the points the setting selects).
+# The results files of a run are dated at the run's start (run/char.start), so that a
+# source edited while the run was going makes them stale.
 # CHAR_JOBS (char/char.mk) ngspice processes at a time, one thread each.
 C13_CELL    := sg13g2_dfrbp_1
 C13_CORNERS := tt ss
@@ -74,9 +76,11 @@ $(foreach k,$(C13_CORNERS),$(C13_DIR)/char/$(k)/$(C13_CELL).res) &: $(C13_CHAR_S
 	@cmd='tclsh char/char.tcl -cell $(C13_CELL) -cfg $(C13_CFG) -netlist $(C13_CDL) -kitdir $(KITDIR) -rundir $(C13_DIR)/char -corners "$(C13_CORNERS)" -jobs $(C13_JOBS) $(C13_PTS_OPT)'; \
 	  echo "$$cmd"; \
 	  { echo "make: $(C13_MAKECMD)"; echo "command: $$cmd"; echo "started: $$(date '+%Y-%m-%d %H:%M:%S %Z')"; } > $(C13_DIR)/run/char.txt; \
+	  touch $(C13_DIR)/run/char.start; \
 	  eval "$$cmd" > $(C13_DIR)/char.log 2>&1; rc=$$?; \
 	  echo "ended: $$(date '+%Y-%m-%d %H:%M:%S %Z'), exit $$rc" >> $(C13_DIR)/run/char.txt; \
-	  if [ $$rc -ne 0 ]; then tail -n 20 $(C13_DIR)/char.log >&2; echo "ERROR: e-c13: char.tcl failed (exit $$rc), log $(C13_DIR)/char.log" >&2; exit 1; fi
+	  if [ $$rc -ne 0 ]; then tail -n 20 $(C13_DIR)/char.log >&2; echo "ERROR: e-c13: char.tcl failed (exit $$rc), log $(C13_DIR)/char.log" >&2; exit 1; fi; \
+	  touch -r $(C13_DIR)/run/char.start $(foreach k,$(C13_CORNERS),$(C13_DIR)/char/$(k)/$(C13_CELL).res)
 
 define C13_RULES
 $(C13_DIR)/lib/c13_$(1).lib: $(C13_DIR)/char/$(1)/$(C13_CELL).res $(C13_LIB_SRC) | c13-inputs
