@@ -11,6 +11,13 @@ Runs named below:
   f89b61c, 2026-12-17: 41 passed, 0 failed, wall time 504 s (the specification's C12 limit
   is 60 minutes). Every check result below is from a test of that run.
 - **CHAR2**: the characterisation, described under "Timing and power" below.
+- **CI-e56a972**: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of main
+  at commit e56a972, pinned to 2 cores, 2026-12-17: wall time 1494 s (the specification's C12
+  limit is 60 minutes; the build stage took 999 s of it), 48 passed, 2 failed: 40_c13_kit
+  (check C13, listed in UNMET.md) and 00_unmet_complete (its planted cases, mended in the
+  next commit). Its characterisation checks passed: C8 (the regenerated Liberty files
+  against views/lib), C9, C10 and the entry checks at tt, ss and ff, D6, and the total
+  energy against OpenSTA.
 - **TRIP**: `tclsh cells/dfpt_tspc_1/trip_m5m6.tcl`, 2026-12-17.
 
 ## Layout
@@ -35,9 +42,9 @@ the GDS (`template/`).
 | C4 extracted netlist in ngspice against the Verilog model, tt and ss | 80 of 80 sampled bits equal at each corner | 40_c4_cosim |
 | C6 OpenSTA reads the three Liberty files; spine block routed; merged GDS DRC and LVS | read without messages; DRC 0 errors; LVS match | 50_block_libread, 50_block_drc, 50_block_lvs |
 | C7 committed LEF against the regenerated one | equal | 10_cell_c7_lef |
-| C8 committed Liberty against regenerated | within 1 % or 0.5 ps | 30_char_c8 |
+| C8 committed Liberty against regenerated (run CI-e56a972) | within 1 % or 0.5 ps | 30_char_c8 |
 | C9 Verilog specify delays against the Liberty file | equal | 30_char_c9 |
-| C10 CLK->Q_N arc re-simulated by an independent bench (tt) | within 5 % or 2 ps | 30_char_c10 |
+| C10 CLK->Q_N arc re-simulated by an independent bench at tt, ss and ff, four table points each (run CI-e56a972) | within 5 % or 2 ps | 30_char_c10 |
 | C11 XOR of Activ, GatPoly, Metal1 against the 84 kit cells | no kit cell equal | 40_c11_xor |
 
 Faults of §11 (each a patch applied to a copy; the undamaged copy passes the same check),
