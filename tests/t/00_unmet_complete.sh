@@ -32,7 +32,7 @@ CHECK=$TOP/tests/cases/unmet/complete.tcl
 . tests/cases/faults/harness.sh
 
 # run NAME TREE [SPEC]: the check on TREE; output to $D/NAME.out; sets rc
-run() { tclsh "$CHECK" "${3:-$SPEC}" "$2" > "$D/$1.out" 2>&1; rc=$?; }
+run() { tclsh -encoding utf-8 "$CHECK" "${3:-$SPEC}" "$2" > "$D/$1.out" 2>&1; rc=$?; }
 
 # 1. the real tree
 run real "$TOP"

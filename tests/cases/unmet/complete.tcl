@@ -31,6 +31,12 @@
 # Cell names are whole words. Prints one line per miss and exits 1; any input that cannot be
 # read or parsed stops the check with exit 1 ("UNMET COMPLETE ERROR: ...").
 
+# The files hold "§" (UTF-8): read them and write the report as UTF-8 whatever the locale
+# (CI runs with LC_ALL=C); tclsh must read this script as UTF-8 too (tclsh -encoding utf-8).
+encoding system utf-8
+fconfigure stdout -encoding utf-8
+fconfigure stderr -encoding utf-8
+if {[string length "§"] != 1} { puts "UNMET COMPLETE ERROR: this script was not read as UTF-8 (run it with tclsh -encoding utf-8)"; exit 1 }
 lassign $argv spec top unmet met scope
 if {$top eq ""} { puts "UNMET COMPLETE ERROR: usage: complete.tcl SPEC TOP \[UNMET \[MET \[SCOPE\]\]\]"; exit 1 }
 if {$unmet eq ""} { set unmet [file join $top UNMET.md] }
