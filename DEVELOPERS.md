@@ -11,18 +11,19 @@ specification, §N"). The source papers are in `../shared/references/` (see its 
 cite them by title and section. Where an issue is silent, build what a library user expects.
 
 ## How work gets done
-- Run `issues` to see open issues. Take one at a time; stop when `.ci/run` is green on a
-  clean clone of main (`d=$(mktemp -d) && git clone -q . $d && (cd $d && bash .ci/run)`).
-  Leave a closing note with what you ran, what you measured, and what you did not do.
+- Take one issue at a time; a change lands when `.ci/run` is green on a clean clone of main
+  (`d=$(mktemp -d) && git clone -q . $d && (cd $d && bash .ci/run)`). Each landing says
+  what was run, what was measured, and what was not done.
 - The README gives two commands on a fresh machine: one builds the library (its main job),
   one runs the tests. `.ci/run` installs all it uses (apt packages too), calls the README's
   test command, passes with an empty HOME, ends within the specification's CI time, and ends
-  with a line `N passed, N failed`.
-- Use helpers: while a flow or DRC run goes, you and your helpers go on with other parts
-  of the issue, sharing the cores. One run folder per worker, one thread per ngspice run.
-- The tool library (its README is the index) has `duplicates` (run `duplicates --change`
-  before you stop), `search` (documentation look-ups) and `env` (machine facts).
-- Every helper's brief carries the two registry rules below.
+  with a line `N passed, N failed`; it must also hold on a machine with 2 cores (check with
+  `taskset -c 0,1`).
+- Long flow, DRC and characterisation runs share the cores with other work: one run folder
+  per run, one thread per ngspice process.
+- Before a change lands, read it once more for code written twice; shared logic goes into
+  one procedure.
+- The two registry rules below hold for everyone working on the project.
 
 ## The house (grow it, don't scatter it)
 The kit's own tree is the model users know: one folder per view. Suggested shape:
