@@ -50,6 +50,19 @@ puts "== setup"
 report_checks -path_delay max -group_path_count 1 -digits 3
 puts "== hold"
 report_checks -path_delay min -group_path_count 1 -digits 3
+# Paths of the falling-edge flops (dfnt_tspc_1 instances u_ntspc*): captured at their D
+# pins, and launched from them. The verdict requires a falling clock edge in these sections.
+set fall_cells [get_cells -quiet u_ntspc*]
+puts "== fall_setup"
+if {[llength $fall_cells]} {
+    report_checks -path_delay max -to [get_pins -of_objects $fall_cells -filter "direction == input && name == D"] -group_path_count 1 -digits 3
+    report_checks -path_delay max -from $fall_cells -group_path_count 1 -digits 3
+}
+puts "== fall_hold"
+if {[llength $fall_cells]} {
+    report_checks -path_delay min -to [get_pins -of_objects $fall_cells -filter "direction == input && name == D"] -group_path_count 1 -digits 3
+    report_checks -path_delay min -from $fall_cells -group_path_count 1 -digits 3
+}
 puts "== worst"
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3

@@ -4,13 +4,16 @@
 # A corner passes when its report is complete and every line in it is understood, the
 # Liberty files, netlist and parasitics read without a message, every driver is annotated,
 # check_setup finds nothing, setup and hold worst slack are >= 0 (and every path slack is
-# MET), and no max transition, max capacitance or max fanout limit (§12) is violated.
+# MET), and no max transition, max capacitance or max fanout limit (§12) is violated. The
+# sections fall_setup and fall_hold (paths captured at and launched from the falling-edge
+# flops) must each hold at least one path with a falling clock edge, every slack MET.
 # Prints one line per corner, the worst setup and hold slack over the corners with the
 # corner that holds it, and "STA VERDICT: PASS" (exit 0) or "STA VERDICT: FAIL" (exit 1).
 # A missing or unreadable report, a missing section, an unparsed line or a crash is a FAIL.
 
 set num {-?[0-9]+(?:\.[0-9]+)?}
 set ::problems {}
+set ::fall_rows [dict create]
 proc bad {corner msg} { lappend ::problems "$corner: $msg" }
 
 # One path-report section (report_checks): returns the list of {slack word} it holds.
@@ -33,7 +36,10 @@ proc parse_paths {corner sec lines ptype} {
             lappend slacks [list $s $w]; continue
         }
         # a path row: delay and time, or time alone, then a description
-        if {[regexp "^\\s*${num}(\\s+${num})?\\s+\\S" $l]} continue
+        if {[regexp "^\\s*${num}(\\s+${num})?\\s+\\S" $l]} {
+            if {[regexp {\sclock \S+ \(fall edge\)\s*$} $l]} { dict incr ::fall_rows "$corner $sec" }
+            continue
+        }
         bad $corner "$sec: unparsed line '$l'"
     }
     if {$starts == 0} { bad $corner "$sec: no path reported" }
@@ -64,7 +70,7 @@ proc parse_report {corner file} {
                     lappend head $key $val
                     continue
                 }
-                read - annotation - dangling - check_setup - setup - hold - worst - limits - end {
+                read - annotation - dangling - check_setup - setup - hold - fall_setup - fall_hold - worst - limits - end {
                     if {$val ne ""} { bad $corner "unparsed section line '$l'" }
                     if {[dict exists $order $key]} { bad $corner "section $key twice" }
                     dict set order $key {}
@@ -78,7 +84,7 @@ proc parse_report {corner file} {
         if {$cur eq "end"} { bad $corner "line after '== end': '$l'"; continue }
         dict lappend order $cur $l
     }
-    set want {read annotation dangling check_setup setup hold worst limits end}
+    set want {read annotation dangling check_setup setup hold fall_setup fall_hold worst limits end}
     if {[dict keys $order] ne $want} {
         bad $corner "sections '[dict keys $order]', expected '$want' (a report cut short?)"
         return {}
@@ -124,6 +130,11 @@ proc parse_report {corner file} {
     }
     set sp [parse_paths $corner setup [dict get $order setup] max]
     set hp [parse_paths $corner hold [dict get $order hold] min]
+    set fsp [parse_paths $corner fall_setup [dict get $order fall_setup] max]
+    set fhp [parse_paths $corner fall_hold [dict get $order fall_hold] min]
+    foreach sec {fall_setup fall_hold} {
+        if {![dict exists $::fall_rows "$corner $sec"]} { bad $corner "$sec: no path with a falling clock edge" }
+    }
     set wmax ""; set wmin ""
     foreach l [dict get $order worst] {
         if {[string trim $l] eq ""} continue
@@ -138,6 +149,14 @@ proc parse_report {corner file} {
         bad $corner "worst: unparsed line '$l'"
     }
     if {$wmax eq "" || $wmin eq ""} { bad $corner "worst slack max/min not reported"; return {} }
+    foreach {kind w paths} [list fall_setup $wmax $fsp fall_hold $wmin $fhp] {
+        foreach p $paths {
+            lassign $p s word
+            if {$word eq "VIOLATED"} { bad $corner "$kind path slack $s VIOLATED" }
+            if {$word eq "MET" && $s < 0} { bad $corner "$kind path slack $s marked MET" }
+            if {$s < $w - 0.0005} { bad $corner "$kind path slack $s below the worst slack $w" }
+        }
+    }
     foreach {kind w paths} [list setup $wmax $sp hold $wmin $hp] {
         set least ""
         foreach p $paths {

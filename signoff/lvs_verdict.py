@@ -1,8 +1,9 @@
 # Verdict of one kit KLayout LVS run (check C3 of the DITAP specification, section 10:
 # match). run_lvs.py exits 0 on a mismatch too, so the verdict is read from its log and
 # its extracted netlist. PASS only when the log says "Congratulations! Netlists match.",
-# does not say "Netlists don't match", and the extracted top subcircuit carries every pin
-# of the reference .SUBCKT line by name (a pin label lost in the layout is a FAIL).
+# does not say "Netlists don't match", and the extracted top subcircuit carries exactly the
+# pins of the reference .SUBCKT line, by name: a pin label lost in the layout is a FAIL, and
+# so is a pin the reference does not have (an inner node's name on the pin text layer).
 # Usage: python3 lvs_verdict.py <run dir> <top cell> <reference netlist>; exit 0 on PASS.
 import re
 import sys
@@ -50,6 +51,9 @@ def verdict(run, top, ref):
     missing = sorted(set(p.upper() for p in refp) - set(p.upper() for p in ext))
     if missing:
         return False, "pins not found in the layout: %s" % " ".join(missing)
+    extra = sorted(set(p.upper() for p in ext) - set(p.upper() for p in refp))
+    if extra:
+        return False, "pins in the layout that the reference does not have: %s" % " ".join(extra)
     return True, "netlists match, %d pins" % len(refp)
 
 

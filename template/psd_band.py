@@ -6,6 +6,12 @@
 # that cells abut as a P&R tool places them. This script adds the same two bands, with the
 # edges read from the kit GDS (build/template/kit.tcl, written by template/kit_values.py),
 # and merges pSD. It also checks that the cell's prBoundary is a whole number of sites.
+#
+# Magic writes every Metal1 label on the kit's Metal1 text layer (8/25), the names of inner
+# nodes too (N1, N2: template/template.tcl, tmpl::node). The kit's LVS deck takes each text
+# on 8/25 as a net name of the top cell and makes it a pin, so that a cell would show more
+# pins than its CDL has. A text on 8/25 that stands on no Metal1 pin shape (8/2, written by
+# Magic for ports only) is moved to the kit's TEXT layer (63/0), which no deck reads.
 # Usage: $PYTHON_EXE psd_band.py <kit.tcl> <in.gds> <cell> <out.gds>
 import re
 import sys
@@ -52,6 +58,17 @@ def main():
         r.insert(db.DBox(-e, y1, w + e, y2).to_itype(ly.dbu))
     cell.shapes(psd).clear()
     cell.shapes(psd).insert(r.merged())
+    m1_text = ly.find_layer(8, 25)
+    m1_pin = ly.find_layer(8, 2)
+    if m1_text is None or m1_pin is None:
+        die("%s has no Metal1 pin shapes (8/2) or no Metal1 texts (8/25)" % name)
+    pins = db.Region(cell.shapes(m1_pin))
+    text = ly.layer(63, 0)
+    inner = [s for s in cell.shapes(m1_text).each()
+             if s.is_text() and not pins.interacting(db.Region(db.Box(s.text.x - 1, s.text.y - 1, s.text.x + 1, s.text.y + 1))).count()]
+    for s in inner:
+        cell.shapes(text).insert(s.text)
+        cell.shapes(m1_text).erase(s)
     opt = db.SaveLayoutOptions()
     opt.format = "GDS2"
     ly.write(gout, opt)

@@ -5,7 +5,9 @@
 # so that the order of the ports of the .SUBCKT line is compared too. Verdict: match.
 # Cases, per cell: the cell PASS; the context PASS. The verdict parser, on copies of the real
 # run: the verdict line removed FAIL; a "Netlists don't match" line FAIL; a pin missing from
-# the extracted top subcircuit FAIL; the log removed FAIL. lvs_ctx.py without a Verilog
+# the extracted top subcircuit FAIL; an inner node added as a pin of the extracted top
+# subcircuit FAIL (the kit's LVS makes a pin of every Metal1 text, so an inner node's name
+# on the pin text layer shows this way); the log removed FAIL. lvs_ctx.py without a Verilog
 # model FAIL; lvs.sh on a GDS that does not exist FAIL. (Damaged designs: faults D2, D3, D4,
 # D7 and D8 in tests/t/90_fault_*.sh.) Each FAIL case counts only when its verdict names the
 # planted fault (expect_fail, tests/cases/expect_fail.sh).
@@ -38,6 +40,9 @@ expect_fail mismatch_line "LVS FAIL $c: netlists don't match" $PY signoff/lvs_ve
 d=$(mk pin); sed -i -E "s/^(\.SUBCKT $c .*) D( |$)/\1\2/" "$d/${c}_extracted.cir"
 grep -q "^.SUBCKT $c .* D\b" "$d/${c}_extracted.cir" && { echo "FAIL: could not remove pin D from the copy"; fails=$((fails+1)); }
 expect_fail pin_missing "LVS FAIL $c: pins not found in the layout: D\$" $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
+d=$(mk extra_pin); sed -i -E "s/^(\.SUBCKT $c )/\1XN1 /" "$d/${c}_extracted.cir"
+grep -q "^.SUBCKT $c XN1 " "$d/${c}_extracted.cir" || { echo "FAIL: could not add pin XN1 to the copy"; fails=$((fails+1)); }
+expect_fail extra_pin "LVS FAIL $c: pins in the layout that the reference does not have: XN1\$" $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
 d=$(mk nolog); rm -f "$d/$c.log"
 expect_fail log_removed "LVS FAIL $c: no LVS log" $PY signoff/lvs_verdict.py "$d" "$c" "cells/$c/$c.cdl"
 mkdir -p "$TEST_DIR/nomodel"

@@ -1,18 +1,20 @@
 # Generator of the planted-fault patches (test code, not product code; it plants nothing
 # itself).
 #
-# What it writes: the ten patches of tests/patches/faults/ (faults D1, D2, D3, D4, D5, D7
-# and D8 of the DITAP specification, §11): d1_m1_space_r2_r3, d2_d_gate_contact_removed,
-# d3_pins_d_clk_swapped, d4_n2_cut, d5_lef_pin_d_moved, d7_m3_w_{over,inside}_{plus,minus}
-# and d8_subckt_clk_d_swapped (.patch), each with its header ("Deliberate test bug ...").
+# What it writes: the eleven patches of tests/patches/faults/ (faults D1, D2, D3, D4, D5, D7,
+# D8 and P2 of the DITAP specification, §11): d1_m1_space_clk_n1, d2_d_gate_contact_removed,
+# d3_pins_d_clk_swapped, d4_n2_cut, d5_lef_pin_d_moved, d7_m3_w_{over,inside}_{plus,minus},
+# d8_subckt_clk_d_swapped and p2_n4_cut (.patch), each with its header ("Deliberate test
+# bug ...").
 #
 # From what: the current files that the patches touch, read from the repository:
 # cells/dfpt_tspc_1/dfpt_tspc_1.tcl (D1-D4), cells/dfpt_tspc_1/dfpt_tspc_1.cdl (D7, D8:
-# D7's widths are computed from the current W of M3) and views/lef/ditap.lef (D5). Each
+# D7's widths are computed from the current W of M3), views/lef/ditap.lef (D5) and
+# cells/dfnt_tspc_1/dfnt_tspc_1.tcl (P2). Each
 # patch is one edit of one source line (or two), made by a regular expression that must
 # match exactly as often as stated, else it stops and writes nothing more.
 #
-# When it must be run: whenever one of those three files changes, the patches must be made
+# When it must be run: whenever one of those four files changes, the patches must be made
 # again (a patch is a diff of fixed lines; a stale one no longer applies, or plants its
 # fault at the wrong place):
 #     python3 tests/cases/faults/regen.py                 writes tests/patches/faults/*.patch
@@ -30,6 +32,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 TOP = os.path.abspath(os.path.join(HERE, "..", "..", ".."))
 OUT = os.path.join(TOP, "tests", "patches", "faults")   # --out DIR replaces it
 TCL = "cells/dfpt_tspc_1/dfpt_tspc_1.tcl"
+NTCL = "cells/dfnt_tspc_1/dfnt_tspc_1.tcl"
 CDL = "cells/dfpt_tspc_1/dfpt_tspc_1.cdl"
 LEF = "views/lef/ditap.lef"
 
@@ -87,20 +90,20 @@ def main():
         sys.exit("regen: no folder %s" % OUT)
     tcl, cdl = read(TCL), read(CDL)
 
-    write_patch("d1_m1_space_r2_r3", TCL, sub1(
-        tcl, r"^set r3 \[list \[expr \{\[lindex \$r2 1\] \+ 0\.18\}\] \[expr \{\[lindex \$r2 1\] \+ 0\.44\}\]\]$",
-        "set r3 [list [expr {[lindex $r2 1] + 0.175}] [expr {[lindex $r2 1] + 0.435}]]"),
+    write_patch("d1_m1_space_clk_n1", TCL, sub1(
+        tcl, r"^set c1x \[expr \{\$n1x \+ 0\.34\}\]$",
+        "set c1x [expr {$n1x + 0.335}]"),
         """Deliberate test bug (the DITAP specification, §11, D1), planted by tests/t/90_fault_d1.sh in
-a copy of the tree, never in the product: in the layout source of dfpt_tspc_1 the Metal1
-track R3 (D, N2 and Q_N pads) is placed 0.175 um above track R2 (CLK) instead of 0.18 um,
-one 0.005 um grid step below the kit's rule M1.b (Metal1 space or notch, 0.18 um, as the
-kit's KLayout DRC deck states it). Its height stays 0.26 um. The kit DRC must report M1.b.""")
+a copy of the tree, never in the product: in the layout source of dfpt_tspc_1 the CLK run
+on track 2 (and its contact on gate column g1) starts 0.175 um right of the Metal1 drop of
+node N1 instead of 0.18 um, one 0.005 um grid step below the kit's rule M1.b (Metal1 space
+or notch, 0.18 um, as the kit's KLayout DRC deck states it). The kit DRC must report M1.b.""")
 
     write_patch("d2_d_gate_contact_removed", TCL, sub1(
-        tcl, r"^tmpl::polycont \$c2x \[cy \$r3\]\n", ""),
+        tcl, r"^tmpl::gate_contact \$c2x 3\n", ""),
         """Deliberate test bug (the DITAP specification, §11, D2), planted by tests/t/90_fault_d2.sh in
 a copy of the tree, never in the product: the layout source of dfpt_tspc_1 no longer draws
-the contact on gate line g2 at track R3, the only contact between the D pin's Metal1 pad
+the contact on gate column g2 at track 3, the only contact between the D pin's Metal1 pad
 and the gates of M1 and M3. The gates float apart from D: kit LVS must fail.""")
 
     t = sub1(tcl, r"^tmpl::pin CLK \$clk_r 2 input signal$", "tmpl::pin CLK $d_r   2 input signal")
@@ -113,12 +116,22 @@ track (port numbers unchanged). The cell is not symmetric in D and CLK (four clo
 devices, two on D), so kit LVS must fail.""")
 
     write_patch("d4_n2_cut", TCL, sub1(
-        tcl, r"^tmpl::rect m1 \[list \$n2x1 \$r3a \[expr \{\$n2x1\+0\.16\}\] \[expr \{\$ypb\+0\.3\}\]\]\n", ""),
+        tcl, r"^    tmpl::drop \$n2x \$row \$k$", '    if {$row ne "p"} { tmpl::drop $n2x $row $k }'),
         """Deliberate test bug (the DITAP specification, §11, D4), planted by tests/t/90_fault_d4.sh in
 a copy of the tree, never in the product: the layout source of dfpt_tspc_1 no longer draws
-the Metal1 strap from the PMOS drain of node N2 (M5) down to track R3, so N2 is cut in
-two: the drain of M5 floats apart from the drain of M6 and the gates of M8 and M10. Kit
-LVS must fail.""")
+the Metal1 drop from the PMOS drain of node N2 (M5) to track 3, so N2 is cut in two: the
+drain of M5 floats apart from the drain of M6 and the gates of M8 and M10. Kit LVS must
+fail.""")
+
+    ntcl = read(NTCL)
+    write_patch("p2_n4_cut", NTCL, sub1(
+        ntcl, r"^tmpl::drop \[expr \{\[tmpl::sd M11 l\] - 0\.13\}\] p 3\n", ""),
+        """Deliberate test bug (the DITAP specification, §11, P2), planted by tests/t/90_fault_p2.sh in
+a copy of the tree, never in the product: the layout source of dfnt_tspc_1 no longer draws
+the Metal1 drop from the PMOS drain of node N4 (M11) to track 3, so N4 is cut: nothing pulls
+it up, the drain of M11 floats apart from M12 and the gates of M15 and M17. Kit LVS must
+fail, and the extracted netlist must fail the simulation against the Verilog model, naming
+the wrong bits.""")
 
     m = re.search(r"^(M3 \S+ \S+ \S+ \S+ sg13_lv_nmos W=)([0-9.]+)u", cdl, re.M)
     if not m:
