@@ -2,7 +2,7 @@
 
 Dual-edge TSPC timing cells for the IHP SG13G2 kit (ihp-sg13g2), built to abut and route
 beside the kit's sg13g2_stdcell. The product is defined in the DITAP specification; the
-contributor rules are in DEVELOPERS.md.
+contributor rules are in CONTRIBUTING.md.
 
 ## On a fresh machine
 
