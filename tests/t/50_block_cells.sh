@@ -2,8 +2,9 @@
 # The routed spine block holds the DITAP cells (the DITAP specification, §9: the block uses
 # every cell built so far, together with kit cells). Read from the routed netlist of
 # `make block-build` (6_final.v): every cell under cells/ has an instance; the four samplers
-# u_tspc0..3 are dfpt_tspc_1 and the delay line u_dly0..3 is still the four kit delay cells
-# of block/ditap_spine.v (kept through the flow). Copies of the netlist with the samplers
+# u_tspc0..3 are dfpt_tspc_1, the four half-period flops u_ntspc0..3 are dfnt_tspc_1, and the
+# delay line u_dly0..3 is still the four kit delay cells of block/ditap_spine.v (kept through
+# the flow). Copies of the netlist with the samplers taken out, with the falling-edge flops
 # taken out, and with one delay cell taken out, must fail.
 # Printed, not judged: the orientation of each DITAP instance and the cells it abuts in its
 # row (read from 6_final.odb with openroad).
@@ -28,6 +29,7 @@ check() {
   done
   for i in 0 1 2 3; do
     grep -Eq "^ *dfpt_tspc_1 +u_tspc$i *\(" "$v" && echo "u_tspc$i dfpt_tspc_1" || { echo "u_tspc$i: not a dfpt_tspc_1 instance"; rc=1; }
+    grep -Eq "^ *dfnt_tspc_1 +u_ntspc$i *\(" "$v" && echo "u_ntspc$i dfnt_tspc_1" || { echo "u_ntspc$i: not a dfnt_tspc_1 instance"; rc=1; }
     grep -Eq "^ *sg13g2_dlygate4sd1_1 +u_dly$i *\(" "$v" && echo "u_dly$i sg13g2_dlygate4sd1_1" || { echo "u_dly$i: not a sg13g2_dlygate4sd1_1 instance"; rc=1; }
   done
   return $rc
@@ -41,6 +43,10 @@ if [ -s "$R/6_final.v" ]; then
   if check "$D/no_tspc.v" > "$D/no_tspc.out"; then bad "no_tspc: a netlist without dfpt_tspc_1 passes"
   elif grep -q '^cell dfpt_tspc_1: no instance$' "$D/no_tspc.out"; then echo "ok   no_tspc: fails"
   else bad "no_tspc: fails without naming dfpt_tspc_1"; cat "$D/no_tspc.out"; fi
+  grep -Ev '^ *dfnt_tspc_1 ' "$R/6_final.v" > "$D/no_ntspc.v"
+  if check "$D/no_ntspc.v" > "$D/no_ntspc.out"; then bad "no_ntspc: a netlist without dfnt_tspc_1 passes"
+  elif grep -q '^cell dfnt_tspc_1: no instance$' "$D/no_ntspc.out" && grep -q '^u_ntspc0: not a dfnt_tspc_1 instance$' "$D/no_ntspc.out"; then echo "ok   no_ntspc: fails"
+  else bad "no_ntspc: fails without naming dfnt_tspc_1"; cat "$D/no_ntspc.out"; fi
   sed -E 's/^( *)sg13g2_dlygate4sd1_1 +u_dly2 *\(/\1sg13g2_buf_1 u_dly2 (/' "$R/6_final.v" > "$D/no_dly2.v"
   if check "$D/no_dly2.v" > "$D/no_dly2.out"; then bad "no_dly2: a netlist with u_dly2 resized passes"
   elif grep -q '^u_dly2: not a sg13g2_dlygate4sd1_1 instance$' "$D/no_dly2.out"; then echo "ok   no_dly2: fails"
