@@ -1,8 +1,13 @@
 # Cell build (layout, GDS, LEF, netlists) and the cell sign-off steps C1, C2, C3, C7.
+# Library views under build/views/: ditap.lef (LEF), ditap.cdl (CDL), ditap.gds (every
+# cell's GDS merged, signoff/gds_lib.py; not committed: `make lib` and `make cells-build`
+# write it, the ORFS lines of README.md read it from build/views/).
 # Per cell, under build/<cell>/:
 #   <cell>.mag, <cell>.magic.gds   Magic, from cells/<cell>/<cell>.tcl (template/build_cell.tcl)
 #   <cell>.gds                     the GDS with the template's pSD band (template/psd_band.py)
-#   <cell>.lef                     Magic's LEF, cleaned (signoff/lef_clean.tcl)
+#   <cell>.lef                     Magic's LEF, cleaned (signoff/lef_clean.tcl); Magic
+#                                  computes its antenna gate and diffusion areas from the
+#                                  layout, lef_clean.tcl writes them as the kit LEF does
 #   <cell>.lvs.spice               Magic LVS extraction (M-lines)
 #   <cell>.pex.spice               Magic extraction with coupling capacitance (X-lines)
 # Sign-off runs write <run>/verdict.txt and fail the make target on FAIL.
@@ -38,7 +43,7 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 CB := $(BUILD)/$(CELL)
-.PHONY: gds lef lvsnet pex drc abut lvs lvsctx signoff cells-build cells-views lef-lib cdl-lib
+.PHONY: gds lef lvsnet pex drc abut lvs lvsctx signoff cells-build cells-views lef-lib cdl-lib gds-lib
 gds:    check-cell $(CB)/$(CELL).gds
 lef:    check-cell $(CB)/$(CELL).lef
 lvsnet: check-cell $(CB)/$(CELL).lvs.spice
@@ -62,11 +67,13 @@ lvsctx: gds
 signoff: drc abut lvs lvsctx
 
 # Everything the tests read, for every cell (no sign-off runs: the tests run those).
-cells-build: check-kit $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds $(BUILD)/$(c)/$(c).lef $(BUILD)/$(c)/$(c).lvs.spice $(BUILD)/$(c)/$(c).pex.spice) lef-lib cdl-lib
+cells-build: check-kit $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds $(BUILD)/$(c)/$(c).lef $(BUILD)/$(c)/$(c).lvs.spice $(BUILD)/$(c)/$(c).pex.spice) lef-lib cdl-lib gds-lib
 
 # Library LEF and CDL regenerated under build/views/; `make lib` copies them to views/.
+# The library GDS stays under build/views/ (no GDS is committed).
 lef-lib: $(BUILD)/views/ditap.lef
 cdl-lib: $(BUILD)/views/ditap.cdl
+gds-lib: $(BUILD)/views/ditap.gds
 $(BUILD)/views/ditap.lef: $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).lef) signoff/lef_lib.tcl
 	@mkdir -p $(@D)
 	tclsh signoff/lef_lib.tcl $@ $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).lef)
@@ -75,7 +82,12 @@ $(BUILD)/views/ditap.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
 	{ echo "* DITAP library CDL: the cells' CDL sources (cells/<cell>/<cell>.cdl), concatenated by make."; \
 	  for f in $^; do echo; cat $$f; done; } > $@
 
-cells-views: check-kit lef-lib cdl-lib
+$(BUILD)/views/ditap.gds: $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds) signoff/gds_lib.py
+	@mkdir -p $(@D)
+	$(PYTHON) signoff/gds_lib.py $@.tmp $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
+	@mv $@.tmp $@
+
+cells-views: check-kit lef-lib cdl-lib gds-lib
 	@mkdir -p views/lef views/cdl
 	cp $(BUILD)/views/ditap.lef views/lef/ditap.lef
 	cp $(BUILD)/views/ditap.cdl views/cdl/ditap.cdl

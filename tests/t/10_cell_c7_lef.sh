@@ -5,6 +5,8 @@
 # regenerated LEF lies on the Metal1 island that carries the pin's label in the cell's GDS.
 # Cases: the real files PASS (both checks, every cell); a copy with one pin rectangle moved
 # 0.005 um FAIL (both checks); a copy with a pin moved onto another net's metal FAIL (pins);
+# a copy with one antenna figure (the first ANTENNAGATEAREA, then the first ANTENNADIFFAREA)
+# one unit of its last decimal up FAIL (compare: the committed antenna lines are part of C7);
 # the committed LEF removed FAIL; cut short FAIL. Each FAIL case counts only when its
 # verdict names the planted fault (the moved pin and its rectangle, the missing file, the
 # cut: expect_fail, tests/cases/expect_fail.sh).
@@ -42,6 +44,25 @@ R=$(re_quote "$rect")
 expect_fail moved_compare "LEF FAIL compare: differ at line [0-9]+: 'RECT $R ;'" $PY signoff/lef_check.py compare "$TEST_DIR/moved.lef" "$reg"
 expect_fail moved_pins "LEF FAIL pins: $c: pin $pin RECT $R is off its shape" $PY signoff/lef_check.py pins "$TEST_DIR/moved.lef" "build/$c/$c.gds"
 expect_fail other_net_pins "LEF FAIL pins: $c: pin $pin " $PY signoff/lef_check.py pins "$TEST_DIR/other.lef" "build/$c/$c.gds"
+# an antenna figure one unit of its last decimal up (prints "<kind> <the changed line>")
+while read -r kind line; do
+  expect_fail "antenna_${kind}_compare" "LEF FAIL compare: differ at line [0-9]+: '$(re_quote "$line")'" $PY signoff/lef_check.py compare "$TEST_DIR/antenna_$kind.lef" "$reg"
+done < <($PY - "$reg" "$TEST_DIR" <<'PY'
+import re, sys
+from decimal import Decimal
+src, out = sys.argv[1:]
+t = open(src).read()
+for kind in ("GATE", "DIFF"):
+    m = re.search(r"ANTENNA%sAREA ([0-9]+\.([0-9]+)) LAYER Metal1 ;" % kind, t)
+    if not m:
+        sys.exit("no ANTENNA%sAREA line" % kind)
+    q = Decimal(1).scaleb(-len(m.group(2)))
+    new = m.group(0).replace(m.group(1), str((Decimal(m.group(1)) + q).quantize(q)))
+    open("%s/antenna_%s.lef" % (out, kind.lower()), "w").write(t[:m.start()] + new + t[m.end():])
+    print(kind.lower(), new)
+PY
+)
+[ -s "$TEST_DIR/antenna_gate.lef" ] && [ -s "$TEST_DIR/antenna_diff.lef" ] || { echo "FAIL: could not plant the antenna figures"; fails=$((fails + 1)); }
 expect_fail committed_removed "LEF FAIL compare: cannot read: .*none\.lef" $PY signoff/lef_check.py compare "$TEST_DIR/none.lef" "$reg"
 head -c 600 views/lef/ditap.lef > "$TEST_DIR/cut.lef"
 expect_fail committed_cut "LEF FAIL compare: a LEF has no END LIBRARY \(cut short\)" $PY signoff/lef_check.py compare "$TEST_DIR/cut.lef" "$reg"

@@ -12,7 +12,7 @@ MACRO dfpt_tspc_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.496400 ;
+    ANTENNADIFFAREA 0.496400 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 3.275 2.470 3.535 3.230 ;
@@ -25,7 +25,8 @@ MACRO dfpt_tspc_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.379600 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.379600 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.555 1.590 3.705 1.850 ;
@@ -34,7 +35,8 @@ MACRO dfpt_tspc_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.189800 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.189800 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.890 2.030 1.590 2.290 ;
