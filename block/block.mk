@@ -3,7 +3,7 @@
 #
 #   make block-build    block-inputs, then each step below whose outputs are older than its
 #                       sources (or missing), in this order:
-#     block-inputs      the cells' GDS, LEF and CDL, the DITAP Liberty files, the kit CDL
+#     block-inputs      the library LEF and GDS, the cells' CDL, the DITAP Liberty files, the kit CDL
 #     block-libread     OpenSTA reads the kit and the DITAP Liberty of each corner -> libread/
 #     block-flow        ORFS, platform ihp-sg13g2, Verilog to merged GDS          -> flow/
 #     block-sta         per corner: OpenRCX parasitics (openroad), STA (OpenSTA)  -> sta/
@@ -27,8 +27,13 @@ BLOCK_FLOW    := $(BLOCK_RUN)/flow
 BLOCK_RESULTS := $(BLOCK_FLOW)/results/ihp-sg13g2/ditap_spine/base
 BLOCK_TOPCELL := ditap_spine
 # Liberty files of the DITAP cells: the committed views (CI builds the block before it
-# characterizes the cells, the DITAP specification, §13).
+# characterizes the cells, the DITAP specification, §13). The flow reads the library views
+# by the README's lines (block/config.mk): views/lef/ditap.lef, views/lib/*.lib and
+# build/views/ditap.gds; block-inputs stops when BLOCK_LIBDIR names another folder, so the
+# sign-off STA reads the files the flow read.
 BLOCK_LIBDIR  ?= $(TOP)/views/lib
+BLOCK_LEF     := $(TOP)/views/lef/ditap.lef
+BLOCK_GDS     := $(BUILD)/views/ditap.gds
 # Every cell built so far goes into the block (the DITAP specification, §9).
 BLOCK_CELLS   := $(CELLS)
 BLOCK_KITCDL  := $(KITDIR)/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
@@ -37,8 +42,8 @@ BLOCK_NCORES  := 4
 BLOCK_ENV     := DITAP_TOP=$(TOP) DITAP_CELLS="$(BLOCK_CELLS)" DITAP_LIBDIR=$(BLOCK_LIBDIR) KITDIR=$(KITDIR)
 BLOCK_LIBS    := $(BLOCK_LIBDIR)/ditap_typ_1p20V_25C.lib $(BLOCK_LIBDIR)/ditap_slow_1p08V_125C.lib \
                  $(BLOCK_LIBDIR)/ditap_fast_1p32V_m40C.lib
-BLOCK_INPUTS  := $(foreach c,$(BLOCK_CELLS),$(BUILD)/$(c)/$(c).gds $(BUILD)/$(c)/$(c).lef \
-                   $(TOP)/cells/$(c)/$(c).cdl) $(BLOCK_LIBS) $(BLOCK_KITCDL)
+BLOCK_INPUTS  := $(BLOCK_LEF) $(BLOCK_GDS) $(foreach c,$(BLOCK_CELLS),$(TOP)/cells/$(c)/$(c).cdl) \
+                 $(BLOCK_LIBS) $(BLOCK_KITCDL)
 # The kit Liberty and the OpenRCX rules of each corner, from the table of block/corners.tcl
 # (block-inputs fails unless each of the three corners gave both).
 BLOCK_KITLIBS := $(foreach n,$(shell awk '$$1 ~ /^(tt|ss|ff)$$/ && $$2 ~ /^\{sg13g2_stdcell_/ {print substr($$2, 2)}' $(BLOCK_DIR)/corners.tcl 2>/dev/null),$(KITDIR)/libs.ref/sg13g2_stdcell/lib/$(n).lib)
@@ -52,8 +57,7 @@ BLOCK_DRC_RC     := $(BLOCK_RUN)/drc.rc
 BLOCK_LVS_RC     := $(BLOCK_RUN)/lvs.rc
 BLOCK_LIBREAD_SRC := $(BLOCK_DIR)/libread.tcl $(BLOCK_DIR)/corners.tcl $(BLOCK_LIBS) $(BLOCK_KITLIBS)
 BLOCK_FLOW_SRC := $(BLOCK_DIR)/config.mk $(BLOCK_DIR)/ditap_spine.v $(BLOCK_DIR)/ditap_spine.sdc \
-                  $(BLOCK_DIR)/keep.tcl $(BLOCK_DIR)/release.tcl $(BLOCK_LIBS) \
-                  $(foreach c,$(BLOCK_CELLS),$(BUILD)/$(c)/$(c).gds $(BUILD)/$(c)/$(c).lef)
+                  $(BLOCK_DIR)/keep.tcl $(BLOCK_DIR)/release.tcl $(BLOCK_LIBS) $(BLOCK_LEF) $(BLOCK_GDS)
 BLOCK_STA_SRC  := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.v $(BLOCK_DIR)/extract.tcl \
                   $(BLOCK_DIR)/sta.tcl $(BLOCK_DIR)/corners.tcl $(BLOCK_DIR)/ditap_spine.sdc \
                   $(BLOCK_LIBS) $(BLOCK_KITLIBS) $(BLOCK_RCX)
@@ -98,6 +102,8 @@ block-inputs: check-kit
 	@rc=0; for f in $(BLOCK_INPUTS); do \
 	  [ -s $$f ] || { echo "ERROR: block input missing: $$f" >&2; rc=1; }; done; \
 	[ -n "$(BLOCK_CELLS)" ] || { echo "ERROR: no DITAP cell to place in the block" >&2; rc=1; }; \
+	[ "$(abspath $(BLOCK_LIBDIR))" = "$(TOP)/views/lib" ] || { echo "ERROR: BLOCK_LIBDIR=$(BLOCK_LIBDIR): the flow reads the Liberty files of $(TOP)/views/lib (block/config.mk)" >&2; rc=1; }; \
+	for c in $(BLOCK_CELLS); do grep -q "^MACRO $$c$$" $(BLOCK_LEF) 2>/dev/null || { echo "ERROR: $(BLOCK_LEF) has no MACRO $$c" >&2; rc=1; }; done; \
 	[ $(words $(BLOCK_KITLIBS)) = 3 ] && [ $(words $(BLOCK_RCX)) = 3 ] || { echo "ERROR: $(BLOCK_DIR)/corners.tcl: 3 kit Liberty files and 3 RC rule files expected, read $(words $(BLOCK_KITLIBS)) and $(words $(BLOCK_RCX))" >&2; rc=1; }; \
 	[ -n "$(FLOW_HOME)" ] && [ -f "$(FLOW_HOME)/Makefile" ] || { echo "ERROR: FLOW_HOME not set or no ORFS there" >&2; rc=1; }; \
 	exit $$rc

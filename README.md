@@ -48,6 +48,39 @@ it with the committed views; it never writes views/.
 Variables: `CELL` (default dfpt_tspc_1); `KIT` (must be ihp-sg13g2, under `$PDK_ROOT`).
 The environment's `$PDK` is not read by the build.
 
+## Using the library in OpenROAD-flow-scripts
+
+After `make lib`, these lines in a design's `config.mk` (platform ihp-sg13g2) give the flow
+the DITAP cells: the library LEF and the Liberty files are the committed views, the GDS is
+the library GDS that `make lib` writes (every cell's GDS merged, one top-level cell per
+DITAP cell; GDS files are not committed). Set `DITAP_HOME` to the folder of this
+repository.
+
+```make
+DITAP_HOME := /path/to/ditap
+export ADDITIONAL_LEFS      += $(DITAP_HOME)/views/lef/ditap.lef
+export ADDITIONAL_TYP_LIBS  += $(DITAP_HOME)/views/lib/ditap_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(DITAP_HOME)/views/lib/ditap_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(DITAP_HOME)/views/lib/ditap_fast_1p32V_m40C.lib
+export ADDITIONAL_GDS       += $(DITAP_HOME)/build/views/ditap.gds
+export DONT_USE_CELLS       += $(shell sed -n 's/^MACRO //p' $(DITAP_HOME)/views/lef/ditap.lef)
+```
+
+- Liberty per corner: the ihp-sg13g2 platform (`$FLOW_HOME/platforms/ihp-sg13g2/config.mk`)
+  builds `TYP_LIB_FILES`, `SLOW_LIB_FILES` and `FAST_LIB_FILES` from its own Liberty file of
+  each corner and `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS`;
+  `LIB_FILES` (synthesis, and every step when `CORNERS` is not set) is `TYP_LIB_FILES`, and
+  with `CORNERS = typ slow fast` each corner reads its `<CORNER>_LIB_FILES`
+  (`$FLOW_HOME/scripts/read_liberty.tcl`). `ADDITIONAL_LIBS` is not read by this platform:
+  the one flow script that names it (`$FLOW_HOME/scripts/synth_preamble.tcl`) only asks
+  whether it is set, to black-box the Liberty cells when Yosys reads the Verilog with the
+  slang front end. So the lines above give the three corners and no `ADDITIONAL_LIBS` (read
+  in the installed ORFS on 2026-12-17).
+- `DONT_USE_CELLS`: the DITAP cells (the MACROs of the library LEF) are placed only where
+  the design's Verilog instantiates them; synthesis and resizing do not pick them.
+- The spine block (`block/config.mk`, `make block-build`) uses these same lines, with
+  `DITAP_HOME` set to this repository; `tests/t/00_readme_orfs.sh` fails when they differ.
+
 ## Tool versions
 Run with Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, ngspice 45, OpenROAD 26Q2 with
 ORFS, OpenSTA 3.1.0, Yosys 0.69, Icarus Verilog 13.0, tclsh 8.6.16 (versions read on
