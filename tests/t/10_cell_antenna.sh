@@ -16,6 +16,10 @@
 # with the W of one device on the first INPUT pin 0.01 um wider. Each FAIL names the cell,
 # the pin and the figure (expect_fail, tests/cases/expect_fail.sh). Bad input: the LEF, the
 # CDL or the GDS missing; a garbled antenna value; a LEF without the cell's MACRO: FAIL.
+# signoff/lef_clean.tcl on the regenerated MACRO of each cell turned back into Magic's form
+# (no ANTENNAMODEL line, no "LAYER Metal1" on the antenna lines): the cleaned MACRO equals
+# the regenerated one; the same with an INPUT pin's gate area or an OUTPUT pin's diffusion
+# area removed, or with an unknown antenna statement: lef_clean stops (FAIL).
 # The check itself on the kit's own sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_mux2_1 (the kit's
 # LEF, CDL and GDS): PASS, so the gate and diffusion areas are counted as the kit counts them.
 # reads: build/views/ditap.lef build/<cell>/<cell>.gds
@@ -112,4 +116,41 @@ PY
   expect_fail "${c}_cdl_missing" "ANTENNA FAIL $c: CDL unreadable: .*none\.cdl" chk "$reg" "$c" "$D/none.cdl" "$gds"
   expect_fail "${c}_gds_missing" "ANTENNA FAIL $c: GDS unreadable: .*none\.gds" chk "$reg" "$c" "$cdl" "$D/none.gds"
 done
+# lef_clean.tcl: Magic's form of the first cell's MACRO, cleaned again
+c=$(cells | awk '{print $1}')
+clean() {  # NAME: lef_clean.tcl on $TEST_DIR/magic_NAME.lef; verdict line LEFCLEAN PASS|FAIL
+  local out
+  if out=$(tclsh signoff/lef_clean.tcl "$c" "$TEST_DIR/magic_$1.lef" "$TEST_DIR/clean_$1.lef" 2>&1); then
+    echo "LEFCLEAN PASS $1"
+  else
+    echo "LEFCLEAN FAIL $1: $out"; return 1
+  fi
+}
+$PY - "$reg" "$c" "$TEST_DIR" <<'PY' || { echo "FAIL: could not write Magic's form of $c"; fails=$((fails + 1)); }
+import re, sys
+lef, cell, out = sys.argv[1:]
+m = re.search(r"^MACRO %s\s*$.*?^END %s\s*$" % (cell, cell), open(lef).read(), re.S | re.M)
+mac = m.group(0)
+open("%s/regenerated.macro" % out, "w").write(mac)
+magic = re.sub(r"^\s*ANTENNAMODEL OXIDE1 ;\n", "", mac, flags=re.M)
+magic = re.sub(r"^\s*(ANTENNA(GATE|DIFF)AREA \S+) LAYER Metal1 ;", r"    \1 ;", magic, flags=re.M)
+head = "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"[]\" ;\n"
+def w(name, text):
+    open("%s/magic_%s.lef" % (out, name), "w").write(head + text + "\nEND LIBRARY\n")
+w("same", magic)
+g = re.search(r"^\s*ANTENNAGATEAREA \S+ ;\n", magic, re.M)
+d = re.search(r"^\s*ANTENNADIFFAREA \S+ ;\n", magic, re.M)
+w("no_gate", magic[:g.start()] + magic[g.end():])
+w("no_diff", magic[:d.start()] + magic[d.end():])
+w("other", magic[:g.start()] + "    ANTENNAPARTIALMETALAREA 0.100000 LAYER Metal1 ;\n" + magic[g.start():])
+PY
+if clean same > "$TEST_DIR/clean_same.out" 2>&1 && \
+   diff <(sed -n "/^MACRO $c\$/,/^END $c\$/p" "$TEST_DIR/clean_same.lef") "$TEST_DIR/regenerated.macro" > "$TEST_DIR/clean_same.diff"; then
+  echo "ok: lef_clean gives the regenerated MACRO of $c back"
+else
+  echo "FAIL: lef_clean on Magic's form of $c: $(tail -n 3 "$TEST_DIR/clean_same.out" "$TEST_DIR/clean_same.diff" 2>/dev/null | tr '\n' ' ')"; fails=$((fails + 1))
+fi
+expect_fail lef_clean_no_gate "LEFCLEAN FAIL no_gate: lef_clean: ERROR: INPUT pin [^ ]+: Magic wrote no ANTENNAGATEAREA" clean no_gate
+expect_fail lef_clean_no_diff "LEFCLEAN FAIL no_diff: lef_clean: ERROR: OUTPUT pin [^ ]+: Magic wrote no ANTENNADIFFAREA" clean no_diff
+expect_fail lef_clean_other "LEFCLEAN FAIL other: lef_clean: ERROR: unparsed antenna line 'ANTENNAPARTIALMETALAREA" clean other
 finish
