@@ -7,13 +7,16 @@ set ::c4_periods {tt 2.0e-9 ss 3.0e-9}
 if {![info exists ::c4_corner_file]} {
     set ::c4_corner_file [file join [file dirname [file normalize [info script]]] .. .. char corners.txt]
 }
-# Stimulus constants (the same for every corner and cell):
-#  - cycles: 40 rising clock edges, a sample after each clock edge (80 samples);
+# Stimulus constants (the same for every corner and cell; the active clock edge, rise or
+# fall, is the cell's, from its characterisation data):
+#  - cycles: 40 active clock edges, a sample after each clock edge (80 samples);
 #  - seed: fixed, for the pseudo-random D sequence;
 #  - ramp: 100 ps, 0 to 100 %, for CLK and D (the input transition of §12);
-#  - D changes 0.3 period after a rising edge (0.2 period before the falling edge, 0.7
-#    period before the edge that captures it);
-#  - the output is sampled 0.2 period after each clock edge (0.3 period before the next);
+#  - D changes 0.3 period after an active edge (0.2 period before the inactive edge, 0.7
+#    period before the edge that captures it): the longest setup and hold that a Verilog
+#    view's specify block may state for the comparison to hold are 0.7 and 0.3 period;
+#  - the output is sampled 0.2 period after each clock edge (0.3 period before the next):
+#    a Verilog view's clock-to-output delays must be shorter than 0.2 period;
 #  - output load: 10 fF (the output load of §12).
 set ::c4_cycles      40
 set ::c4_seed        20261217

@@ -1,9 +1,10 @@
-// DITAP C4 digital bench: drives the cell's Verilog model from the C4 stimulus file (the
-// same file the ngspice bench reads through its filesource model) and prints the model's
-// output at each sample time listed in the file.
+// DITAP C4 digital bench: drives one cell of a Verilog file (the cell's model source, or the
+// library's Verilog view with its specify delays) from the C4 stimulus file (the same file
+// the ngspice bench reads through its filesource model) and prints the cell's output at each
+// sample time listed in the file, with the time of the output's last change before it.
 // Defines: C4_CELL (module name), C4_OUT (output port name). Plusargs: +stim=<file> +out=<file>.
 // Input changes are applied at the midpoint of each ramp of the stimulus, where the analog
-// input crosses VDD/2.
+// input crosses VDD/2. Output line: C4SAMPLE <k> <out> <CLK> <D> <time of last out change, ns>.
 `timescale 1ns/1ps
 module c4_tb;
     reg clk = 1'b0;
@@ -20,7 +21,10 @@ module c4_tb;
     integer nrows, nsamp, nhead;
     integer fd, fo, k, n, c, dv, sk, sc, errors;
     real t;
+    real tq = 0.0;
     string line, ename, stimfile, outfile;
+
+    always @(q) tq = $realtime;
 
     initial begin
         errors = 0;
@@ -80,7 +84,7 @@ module c4_tb;
             begin : sample
                 for (n = 0; n < nsamp; n = n + 1) begin
                     #(st[n] - $realtime);
-                    $fdisplay(fo, "C4SAMPLE %0d %b %b %b", n, q, clk, d);
+                    $fdisplay(fo, "C4SAMPLE %0d %b %b %b %.4f", n, q, clk, d, tq);
                 end
             end
         join
