@@ -42,8 +42,8 @@ gate() {  # NAME pass GDS TOP [KIT] | NAME fail REGEX GDS TOP [KIT]: run the gat
 }
 
 # ---- the library's cells --------------------------------------------------------------------
-cells=$(sed -n 's/^E_CELLS *?= *//p' signoff/extra.mk)
-[ -n "$cells" ] || bad "no E_CELLS in signoff/extra.mk"
+cells=$(make -s --no-print-directory list-e-cells 2>/dev/null)
+[ -n "$cells" ] || bad "make list-e-cells names no cell (E_CELLS, signoff/extra.mk)"
 for c in $cells; do
   gate "real_$c" pass "build/$c/$c.gds" "$c"
   cat "$D/real_$c.out"

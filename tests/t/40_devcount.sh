@@ -62,8 +62,8 @@ o=$(tclsh $DC $SMALL other 2>&1)
 [ $? -ne 0 ] && echo "$o" | grep -qE "^DEVCOUNT FAIL: .*subcircuit 'small'" && ok "wrong cell name fails: $o" || bad "wrong cell name: $o"
 
 # ---- the library's cells: reported beside the source paper's 24 and 8 ------------------------
-cells=$(sed -n 's/^E_CELLS *?= *//p' signoff/extra.mk)
-[ -n "$cells" ] || bad "no E_CELLS in signoff/extra.mk"
+cells=$(make -s --no-print-directory list-e-cells 2>/dev/null)
+[ -n "$cells" ] || bad "make list-e-cells names no cell (E_CELLS, signoff/extra.mk)"
 for c in $cells; do
   echo "---- $c (the DITAP specification, §6: reported, not judged)"
   o=$(tclsh $DC "build/$c/$c.lvs.spice" "$c" 2>&1); rc=$?
