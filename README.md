@@ -4,13 +4,23 @@ Dual-edge TSPC timing cells for the IHP SG13G2 kit (ihp-sg13g2), built to abut a
 beside the kit's sg13g2_stdcell. The product is defined in the DITAP specification; the
 contributor rules are in CONTRIBUTING.md.
 
+Cells built so far (one row of 3.78 um, 9 sites of 0.48 um each; pins Q_N, CLK, D, VDD, VSS):
+
+| cell | what it is | datasheet |
+|---|---|---|
+| dfpt_tspc_1 | positive-edge TSPC D flop, inverting: Q_N is the complement of D captured at the rising CLK edge | views/doc/dfpt_tspc_1.md |
+| dfnt_tspc_1 | negative-edge TSPC D flop, inverting: Q_N is the complement of D captured at the falling CLK edge | views/doc/dfnt_tspc_1.md |
+
+UNMET.md lists what the specification asks for and is not yet built or met.
+
 ## On a fresh machine
 
     make lib          # builds the library: every cell from its Tcl layout source, then views/
     bash .ci/run      # installs and checks the tools, runs the tests, prints UNMET.md
 
-`make lib` writes the committed views (views/lef, views/lib, views/verilog, views/cdl) from
-the sources. The characterisation is its long part: it prints, per cell and corner, how many
+`make lib` writes the committed views (views/lef, views/lib, views/verilog, views/cdl,
+views/doc) from the sources, and the library GDS build/views/ditap.gds (GDS is never
+committed). The characterisation is its long part: it prints, per cell and corner, how many
 ngspice runs are done of at most how many (`char.tcl: dfpt_tspc_1 tt: 250 of at most 1231
 ngspice runs done`). `.ci/run` calls `make test`, which rebuilds everything under build/ and compares
 it with the committed views; it never writes views/.
@@ -20,7 +30,7 @@ it with the committed views; it never writes views/.
 | folder | what it holds |
 |---|---|
 | cells/<cell>/ | one cell: `<cell>.tcl` (layout source, Magic Tcl), `<cell>.cdl` (schematic source), `<cell>.v` (Verilog model; its specify block is written from the Liberty file), `char.tcl` (characterisation data: the kind of benches, clock edge, pins and their functions) |
-| template/ | the row template (template.tcl), shared placing and wiring procs, kit values read at build time (kit_values.py) |
+| template/ | the row template and the floor-plan procs (template.tcl: rows, gate columns, Metal1 tracks, drops, rail straps, gate contacts), the pSD band and pin-text step of the written GDS (psd_band.py), kit values read at build time (kit_values.py) |
 | signoff/ | one small script per step (DRC, abutment DRC, LVS, extraction, LEF), each with one verdict parser |
 | char/ | the characteriser (`char.tcl`; benches by cell kind in `kinds/`, e.g. `kinds/flop.tcl` for edge-triggered flops), the Liberty writer, the Verilog view writer, and `check/`: the checks of the Liberty files (C8, the independent simulation of C10 and of each entry type, C13 against the kit's own Liberty, total energy against OpenSTA) |
 | views/ | committed library views: cdl, lef, lib, verilog, doc |
@@ -38,6 +48,7 @@ it with the committed views; it never writes views/.
 | build/<cell>/<cell>.pex.spice | `make pex CELL=<cell>` (Magic, coupling capacitance) |
 | build/template/kit.tcl | kit values read from the kit LEF and GDS |
 | build/views/ditap.lef, ditap.cdl | the library LEF and CDL regenerated from source (`make lef-lib cdl-lib`) |
+| build/views/ditap.gds | the library GDS, every cell's GDS in one file (`make gds-lib`; also made by `make lib` and `make cells-build`) |
 | build/char/<NETLIST>/ | ngspice runs of the characterisation (`make char-build`, NETLIST=pex or cdl, default pex); one results file per corner and cell, `<corner>/<cell>.res` |
 | build/lib/ | regenerated Liberty files, one per corner, from the extracted netlists (NETLIST=cdl writes build/lib-cdl/ instead) |
 | build/verilog/ditap.v | regenerated Verilog view, specify delays from the tt Liberty file |
