@@ -7,11 +7,15 @@
 #
 # Table point: bilinear interpolation in the Liberty tables (as a timing tool reads them)
 #  - (posedge CLK => (Q_N : D)) = (rise, fall): cell_rise and cell_fall of the Q_N arc
-#    related to CLK, at input transition 0.100 ns and output load 0.010 pF (the DITAP
-#    specification, §12: input transition, output load);
+#    related to CLK with timing_type rising_edge, at input transition 0.100 ns and output
+#    load 0.010 pF (the DITAP specification, §12: input transition, output load);
+#    (negedge CLK => ...) the same of the falling_edge arc;
 #  - $setuphold (posedge CLK, posedge|negedge D, setup, hold, ...): rise_constraint
 #    (posedge D) or fall_constraint (negedge D) of setup_rising and hold_rising, at D and
-#    CLK transitions of 0.100 ns.
+#    CLK transitions of 0.100 ns; $setuphold (negedge CLK, ...) those of setup_falling and
+#    hold_falling.
+# The clock edge of a specify line must be the edge of the Liberty's timing group: a
+# model source whose edge has no such group stops the writer.
 # Printed with three decimals (ns; the view's `timescale is 1ns/1ps). A specify line
 # that the writer does not know stops it.
 
@@ -33,6 +37,13 @@ set top [file dirname $here]
 proc tabval {g a b} {
     lassign [::ditap::lib::table $g] i1 i2 rows
     return [format %.3f [::ditap::util::interp2 $i1 $i2 $rows $a $b]]
+}
+
+# Liberty timing_type of a specify clock edge (posedge|negedge): kind edge (the arc),
+# setup or hold
+proc edgetype {cedge kind} {
+    set e [expr {$cedge eq "posedge" ? "rising" : "falling"}]
+    return [expr {$kind eq "edge" ? "${e}_edge" : "${kind}_$e"}]
 }
 
 proc timing_of {pin related type} {
@@ -61,22 +72,22 @@ foreach cell $opt(-cells) {
         if {$t eq "endspecify"} { set inspec 0; lappend lines $l; continue }
         if {!$inspec || $t eq "" || [string match "//*" $t]} { lappend lines $l; continue }
         set ind [string range $l 0 [expr {[string first [string index $t 0] $l] - 1}]]
-        if {[regexp {^\(posedge (\w+) => \((\w+) : (\w+)\)\) = \(\s*[-0-9.]+\s*,\s*[-0-9.]+\s*\);$} $t -> rel outp dat]} {
+        if {[regexp {^\((posedge|negedge) (\w+) => \((\w+) : (\w+)\)\) = \(\s*[-0-9.]+\s*,\s*[-0-9.]+\s*\);$} $t -> cedge rel outp dat]} {
             if {[catch {
-                set tg [timing_of [::ditap::lib::child $C pin $outp] $rel rising_edge]
+                set tg [timing_of [::ditap::lib::child $C pin $outp] $rel [edgetype $cedge edge]]
                 set r [tabval [::ditap::lib::child $tg cell_rise] $NOM_SLEW $NOM_LOAD]
                 set fv [tabval [::ditap::lib::child $tg cell_fall] $NOM_SLEW $NOM_LOAD]
             } e]} { die "$cell: $e" }
-            lappend lines "${ind}(posedge $rel => ($outp : $dat)) = ($r, $fv);"
+            lappend lines "${ind}($cedge $rel => ($outp : $dat)) = ($r, $fv);"
             incr nspec
-        } elseif {[regexp {^\$setuphold \(posedge (\w+), (posedge|negedge) (\w+), [-0-9.]+, [-0-9.]+, (.*)$} $t -> rel edge dp rest]} {
+        } elseif {[regexp {^\$setuphold \((posedge|negedge) (\w+), (posedge|negedge) (\w+), [-0-9.]+, [-0-9.]+, (.*)$} $t -> cedge rel edge dp rest]} {
             set which [expr {$edge eq "posedge" ? "rise_constraint" : "fall_constraint"}]
             if {[catch {
                 set pin [::ditap::lib::child $C pin $dp]
-                set s [tabval [::ditap::lib::child [timing_of $pin $rel setup_rising] $which] $NOM_SLEW $NOM_SLEW]
-                set h [tabval [::ditap::lib::child [timing_of $pin $rel hold_rising] $which] $NOM_SLEW $NOM_SLEW]
+                set s [tabval [::ditap::lib::child [timing_of $pin $rel [edgetype $cedge setup]] $which] $NOM_SLEW $NOM_SLEW]
+                set h [tabval [::ditap::lib::child [timing_of $pin $rel [edgetype $cedge hold]] $which] $NOM_SLEW $NOM_SLEW]
             } e]} { die "$cell: $e" }
-            lappend lines "$ind\$setuphold (posedge $rel, $edge $dp, $s, $h, $rest"
+            lappend lines "$ind\$setuphold ($cedge $rel, $edge $dp, $s, $h, $rest"
             incr nspec
         } else {
             die "$src: specify line not known to the writer: $t"

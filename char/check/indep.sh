@@ -12,13 +12,17 @@
 # see below), one thread.
 #
 #   char/check/indep.sh NETLIST CELL CORNER LIBERTY SPEC OUTDIR [PARTS]
-# PARTS: a comma-separated list of arcs, pins, leak, cons, mpw, slew, dslew; "all" (the
-# default) is every part, "constraints" is cons; "params" writes OUTDIR/params.txt only.
+# PARTS: a comma-separated list of arcs, pins, leak, cons, cons2, mpw, slew, dslew; "all"
+# (the default) is every part, "constraints" is cons and cons2; "params" writes
+# OUTDIR/params.txt only.
 # The corner's MOS section, VDD and T are read from the DITAP specification, §2; the
 # output load (the load of every deck without a load axis) and input transition from §12;
 # the table points and the values to bracket from the Liberty file:
 #   arcs   the delay table (7 x 7) at [1][1], [2][2], [4][5] and [7][7] (slew, load)
 #   cons   the setup and hold tables (4 x 4: D slew x CLK slew) at [3][2]
+#   cons2  the same at [1][1] (the least slews; at [3][2] the setups of D rising and of D
+#          falling of dfnt_tspc_1, its CDL at tt and ss, 2026-12-17, are within 3 %, too
+#          close for a rise-fall exchange to show)
 #   mpw    the min_pulse_width tables (4: CLK slew) at [1] and [2]
 #   pins   the CLK pin's passive power table (7 slews) at [2] and [5]; capacitance at the
 #          §12 input transition
@@ -61,6 +65,14 @@
 #     2026-12-17 at tt, states 000 and 011: window means within 1.5 % of runs with a largest
 #     step of 20 ps and of 0.5 ns; a largest step of 2 ns alone put the first window 15 %
 #     low).
+# The clock edge: before the Liberty file is read, one edge probe simulation finds which
+# CLK edge captures D (char/check/indep_decks.tcl, deck edge_probe); for a cell that
+# captures at the falling edge every deck's CLK source is the complement, so that "high
+# phase", "rising edge" and "high pulse" above read "the phase after the capturing edge",
+# "the capturing edge" and "a pulse of that phase"; the Liberty entries are read by the
+# CLK pin's own levels and edges (a CLK high pulse is the rise_constraint of
+# min_pulse_width, whatever the capturing edge). A cell that captures at neither edge
+# stops the simulation (exit 1). sim.txt says "edge rise" or "edge fall".
 # Writes OUTDIR/sim.txt ("name value" per line; ns, pF, V, pJ, pC, pW) and exits 0 when
 # every simulation ran and printed every measure; a failed run, a missing measure, a
 # missing table or a table of another size exits 1.
@@ -76,14 +88,14 @@ die() { echo "indep.sh: $*" >&2; exit 1; }
 [ -r "$SPEC" ] || die "no specification $SPEC"
 command -v ngspice > /dev/null || die "ngspice not found"
 command -v tclsh > /dev/null || die "tclsh not found"
-ALLPARTS="arcs pins leak cons mpw slew dslew"
-case $WHAT in all) PARTS=$ALLPARTS;; constraints) PARTS=cons;; params) PARTS="cons mpw";; *) PARTS=$(echo "$WHAT" | tr ',' ' ');; esac
+ALLPARTS="arcs pins leak cons cons2 mpw slew dslew"
+case $WHAT in all) PARTS=$ALLPARTS;; constraints) PARTS="cons cons2";; params) PARTS="cons mpw";; *) PARTS=$(echo "$WHAT" | tr ',' ' ');; esac
 for p in $PARTS; do [[ " $ALLPARTS " == *" $p "* ]] || die "unknown part $p"; done
 has() { [[ " $PARTS " == *" $1 "* ]]; }
 mkdir -p "$OUT" || die "cannot make $OUT"
 OUT=$(readlink -f "$OUT")
 rm -rf "$OUT"/arc?_? "$OUT"/pins* "$OUT"/leak_* "$OUT"/*_ref "$OUT"/*_safe "$OUT"/*_unsafe "$OUT"/*_tri "$OUT"/slew_* "$OUT"/dslew_* \
-  "$OUT/sim.txt" "$OUT/decks.list" "$OUT/failed"
+  "$OUT"/edge_probe "$OUT/sim.txt" "$OUT/decks.list" "$OUT/failed"
 
 # corner from §2: | corner | kit Liberty | MOS section | VDD (V) | T (C) | RC rules |
 row=$(awk -F'|' -v c="$CORNER" '/^## §2/ {s = 1; next} /^## / {s = 0} s && NF > 6 { x = $2; gsub(/ /, "", x); if (x == c) print $4 "|" $5 "|" $6 }' "$SPEC")
@@ -105,10 +117,24 @@ done
 SIMNET=$OUT/dut.spice
 sed -E -e '/^[Mm]/{s/^([Mm][^ ]*)/X\1/; s/ W=/ w=/g; s/ L=/ l=/g; s/ NF=/ ng=/g}' -e 's/[[:space:]]\$ .*$//' "$NET" > "$SIMNET"
 
+PRM=$OUT/params.txt
+{
+  echo "kit $KIT"; echo "sec $SEC"; echo "vdd $VDD"; echo "temp $TEMP"; echo "simnet $SIMNET"
+  echo "cell $CELL"; echo "nodes $nodes"; echo "cload $CLOAD"; echo "dslew $DSLEW"; echo "parts $PARTS"
+} > "$PRM"
+
+# the capturing clock edge, from the edge probe
+tclsh "$here/indep_decks.tcl" probe "$PRM" "$OUT" || die "edge probe deck not written"
+( cd "$OUT/edge_probe" && ngspice -b check.sp > check.out 2>&1 ) || die "ngspice failed in edge_probe"
+grep -qiE "aborted|timestep too small|simulation interrupted" "$OUT/edge_probe/check.out" && die "ngspice stopped early in edge_probe"
+POL=$(tclsh "$here/indep_decks.tcl" proberes "$PRM" "$OUT") || exit 1
+[ "$POL" = rise ] || [ "$POL" = fall ] || die "edge probe: '$POL'"
+rm -f "$OUT/decks.list"
+echo "pol $POL" >> "$PRM"
+
 # table points and values from the Liberty file
 FL=$OUT/lib.flat
 awk -f "$here/libflat.awk" "$LIB" > "$FL" 2> "$OUT/lib.err" || die "Liberty file unreadable: $(head -n 1 "$OUT/lib.err")"
-PRM=$OUT/params.txt
 awk -F'\t' -v cell="$CELL" -v parts=" $PARTS " '
   function die(m) { print "indep.sh: " m > "/dev/stderr"; err = 1; exit 1 }
   function isnum(s) { return s ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
@@ -168,16 +194,20 @@ awk -F'\t' -v cell="$CELL" -v parts=" $PARTS " '
       pr("arc" a ".s", idx(t, 1, i, "delay table")); pr("arc" a ".l", idx(t, 2, j, "delay table"))
     }
     pr("lmin", idx(t, 2, 1, "delay table")); pr("smax", idx(t, 1, 7, "delay table"))
-    if (index(parts, " cons ")) {
+    # constraint points: part cons at [3][2] (names as they are), cons2 at [1][1] (names
+    # with the prefix c2_)
+    for (pt = 1; pt <= 2; pt++) {
+      if (!index(parts, (pt == 1) ? " cons " : " cons2 ")) continue
+      I = (pt == 1) ? 3 : 1; J = (pt == 1) ? 2 : 1; pre = (pt == 1) ? "" : "c2_"
       gs_ = tgroup("D", "^setup", "setup"); gh = tgroup("D", "^hold", "hold")
       split("setup_rise " gs_ " rise setup_fall " gs_ " fall hold_rise " gh " rise hold_fall " gh " fall", C, " ")
       for (c = 1; c <= 4; c++) {
         t = tab(C[3 * c - 1], C[3 * c] "_constraint", C[3 * c - 2])
         if (nidx(t, 1) != 4 || nidx(t, 2) != 4) die(C[3 * c - 2] " table " t " is " nidx(t, 1) " x " nidx(t, 2) ", not 4 x 4")
-        sd = idx(t, 1, 3, C[3 * c - 2]); sc = idx(t, 2, 2, C[3 * c - 2])
-        if (c == 1) { pr("con.i", 3); pr("con.j", 2); pr("con.sd", sd); pr("con.sc", sc); sd1 = sd; sc1 = sc }
-        else if (sd != sd1 || sc != sc1) die(C[3 * c - 2] " table " t ": index [3][2] is (" sd ", " sc "), the setup table has (" sd1 ", " sc1 ")")
-        pr(C[3 * c - 2], num(t "/values[3][2]", C[3 * c - 2]))
+        sd = idx(t, 1, I, C[3 * c - 2]); sc = idx(t, 2, J, C[3 * c - 2])
+        if (c == 1) { pr(pre "con.i", I); pr(pre "con.j", J); pr(pre "con.sd", sd); pr(pre "con.sc", sc); sd1 = sd; sc1 = sc }
+        else if (sd != sd1 || sc != sc1) die(C[3 * c - 2] " table " t ": index [" I "][" J "] is (" sd ", " sc "), the setup table has (" sd1 ", " sc1 ")")
+        pr(pre C[3 * c - 2], num(t "/values[" I "][" J "]", C[3 * c - 2]))
       }
     }
     if (index(parts, " mpw ")) {
@@ -201,11 +231,7 @@ awk -F'\t' -v cell="$CELL" -v parts=" $PARTS " '
     }
     if (index(parts, " slew ")) pr("ckmax", num("cell(" cell ")/pin(CLK)/max_transition", "CLK max_transition"))
     if (index(parts, " dslew ")) pr("dmax", num("cell(" cell ")/pin(D)/max_transition", "D max_transition"))
-  }' "$FL" > "$PRM" || exit 1
-{
-  echo "kit $KIT"; echo "sec $SEC"; echo "vdd $VDD"; echo "temp $TEMP"; echo "simnet $SIMNET"
-  echo "cell $CELL"; echo "nodes $nodes"; echo "cload $CLOAD"; echo "dslew $DSLEW"; echo "parts $PARTS"
-} >> "$PRM"
+  }' "$FL" >> "$PRM" || exit 1
 
 # (part "params": the parameters only, for char/check/indep_bisect.sh)
 [ "$WHAT" = params ] && exit 0
@@ -223,4 +249,4 @@ xargs -P "$JOBS" -I{} sh -c '
 
 tclsh "$here/indep_decks.tcl" read "$PRM" "$OUT" || exit 1
 if grep -qE " $|^[^ ]+$" "$OUT/sim.txt"; then die "an empty result in $OUT/sim.txt"; fi
-echo "indep.sh: $(wc -l < "$OUT/decks.list") simulations for $CELL at $CORNER ($PARTS); results in $OUT/sim.txt"
+echo "indep.sh: $(wc -l < "$OUT/decks.list") simulations and the edge probe (capturing CLK edge: $POL) for $CELL at $CORNER ($PARTS); results in $OUT/sim.txt"

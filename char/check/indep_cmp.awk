@@ -154,44 +154,56 @@ END {
     }
   }
   if (mode == "entries") {
+    # ---- the capturing clock edge, found by the independent simulation's edge probe: the
+    # Liberty entries named by the edge (timing types, clocked_on) must be those of that
+    # edge; the CLK level of the phase after it (act) and the CLK pin's direction at it
+    # (aed) place the D pin states and the CLK pin energies
+    pol = SIM["edge"]
+    if (pol != "rise" && pol != "fall") { miss = miss " sim:edge"; pol = "rise" }
+    ce = (pol == "rise") ? "rising" : "falling"; act = (pol == "rise") ? "1" : "0"
     # ---- function, sense and edge
     check("Q_N function", L(C("pin(Q_N)/function")) == "IQN", "function \"" LIB[C("pin(Q_N)/function")] "\" (inverting: Q_N rose after the capture of 0)")
     ffk = ""; for (k in LIB) if (k ~ ("^cell\\(" cell "\\)/ff\\([^)]*\\)/next_state$")) ffk = k
     if (ffk == "") miss = miss " ff"
     else {
       g = ffk; sub(/\/next_state$/, "", g)
-      check("ff", LIB[g "/next_state"] == "D" && LIB[g "/clocked_on"] == "CLK" && g ~ /ff\(IQ,IQN\)$/, "ff " g ": next_state " LIB[g "/next_state"] ", clocked_on " LIB[g "/clocked_on"])
+      check("ff", LIB[g "/next_state"] == "D" && LIB[g "/clocked_on"] == (pol == "rise" ? "CLK" : "!CLK") && g ~ /ff\(IQ,IQN\)$/, "ff " g ": next_state " LIB[g "/next_state"] ", clocked_on " LIB[g "/clocked_on"] " (the simulated capture is on the " ce " CLK edge: clocked_on \"" (pol == "rise" ? "CLK" : "!CLK") "\")")
     }
     check("CLK clock", LIB[C("pin(CLK)/clock")] == "true", "clock : " LIB[C("pin(CLK)/clock")])
     s = S("arc2.cell_rise.bd"); s2 = S("arc2.cell_fall.bd")
     if (q != "" && s != "" && s2 != "") {
-      check("Q_N timing_type", LIB[q "/timing_type"] == "rising_edge", "timing_type " LIB[q "/timing_type"] " (Q_N moved " s " and " s2 " ns after the rising CLK edge: rising_edge)")
-      check("Q_N timing_sense", LIB[q "/timing_sense"] == "non_unate", "timing_sense " LIB[q "/timing_sense"] " (a rising CLK edge made Q_N rise and fall: non_unate)")
+      check("Q_N timing_type", LIB[q "/timing_type"] == ce "_edge", "timing_type " LIB[q "/timing_type"] " (Q_N moved " s " and " s2 " ns after the " ce " CLK edge: " ce "_edge)")
+      check("Q_N timing_sense", LIB[q "/timing_sense"] == "non_unate", "timing_sense " LIB[q "/timing_sense"] " (a " ce " CLK edge made Q_N rise and fall: non_unate)")
       check("Q_N related_pin", LIB[q "/related_pin"] == "CLK", "related_pin " LIB[q "/related_pin"])
     }
-    # ---- setup and hold at the constraint point
+    # ---- setup and hold at the constraint points ([3][2]; [1][1], names with c2_)
     for (kk = 1; kk <= 2; kk++) {
       kind = (kk == 1) ? "setup" : "hold"
       g = tg_by_type("D", "^" kind, kind)
       if (g == "") continue
-      check("D " kind " timing_type", LIB[g "/timing_type"] == kind "_rising", "timing_type " LIB[g "/timing_type"] " (the capture is on the rising CLK edge: " kind "_rising)")
+      check("D " kind " timing_type", LIB[g "/timing_type"] == kind "_" ce, "timing_type " LIB[g "/timing_type"] " (the capture is on the " ce " CLK edge: " kind "_" ce ")")
       check("D " kind " related_pin", LIB[g "/related_pin"] == "CLK", "related_pin " LIB[g "/related_pin"])
-      for (d = 1; d <= 2; d++) {
-        dir = (d == 1) ? "rise" : "fall"
-        c = kind "_" dir
-        t = tab(g, dir "_constraint"); if (t == "") continue
-        i = S("con.i"); j = S("con.j"); if (i == "" || j == "") continue
-        pt = "[" i "][" j "]"
-        idxok(t, 1, i, S("con.sd"), c pt); idxok(t, 2, j, S("con.sc"), c pt)
-        v = L(t "/values" pt); if (v == "") continue
-        if (!has(c ".at")) { miss = miss " sim:" c; continue }
-        if (!refok(c "_ref", kind " " dir "_constraint[" i "][" j "]")) continue
-        ref = SIM[c "_ref.delay"]
-        if (abs(SIM[c ".at"] - v) > 1e-9) { miss = miss " sim:" c "(simulated at " SIM[c ".at"] ", Liberty " v ")"; continue }
-        ps = passes(c "_safe", ref); pu = passes(c "_unsafe", ref)
-        if (ps < 0 || pu < 0) continue
-        mg = SIM[c ".margin"]
-        check(kind " " dir "_constraint" pt, ps == 1 && pu == 0, sprintf("Liberty %s ns (D slew %s ns, CLK slew %s ns; reference delay %.4g ns): %s ns on the safe side %s (%s), %s ns on the other side %s (%s)", v, SIM["con.sd"], SIM["con.sc"], ref, mg, ps ? "captures" : "does not capture", pdesc(c "_safe", ref), mg, pu ? "still captures" : "fails", pdesc(c "_unsafe", ref)))
+      for (cp = 1; cp <= 2; cp++) {
+        pre = (cp == 1) ? "" : "c2_"
+        # [3][2] is always compared; [1][1] where the simulation has it (part cons2)
+        if (cp == 2 && !has(pre "con.i")) continue
+        for (d = 1; d <= 2; d++) {
+          dir = (d == 1) ? "rise" : "fall"
+          c = pre kind "_" dir
+          t = tab(g, dir "_constraint"); if (t == "") continue
+          i = S(pre "con.i"); j = S(pre "con.j"); if (i == "" || j == "") continue
+          pt = "[" i "][" j "]"
+          idxok(t, 1, i, S(pre "con.sd"), kind "_" dir pt); idxok(t, 2, j, S(pre "con.sc"), kind "_" dir pt)
+          v = L(t "/values" pt); if (v == "") continue
+          if (!has(c ".at")) { miss = miss " sim:" c; continue }
+          if (!refok(c "_ref", kind " " dir "_constraint" pt)) continue
+          ref = SIM[c "_ref.delay"]
+          if (abs(SIM[c ".at"] - v) > 1e-9) { miss = miss " sim:" c "(simulated at " SIM[c ".at"] ", Liberty " v ")"; continue }
+          ps = passes(c "_safe", ref); pu = passes(c "_unsafe", ref)
+          if (ps < 0 || pu < 0) continue
+          mg = SIM[c ".margin"]
+          check(kind " " dir "_constraint" pt, ps == 1 && pu == 0, sprintf("Liberty %s ns (D slew %s ns, CLK slew %s ns; reference delay %.4g ns): %s ns on the safe side %s (%s), %s ns on the other side %s (%s)", v, SIM[pre "con.sd"], SIM[pre "con.sc"], ref, mg, ps ? "captures" : "does not capture", pdesc(c "_safe", ref), mg, pu ? "still captures" : "fails", pdesc(c "_unsafe", ref)))
+        }
       }
     }
     # ---- min_pulse_width at its table points
@@ -319,7 +331,8 @@ END {
       if (pin == "CLK" || pin == "D") check(pin " internal_power states", bad_ == "", ng " groups" (bad_ == "" ? ", each on one state of " (pin == "CLK" ? "D and Q_N" : "Q_N") : "; not a state of the pin:" bad_))
     }
     # ---- CLK pin energy by state (D, Q_N) at the edge; D pin energy by Q_N for a D change
-    # in the high phase of CLK (the active phase)
+    # in the phase after the capturing edge (CLK high for a rising-edge capture, low for a
+    # falling-edge one)
     if (pl != "") for (x = 1; x <= 7; x++) if (has("pins" x ".slew")) {
       for (pp = 1; pp <= 2; pp++) {
         pin = (pp == 1) ? "CLK" : "D"
@@ -330,16 +343,16 @@ END {
             if (pp == 1) {
               b = sprintf("%d%d", int(st / 2), st % 2)
               w = (substr(b, 1, 1) == "1" ? "D" : "!D") "&" (substr(b, 2, 1) == "1" ? "Q_N" : "!Q_N")
-            } else { b = "1" (1 - st); w = (st == 0 ? "Q_N" : "!Q_N") }
-            # a CLK rise that changes Q_N (D equal to Q_N) is in the output arc: 0 here
-            if (pp == 1 && d == 1 && substr(b, 1, 1) == substr(b, 2, 1)) e = 0
+            } else { b = act (1 - st); w = (st == 0 ? "Q_N" : "!Q_N") }
+            # a capturing CLK edge that changes Q_N (D equal to Q_N) is in the output arc: 0 here
+            if (pp == 1 && d == (pol == "rise" ? 1 : 2) && substr(b, 1, 1) == substr(b, 2, 1)) e = 0
             else e = S("pins" x ".e_" ev "." b) - pl * S("pins" x ".w_" ev "." b)
             gg = ipg(pin, w); if (gg == "") continue
             t = tab(gg, dir "_power"); if (t == "") continue
             # a scalar table (no index) holds one value for every slew
             if (t ~ /\(scalar\)$/ && !((t "/index_1[1]") in LIB)) vk = t "/values[1][1]"
             else { idxok(t, 1, x, S("pins" x ".slew"), pin " " dir "_power when \"" w "\""); vk = t "/values[1][" x "]" }
-            cmp(pin " " dir "_power[" x "] when \"" w "\"", L(vk), e, 0.10, 0.0002, "slew " SIM["pins" x ".slew"] " ns" (pp == 2 ? ", D " (d == 1 ? "rising" : "falling") " with CLK high" : ""))
+            cmp(pin " " dir "_power[" x "] when \"" w "\"", L(vk), e, 0.10, 0.0002, "slew " SIM["pins" x ".slew"] " ns" (pp == 2 ? ", D " (d == 1 ? "rising" : "falling") " with CLK " (act == "1" ? "high" : "low") : ""))
           }
         }
       }

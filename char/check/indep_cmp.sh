@@ -11,7 +11,8 @@
 #   char/check/indep_cmp.sh SIM.txt LIBERTY CELL entries   every Liberty entry type against
 #       the independent simulation:
 #       delay, transition   as C10;
-#       setup, hold         at [3][2] of the 4 x 4 tables (D slew, CLK slew): the capture
+#       setup, hold         at [3][2] of the 4 x 4 tables (D slew, CLK slew), and at [1][1]
+#                           where the simulation holds it (indep.sh part cons2): the capture
 #                           with the D change a margin (10 % of the value, at least 4 ps)
 #                           on the safe side of the Liberty value passes, the one a margin
 #                           on the other side fails (pass: the output crosses VDD/2 within
@@ -26,9 +27,11 @@
 #       pin capacitance     rise/fall_capacitance (the greatest state), the ranges (least,
 #                           greatest) and capacitance (the greater), within 5 %;
 #       internal power      Q_N arc at the four C10 points (the worst history); CLK pin
-#                           per state (D, Q_N) at the edge (rise 0 where the edge moves
-#                           Q_N); D pin per Q_N state for a D change with CLK high (the
-#                           active phase), at [2] and [5] of the passive tables; within 10 %
+#                           per state (D, Q_N) at the edge (the capturing edge's table 0
+#                           where the edge moves Q_N); D pin per Q_N state for a D change
+#                           in the phase after the capturing edge (CLK high for a
+#                           rising-edge capture, low for a falling-edge one), at [2] and
+#                           [5] of the passive tables; within 10 %
 #                           or 0.2 fJ, whichever is larger; energies less the Liberty's
 #                           cell_leakage_power x window (what a timing tool adds as leakage;
 #                           the simulated leakage is compared on its own); every
@@ -50,9 +53,14 @@
 #                           (within 0.1 %); captures right at the value, D changing in
 #                           either phase of a 10 ns clock;
 #       (setup, hold and pulse: a reference capture that fails is a FAIL of the figure)
-#       sense and edge      Q_N function IQN with next_state D and clocked_on CLK; the arc
-#                           timing_type rising_edge, timing_sense non_unate; constraints
-#                           setup_rising and hold_rising; related_pin CLK; CLK a clock.
+#       sense and edge      the capturing CLK edge is the one the edge probe of indep.sh
+#                           found (sim.txt "edge rise|fall"); for rise (fall): Q_N
+#                           function IQN with next_state D and clocked_on CLK (!CLK); the
+#                           arc timing_type rising_edge (falling_edge), timing_sense
+#                           non_unate; constraints setup_rising and hold_rising
+#                           (setup_falling, hold_falling); related_pin CLK; CLK a clock.
+#       Pin events, leakage states and pulse widths are named by the CLK pin's own edges
+#       and levels (a CLK high pulse is the rise_constraint of min_pulse_width).
 #       Every table point is checked against the Liberty index (the simulated slew, load).
 #   char/check/indep_cmp.sh SIM.txt LIBERTY CELL entries RESULTS   as entries, with the
 #       characteriser's results file (build/char/pex/<corner>/<cell>.res) for the list of

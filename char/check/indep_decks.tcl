@@ -5,6 +5,10 @@
 #                                                OUTDIR/decks.list
 #   tclsh indep_decks.tcl read PARAMS OUTDIR     reads OUTDIR/<deck>/check.out and writes
 #                                                OUTDIR/sim.txt ("name value" per line)
+#   tclsh indep_decks.tcl probe PARAMS OUTDIR    writes the edge probe deck
+#                                                OUTDIR/edge_probe/check.sp
+#   tclsh indep_decks.tcl proberes PARAMS OUTDIR prints the clock edge at which the cell
+#                                                captures (rise or fall); exit 1 if neither
 # PARAMS holds "name value" lines written by indep.sh (corner, table points and Liberty
 # values). Units: ns, pF, V; sim.txt energies in pJ, charges in pC, powers in pW.
 #
@@ -19,9 +23,24 @@
 #                   transition; pin energies at the passive table points), §12 output load
 #   leak_CDQ        one leakage state, set by a capture and held 81.92 us (doubling windows
 #                   from 10 ns)
-#   con_*           setup and hold: a reference, the safe and the unsafe side of the value
+#   setup_*, hold_*  setup and hold at the point [3][2] (part cons; c2_setup_*, c2_hold_* at
+#                   [1][1], part cons2): a reference, the safe and the unsafe side of the value
 #   mpw_*           high and low pulses, both captured values
 #   slew_*          the CLK slew limit (least load index); dslew: the D max_transition
+#   edge_probe      which CLK edge captures D (run first, by indep.sh, before the Liberty
+#                   file is read): CLK with 3 ns flat phases, D moving in the middle of
+#                   every phase (in the low phases 0 1 1 0 1 0 0 1, in the high phases the
+#                   complement), Q_N read at the end of every phase; "rise" when every
+#                   reading is the complement of the D value before the rising edge that
+#                   precedes it, "fall" when of the D value before the falling edge, else
+#                   neither (the cell captures on no edge as an inverting D flop).
+# The decks below are written for a cell that captures at the rising CLK edge. For a cell
+# that captures at the falling edge (PARAMS "pol fall", from the edge probe), every deck's
+# CLK source is the complement (VDD - v): "rising edge", "high phase" and "high pulse"
+# below then read "the capturing edge", "the phase after it" and "a pulse of that phase".
+# The results in sim.txt are named by the physical pins: CLK rise/fall events and CLK
+# levels of the pin and leakage states are those of the CLK pin, a "high" pulse (mpw) is a
+# pulse of CLK high; "edge" says which edge captured.
 set mode [lindex $argv 0]
 set pfile [lindex $argv 1]
 set out [lindex $argv 2]
@@ -59,9 +78,48 @@ proc pwl_text {w} {
 }
 proc lv {b} { global VDD; expr {$b ? $VDD : 0} }
 
+# the CLK source line for the capturing edge: for "pol fall" its values complemented
+# (PULSE(0 V ...) -> PULSE(V 0 ...), PWL values v -> VDD - v)
+proc cksource {sources} {
+  global P VDD
+  if {![info exists P(pol)] || $P(pol) eq "rise"} { return $sources }
+  if {$P(pol) ne "fall"} { error "indep_decks: pol '$P(pol)'" }
+  set out {}; set n 0
+  foreach l [split $sources \n] {
+    if {[regexp {^Vck ck 0 PULSE\(0 (\S+) (.*)\)$} $l -> v rest]} {
+      set l "Vck ck 0 PULSE($v 0 $rest)"; incr n
+    } elseif {[regexp {^Vck ck 0 PWL\((.*)\)$} $l -> pts]} {
+      set o {}
+      foreach {a b} $pts { lappend o $a [t [expr {$VDD - $b}]] }
+      set l "Vck ck 0 PWL([join $o { }])"; incr n
+    }
+    lappend out $l
+  }
+  if {$n != 1} { error "indep_decks: $n CLK sources in a deck" }
+  return [join $out \n]
+}
+# the deck kind of a pulse of CLK high or low (min_pulse_width): the pulse of the phase
+# after the capturing edge is "high" in the decks' terms
+proc dkind {c} {
+  global P
+  if {$c ni {high low} || ![info exists P(pol)] || $P(pol) eq "rise"} { return $c }
+  return [expr {$c eq "high" ? "low" : "high"}]
+}
+# the physical name of a pin event (pins decks) for the capturing edge: ckr.* <-> ckf.*,
+# the CLK level of a D event's state complemented; of a leakage state CDQ: C complemented
+proc physname {nm} {
+  global P
+  if {![info exists P(pol)] || $P(pol) eq "rise"} { return $nm }
+  if {[regexp {^ck([rf])\.(.*)$} $nm -> e st]} { return "ck[expr {$e eq "r" ? "f" : "r"}].$st" }
+  if {[regexp {^d([rf])\.([01])([01])$} $nm -> e c q]} { return "d$e.[expr {1 - $c}]$q" }
+  if {[regexp {^([01])([01])([01])$} $nm -> c d q]} { return "[expr {1 - $c}]$d$q" }
+  error "indep_decks: event name $nm"
+}
+
 # deck NAME TITLE SOURCES MEASURES TSTOP TMAX
 proc deck {name title sources meas tstop tmax} {
   global out VDD
+  set sources [cksource $sources]
   file mkdir $out/$name
   set f [open $out/$name/.spiceinit w]
   puts $f "set num_threads=1\nosdi [p kit]/libs.tech/ngspice/osdi/psp103.osdi\nosdi [p kit]/libs.tech/ngspice/osdi/psp103_nqs.osdi"
@@ -384,6 +442,41 @@ proc slewdeck {name kind sc sd} {
 }
 
 # ---------------------------------------------------------------------------------------
+# edge probe: which CLK edge captures D (physical CLK: the source is never complemented)
+set PA {0 1 1 0 1 0 0 1}
+proc probedeck {name} {
+  global PA VDD
+  set r [expr {[p dslew] / 0.6}]
+  set F 3.0
+  set Per [expr {2.0 * ($r + $F)}]
+  set t0 [expr {1.0 + $F}]
+  set n [llength $PA]
+  # D: a_k in the low phase before rising edge k (from the middle of that phase), its
+  # complement in the high phase after it (from the middle of that phase)
+  set d [pwl_new [lv [lindex $PA 0]]]
+  set cur [lindex $PA 0]
+  set m ""
+  for {set k 0} {$k < $n} {incr k} {
+    set R [expr {$t0 + $k * $Per}]
+    set a [lindex $PA $k]
+    if {$k > 0 && $a != $cur} { pwl_ramp d [expr {$R - $F / 2.0 - $r / 2.0}] $r [lv $a]; set cur $a }
+    set b [expr {1 - $a}]
+    pwl_ramp d [expr {$R + $r + $F / 2.0 - $r / 2.0}] $r [lv $b]; set cur $b
+    append m "meas tran ph$k find v(qn) at=[tn [expr {$R + $r + $F - 0.05}]]\n"
+    append m "meas tran pl$k find v(qn) at=[tn [expr {$R + $Per - 0.05}]]\n"
+  }
+  deck $name "edge probe: which CLK edge captures D" \
+    "Vck ck 0 PULSE(0 $VDD [tn $t0] [tn $r] [tn $r] [tn $F] [tn $Per])\nVdin dd 0 [pwl_text $d]\nCl qn 0 [t [p cload]]p" \
+    $m [expr {$t0 + $n * $Per - 0.01}] 50p
+}
+if {$mode eq "probe"} {
+  file delete $out/decks.list
+  unset -nocomplain P(pol)
+  probedeck edge_probe
+  exit 0
+}
+
+# ---------------------------------------------------------------------------------------
 proc margin {v} { set m [expr {0.1 * abs($v)}]; if {$m < 0.004} { set m 0.004 }; return $m }
 
 if {$mode eq "write"} {
@@ -400,20 +493,22 @@ if {$mode eq "write"} {
   if {[want leak]} {
     foreach st {000 001 010 011 100 101 110 111} { leakdeck leak_$st $st [p cload] }
   }
-  if {[want cons]} {
-    set sd [p con.sd]; set sc [p con.sc]
+  foreach {part pre} {cons "" cons2 c2_} {
+    if {![want $part]} continue
+    set sd [p ${pre}con.sd]; set sc [p ${pre}con.sc]
     set ref [expr {1.0 + $sd / 1.2 + $sc / 1.2}]
     foreach {c kind cap} {setup_rise setup 1 setup_fall setup 0 hold_rise hold 0 hold_fall hold 1} {
-      set v [p $c]; set mg [margin $v]
-      edgedeck ${c}_ref $kind $cap $sc $sd $ref
-      edgedeck ${c}_safe $kind $cap $sc $sd [expr {$v + $mg}]
-      edgedeck ${c}_unsafe $kind $cap $sc $sd [expr {$v - $mg}]
+      set v [p $pre$c]; set mg [margin $v]
+      edgedeck $pre${c}_ref $kind $cap $sc $sd $ref
+      edgedeck $pre${c}_safe $kind $cap $sc $sd [expr {$v + $mg}]
+      edgedeck $pre${c}_unsafe $kind $cap $sc $sd [expr {$v - $mg}]
     }
   }
   if {[want mpw]} {
     foreach x [p mpw.list] {
       set sc [p mpw$x.s]; set rc [expr {$sc / 0.6}]
-      foreach {c kind} {high high low low} {
+      foreach c {high low} {
+        set kind [dkind $c]
         set v [p mpw$x.$c]; set mg [margin $v]
         foreach cap {0 1} {
           edgedeck mpw${x}_${c}${cap}_ref $kind $cap $sc [p dslew] 0 [expr {5.0 + $rc}]
@@ -446,13 +541,13 @@ if {$mode eq "edge"} {
   file delete $out/decks.list
   lassign [lrange $argv 3 end] name kind cap sc sd skew W
   if {$W eq ""} { set W 0 }
-  edgedeck $name $kind $cap $sc $sd $skew $W
+  edgedeck $name [dkind $kind] $cap $sc $sd $skew $W
   exit 0
 }
 
 # =======================================================================================
 # read: results into sim.txt (or, with mode edgeres NAME, one judged edge: "delay held")
-if {$mode ne "read" && $mode ne "edgeres"} { puts stderr "usage: indep_decks.tcl write|read|edge|edgeres PARAMS OUTDIR ..."; exit 2 }
+if {$mode ni {read edgeres proberes}} { puts stderr "usage: indep_decks.tcl write|read|edge|edgeres|probe|proberes PARAMS OUTDIR ..."; exit 2 }
 set res {}
 proc put {k v} { global res; lappend res "$k $v" }
 proc fail {msg} { puts stderr "indep.sh: $msg"; exit 1 }
@@ -477,7 +572,27 @@ proc need {M deck k} {
 }
 proc side {v} { global VH; expr {$v > $VH ? 1 : 0} }
 
+# the edge probe: Q_N at the end of the high phase after rising edge k (ph) and of the low
+# phase after it (pl). Capture at the rising edge: both are !a_k. Capture at the falling
+# edge: ph is !b_(k-1) = a_(k-1) (from the falling edge before), pl is !b_k = a_k.
+if {$mode eq "proberes"} {
+  set M [meas edge_probe]
+  set wr ""; set wf ""
+  for {set k 1} {$k < [llength $PA]} {incr k} {
+    set a [lindex $PA $k]; set ap [lindex $PA [expr {$k - 1}]]
+    set h [side [need $M edge_probe ph$k]]; set l [side [need $M edge_probe pl$k]]
+    if {$h != 1 - $a || $l != 1 - $a} { append wr " $k" }
+    if {$h != $ap || $l != $a} { append wf " $k" }
+  }
+  if {$wr eq "" && $wf ne ""} { puts rise; exit 0 }
+  if {$wf eq "" && $wr ne ""} { puts fall; exit 0 }
+  set q {}
+  for {set k 1} {$k < [llength $PA]} {incr k} { lappend q [format %.2f [need $M edge_probe ph$k]] [format %.2f [need $M edge_probe pl$k]] }
+  puts stderr "indep.sh: edge probe: Q_N captured D at neither CLK edge as an inverting flop (Q_N at the phase ends: $q V; cycles off a rising-edge capture:$wr, off a falling-edge capture:$wf)"
+  exit 1
+}
 put vdd $VDD
+put edge [p pol]
 if {[want arcs]} {
   foreach a {1 2 3 4} {
     put arc$a.slew [p arc$a.s]; put arc$a.load [p arc$a.l]; put arc$a.i [p arc$a.i]; put arc$a.j [p arc$a.j]
@@ -516,11 +631,12 @@ if {[want pins]} {
     if {$x eq "c"} { put pinsc.slew [p dslew] } else { put pins$x.slew [p pas$x.s]; put pins$x.i $x }
     foreach {nm win} [dict get $I events] {
       set mn [string map {. _} $nm]
-      put pins$x.e_$nm [t [expr {[need $M $dn e_$mn] * 1e12}]]
-      put pins$x.w_$nm $win
+      set pn [physname $nm]
+      put pins$x.e_$pn [t [expr {[need $M $dn e_$mn] * 1e12}]]
+      put pins$x.w_$pn $win
       set q [expr {[need $M $dn q_$mn] / $VDD * 1e12}]
-      if {[string match *f.* $nm]} { set q [expr {-$q}] }
-      put pins$x.c_$nm [t $q]
+      if {[string match *f.* $pn]} { set q [expr {-$q}] }
+      put pins$x.c_$pn [t $q]
     }
   }
 }
@@ -531,8 +647,8 @@ if {[want pins]} {
 # of windows at whose end Q_N is still right (from the first), leakwrong.S the time Q_N
 # was first seen wrong ("none"), leakw.S the window means (pW, comma-separated)
 if {[want leak]} {
-  foreach st {000 001 010 011 100 101 110 111} {
-    set dn leak_$st; set M [meas $dn]
+  foreach ds {000 001 010 011 100 101 110 111} {
+    set dn leak_$ds; set M [meas $dn]; set st [physname $ds]
     set ms {}; set nr 0; set wrong none; set a $LEAK_T0
     for {set k 0} {$k < $LEAK_NW} {incr k} {
       lappend ms [expr {[need $M $dn lw$k] * 1e12}]
@@ -575,11 +691,12 @@ if {$mode eq "edgeres"} {
   if {!$E(e.before)} { puts "none 0" } else { puts "$E(e.delay) $E(e.held)" }
   exit 0
 }
-if {[want cons]} {
-  put con.i [p con.i]; put con.j [p con.j]; put con.sd [p con.sd]; put con.sc [p con.sc]
+foreach {part pre} {cons "" cons2 c2_} {
+  if {![want $part]} continue
+  put ${pre}con.i [p ${pre}con.i]; put ${pre}con.j [p ${pre}con.j]; put ${pre}con.sd [p ${pre}con.sd]; put ${pre}con.sc [p ${pre}con.sc]
   foreach c {setup_rise setup_fall hold_rise hold_fall} {
-    foreach s {ref safe unsafe} { edge_res ${c}_$s ${c}_$s }
-    put $c.at [p $c]; put $c.margin [t [margin [p $c]]]
+    foreach s {ref safe unsafe} { edge_res $pre${c}_$s $pre${c}_$s }
+    put $pre$c.at [p $pre$c]; put $pre$c.margin [t [margin [p $pre$c]]]
   }
 }
 if {[want mpw]} {

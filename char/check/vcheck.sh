@@ -7,8 +7,11 @@
 # transition, input transition), bilinear in the tables.
 #
 #   char/check/vcheck.sh VERILOG LIBERTY SPEC
-# Every Liberty cell with a rising_edge arc needs its path line; every pin with
-# setup_rising/hold_rising needs both $setuphold lines (posedge and negedge of the pin).
+# Every Liberty cell with a rising_edge (falling_edge) arc needs its path line on posedge
+# (negedge) of the clock; every pin with setup_rising/hold_rising (setup_falling/
+# hold_falling) needs both $setuphold lines on posedge (negedge) of the clock (posedge and
+# negedge of the pin). A specify line on the other clock edge than the Liberty's timing
+# group is a FAIL (no timing group of that type).
 # Prints "C9 PASS|FAIL <verilog>: ..."; exit 0 only on PASS.
 set -u
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
@@ -62,29 +65,31 @@ awk -F'\t' -v SLEW="$slew" -v LOAD="$load" -v name="$name" '
   }
   # Verilog
   /^[ \t]*module[ \t]/ { mod = $0; sub(/^[ \t]*module[ \t]+/, "", mod); sub(/[ \t(;].*$/, "", mod); modules[mod] = 1; next }
-  /^[ \t]*\(posedge [A-Za-z_0-9]+ => \(/ {
+  /^[ \t]*\((posedge|negedge) [A-Za-z_0-9]+ => \(/ {
     s = $0; gsub(/[ \t]/, "", s)
-    if (!match(s, /^\(posedge([A-Za-z_0-9]+)=>\(([A-Za-z_0-9]+):[A-Za-z_0-9]+\)\)=\(([-0-9.]+),([-0-9.]+)\);$/)) { err = err "\n  unparsed specify line in " mod ": " $0; next }
-    rel = s; sub(/^\(posedge/, "", rel); sub(/=>.*/, "", rel)
+    if (!match(s, /^\((posedge|negedge)([A-Za-z_0-9]+)=>\(([A-Za-z_0-9]+):[A-Za-z_0-9]+\)\)=\(([-0-9.]+),([-0-9.]+)\);$/)) { err = err "\n  unparsed specify line in " mod ": " $0; next }
+    ce = substr(s, 2, 7); ty = (ce == "posedge") ? "rising_edge" : "falling_edge"
+    rel = substr(s, 9); sub(/=>.*/, "", rel)
     pin = s; sub(/^.*=>\(/, "", pin); sub(/:.*/, "", pin)
     vals = s; sub(/^.*\)\)=\(/, "", vals); sub(/\);$/, "", vals); split(vals, vv, ",")
-    seen[mod "|" pin "|" rel "|rising_edge"]++
-    tr = table(mod, pin, rel, "rising_edge", "cell_rise"); tf = table(mod, pin, rel, "rising_edge", "cell_fall")
+    seen[mod "|" pin "|" rel "|" ty]++
+    tr = table(mod, pin, rel, ty, "cell_rise"); tf = table(mod, pin, rel, ty, "cell_fall")
     if (tr == "" || tf == "") next
     er = lookup(tr, SLEW, LOAD); ef = lookup(tf, SLEW, LOAD)
     nchk += 2
-    if (sprintf("%.3f", vv[1]) != vv[1] || vv[1] != er) { err = err sprintf("\n  %s %s->%s rise: Verilog %s, Liberty %s", mod, rel, pin, vv[1], er) }
-    if (sprintf("%.3f", vv[2]) != vv[2] || vv[2] != ef) { err = err sprintf("\n  %s %s->%s fall: Verilog %s, Liberty %s", mod, rel, pin, vv[2], ef) }
+    if (sprintf("%.3f", vv[1]) != vv[1] || vv[1] != er) { err = err sprintf("\n  %s %s %s->%s rise: Verilog %s, Liberty %s", mod, ce, rel, pin, vv[1], er) }
+    if (sprintf("%.3f", vv[2]) != vv[2] || vv[2] != ef) { err = err sprintf("\n  %s %s %s->%s fall: Verilog %s, Liberty %s", mod, ce, rel, pin, vv[2], ef) }
     next
   }
   /^[ \t]*\$setuphold[ \t]*\(/ {
     s = $0; gsub(/[ \t]/, "", s)
-    if (!match(s, /^\$setuphold\(posedge[A-Za-z_0-9]+,(posedge|negedge)[A-Za-z_0-9]+,[-0-9.]+,[-0-9.]+,/)) { err = err "\n  unparsed $setuphold in " mod ": " $0; next }
-    sub(/^\$setuphold\(posedge/, "", s); n = split(s, f, ",")
+    if (!match(s, /^\$setuphold\((posedge|negedge)[A-Za-z_0-9]+,(posedge|negedge)[A-Za-z_0-9]+,[-0-9.]+,[-0-9.]+,/)) { err = err "\n  unparsed $setuphold in " mod ": " $0; next }
+    ce = substr(s, 12, 7); ec = (ce == "posedge") ? "rising" : "falling"
+    s = substr(s, 19); n = split(s, f, ",")
     rel = f[1]; edge = substr(f[2], 1, 7); pin = substr(f[2], 8)
     kind = (edge == "posedge") ? "rise_constraint" : "fall_constraint"
-    seen[mod "|" pin "|" rel "|" edge]++
-    ts = table(mod, pin, rel, "setup_rising", kind); th = table(mod, pin, rel, "hold_rising", kind)
+    seen[mod "|" pin "|" rel "|" ec "|" edge]++
+    ts = table(mod, pin, rel, "setup_" ec, kind); th = table(mod, pin, rel, "hold_" ec, kind)
     if (ts == "" || th == "") next
     es = lookup(ts, SLEW, SLEW); eh = lookup(th, SLEW, SLEW)
     nchk += 2
@@ -98,9 +103,10 @@ awk -F'\t' -v SLEW="$slew" -v LOAD="$load" -v name="$name" '
       c = k; sub(/^.*\/cell\(/, "", c); sub(/\).*$/, "", c)
       p = k; sub(/^.*\/pin\(/, "", p); sub(/\).*$/, "", p)
       if (!(c in modules)) { miss[c] = 1; continue }
-      if (TT[k] == "rising_edge") { if (seen[c "|" p "|" T[k] "|rising_edge"] != 1) err = err sprintf("\n  %s: %d specify path lines for %s->%s", c, seen[c "|" p "|" T[k] "|rising_edge"], T[k], p) }
-      if (TT[k] == "setup_rising") {
-        for (e = 1; e <= 2; e++) { ed = (e == 1) ? "posedge" : "negedge"; if (seen[c "|" p "|" T[k] "|" ed] != 1) err = err sprintf("\n  %s: %d $setuphold lines for %s %s", c, seen[c "|" p "|" T[k] "|" ed], ed, p) }
+      if (TT[k] == "rising_edge" || TT[k] == "falling_edge") { if (seen[c "|" p "|" T[k] "|" TT[k]] != 1) err = err sprintf("\n  %s: %d specify path lines for %s %s->%s", c, seen[c "|" p "|" T[k] "|" TT[k]] + 0, (TT[k] == "rising_edge") ? "posedge" : "negedge", T[k], p) }
+      if (TT[k] == "setup_rising" || TT[k] == "setup_falling") {
+        ec = substr(TT[k], 7)
+        for (e = 1; e <= 2; e++) { ed = (e == 1) ? "posedge" : "negedge"; if (seen[c "|" p "|" T[k] "|" ec "|" ed] != 1) err = err sprintf("\n  %s: %d $setuphold lines for %s %s, %s %s", c, seen[c "|" p "|" T[k] "|" ec "|" ed] + 0, (ec == "rising") ? "posedge" : "negedge", T[k], ed, p) }
       }
     }
     for (c in miss) err = err "\n  no module for Liberty cell " c

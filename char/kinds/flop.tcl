@@ -289,6 +289,13 @@ proc ::ditap::flop::bench_point {dir c cfg cell key} {
 # D pin events at D slew sd (clock slew 0.100 ns, least load): per state (clock phase,
 # outputs) one D rise and one D fall, none of which may move an output. Returns per event
 # E (pJ), T (ns), q (pC, charge into D over its ramp + 1 ns, positive for a rise).
+# Active edges A, B, C capture 0, 1, 0: each inactive phase with measured events ends with
+# one more D change (setup_1, setup_0), so that no edge captures again the value it held
+# after D left it and came back. At such an edge a TSPC output races the node that the D
+# pulse discharged or charged (a hazard of the topology, not a D pin event): with
+# A, B, C capturing 0, 1, 1, Q_N of dfnt_tspc_1 (CDL, tt, 0.001 pF) rose to 0.85 V at C,
+# 2026-12-17; the same in the complementary order (a D pulse to 1 between two captures
+# of 0) took Q_N of dfpt_tspc_1 (extracted) down to 0.31 V.
 proc ::ditap::flop::bench_pins {dir c cfg cell key sd lmin} {
     variable NOM_SLEW; variable ns
     set vdd [dict get $c vdd]
@@ -297,7 +304,7 @@ proc ::ditap::flop::bench_pins {dir c cfg cell key sd lmin} {
     set Fp [expr {3.0 * $slot + 1.0}]
     set P [expr {2.0 * ($Fp + $rc)}]
     set tA [expr {1.0 + $rc/2.0}]
-    # active edges A (captures 0), B (captures 1), C (captures 1)
+    # active edges A (captures 0), B (captures 1), C (captures 0)
     set act [list $tA [expr {$tA + $P}] [expr {$tA + 2*$P}]]
     set edges {}
     foreach a $act { lappend edges [list $a 1] [list [expr {$a + $P/2.0}] 0] }
@@ -311,10 +318,10 @@ proc ::ditap::flop::bench_pins {dir c cfg cell key sd lmin} {
         rise_a_0 [{*}$slt $fa 0] 1 fall_a_0 [{*}$slt $fa 1] 0 \
         rise_i_0 [{*}$slt $fi 0] 1 fall_i_0 [{*}$slt $fi 1] 0 setup_1 [{*}$slt $fi 2] 1 \
         fall_a_1 [{*}$slt $fb 0] 0 rise_a_1 [{*}$slt $fb 1] 1 \
-        fall_i_1 [{*}$slt $fj 0] 0 rise_i_1 [{*}$slt $fj 1] 1]
+        fall_i_1 [{*}$slt $fj 0] 0 rise_i_1 [{*}$slt $fj 1] 1 setup_0 [{*}$slt $fj 2] 0]
     set dch {}
     foreach {name td v} $evs { lappend dch [list $td $v] }
-    set tend [expr {[lindex $act 2] + $rc/2.0 + 1.0}]
+    set tend [expr {[lindex $act 2] + $rc/2.0 + 2.0}]
     set sess [::ditap::sim::session_open $dir $c $cell [spec $cfg "D pin events, D slew $sd ns"]]
     set loads {}
     foreach p [dict keys [dict get $cfg outputs]] { dict set loads $p $lmin }
@@ -324,22 +331,25 @@ proc ::ditap::flop::bench_pins {dir c cfg cell key sd lmin} {
     ::ditap::sim::session_close $sess
     set t [dict get $w t]
     set h [expr {$vdd/2.0}]
-    # outputs: captured 0 from A to B, 1 from B to the end
+    # outputs: captured 0 from A to B, 1 from B to C, 0 from 1 ns after C to the end
     dict for {p f} [dict get $cfg outputs] {
         set v [wv $w $p]
         set v0 [oval $f 0]
         set a [expr {([lindex $act 0] + $rc/2.0 + 0.5)*$ns}]; set b [expr {([lindex $act 1] - $rc/2.0)*$ns}]
         set x [expr {$v0 ? [::ditap::sim::vmin $t $v $a $b] > $h : [::ditap::sim::vmax $t $v $a $b] < $h}]
-        set a [expr {([lindex $act 1] + $rc/2.0 + 0.5)*$ns}]; set b [expr {$tend*$ns}]
+        set a [expr {([lindex $act 1] + $rc/2.0 + 0.5)*$ns}]; set b [expr {([lindex $act 2] - $rc/2.0)*$ns}]
         set y [expr {!$v0 ? [::ditap::sim::vmin $t $v $a $b] > $h : [::ditap::sim::vmax $t $v $a $b] < $h}]
+        set a [expr {([lindex $act 2] + $rc/2.0 + 1.0)*$ns}]; set b [expr {$tend*$ns}]
+        set z [expr {$v0 ? [::ditap::sim::vmin $t $v $a $b] > $h : [::ditap::sim::vmax $t $v $a $b] < $h}]
         if {!$x || !$y} { error "D pin bench (D slew $sd ns): output $p moved on a D event" }
+        if {!$z} { error "D pin bench (D slew $sd ns): output $p did not take the value captured at the last edge" }
     }
     set pw {}; foreach iv [dict get $w i:vdd] { lappend pw [expr {-$vdd * $iv}] }
     set dp [string tolower [dict get $cfg data]]
     set idl {}; foreach iv [dict get $w i:$dp] { lappend idl [expr {-$iv}] }
     set res [dict create]
     foreach {name td v} $evs {
-        if {$name eq "setup_1"} continue
+        if {$name in {setup_1 setup_0}} continue
         lassign [split $name _] dirn ph bit
         set w0 [expr {$td - $rd/2.0 - 0.02}]; set w1 [expr {$td + $rd/2.0 + 1.0}]
         set st [dict create [dict get $cfg clock] [expr {$ph eq "a" ? "active" : "inactive"}]]
@@ -516,8 +526,14 @@ proc ::ditap::flop::bench_mpw {dir c cfg cell key kind sc} {
             }} $step $refs]
             if {[{*}$pass $lo]} {
                 set res [dict create value $lo triangle 1]
+            } elseif {[catch {::ditap::util::bisect $lo $hi hi $MPW_ITERS $pass} v]} {
+                # the bisection checks the widest pulse again: where the second run of the
+                # same width fails, the capture is at the edge of working (as for setup
+                # and hold); accepted by assemble only above the clock slew limit
+                if {![string match "bisect: the passing end*" $v]} { error $v }
+                set res [dict create value "" triangle 0 nocapture $v]
             } else {
-                set res [dict create value [::ditap::util::bisect $lo $hi hi $MPW_ITERS $pass] triangle 0]
+                set res [dict create value $v triangle 0]
             }
         }
     } err]} { ::ditap::sim::session_close $sess; error $err }

@@ -6,9 +6,11 @@
 # (char/check/indep_cmp.sh against an independent simulation of the arc).
 # The halved figure is read from the copies, not from the patch: exactly one figure of the
 # copy differs from views/lib, and it is a value of the cell_rise table of the rising_edge
-# arc of Q_N (found by tabkey, whatever the table's template and size), halved. Each check
-# must fail naming that value (expect_fail, tests/cases/char/lib.sh).
-# reads: build/lib/ditap_typ_1p20V_25C.lib build/dfpt_tspc_1/dfpt_tspc_1.pex.spice
+# arc of Q_N of dfpt_tspc_1 (found by tabkey, whatever the table's template and size),
+# halved. Each check must fail naming that value (expect_fail, tests/cases/char/lib.sh).
+# C10 on the undamaged copy must pass for every characterised cell (cells/<cell>/char.tcl),
+# each against its own independent simulation at tt.
+# reads: build/lib/ditap_typ_1p20V_25C.lib build/<cell>/<cell>.pex.spice
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_d6}
@@ -45,12 +47,16 @@ KRE=$(re_quote "$k")
 expect pass c8_clean char/check/libcmp.sh -dir "$TEST_DIR/clean/views/lib" build/lib
 expect_fail c8_damaged "out of tolerance: library\(${TT%.lib}\)/$KRE committed $(re_quote "$b") " char/check/libcmp.sh -dir "$TEST_DIR/damaged/views/lib" build/lib
 
-if bash char/check/indep.sh build/dfpt_tspc_1/dfpt_tspc_1.pex.spice dfpt_tspc_1 tt "views/lib/$TT" "$SPEC" "$TEST_DIR/sim" arcs > "$TEST_DIR/sim.out" 2>&1; then
-  expect pass c10_clean bash char/check/indep_cmp.sh "$TEST_DIR/sim/sim.txt" "$TEST_DIR/clean/views/lib/$TT" dfpt_tspc_1 c10
+CELLS=$(char_cells) || { bad "no characterised cell"; finish 30_char_d6; }
+for c in $CELLS; do
+  [ -f "build/$c/$c.pex.spice" ] || { bad "missing build/$c/$c.pex.spice"; continue; }
+  if ! bash char/check/indep.sh "build/$c/$c.pex.spice" $c tt "views/lib/$TT" "$SPEC" "$TEST_DIR/sim_$c" arcs > "$TEST_DIR/sim_$c.out" 2>&1; then
+    bad "independent simulation of $c failed: $(tail -n 1 "$TEST_DIR/sim_$c.out")"; continue
+  fi
+  expect pass c10_clean_$c bash char/check/indep_cmp.sh "$TEST_DIR/sim_$c/sim.txt" "$TEST_DIR/clean/views/lib/$TT" $c c10
   # C10 must name the halved point (a point that C10 does not compare is not caught)
-  expect_fail c10_damaged "FAIL cell_rise$(re_quote "$ij"): Liberty $(re_quote "$b")," \
-    bash char/check/indep_cmp.sh "$TEST_DIR/sim/sim.txt" "$TEST_DIR/damaged/views/lib/$TT" dfpt_tspc_1 c10
-else
-  bad "independent simulation failed: $(tail -n 1 "$TEST_DIR/sim.out")"
-fi
+  [ $c = dfpt_tspc_1 ] && expect_fail c10_damaged "FAIL cell_rise$(re_quote "$ij"): Liberty $(re_quote "$b")," \
+    bash char/check/indep_cmp.sh "$TEST_DIR/sim_$c/sim.txt" "$TEST_DIR/damaged/views/lib/$TT" $c c10
+done
+[ -f "$TEST_DIR/c10_damaged.out" ] || bad "c10_damaged: not run (no simulation of dfpt_tspc_1)"
 finish 30_char_d6

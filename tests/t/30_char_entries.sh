@@ -1,20 +1,25 @@
 #!/usr/bin/env bash
-# Each Liberty entry type of dfpt_tspc_1 (delay, transition, setup, hold, min_pulse_width,
-# pin capacitance, internal power, leakage, CLK and D max_transition, function, sense and
-# edge) against the independent simulation of char/check/indep.sh (its own decks and
-# measures, no code of the characteriser), compared by char/check/indep_cmp.sh ... entries,
-# at one corner of the DITAP specification, §2: tt here; 30_char_entries_ss.sh and
-# 30_char_entries_ff.sh run this file at ss and ff (ENTRIES_CORNER). The committed Liberty
-# file of the corner (views/lib, or INDEP_LIBDIR) must pass. Planted copies must fail, each
-# naming its figure on a failure line (expect_fail, tests/cases/char/lib.sh):
+# Each Liberty entry type (delay, transition, setup, hold, min_pulse_width, pin
+# capacitance, internal power, leakage, CLK and D max_transition, function, sense and edge)
+# of every characterised cell (cells/<cell>/char.tcl) against the independent simulation of
+# char/check/indep.sh (its own decks and measures, no code of the characteriser; the clock
+# edge at which the cell captures found by its own edge probe), compared by
+# char/check/indep_cmp.sh ... entries, at one corner of the DITAP specification, §2: tt
+# here; 30_char_entries_ss.sh and 30_char_entries_ff.sh run this file at ss and ff
+# (ENTRIES_CORNER). The committed Liberty file of the corner (views/lib, or INDEP_LIBDIR)
+# must pass. For each cell, planted copies must fail, each naming its figure on a failure
+# line (expect_fail, tests/cases/char/lib.sh); entries named by the clock edge are those of
+# the cell's edge (for a cell that captures at the falling CLK edge: falling_edge,
+# setup_falling, hold_falling, clocked_on "!CLK"; "the other edge" below is then rising):
 #   each entry type set to twice and half the independent value; rise and fall exchanged
-#   (delay, transition, setup, hold, internal power: the D pin's for a D change with CLK
-#   high, when "Q_N"); two CLK "when" states exchanged; the
+#   (delay, transition, setup, hold, internal power: the D pin's for a D change in the
+#   phase after the capturing edge, when "Q_N"); two CLK "when" states exchanged; the
 #   least for the greatest (a capacitance set to its range's least, a range written greatest
 #   first); the least and greatest leakage states exchanged; a swapped sense (Q_N function
-#   IQ, the arc on the falling edge, the arc positive_unate, next_state !D, setup_falling,
-#   hold_falling, a hold value of the other sign); a negative setup value (simulated and judged: it fails, the cell's setup is
-#   positive there); min_pulse_width doubled, halved and below the triangular pulse; the CLK
+#   IQ, the arc on the other edge, the arc positive_unate, next_state !D, clocked_on of the
+#   other edge, setup and hold on the other edge, a hold value of the other sign); a
+#   negative setup value (simulated and judged: it fails, the cell's setup is positive
+#   there); min_pulse_width doubled, halved and below the triangular pulse; the CLK
 #   max_transition above the slew at which capture fails, above the greatest slew index, and
 #   halved (then 10 % above it still captures); the D max_transition doubled (not the
 #   greatest index) and four times (capture fails, D ramps longer than a phase); a missing
@@ -23,17 +28,20 @@
 #   "!Q_N" left out; a results file of the characteriser without its list of unsettled
 #   leakage states.
 # The leakage states that do not settle (the rule of the Liberty header) are printed beside
-# those of the characteriser's results file (build/char/pex/<corner>/dfpt_tspc_1.res).
+# those of the characteriser's results file (build/char/pex/<corner>/<cell>.res).
 # Setup (rise, [3][2]) and min_pulse_width (HIGH, [1]) planted just inside the bracket's
 # margin of the bisection value pass, just past it fail, on both sides.
-# A legal negative hold value must pass: the hold of D falling found by the independent
-# bisection (char/check/indep_bisect.sh), which is negative for this cell, is planted and
-# must be simulated and judged "ok"; 0.1 ns more negative fails.
+# A legal negative hold value must pass: the hold of D falling (else of D rising) found by
+# the independent bisection (char/check/indep_bisect.sh), which must be negative, is
+# planted and must be simulated and judged "ok"; 0.1 ns more negative fails. The negative
+# setup and the hold of the other sign are planted on D falling (else rising) where the
+# setup is positive (the hold negative).
 # Planted values are made from the independent values (the simulated figure as the real
 # comparison prints it; for setup, hold and min_pulse_width the bisection's value), so
 # that each case fails for its own figure whether or not the committed value agrees.
 # Setup, hold, min_pulse_width and max_transition cases are simulated again with the
 # planted value (the check brackets the Liberty value); the rest reuse the simulation.
+# reads: build/<cell>/<cell>.pex.spice build/char/pex/tt/<cell>.res build/char/pex/ss/<cell>.res build/char/pex/ff/<cell>.res
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 CORNER=${ENTRIES_CORNER:-tt}
@@ -41,18 +49,23 @@ NAME=30_char_entries$( [ "$CORNER" = tt ] || echo "_$CORNER" )
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/$NAME}
 mkdir -p "$TEST_DIR"; cd "$TOP" || exit 1
 . "$TOP/tests/cases/char/lib.sh"
-CELL=dfpt_tspc_1
-NET=build/$CELL/$CELL.pex.spice
 LIBDIR=${INDEP_LIBDIR:-views/lib}
 # the corner's Liberty file: the kit Liberty of §2 with sg13g2_stdcell_ read as ditap_
 kl=$(awk -F'|' -v c="$CORNER" '/^## §2/ {s = 1; next} /^## / {s = 0} s && NF > 6 { x = $2; gsub(/ /, "", x); if (x == c) { y = $3; gsub(/ /, "", y); print y } }' "$SPEC")
 [ -n "$kl" ] || { bad "corner $CORNER not in the specification §2 ($SPEC)"; finish $NAME; }
 L=$LIBDIR/${kl/sg13g2_stdcell_/ditap_}.lib
-for f in "$NET" "$L" "$SPEC"; do [ -f "$f" ] || bad "missing $f"; done
+for f in "$L" "$SPEC"; do [ -f "$f" ] || bad "missing $f"; done
+CELLS=$(char_cells) || bad "no characterised cell"
 [ "$fails" -eq 0 ] || finish $NAME
+BASE=$TEST_DIR
+
+# every case of one cell $CELL, in TEST_DIR/<cell>/
+cell_entries() {
+NET=build/$CELL/$CELL.pex.spice
+[ -f "$NET" ] || { bad "missing $NET"; return; }
 t0=$(date +%s)
 if ! bash char/check/indep.sh "$NET" $CELL "$CORNER" "$L" "$SPEC" "$TEST_DIR/sim" all > "$TEST_DIR/sim.out" 2>&1; then
-  bad "independent simulation failed: $(tail -n 2 "$TEST_DIR/sim.out" | tr '\n' ' ')"; finish $NAME
+  bad "$CELL: independent simulation failed: $(tail -n 2 "$TEST_DIR/sim.out" | tr '\n' ' ')"; return
 fi
 SIM=$TEST_DIR/sim/sim.txt
 # the characteriser's results file of the corner: its list of unsettled leakage states is
@@ -61,7 +74,7 @@ RES=build/char/pex/$CORNER/$CELL.res
 [ -f "$RES" ] || bad "missing $RES (the unsettled leakage states of the characteriser)"
 CMP() { bash char/check/indep_cmp.sh "$1" "$2" $CELL entries ${RES_:-$RES}; }
 expect pass real CMP "$SIM" "$L"
-grep -E '^  info leakage unsettled' "$TEST_DIR/real.out" | sed 's/^  info /unsettled leakage states at '"$CORNER"': /'
+grep -E '^  info leakage unsettled' "$TEST_DIR/real.out" | sed 's/^  info /unsettled leakage states of '"$CELL"' at '"$CORNER"': /'
 if ! bash char/check/indep_bisect.sh "$NET" $CELL "$CORNER" "$L" "$SPEC" "$TEST_DIR/bisect" > "$TEST_DIR/bisect.out" 2>&1; then
   bad "independent bisection failed: $(tail -n 2 "$TEST_DIR/bisect.out" | tr '\n' ' ')"
 fi
@@ -75,10 +88,10 @@ tk() { tabkey "$L" $CELL "$@"; }
 # naming what was looked for
 get() { local v; printf -v "$1" '%s' ""; v=$("${@:2}") && [ -n "$v" ] || { bad "$1 not found: ${*:2}"; return 1; }; printf -v "$1" '%s' "$v"; }
 ipkey() {
-  awk -f "$FLAT" "$L" | awk -F'\t' -v p="$1" -v w="$2" -v t="$3" -v x="$4" '
+  awk -f "$FLAT" "$L" | awk -F'\t' -v p="$1" -v w="$2" -v t="$3" -v x="$4" -v c="cell($CELL)/" '
     { k = $2; sub(/^library\([^)]*\)\//, "", k); K[NR] = k; V[k] = $3 }
     END {
-      for (i = 1; i <= NR; i++) if (K[i] ~ ("/pin\\(" p "\\)/internal_power#[0-9]+/(rise|fall)_power\\(")) {
+      for (i = 1; i <= NR; i++) if (index(K[i], c) == 1 && K[i] ~ ("/pin\\(" p "\\)/internal_power#[0-9]+/(rise|fall)_power\\(")) {
         g = K[i]; sub(/\/(rise|fall)_power\(.*$/, "", g)
         if ((((g "/when") in V) ? V[g "/when"] : "") == w && !(g in G)) { G[g] = 1; n++; hit = g }
       }
@@ -87,16 +100,16 @@ ipkey() {
       exit 1
     }'
 }
-get DL45 tk Q_N rising_edge cell_rise 4 5; get DF45 tk Q_N rising_edge cell_fall 4 5
-get TR45 tk Q_N rising_edge rise_transition 4 5; get TF45 tk Q_N rising_edge fall_transition 4 5; get TF77 tk Q_N rising_edge fall_transition 7 7
-get SR tk D setup_rising rise_constraint 3 2; get SF tk D setup_rising fall_constraint 3 2
-get HR tk D hold_rising rise_constraint 3 2; get HF tk D hold_rising fall_constraint 3 2
+get DL45 tk Q_N $ARC cell_rise 4 5; get DF45 tk Q_N $ARC cell_fall 4 5
+get TR45 tk Q_N $ARC rise_transition 4 5; get TF45 tk Q_N $ARC fall_transition 4 5; get TF77 tk Q_N $ARC fall_transition 7 7
+get SR tk D setup_$CE rise_constraint 3 2; get SF tk D setup_$CE fall_constraint 3 2
+get HR tk D hold_$CE rise_constraint 3 2; get HF tk D hold_$CE fall_constraint 3 2
 get MH1 tk CLK min_pulse_width rise_constraint 1 1; get ML1 tk CLK min_pulse_width fall_constraint 1 1
 get MH2 tk CLK min_pulse_width rise_constraint 1 2
 # the Q_N rise_power value of greatest magnitude at the compared points (small energies
 # are within the 0.2 fJ limit when doubled); its fall_power at the same point
-read -r PP PR < <(awk -f "$FLAT" "$L" | awk -F'\t' '
-  $2 ~ /\/pin\(Q_N\)\/internal_power#[0-9]+\/rise_power\([^)]*\)\/values\[(1\]\[1|2\]\[2|4\]\[5|7\]\[7)\]$/ {
+read -r PP PR < <(awk -f "$FLAT" "$L" | awk -F'\t' -v c="/cell($CELL)/" '
+  index($2, c) && $2 ~ /\/pin\(Q_N\)\/internal_power#[0-9]+\/rise_power\([^)]*\)\/values\[(1\]\[1|2\]\[2|4\]\[5|7\]\[7)\]$/ {
     v = $3 < 0 ? -$3 : $3; if (v > m) { m = v; k = $2 } }
   END { sub(/^library\([^)]*\)\//, "", k); p = k; sub(/^.*\/values/, "", p); print p, k }')
 PF=${PR/rise_power/fall_power}
@@ -118,7 +131,8 @@ lib_case() {
 sv() { awk -v n="$1" 'index($0, "  ok   " n ": Liberty ") == 1 || index($0, "  FAIL " n ": Liberty ") == 1 { sub(/.*, simulation /, ""); sub(/ .*/, ""); print; exit }' "$TEST_DIR/real.out"; }
 x() { awk -v v="$1" -v f="$2" 'BEGIN { printf "%.6f", v * f }'; }
 # two simulated values apart by more than the limit (R relative, M absolute) of either
-apart() { [ -n "$1" ] && [ -n "$2" ] || return 0; awk -v a="$1" -v b="$2" -v r="$3" -v m="$4" 'BEGIN { d = a - b; if (d < 0) d = -d; x = a < 0 ? -a : a; y = b < 0 ? -b : b; t = r * (x > y ? x : y); if (t < m) t = m; exit !(d > 1.2 * t) }' || bad "$5: the simulated $1 and $2 are too close for an exchange case"; }
+apart_q() { [ -n "$1" ] && [ -n "$2" ] || return 0; awk -v a="$1" -v b="$2" -v r="$3" -v m="$4" 'BEGIN { d = a - b; if (d < 0) d = -d; x = a < 0 ? -a : a; y = b < 0 ? -b : b; t = r * (x > y ? x : y); if (t < m) t = m; exit !(d > 1.2 * t) }'; }
+apart() { apart_q "$@" || bad "$5: the simulated $1 and $2 are too close for an exchange case"; }
 # a simulated value large enough for its doubled and halved copies to leave the limit M
 big() { [ -n "$1" ] || return 0; awk -v a="$1" -v m="$2" 'BEGIN { exit !((a < 0 ? -a : a) > 2.5 * m) }' || bad "$3: the simulated $1 is too small for the doubled and halved cases"; }
 w1=$(libval "$L" "$C/leakage_power#1/when")
@@ -161,7 +175,7 @@ lib_case swap_dpower   "FAIL D (rise|fall)_power\[2\] when \"Q_N\": Liberty" xch
 # leakage: the states of least and greatest simulated leakage exchanged
 read -r wmin smin wmax smax < <(grep -E '^  (ok  |FAIL) leakage when "[^"]*": Liberty' "$TEST_DIR/real.out" | sed 's/^  [okFAIL]*  *leakage when "\([^"]*\)": Liberty [^,]*, simulation \([^ ]*\) .*/\1 \2/' |
   awk 'NR == 1 || $2 < a { a = $2; wa = $1 } NR == 1 || $2 > b { b = $2; wb = $1 } END { print wa, a, wb, b }')
-lkey() { awk -f "$FLAT" "$L" | awk -F'\t' -v w="$1" '$2 ~ /leakage_power#[0-9]+\/when$/ && $3 == w { k = $2; sub(/^library\([^)]*\)\//, "", k); sub(/\/when$/, "/value", k); print k }'; }
+lkey() { awk -f "$FLAT" "$L" | awk -F'\t' -v w="$1" -v c="/cell($CELL)/" 'index($2, c) && $2 ~ /leakage_power#[0-9]+\/when$/ && $3 == w { k = $2; sub(/^library\([^)]*\)\//, "", k); sub(/\/when$/, "/value", k); print k }'; }
 apart "$smin" "$smax" 0.2 0 swap_leak
 lib_case swap_leak "FAIL leakage when \"$(RE "$wmin")\": Liberty" xchg swap_leak x "$(lkey "$wmin")" "$smin" "$(lkey "$wmax")" "$smax"
 # the least for the greatest (simulated least and greatest states)
@@ -171,21 +185,22 @@ apart "$sDl" "$sDg" 0.05 0 dcap_min; apart "$sCl" "$sCg" 0.05 0 clkcap_range
 lib_case dcap_min "FAIL D rise_capacitance: Liberty" plant "$L" "$TEST_DIR/dcap_min.lib" "$C/pin(D)/rise_capacitance" set "$sDl"
 lib_case clkcap_range "FAIL CLK fall_capacitance_range least: Liberty" xchg clkcap_range x "$C/pin(CLK)/fall_capacitance_range[1]" "$sCl" "$C/pin(CLK)/fall_capacitance_range[2]" "$sCg"
 lib_case dcap_range "FAIL D rise_capacitance_range least: Liberty" xchg dcap_range x "$C/pin(D)/rise_capacitance_range[1]" "$sDl" "$C/pin(D)/rise_capacitance_range[2]" "$sDg"
-# sense and edge (each substitution must change the copy)
+# sense and edge, in the group of the cell (each substitution must change the copy)
 sense_case() {
   local name=$1 re=$2 from=$3 to=$4
-  sed "s/$from/$to/" "$L" > "$TEST_DIR/$name.lib"
-  if cmp -s "$L" "$TEST_DIR/$name.lib"; then bad "$name: '$from' not found in $L"; return; fi
+  if ! cellsed "$L" "$TEST_DIR/$name.lib" $CELL "$from" "$to"; then bad "$name: '$from' not found in cell $CELL of $L"; return; fi
   expect_fail "$name" "$re" CMP "$SIM" "$TEST_DIR/$name.lib"
 }
+CKON=$([ $CE = rising ] && echo CLK || echo "!CLK"); XCKON=$([ $CE = rising ] && echo "!CLK" || echo CLK)
 sense_case sense_function "FAIL Q_N function: function \"IQ\""        'function : "IQN";' 'function : "IQ";'
-sense_case sense_edge     "FAIL Q_N timing_type: timing_type falling_edge" 'timing_type : rising_edge;' 'timing_type : falling_edge;'
+sense_case sense_edge     "FAIL Q_N timing_type: timing_type $XARC" "timing_type : $ARC;" "timing_type : $XARC;"
 sense_case sense_unate    "FAIL Q_N timing_sense: timing_sense positive_unate" 'timing_sense : non_unate;' 'timing_sense : positive_unate;'
 sense_case sense_ff       "FAIL ff: .*next_state !D"                  'next_state : "D";' 'next_state : "!D";'
-sense_case sense_setup    "FAIL D setup timing_type: timing_type setup_falling" 'timing_type : setup_rising;' 'timing_type : setup_falling;'
-sense_case sense_hold     "FAIL D hold timing_type: timing_type hold_falling"   'timing_type : hold_rising;' 'timing_type : hold_falling;'
+sense_case sense_clocked  "FAIL ff: .*clocked_on $(RE "$XCKON") "     "clocked_on : \"$CKON\";" "clocked_on : \"$XCKON\";"
+sense_case sense_setup    "FAIL D setup timing_type: timing_type setup_$XCE" "timing_type : setup_$CE;" "timing_type : setup_$XCE;"
+sense_case sense_hold     "FAIL D hold timing_type: timing_type hold_$XCE"   "timing_type : hold_$CE;" "timing_type : hold_$XCE;"
 # a missing entry, a garbled number, a missing simulation result
-awk '/^ *leakage_power \(\) \{/ && !done { skip = 1; done = 1 } skip { if ($0 ~ /^ *\}$/) { skip = 0 }; next } { print }' "$L" > "$TEST_DIR/no_leak_state.lib"
+awk -v c="$CELL" '/^  cell \(/ { inc = ($0 ~ ("^  cell \\(" c "\\)")) } inc && /^ *leakage_power \(\) \{/ && !done { skip = 1; done = 1 } skip { if ($0 ~ /^ *\}$/) { skip = 0 }; next } { print }' "$L" > "$TEST_DIR/no_leak_state.lib"
 expect_fail no_leak_state "missing:.*leakage_power:when=\"$(RE "$w1")\"" CMP "$SIM" "$TEST_DIR/no_leak_state.lib"
 lib_case garbled "not-a-number:$(RE "$C/pin(D)/rise_capacitance")" plant "$L" "$TEST_DIR/garbled.lib" "$C/pin(D)/rise_capacitance" set "2.5e-3e"
 grep -v '^pinsc.c_ckf.01 ' "$SIM" > "$TEST_DIR/sim_missing.txt"
@@ -193,8 +208,9 @@ expect_fail sim_missing "missing:.*sim:pinsc.c_ckf.01" CMP "$TEST_DIR/sim_missin
 # input-pin internal_power groups: a group without "when" (a copy of the pin's first group
 # with its "when" line left out, after it) on CLK and on D; a missing D state group
 ipgroups() {   # MODE PIN [WHEN]: nowhen (the copy added) or drop (the group of WHEN left out)
-  awk -v mode="$1" -v pin="$2" -v w="${3:-}" '
-    /^ *pin *\(/ { p = $0; sub(/^ *pin *\( *"?/, "", p); sub(/"? *\).*$/, "", p) }
+  awk -v mode="$1" -v pin="$2" -v w="${3:-}" -v c="$CELL" '
+    /^  cell \(/ { inc = ($0 ~ ("^  cell \\(" c "\\)")) }
+    /^ *pin *\(/ { p = $0; sub(/^ *pin *\( *"?/, "", p); sub(/"? *\).*$/, "", p); if (!inc) p = "" }
     !inb && /^ *internal_power *\( *\) *\{/ && p == pin { inb = 1; depth = 0; nb = 0 }
     inb {
       blk[++nb] = $0; depth += gsub(/\{/, "{"); depth -= gsub(/\}/, "}")
@@ -226,7 +242,7 @@ fi
 # cases simulated again with the planted value: NAME PARTS REGEX then a plant command
 # (REGEX "pass:OKRE": the planted value is right, see pass_case); the results of PARTS
 # replace those of the first simulation
-declare -A PREFIX=([cons]='^(setup|hold)_|^con\.' [mpw]='^mpw' [slew]='^slew\.' [dslew]='^dslew\.')
+declare -A PREFIX=([cons]='^(setup|hold)_|^con\.' [cons2]='^c2_' [mpw]='^mpw' [slew]='^slew\.' [dslew]='^dslew\.')
 sim_case() {
   local name=$1 parts=$2 re=$3; shift 3
   "$@" || { bad "$name: cannot make the copy"; return; }
@@ -260,20 +276,40 @@ sim_case setup_x2   cons "FAIL setup rise_constraint\[3\]\[2\]: Liberty" plant "
 sim_case setup_x0.5 cons "FAIL setup rise_constraint\[3\]\[2\]: Liberty" plant "$L" "$TEST_DIR/setup_x0.5.lib" "$SR" set "$(x "$vSR" 0.5)"
 sim_case hold_x2    cons "FAIL hold rise_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_x2.lib" "$HR" set "$(x "$vHR" 2)"
 sim_case hold_x0.5  cons "FAIL hold rise_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_x0.5.lib" "$HR" set "$(x "$vHR" 0.5)"
-apart "$vSR" "$vSF" 0.1 0.004 swap_setup; apart "$vHR" "$vHF" 0.1 0.004 swap_hold
-sim_case swap_setup cons "FAIL setup (rise|fall)_constraint\[3\]\[2\]: Liberty" cx swap_setup "$SR" "$vSF" "$SF" "$vSR"
-sim_case swap_hold  cons "FAIL hold (rise|fall)_constraint\[3\]\[2\]: Liberty"  cx swap_hold "$HR" "$vHF" "$HF" "$vHR"
-sim_case hold_sign  cons "FAIL hold fall_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_sign.lib" "$HF" set "$(x "$vHF" -1)"
-# a negative setup value: simulated and judged (the setup of D falling is positive here)
-if awk -v v="$vSF" 'BEGIN { exit !(v > 0.02) }'; then
-  sim_case setup_neg cons "FAIL setup fall_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/setup_neg.lib" "$SF" set "$(x "$vSF" -1)"
-else bad "the independent setup of D falling is $vSF ns: the negative setup case needs a positive value"; fi
-# a legal negative hold value (the bisection's, negative for D falling) passes, judged "ok";
+# rise and fall exchanged: at [3][2] (the bisection's values) where the two are apart by
+# more than the check's margin; else at [1][1] (part cons2: the Liberty's two values
+# exchanged; they must be apart there)
+swap_con() {   # KIND (setup|hold) VRISE VFALL KRISE KFALL
+  local kind=$1 vr=$2 vf=$3 kr=$4 kf=$5 k1r k1f l1r l1f
+  if apart_q "$vr" "$vf" 0.1 0.004; then
+    sim_case swap_$kind cons "FAIL $kind (rise|fall)_constraint\[3\]\[2\]: Liberty" cx swap_$kind "$kr" "$vf" "$kf" "$vr"
+    return
+  fi
+  echo "swap_$kind: the values at [3][2] ($vr, $vf ns) are within the check's margin: exchanged at [1][1]"
+  get k1r tk D ${kind}_$CE rise_constraint 1 1 && get k1f tk D ${kind}_$CE fall_constraint 1 1 || return
+  l1r=$(libval "$L" "$k1r"); l1f=$(libval "$L" "$k1f")
+  apart "$l1r" "$l1f" 0.1 0.004 "swap_$kind at [1][1]"
+  sim_case swap_$kind cons2 "FAIL $kind (rise|fall)_constraint\[1\]\[1\]: Liberty" cx swap_$kind "$k1r" "$l1f" "$k1f" "$l1r"
+}
+swap_con setup "$vSR" "$vSF" "$SR" "$SF"
+swap_con hold "$vHR" "$vHF" "$HR" "$HF"
+# the D direction of the negative-setup case (a positive setup: D falling, else rising) and
+# of the negative-hold cases (a negative hold: D falling, else rising)
+if awk -v v="$vSF" 'BEGIN { exit !(v > 0.02) }'; then dS=fall; kS=$SF; vS=$vSF
+elif awk -v v="$vSR" 'BEGIN { exit !(v > 0.02) }'; then dS=rise; kS=$SR; vS=$vSR
+else dS=""; bad "$CELL: the independent setups at $CORNER are $vSF (D falling) and $vSR (D rising) ns: the negative setup case needs a positive value"; fi
+if awk -v v="$vHF" 'BEGIN { exit !(v != "" && v + 0 < 0) }'; then dH=fall; kH=$HF; vH=$vHF
+elif awk -v v="$vHR" 'BEGIN { exit !(v != "" && v + 0 < 0) }'; then dH=rise; kH=$HR; vH=$vHR
+else dH=""; bad "$CELL: the independent holds at $CORNER are '$vHF' (D falling) and '$vHR' (D rising), none negative: the legal negative case needs another figure"; fi
+[ -n "$dH" ] && sim_case hold_sign  cons "FAIL hold ${dH}_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_sign.lib" "$kH" set "$(x "$vH" -1)"
+# a negative setup value: simulated and judged (the setup of D $dS is positive here)
+[ -n "$dS" ] && sim_case setup_neg cons "FAIL setup ${dS}_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/setup_neg.lib" "$kS" set "$(x "$vS" -1)"
+# a legal negative hold value (the bisection's, negative for D $dH) passes, judged "ok";
 # 0.1 ns more negative fails
-if awk -v v="$vHF" 'BEGIN { exit !(v != "" && v + 0 < 0) }'; then
-  sim_case hold_neg_legal cons "pass:hold fall_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/hold_neg_legal.lib" "$HF" set "$vHF"
-  sim_case hold_neg_opt cons "FAIL hold fall_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/hold_neg_opt.lib" "$HF" set "$(awk -v v="$vHF" 'BEGIN { printf "%.6g", v - 0.1 }')"
-else bad "the independent hold of D falling at $CORNER is '$vHF', not negative: the legal negative case needs another figure"; fi
+if [ -n "$dH" ]; then
+  sim_case hold_neg_legal cons "pass:hold ${dH}_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/hold_neg_legal.lib" "$kH" set "$vH"
+  sim_case hold_neg_opt cons "FAIL hold ${dH}_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/hold_neg_opt.lib" "$kH" set "$(awk -v v="$vH" 'BEGIN { printf "%.6g", v - 0.1 }')"
+fi
 # just inside and just past the margin m (10 % of the value, at least 4 ps), from the
 # bisection's value v: a value v' with v' - v = k m(v') passes for |k| = 0.7 and fails for
 # |k| = 1.3 (the check simulates v' - m and v' + m)
@@ -298,5 +334,13 @@ sim_case clkslew_cap  slew "FAIL CLK max_transition cap: Liberty"      plant "$L
 sim_case clkslew_x0.5 slew "FAIL CLK max_transition limit: Liberty"    plant "$L" "$TEST_DIR/clkslew_x0.5.lib" "$CK" mul 0.5
 sim_case dslew_x2     dslew "FAIL D max_transition index: Liberty"     plant "$L" "$TEST_DIR/dslew_x2.lib" "$DK" mul 2
 sim_case dslew_x4     dslew "FAIL D max_transition capture: .* fail"   plant "$L" "$TEST_DIR/dslew_x4.lib" "$DK" mul 4
-echo "wall time at $CORNER: $(( $(date +%s) - t0 )) s"
+echo "wall time of $CELL at $CORNER: $(( $(date +%s) - t0 )) s"
+}
+for CELL in $CELLS; do
+  TEST_DIR=$BASE/$CELL; mkdir -p "$TEST_DIR"
+  edge_words $CELL || { bad "$CELL: no clock edge in cells/$CELL/char.tcl"; continue; }
+  echo "== $CELL (captures at the $CE CLK edge) at $CORNER"
+  cell_entries
+done
+TEST_DIR=$BASE
 finish $NAME

@@ -6,12 +6,14 @@
 # value for the CLK slew limit), the reductions of ::ditap::flop::assemble on synthetic
 # bench results (the greatest delay, transition and energy over the data histories, the
 # greatest clock pin energy per state, the pin capacitance ranges, the lesser of the clock
-# slew limit and the greatest slew, a failed capture in and beyond the limit:
-# tests/cases/char/assemble_unit.tcl), and the Liberty writer's capacitance entries from a
-# results file whose two states are given in both orders: rise/fall_capacitance must be
-# the greater state, *_capacitance_range (least, greatest), capacitance the greater of
-# rise and fall, Q_N min/max_capacitance the least/greatest load.
-# reads: build/char/pex/tt/dfpt_tspc_1.res build/dfpt_tspc_1/dfpt_tspc_1.lef
+# slew limit and the greatest slew, a failed capture in and beyond the limit, the clock
+# level of the leakage and D pin states for a cell that captures at the rising and at the
+# falling edge: tests/cases/char/assemble_unit.tcl), and, for every characterised cell
+# (cells/<cell>/char.tcl), the Liberty writer's capacitance entries from its results file
+# with two states given in both orders: rise/fall_capacitance must be the greater state,
+# *_capacitance_range (least, greatest), capacitance the greater of rise and fall, Q_N
+# min/max_capacitance the least/greatest load.
+# reads: build/char/pex/tt/<cell>.res build/<cell>/<cell>.lef
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_reduce}
@@ -64,10 +66,8 @@ out=$(tclsh tests/cases/char/assemble_unit.tcl 2>&1)
 echo "$out"
 echo "$out" | grep -q "^unit: .* 0 failed" || bad "assemble: $(echo "$out" | grep -c '^FAIL') failed: $(echo "$out" | grep '^FAIL' | head -n 3 | tr '\n' ' ')"
 
-# the writer on a results file with unequal states in both orders
-res=build/char/pex/tt/dfpt_tspc_1.res
-[ -f "$res" ] || { bad "no results file $res (make char-build)"; finish 30_char_reduce; }
-[ -f build/dfpt_tspc_1/dfpt_tspc_1.lef ] || { bad "no LEF (make lef)"; finish 30_char_reduce; }
+# the writer on a results file with unequal states in both orders, for every cell
+CELLS=$(char_cells) || { bad "no characterised cell"; finish 30_char_reduce; }
 # the planting script writes only its second argument, a copy under TEST_DIR
 cat > "$TEST_DIR/plant_states.tcl" <<'TCL'
 lassign $argv in out a b
@@ -81,25 +81,30 @@ foreach l $lines {
 }
 close $o
 TCL
-for order in ab ba; do
-  d=$TEST_DIR/res_$order; mkdir -p "$d/tt"
-  if [ $order = ab ]; then a="0.002 0.003"; b="0.004 0.006"; else a="0.003 0.002"; b="0.006 0.004"; fi
-  if ! tclsh "$TEST_DIR/plant_states.tcl" "$res" "$d/tt/dfpt_tspc_1.res" "$a" "$b" > "$d/plant.out" 2>&1
-  then bad "cannot plant the states ($order): $(tail -n 1 "$d/plant.out")"; continue; fi
-  if ! tclsh char/liberty.tcl -corner tt -resdir "$d" -cells dfpt_tspc_1 -lefdir build -kitdir "$PDK_ROOT/ihp-sg13g2" -out "$d/x.lib" > "$d/writer.out" 2>&1; then
-    bad "writer failed ($order): $(tail -n 1 "$d/writer.out")"; continue
-  fi
-  C='cell(dfpt_tspc_1)/pin(CLK)/'; D='cell(dfpt_tspc_1)/pin(D)/'
-  chk() { local got; got=$(libval "$d/x.lib" "$1"); if awk -v g="$got" -v w="$2" 'BEGIN { exit !(g == w) }'; then ok "$order: $1 = $got"; else bad "$order: $1 = $got, want $2"; fi; }
-  chk "${C}rise_capacitance" 0.003
-  chk "${C}rise_capacitance_range[1]" 0.002
-  chk "${C}rise_capacitance_range[2]" 0.003
-  chk "${D}fall_capacitance" 0.006
-  chk "${D}fall_capacitance_range[1]" 0.004
-  chk "${D}fall_capacitance_range[2]" 0.006
-  fcl=$(libval "$d/x.lib" "${C}fall_capacitance"); chk "${C}capacitance" "$(awk -v a="$fcl" 'BEGIN { print (a > 0.003) ? a : 0.003 }')"
-  loads=$(sed -nE 's/^grid .*loads \{([^}]*)\}.*/\1/p' "$res")
-  chk "cell(dfpt_tspc_1)/pin(Q_N)/max_capacitance" "$(echo $loads | awk '{ m = $1; for (i = 1; i <= NF; i++) if ($i > m) m = $i; print m }')"
-  chk "cell(dfpt_tspc_1)/pin(Q_N)/min_capacitance" "$(echo $loads | awk '{ m = $1; for (i = 1; i <= NF; i++) if ($i < m) m = $i; print m }')"
+for cell in $CELLS; do
+  res=build/char/pex/tt/$cell.res
+  [ -f "$res" ] || { bad "no results file $res (make char-build)"; continue; }
+  [ -f build/$cell/$cell.lef ] || { bad "no LEF build/$cell/$cell.lef (make lef)"; continue; }
+  for order in ab ba; do
+    d=$TEST_DIR/res_${cell}_$order; mkdir -p "$d/tt"
+    if [ $order = ab ]; then a="0.002 0.003"; b="0.004 0.006"; else a="0.003 0.002"; b="0.006 0.004"; fi
+    if ! tclsh "$TEST_DIR/plant_states.tcl" "$res" "$d/tt/$cell.res" "$a" "$b" > "$d/plant.out" 2>&1
+    then bad "$cell: cannot plant the states ($order): $(tail -n 1 "$d/plant.out")"; continue; fi
+    if ! tclsh char/liberty.tcl -corner tt -resdir "$d" -cells $cell -lefdir build -kitdir "$PDK_ROOT/ihp-sg13g2" -out "$d/x.lib" > "$d/writer.out" 2>&1; then
+      bad "$cell: writer failed ($order): $(tail -n 1 "$d/writer.out")"; continue
+    fi
+    C="cell($cell)/pin(CLK)/"; D="cell($cell)/pin(D)/"
+    chk() { local got; got=$(libval "$d/x.lib" "$1"); if awk -v g="$got" -v w="$2" 'BEGIN { exit !(g == w) }'; then ok "$cell $order: $1 = $got"; else bad "$cell $order: $1 = $got, want $2"; fi; }
+    chk "${C}rise_capacitance" 0.003
+    chk "${C}rise_capacitance_range[1]" 0.002
+    chk "${C}rise_capacitance_range[2]" 0.003
+    chk "${D}fall_capacitance" 0.006
+    chk "${D}fall_capacitance_range[1]" 0.004
+    chk "${D}fall_capacitance_range[2]" 0.006
+    fcl=$(libval "$d/x.lib" "${C}fall_capacitance"); chk "${C}capacitance" "$(awk -v a="$fcl" 'BEGIN { print (a > 0.003) ? a : 0.003 }')"
+    loads=$(sed -nE 's/^grid .*loads \{([^}]*)\}.*/\1/p' "$res")
+    chk "cell($cell)/pin(Q_N)/max_capacitance" "$(echo $loads | awk '{ m = $1; for (i = 1; i <= NF; i++) if ($i > m) m = $i; print m }')"
+    chk "cell($cell)/pin(Q_N)/min_capacitance" "$(echo $loads | awk '{ m = $1; for (i = 1; i <= NF; i++) if ($i < m) m = $i; print m }')"
+  done
 done
 finish 30_char_reduce

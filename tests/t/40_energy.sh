@@ -1,12 +1,15 @@
 #!/usr/bin/env bash
-# Energy end to end (the DITAP specification, §5): OpenSTA's total energy of dfpt_tspc_1
+# Energy end to end (the DITAP specification, §5): OpenSTA's total energy of every
+# characterised cell (the DITAP designs of char/check/energy/common.tcl: cells/<cell>/char.tcl)
 # with the Liberty file against ngspice on the extracted netlist, within 10 %, on the
-# fixed-seed random stimulus of char/check/energy/common.tcl. Judges the results of
-# `make e-energy` in build/e/energy with char/check/energy/judge.tcl (it never simulates
-# what the build made): every corner of §2 and each Liberty source (views/lib, build/lib)
-# must pass; the kit's sg13g2_dfrbp_1 lines must be there (a kit ratio outside 10 % is a
-# finding about the kit's file, printed, not a failure).
-# Planted cases, on copies under this test's folder:
+# fixed-seed random stimulus of char/check/energy/common.tcl (its clock captures on the
+# cell's own edge). Judges the results of `make e-energy` in build/e/energy with
+# char/check/energy/judge.tcl (it never simulates what the build made): every cell, every
+# corner of §2 and each Liberty source (views/lib, build/lib) must pass; the kit's
+# sg13g2_dfrbp_1 lines must be there (a kit ratio outside 10 % is a finding about the kit's
+# file, printed, not a failure).
+# Planted cases, on copies under this test's folder (the scaled Liberty files, the base and
+# the one-corner cases for every DITAP cell; the missing and garbled inputs on the first):
 #  - the verdict function at the limit: ratios 1.099, 0.901, 1.100 and 0.900 pass, 1.101
 #    and 0.899 fail;
 #  - a copy of the DITAP Liberty file of each corner with every internal power value x1.25,
@@ -36,7 +39,6 @@ NAME=40_energy
 E=${ENERGY_RESULTS:-build/e/energy}
 JUDGE=char/check/energy/judge.tcl
 RUN=char/check/energy/run.tcl
-CELL=dfpt_tspc_1
 
 judge() { tclsh $JUDGE "$1/summary.txt" "$SPEC"; }                  # DIR
 # DIR: summary.txt again (exit 0 PASS or 1 FAIL of the summary is fine; 2 is an error)
@@ -44,10 +46,16 @@ resum() { tclsh $RUN summary -out "$1" -spec "$SPEC" > "$1.summary.out" 2>&1; [ 
 # tcl SCRIPT: runs SCRIPT as a file (an error stops it with a non-zero exit)
 tcl() { printf '%s\n' "$1" | tclsh /dev/stdin; }
 verdict_of() { tcl "source char/check/energy/common.tcl; puts [::energy::verdict $1]"; }
-# the DITAP corners, from the specification §2
+# the DITAP cells, and their corners from the specification §2
+CELLS=$(tcl "source char/check/energy/common.tcl; puts [::energy::ditap_designs]")
+[ -n "$CELLS" ] || bad "no DITAP design in char/check/energy/common.tcl"
+CELL=${CELLS%% *}
 corners=$(tcl "source char/check/energy/common.tcl; puts [::energy::design_corners {$SPEC} $CELL]")
 srcs="views build"
 [ -n "$corners" ] || bad "no corners read from the specification §2 ($SPEC)"
+for c in $CELLS; do
+  [ "$(tcl "source char/check/energy/common.tcl; puts [::energy::design_corners {$SPEC} $c]")" = "$corners" ] || bad "$c: its corners are not every corner of §2"
+done
 for f in $JUDGE $RUN "$E/summary.txt" "$E/summary.rc"; do [ -f "$f" ] || bad "missing $f (make e-energy)"; done
 [ "$fails" -eq 0 ] || finish $NAME
 
@@ -100,6 +108,7 @@ scale_internal() {
 for fac in 1.25 0.8; do
   P=$D/lib_x$fac
   rm -rf "$P"; cp -r "$E" "$P" || { bad "cannot copy $E"; continue; }
+  for CELL in $CELLS; do
   for k in $corners; do
     base=$(eline "$E" $CELL $k views)
     lib=$(field "$base" lib); bint=$(field "$base" internal_uW)
@@ -108,7 +117,9 @@ for fac in 1.25 0.8; do
     cmp -s "$lib" "$P/planted_$k.lib" && { bad "x$fac $k: nothing scaled"; continue; }
     tclsh $RUN sta -run "$P/$CELL/$k" -src views -lib "$P/planted_$k.lib" > "$P/sta_$k.out" 2>&1 || bad "x$fac $k: OpenSTA step failed: $(tail -n 1 "$P/sta_$k.out")"
   done
+  done
   resum "$P"
+  for CELL in $CELLS; do
   for k in $corners; do
     l=$(eline "$P" $CELL $k views)
     r=$(field "$l" ratio); pint=$(field "$l" internal_uW)
@@ -117,7 +128,8 @@ for fac in 1.25 0.8; do
     awk -v p="$pint" -v b="$bint" -v f="$fac" 'BEGIN { exit !(b > 0 && p / b > f * 0.999 && p / b < f * 1.001) }' \
       && ok "x$fac $k: OpenSTA internal power $bint -> $pint uW" \
       || bad "x$fac $k: OpenSTA internal power $bint -> $pint uW, not x$fac"
-    expect_fail "lib_x${fac}_$k" "$CELL $k views: ratio $(re_quote "$r")" judge "$P"
+    expect_fail "lib_x${fac}_${CELL}_$k" "$CELL $k views: ratio $(re_quote "$r")" judge "$P"
+  done
   done
 done
 
@@ -134,6 +146,7 @@ set_total() {
     { print }
     END { if (n != 1) exit 1 }' "$1/sta_$2.rpt" > "$1/sta_$2.rpt.new" && mv "$1/sta_$2.rpt.new" "$1/sta_$2.rpt"
 }
+for CELL in $CELLS; do
 for k in $corners; do
   rd=$B/$CELL/$k
   [ -f "$rd/run.txt" ] || { bad "base: no run folder $rd"; continue; }
@@ -154,7 +167,8 @@ foreach l [dict get \$d libs] {
 }
 dict set d libs \$libs
 set f [open [file join \$rd run.txt] w]; puts \$f \$d; close \$f" || bad "base $k: run.txt not rewritten"
-  for s in $srcs; do set_total "$rd" $s 1.000 || bad "base $k $s: report not planted"; done
+  for s in $srcs; do set_total "$rd" $s 1.000 || bad "base $CELL $k $s: report not planted"; done
+done
 done
 resum "$B"
 expect pass base judge "$B"
@@ -164,19 +178,22 @@ planted() {
 }
 for r in 1.099 0.901; do
   P=$D/all_$r; rm -rf "$P"; cp -r "$B" "$P"
-  for k in $corners; do for s in $srcs; do set_total "$P/$CELL/$k" $s $r || bad "all_$r: $k $s not planted"; done; done
+  for CELL in $CELLS; do for k in $corners; do for s in $srcs; do set_total "$P/$CELL/$k" $s $r || bad "all_$r: $CELL $k $s not planted"; done; done; done
   resum "$P"
   expect pass "all_$r" judge "$P"
 done
 n=0
+for CELL in $CELLS; do
 for k in $corners; do
   r=$([ $((n % 2)) -eq 0 ] && echo 1.101 || echo 0.899); n=$((n + 1))
-  planted "$D/one_$k" $k $r || { bad "one_$k: not planted"; continue; }
-  expect_fail "one_out_$k" "$CELL $k views: ratio $(re_quote "$r")" judge "$D/one_$k"
-  for o in $corners; do
-    [ "$o" = "$k" ] || ! grep -qE "^  $CELL $o " "$D/one_out_$k.out" || bad "one_out_$k: corner $o named too"
-  done
+  planted "$D/one_${CELL}_$k" $k $r || { bad "one_${CELL}_$k: not planted"; continue; }
+  expect_fail "one_out_${CELL}_$k" "$CELL $k views: ratio $(re_quote "$r")" judge "$D/one_${CELL}_$k"
+  for c2 in $CELLS; do for o in $corners; do
+    [ "$c2 $o" = "$CELL $k" ] || ! grep -qE "^  $c2 $o " "$D/one_out_${CELL}_$k.out" || bad "one_out_${CELL}_$k: $c2 $o named too"
+  done; done
 done
+done
+CELL=${CELLS%% *}
 
 # ---- missing and garbled inputs, on copies of the base ----------------------------------------
 k1=$(echo $corners | awk '{ print $1 }'); k2=$(echo $corners | awk '{ print $NF }')

@@ -19,17 +19,20 @@ namespace eval ::energy {}
 # The stimulus (the same for every design and corner).
 #  - seed: fixed, for the pseudo-random D bits (Park-Miller generator, the top bit of each
 #    number, as the C4 stimulus does).
-#  - clock: the dco_clk period of §12 (1.000 ns: 1 GHz), 50 % duty, first rising edge one
-#    period after time 0.
+#  - clock: the dco_clk period of §12 (1.000 ns: 1 GHz), 50 % duty, the first capturing
+#    edge one period after time 0: a rising edge for a design whose cell captures at the
+#    rising CLK edge (CLK starts low), a falling edge for one that captures at the falling
+#    edge (CLK starts high). "Edge k" below is the capturing edge k.
 #  - D: one bit a cycle, changing (when the new bit differs) at the input delay of §12
-#    (20 % of the period: 0.2 ns) after each rising CLK edge's 50 % point, as an upstream
-#    flop's CLK->Q would; so 1 Gb/s.
+#    (20 % of the period: 0.2 ns) after each capturing CLK edge's 50 % point, as an
+#    upstream flop of the same clock would; so 1 Gb/s.
 #  - input transition (CLK, D) and output load (each output): §12. The slew is the 20-80 %
 #    time of a linear rail-to-rail ramp that lasts slew/0.6 (the Liberty header's
 #    definition); OpenSTA gets the slew itself.
 #  - warm-up cycles, then the measured cycles. A measured cycle k runs from 1/8 period
-#    before rising edge k (after the falling edge has settled, before the rising ramp
-#    starts) to 1/8 period before rising edge k+1.
+#    before capturing edge k (after the other edge has settled, before the capturing ramp
+#    starts) to 1/8 period before capturing edge k+1: its active phase (from the capturing
+#    edge) and its inactive phase (from the other edge).
 set ::energy::seed    20261217
 set ::energy::warmup  4
 set ::energy::cycles  200
@@ -47,10 +50,36 @@ set ::energy::libsrcs {views top views/lib build build lib}
 # The designs: a top module holding one cell. kind ditap: DITAP Liberty (every source of
 # ::energy::libsrcs), every corner of §2; kind kit: the kit's own Liberty, Verilog model and
 # a Magic extraction of the kit GDS, at tt and ss. ties: inputs held at a level (as top-level
-# ports driven so by the bench).
-set ::energy::designs {
-    dfpt_tspc_1    {kind ditap corners all     outputs {Q_N}   ties {}}
-    sg13g2_dfrbp_1 {kind kit   corners {tt ss} outputs {Q Q_N} ties {RESET_B 1}}
+# ports driven so by the bench); edge: the capturing CLK edge (rise or fall).
+# The DITAP designs are the characterised cells (cells/<cell>/char.tcl, as char/char.mk
+# finds them), each with the edge, outputs and ties of its characterisation data; then the
+# kit's cell.
+proc ::energy::cell_designs {} {
+    set top [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory [file join $top cells] */char.tcl]] {
+        set cell [file tail [file dirname $f]]
+        set i [interp create -safe]
+        set fd [open $f r]; set text [read $fd]; close $fd
+        if {[catch {$i eval $text; $i eval {set cellcfg}} cfg]} { interp delete $i; error "$f: $cfg" }
+        interp delete $i
+        foreach k {kind edge outputs ties} { if {![dict exists $cfg $k]} { error "$f: no $k" } }
+        if {[dict get $cfg kind] ne "flop" || [dict get $cfg edge] ni {rise fall}} { error "$f: not a flop capturing at one clock edge" }
+        lappend out $cell [dict create kind ditap corners all outputs [dict keys [dict get $cfg outputs]] \
+                               ties [dict get $cfg ties] edge [dict get $cfg edge]]
+    }
+    if {![llength $out]} { error "no characterised cell (cells/*/char.tcl)" }
+    return $out
+}
+set ::energy::designs [concat [::energy::cell_designs] {
+    sg13g2_dfrbp_1 {kind kit   corners {tt ss} outputs {Q Q_N} ties {RESET_B 1} edge rise}
+}]
+
+# The DITAP designs (kind ditap), in order.
+proc ::energy::ditap_designs {} {
+    set out {}
+    dict for {d v} $::energy::designs { if {[dict get $v kind] eq "ditap"} { lappend out $d } }
+    return $out
 }
 
 proc ::energy::slurp {path} {
@@ -170,8 +199,9 @@ proc ::energy::bits {n} {
 }
 
 # The stimulus as a dict (times in ns): period slew load doff ramp seed warmup cycles
-# edges (rising-edge count), bits (bit k is D before rising edge k, so edge k captures it;
-# one more than edges), t0 (rising edge 0), win0 win1 (the measured window), tstop.
+# edges (capturing-edge count), bits (bit k is D before capturing edge k, so edge k
+# captures it; one more than edges), t0 (capturing edge 0), win0 win1 (the measured
+# window), tstop.
 proc ::energy::stimulus {spec} {
     set s [spec_stim $spec]
     set p [dict get $s period]
@@ -192,17 +222,25 @@ proc ::energy::stimulus {spec} {
     return $s
 }
 
-# Time (ns) of rising edge k.
+# Time (ns) of capturing edge k.
 proc ::energy::edge {s k} { return [expr {[dict get $s t0] + $k * [dict get $s period]}] }
 
-# Events {t50_ns signal value}, sorted: CLK rise and fall, D changes.
-proc ::energy::events {s} {
+# CLK level of the phase after the capturing edge (1 for edge rise, 0 for edge fall).
+proc ::energy::clk_active {edge} {
+    if {$edge ni {rise fall}} { error "clock edge '$edge' (rise or fall)" }
+    return [expr {$edge eq "rise" ? 1 : 0}]
+}
+
+# Events {t50_ns signal value}, sorted: CLK edges (the capturing edge to the level
+# clk_active of edge), D changes.
+proc ::energy::events {s edge} {
     set p [dict get $s period]
     set b [dict get $s bits]
+    set a [clk_active $edge]
     set ev {}
     for {set k 0} {$k < [dict get $s edges]} {incr k} {
         set t [edge $s $k]
-        lappend ev [list $t CLK 1] [list [expr {$t + $p / 2.0}] CLK 0]
+        lappend ev [list $t CLK $a] [list [expr {$t + $p / 2.0}] CLK [expr {1 - $a}]]
         if {[lindex $b [expr {$k + 1}]] != [lindex $b $k]} {
             lappend ev [list [expr {$t + [dict get $s doff]}] D [lindex $b [expr {$k + 1}]]]
         }

@@ -3,10 +3,12 @@
 # measured cycle is looked up in the cell's internal_power groups with the state the cell
 # really has at that event (the group whose "when" holds, else the group without "when"),
 # at the stimulus slew and load (bilinear in the tables, as OpenSTA interpolates):
-#   rising CLK edge: the CLK pin group (rise_power); if the outputs change, each output's
-#     arc group related to CLK (rise_power or fall_power by the output's direction);
-#   D change (in the high phase): the D pin group (rise_power or fall_power);
-#   falling CLK edge: the CLK pin group (fall_power);
+#   capturing CLK edge: the CLK pin group (rise_power for a rising-edge cell, fall_power
+#     for a falling-edge one); if the outputs change, each output's arc group related to
+#     CLK (rise_power or fall_power by the output's direction);
+#   D change (in the phase after the capturing edge): the D pin group (rise_power or
+#     fall_power);
+#   the other CLK edge: the CLK pin group (fall_power, or rise_power);
 #   the load: C_load*VDD^2 for each rising output (where ngspice draws it from VDD), none
 #     for a falling one (over a rise and a fall this equals OpenSTA's 0.5*C*VDD^2 each).
 # Leakage: cell_leakage_power over the measured time.
@@ -137,7 +139,8 @@ proc ::energy::lib_event {lib pin related rf state slew load} {
 }
 
 # The whole evaluation for a run: dict power_w (Liberty per event, leakage included),
-# classes (class -> {count mean_fJ}) for the same phase classes as the ngspice split.
+# active and inactive (class -> {count mean_fJ}) for the same phase classes as the ngspice
+# split.
 proc ::energy::lib_eval {libpath run} {
     set design [dict get $run design]
     set lib [lib_cell $libpath $design]
@@ -154,15 +157,18 @@ proc ::energy::lib_eval {libpath run} {
     set sum 0.0
     set k0 [dict get $s warmup]
     set kn [dict get $s edges]
+    set ca [clk_active [dict get $run edge]]
+    set rfa [expr {$ca ? "rise" : "fall"}]
+    set rfi [expr {$ca ? "fall" : "rise"}]
     for {set k $k0} {$k < $kn} {incr k} {
         set prev [lindex $b [expr {$k - 1}]]
         set cur [lindex $b $k]
         set next [lindex $b [expr {$k + 1}]]
-        # state before the rising edge
-        set st [dict create CLK 0 D $cur]
+        # state before the capturing edge
+        set st [dict create CLK [expr {1 - $ca}] D $cur]
         foreach {p v} $ties { dict set st $p $v }
         foreach o $outs { dict set st $o [expr {[string match *_N $o] ? 1 - $prev : $prev}] }
-        set eh [lindex [lib_event $lib CLK "" rise $st $slew $load] 0]
+        set eh [lindex [lib_event $lib CLK "" $rfa $st $slew $load] 0]
         if {$cur != $prev} {
             foreach o $outs {
                 set was [dict get $st $o]
@@ -171,13 +177,13 @@ proc ::energy::lib_eval {libpath run} {
                 if {$rf eq "rise"} { set eh [expr {$eh + $cload_e}] }
             }
         }
-        dict set st CLK 1
+        dict set st CLK $ca
         foreach o $outs { dict set st $o [expr {[string match *_N $o] ? 1 - $cur : $cur}] }
         if {$next != $cur} {
             set eh [expr {$eh + [lindex [lib_event $lib D "" [expr {$next ? "rise" : "fall"}] $st $slew $load] 0]}]
         }
         dict set st D $next
-        set el [lindex [lib_event $lib CLK "" fall $st $slew $load] 0]
+        set el [lindex [lib_event $lib CLK "" $rfi $st $slew $load] 0]
         set sum [expr {$sum + $eh + $el}]
         lappend hp "Q_N:[edgename [expr {1 - $prev}] [expr {1 - $cur}]],D:[edgename $cur $next]" [expr {$eh * 1e15}]
         lappend lp "D=$next,Q_N=[expr {1 - $cur}]" [expr {$el * 1e15}]
@@ -188,5 +194,5 @@ proc ::energy::lib_eval {libpath run} {
     if {[::ditap::lib::has_attr $cell cell_leakage_power]} {
         set leak [expr {[::ditap::lib::attr $cell cell_leakage_power] * 1e-12}]
     }
-    return [dict create power_w [expr {$sum / $span + $leak}] leak_w $leak high [class_means $hp] low [class_means $lp]]
+    return [dict create power_w [expr {$sum / $span + $leak}] leak_w $leak active [class_means $hp] inactive [class_means $lp]]
 }

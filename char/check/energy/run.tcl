@@ -89,7 +89,7 @@ proc ::energy::setup {out design corner spec top kit build} {
     }
     set run [dict create design $design kind [dict get $d kind] corner $corner section $section \
                  vdd $vdd temp $temp libs $libs netlist $net models $models stim $s \
-                 outputs [dict get $d outputs] ties [dict get $d ties]]
+                 outputs [dict get $d outputs] ties [dict get $d ties] edge [dict get $d edge]]
     spit [file join $dir run.txt] "$run\n"
     lassign [ports_of $design] ins outs
     # The one-cell design.
@@ -110,7 +110,7 @@ proc ::energy::setup {out design corner spec top kit build} {
     foreach {k key} {T0 t0 PERIOD period DOFF doff WIN0 win0 WIN1 win1} {
         append h [format "`define ENERGY_%s %.9g\n" $k [dict get $s $key]]
     }
-    append h "`define ENERGY_EDGES [dict get $s edges]\n`define ENERGY_NOUT $n\n"
+    append h "`define ENERGY_EDGES [dict get $s edges]\n`define ENERGY_NOUT $n\n`define ENERGY_CLKACT 1'b[clk_active [dict get $d edge]]\n"
     append h "`define ENERGY_PORTS [join $conn {, }]\n"
     spit [file join $dir params.vh] $h
     spit [file join $dir bits.mem] "[join [dict get $s bits] \n]\n"
@@ -142,6 +142,7 @@ proc ::energy::sta_run {dir src lib} {
     append t [list set E(period) [dict get $s period]]\n
     append t [list set E(slew) [dict get $s slew]]\n
     append t [list set E(load) [dict get $s load]]\n
+    append t [list set E(edge) [dict get $run edge]]\n
     append t [list set E(outputs) $outs]\n
     append t [list set E(inputs) [lrange $ins 1 end]]\n
     append t [list source [file join $::here sta.tcl]]\n
@@ -208,15 +209,15 @@ proc ::energy::deck {dir kit} {
     puts $f "osdi '[file join $ng osdi psp103.osdi]'"
     puts $f "osdi '[file join $ng osdi psp103_nqs.osdi]'"
     close $f
-    set ev [events $s]
+    set ev [events $s [dict get $run edge]]
     set p [dict get $s period]
     set t "* DITAP energy check: $design, corner [dict get $run corner] ([dict get $run section], $vdd V, [dict get $run temp] C); written by char/check/energy/run.tcl\n"
-    append t "* Energy from VDD over the measured cycles (window [dict get $s win0] to [dict get $s win1] ns), and per clock phase.\n"
+    append t "* Energy from VDD over the measured cycles (window [dict get $s win0] to [dict get $s win1] ns), and per clock phase (qh: the phase after the capturing [dict get $run edge] edge, ql: the other).\n"
     append t ".lib [file join $ng models cornerMOSlv.lib] [dict get $run section]\n"
     append t ".include dut.spice\n.temp [dict get $run temp]\n"
     append t ".option reltol=1e-4 method=gear\n"
     append t "vvdd vdd 0 $vdd\nvvss vss 0 0\n"
-    append t "vclk clk 0 [pwl $s $ev CLK 0 $vdd]\n"
+    append t "vclk clk 0 [pwl $s $ev CLK [expr {1 - [clk_active [dict get $run edge]]}] $vdd]\n"
     append t "vd d 0 [pwl $s $ev D [lindex [dict get $s bits] 0] $vdd]\n"
     foreach {tp lv} [dict get $run ties] { append t "vtie_[string tolower $tp] [string tolower $tp] 0 [expr {$lv * $vdd}]\n" }
     append t "xdut $nodes $design\n"
@@ -273,7 +274,7 @@ proc ::energy::spice_pool {dirs} {
 
 # ---- reading the outputs -------------------------------------------------------------------
 
-# Expected output levels after rising edge k: list, one per output (Q: the bit, Q_N: its
+# Expected output levels after capturing edge k: list, one per output (Q: the bit, Q_N: its
 # complement).
 proc ::energy::expect_out {run k} {
     set b [lindex [dict get $run stim bits] $k]
@@ -329,7 +330,7 @@ proc ::energy::results {dir} {
     set n [dict get $s cycles]
     set span [expr {$n * $p * 1e-9}]
     set txt "# DITAP energy check results: [dict get $run design], corner [dict get $run corner] ([dict get $run section], $vdd V, [dict get $run temp] C); written by char/check/energy/run.tcl\n"
-    append txt "# stimulus: seed [dict get $s seed], period $p ns, D [dict get $s doff] ns after each rising edge, slew [dict get $s slew] ns, load [dict get $s load] pF, [dict get $s warmup] warm-up + $n measured cycles ([dict get $s win0] to [dict get $s win1] ns)\n"
+    append txt "# stimulus: seed [dict get $s seed], period $p ns, D [dict get $s doff] ns after each capturing ([dict get $run edge]) CLK edge, slew [dict get $s slew] ns, load [dict get $s load] pF, [dict get $s warmup] warm-up + $n measured cycles ([dict get $s win0] to [dict get $s win1] ns)\n"
     set common ""
     set sp ""
     if {[catch {check_model $dir $run} e]} { set common "Verilog: $e" }
@@ -358,8 +359,8 @@ proc ::energy::results {dir} {
             set eh [expr {-$vdd * $qh * 1e15}]
             set el [expr {-$vdd * $ql * 1e15}]
             set sumw [expr {$sumw + $qh + $ql}]
-            # rising edge k captures bit k (output change if it differs from bit k-1); D
-            # then changes to bit k+1; the falling edge sees D = bit k+1, outputs of bit k.
+            # capturing edge k captures bit k (output change if it differs from bit k-1); D
+            # then changes to bit k+1; the other edge sees D = bit k+1, outputs of bit k.
             set oc [edgename [expr {1 - [lindex $b [expr {$k - 1}]]}] [expr {1 - [lindex $b $k]}]]
             set dc [edgename [lindex $b $k] [lindex $b [expr {$k + 1}]]]
             lappend hp "Q_N:$oc,D:$dc" $eh
@@ -372,10 +373,10 @@ proc ::energy::results {dir} {
         append txt [format "spice_power_uW %.6f\n" [expr {$spice_w * 1e6}]]
         append txt [format "spice_energy_per_cycle_fJ %.4f\n" [expr {$spice_w * $p * 1e-9 * 1e15}]]
         append txt "# ngspice energy from VDD a cycle by clock phase and class (fJ): count mean\n"
-        append txt "# high phase (1/8 period before the rising edge to 1/8 period before the falling edge): output Q_N change at the rising edge, D change 'doff' after it\n"
-        foreach {c v} [class_means $hp] { append txt [format "spice_high %-22s %4d %9.4f\n" $c {*}$v] }
-        append txt "# low phase (the falling edge), by the state it sees\n"
-        foreach {c v} [class_means $lp] { append txt [format "spice_low  %-22s %4d %9.4f\n" $c {*}$v] }
+        append txt "# active phase (1/8 period before the capturing edge to 1/8 period before the other edge): output Q_N change at the capturing edge, D change 'doff' after it\n"
+        foreach {c v} [class_means $hp] { append txt [format "spice_active   %-22s %4d %9.4f\n" $c {*}$v] }
+        append txt "# inactive phase (the other edge), by the state it sees\n"
+        foreach {c v} [class_means $lp] { append txt [format "spice_inactive %-22s %4d %9.4f\n" $c {*}$v] }
         foreach {c v} [class_means $all] { append txt [format "spice_cycle %-21s %4d %9.4f\n" $c {*}$v] }
     }
     if {$common ne ""} { append txt "error $common\n" }
@@ -422,10 +423,10 @@ proc ::energy::results {dir} {
                 append txt [format "liberty_event_%s_uW %.6f ratio_to_spice %.4f leakage_uW %.6f\n" $src \
                                 [expr {[dict get $le power_w] * 1e6}] [expr {[dict get $le power_w] / $spice_w}] [expr {[dict get $le leak_w] * 1e6}]]
                 append txt "# $src, by class (fJ a cycle): class count ngspice liberty-by-event\n"
-                foreach ph {high low} cl [list $hp $lp] {
+                foreach ph {active inactive} cl [list $hp $lp] {
                     set sm [class_means $cl]
                     foreach {c v} [dict get $le $ph] {
-                        append txt [format "class_%s %-5s %-22s %4d %9.4f %9.4f\n" $src $ph $c [lindex $v 0] [lindex [dict get $sm $c] 1] [lindex $v 1]]
+                        append txt [format "class_%s %-8s %-22s %4d %9.4f %9.4f\n" $src $ph $c [lindex $v 0] [lindex [dict get $sm $c] 1] [lindex $v 1]]
                     }
                 }
             }
@@ -447,7 +448,7 @@ proc ::energy::summary {out spec} {
     lappend lines "# loads), over the same cycles, as average power. The charging of the input pins comes from"
     lappend lines "# the CLK and D drivers in both and is left out of both. Written by char/check/energy/run.tcl."
     set s [stimulus $spec]
-    lappend lines "# stimulus: seed [dict get $s seed]; CLK period [dict get $s period] ns (50 %); D one random bit a cycle, [dict get $s doff] ns after each rising edge; slew [dict get $s slew] ns; load [dict get $s load] pF on each output; [dict get $s warmup] warm-up cycles, [dict get $s cycles] measured"
+    lappend lines "# stimulus: seed [dict get $s seed]; CLK period [dict get $s period] ns (50 %); D one random bit a cycle, [dict get $s doff] ns after each capturing CLK edge (rising or falling, by the cell); slew [dict get $s slew] ns; load [dict get $s load] pF on each output; [dict get $s warmup] warm-up cycles, [dict get $s cycles] measured"
     lappend lines "# ENERGY <design> <corner> <liberty-source> <PASS|FAIL|NORESULT> ratio=OpenSTA/ngspice ...; PASS within [expr {round($::energy::tol * 100)}] %"
     set fails {}
     set kitnotes {}

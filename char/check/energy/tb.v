@@ -3,8 +3,10 @@
 // activity of the measured cycles as a VCD for OpenSTA.
 // From the run folder (written by char/check/energy/run.tcl): params.vh (times in ns, the
 // edge count, ENERGY_PORTS: the port connections of energy_top, ENERGY_NOUT: its output
-// count). Plusargs: +bits=<file> (one bit a line, $readmemb; bit k is D before rising edge
-// k), +vcd=<file>, +out=<file> (the outputs 0.6 period after each rising edge).
+// count, ENERGY_CLKACT: the CLK level after the capturing edge, 1 for a cell that captures
+// at the rising edge, 0 for one that captures at the falling edge). Plusargs:
+// +bits=<file> (one bit a line, $readmemb; bit k is D before capturing edge k),
+// +vcd=<file>, +out=<file> (the outputs 0.6 period after each capturing edge).
 // Input changes are applied at the 50 % point of each analog ramp. The VCD starts at the
 // window's start (a quiet time: every value is settled and known, so OpenSTA counts no
 // transition from x) and the bench stops at its end, so the VCD spans exactly the measured
@@ -12,7 +14,7 @@
 `timescale 1ns/1fs
 `include "params.vh"
 module energy_tb;
-    reg CLK = 1'b0;
+    reg CLK = !`ENERGY_CLKACT;
     reg D = 1'b0;
     wire [`ENERGY_NOUT-1:0] q;
     energy_top dut (`ENERGY_PORTS);
@@ -38,11 +40,11 @@ module energy_tb;
             begin : drive
                 for (kd = 0; kd < `ENERGY_EDGES; kd = kd + 1) begin
                     #(`ENERGY_T0 + kd * `ENERGY_PERIOD - $realtime);
-                    CLK = 1'b1;
+                    CLK = `ENERGY_CLKACT;
                     #(`ENERGY_DOFF);
                     D = bitv[kd + 1];
                     #(`ENERGY_T0 + (kd + 0.5) * `ENERGY_PERIOD - $realtime);
-                    CLK = 1'b0;
+                    CLK = !`ENERGY_CLKACT;
                 end
             end
             begin : sample

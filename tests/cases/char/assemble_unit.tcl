@@ -73,6 +73,15 @@ foreach order {ab ba} {
     t "$order CLK max_transition: the lesser of the limit and the greatest slew" [dict get $A clk_max_transition] 0.1
     t "$order one unsettled leakage state" [llength [dict get $A leak_unsettled]] 1
 }
+# the clock level of the states: the phase after the capturing edge ("active") is CLK high
+# for a cell that captures at the rising edge, CLK low for one that captures at the falling
+# edge (leakage and D pin states; the clock pin's own states carry no clock level)
+foreach {edge lvl} {rise 1 fall 0} {
+    if {[catch {::ditap::flop::assemble $R [dict replace $cfg edge $edge] $c $grid} A]} { incr bad; puts "FAIL edge $edge: assemble: $A"; continue }
+    t "edge $edge: leakage state of the active phase has CLK $lvl" [dict get [lindex [dict get $A leakage] 0 0] CLK] $lvl
+    t "edge $edge: leakage state of the inactive phase has CLK [expr {1 - $lvl}]" [dict get [lindex [dict get $A leakage] 1 0] CLK] [expr {1 - $lvl}]
+    t "edge $edge: D pin state of the active phase has CLK $lvl" [dict get [lindex [dict get $A d_power] 0 0] CLK] $lvl
+}
 # a failed capture: an error within the clock slew limit; beyond it, left out and named
 set bevents [lreplace $events 2 2 [ev 2 change active rise 1 1 0.02 0.005 fall 0.9 0.02 0]]
 dict set R [list arc Q_N 0.1 0.01] events $bevents

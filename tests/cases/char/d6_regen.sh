@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Writes tests/patches/char/d6_liberty_delay_halved.patch (fault D6 of the DITAP
 # specification, §11) from the committed typical Liberty file: the patch halves cell_rise of
-# dfpt_tspc_1's Q_N arc at table point [2][2]. The patch is tied to the committed numbers;
-# run this after views/lib is regenerated (make lib), from the repository top:
+# dfpt_tspc_1's Q_N arc at table point [2][2] (in the group of that cell: the library holds
+# other cells). The patch is tied to the committed numbers and lines; run this after
+# views/lib is regenerated (make lib), from the repository top:
 #   bash tests/cases/char/d6_regen.sh
 set -eu
 TOP=$(cd "$(dirname "$0")/../../.." && pwd)
@@ -13,7 +14,8 @@ d=$(mktemp -d); trap 'rm -rf "$d"' EXIT
 mkdir -p "$d/a/views/lib" "$d/b/views/lib"
 cp "$L" "$d/a/$L"
 awk '
-  /^ *pin \(Q_N\)/ { inq = 1 }
+  /^  cell \(/ { inc = ($0 ~ /^  cell \(dfpt_tspc_1\)/) }
+  inc && /^ *pin \(Q_N\)/ { inq = 1 }
   inq && /^ *cell_rise \(/ { inr = 1; row = 0 }
   inr && /^ *"/ { row++; if (row == 2) { n = split($0, a, ", "); v = a[2]; nv = sprintf("%.7g", v / 2); sub(", " v ", ", ", " nv ", "); done = 1 } }
   inr && /^ *\);/ { inr = 0; inq = 0 }

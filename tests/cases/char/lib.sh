@@ -22,6 +22,39 @@ PLANT="$TOP/tests/cases/char/plant.awk"
 CORNER_LIBS="ditap_typ_1p20V_25C.lib ditap_slow_1p08V_125C.lib ditap_fast_1p32V_m40C.lib"
 SPEC=${SPEC:-${DITAP_SPEC:-$TOP/../shared/spec/ditap-specification.md}}
 
+# char_cells: the characterised cells (those with characterisation data,
+# cells/<cell>/char.tcl, as char/char.mk finds them), sorted; none is a FAIL of the test
+char_cells() {
+  local f out
+  out=$(for f in "$TOP"/cells/*/char.tcl; do [ -f "$f" ] && basename "$(dirname "$f")"; done | LC_ALL=C sort)
+  [ -n "$out" ] || { echo "char_cells: no cells/*/char.tcl" >&2; return 1; }
+  echo "$out"
+}
+# cell_edge CELL: the clock edge at which CELL captures, from its characterisation data
+# (rise or fall); the words of that edge: edge_words CELL sets ARC (rising_edge or
+# falling_edge), CE (rising or falling: setup_$CE, hold_$CE), VE (posedge or negedge: the
+# Verilog specify edge), and the other edge's XARC, XCE, XVE (for planted copies)
+cell_edge() {
+  local e
+  e=$(sed -nE 's/^[[:space:]]*edge[[:space:]]+([a-z]+)[[:space:]]*$/\1/p' "$TOP/cells/$1/char.tcl" 2>/dev/null | head -n 1)
+  case $e in rise|fall) echo "$e";; *) echo "cell_edge: no edge rise|fall in cells/$1/char.tcl" >&2; return 1;; esac
+}
+edge_words() {
+  local e; e=$(cell_edge "$1") || return 1
+  if [ "$e" = rise ]; then ARC=rising_edge; CE=rising; VE=posedge; XARC=falling_edge; XCE=falling; XVE=negedge
+  else ARC=falling_edge; CE=falling; VE=negedge; XARC=rising_edge; XCE=rising; XVE=posedge; fi
+}
+# cellsed IN OUT CELL FROM TO: copy IN to OUT with the first FROM on each line replaced by
+# TO (sed text, no regular expression) inside the group of cell CELL only; fails when
+# nothing changed
+cellsed() {
+  awk -v c="$3" -v f="$4" -v t="$5" '
+    /^  cell \(/ { inc = ($0 ~ ("^  cell \\(" c "\\)")) }
+    inc && (i = index($0, f)) { $0 = substr($0, 1, i - 1) t substr($0, i + length(f)); n++ }
+    { print }
+    END { exit !n }' "$1" > "$2"
+}
+
 # libval FILE KEYSUFFIX: the value of the one figure whose key ends with KEYSUFFIX
 libval() {
   awk -f "$FLAT" "$1" | awk -F'\t' -v k="$2" '
