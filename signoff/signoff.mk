@@ -38,7 +38,7 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 CB := $(BUILD)/$(CELL)
-.PHONY: gds lef lvsnet pex drc abut lvs lvsctx signoff cells-build cells-views lef-lib cdl-lib
+.PHONY: gds lef lvsnet pex drc abut abutkit lvs lvsctx signoff cells-build cells-views lef-lib cdl-lib
 gds:    check-cell $(CB)/$(CELL).gds
 lef:    check-cell $(CB)/$(CELL).lef
 lvsnet: check-cell $(CB)/$(CELL).lvs.spice
@@ -52,6 +52,12 @@ abut: gds
 	@mkdir -p $(CB)/abut
 	$(PYTHON) signoff/abut.py $(KITDIR) $(CB)/$(CELL).gds $(CELL) $(CB)/abut/abut_$(CELL).gds
 	signoff/drc.sh $(CB)/abut/abut_$(CELL).gds abut_$(CELL) $(CB)/abut/drc
+# C2 in the kit's own abutment arrangement (its libs.qa stdcells script): the cell between
+# every 3.78 um kit cell of sg13g2_stdcell, and mirrored between them rotated in the row above.
+abutkit: gds
+	@mkdir -p $(CB)/abutkit
+	$(PYTHON) signoff/abut_kit.py $(KITDIR) $(CB)/$(CELL).gds $(CELL) $(CB)/abutkit/abutkit_$(CELL).gds
+	signoff/drc.sh $(CB)/abutkit/abutkit_$(CELL).gds abutkit_$(CELL) $(CB)/abutkit/drc
 # C3: LVS of the cell against its CDL source, and in context (port order of the .SUBCKT line).
 lvs: gds
 	signoff/lvs.sh $(CB)/$(CELL).gds cells/$(CELL)/$(CELL).cdl $(CELL) $(CB)/lvs
