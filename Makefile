@@ -21,6 +21,7 @@ lib: check-kit
 help:
 	@echo "make lib                  build every cell and write views/"
 	@echo "make gds|lef|lvsnet|pex CELL=<cell>"
+	@echo "make drc|abut|abutkit|lvs|lvsctx|signoff CELL=<cell>   the cell sign-off steps"
 	@echo "make test                 rebuild under build/ and run the tests"
 
 list-cells:

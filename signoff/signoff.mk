@@ -43,7 +43,7 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 CB := $(BUILD)/$(CELL)
-.PHONY: gds lef lvsnet pex drc abut lvs lvsctx signoff cells-build cells-views lef-lib cdl-lib gds-lib
+.PHONY: gds lef lvsnet pex drc abut abutkit lvs lvsctx signoff cells-build cells-views lef-lib cdl-lib gds-lib
 gds:    check-cell $(CB)/$(CELL).gds
 lef:    check-cell $(CB)/$(CELL).lef
 lvsnet: check-cell $(CB)/$(CELL).lvs.spice
@@ -57,6 +57,12 @@ abut: gds
 	@mkdir -p $(CB)/abut
 	$(PYTHON) signoff/abut.py $(KITDIR) $(CB)/$(CELL).gds $(CELL) $(CB)/abut/abut_$(CELL).gds
 	signoff/drc.sh $(CB)/abut/abut_$(CELL).gds abut_$(CELL) $(CB)/abut/drc
+# C2 in the kit's own abutment arrangement (its libs.qa stdcells script): the cell between
+# every 3.78 um kit cell of sg13g2_stdcell, and mirrored between them rotated in the row above.
+abutkit: gds
+	@mkdir -p $(CB)/abutkit
+	$(PYTHON) signoff/abut_kit.py $(KITDIR) $(CB)/$(CELL).gds $(CELL) $(CB)/abutkit/abutkit_$(CELL).gds
+	signoff/drc.sh $(CB)/abutkit/abutkit_$(CELL).gds abutkit_$(CELL) $(CB)/abutkit/drc
 # C3: LVS of the cell against its CDL source, and in context (port order of the .SUBCKT line).
 lvs: gds
 	signoff/lvs.sh $(CB)/$(CELL).gds cells/$(CELL)/$(CELL).cdl $(CELL) $(CB)/lvs
@@ -64,7 +70,7 @@ lvsctx: gds
 	@mkdir -p $(CB)/ctx
 	$(PYTHON) signoff/lvs_ctx.py $(CB)/$(CELL).gds $(CELL) cells/$(CELL)/$(CELL).cdl cells/$(CELL)/$(CELL).v $(CB)/ctx
 	signoff/lvs.sh $(CB)/ctx/ctx_$(CELL).gds $(CB)/ctx/ctx_$(CELL).cdl ctx_$(CELL) $(CB)/ctx/lvs
-signoff: drc abut lvs lvsctx
+signoff: drc abut abutkit lvs lvsctx
 
 # Everything the tests read, for every cell (no sign-off runs: the tests run those).
 cells-build: check-kit $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds $(BUILD)/$(c)/$(c).lef $(BUILD)/$(c)/$(c).lvs.spice $(BUILD)/$(c)/$(c).pex.spice) lef-lib cdl-lib gds-lib
