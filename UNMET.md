@@ -18,7 +18,6 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §3 bias rail pin: the Metal3 BIAS (and BIASP) rail, one y offset and one width defined once in the template, is not defined; the differential cells of §4 need it.
 
 ## §4 Cells
-- §4 dfnt_tspc_1: not built (no CDL, no layout source, no view).
 - §4 dfdet_tspc_1: not built (no CDL, no layout source, no view).
 - §4 dfdet_tspc_2: not built (no CDL, no layout source, no view).
 - §4 dfdet_tspc_1 and dfdet_tspc_2 sizing: M5 and M6 of the positive-edge half are not sized against charge sharing at N1 judged at VOUT = VDD/2 (the cells do not exist).
@@ -47,7 +46,6 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §5 group 6 cells (dcodly_diff_2, dcocap_1, dcocap_2, dcocap_4, biasmir_1, biasfeed_1, d2s_1, tdcdly_1, tdcvern_1): no view of any.
 
 ## §6 Device counts
-- §6 dfnt_tspc_1: not computed (cell not built).
 - §6 dfdet_tspc_1: not computed (cell not built); to be printed beside the source paper's 24 and 8.
 - §6 dfdet_tspc_2: not computed (cell not built); to be printed beside the source paper's 24 and 8.
 
@@ -76,23 +74,21 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §9 full block: the 4-stage DCO, the 16-stage TDC line sampled by the dual-edge flops, and pfd_tspc_1 with bbpd_det_1 need cells not yet built.
 
 ## §10 Sign-off checks
-- C6 block: the block of §9 is the spine block only (dfpt_tspc_1 sampling a kit delay line); the full block needs the cells of §4 not yet built.
-- C4 dfpt_tspc_1: the co-simulation runs the cell's Verilog model source (cells/dfpt_tspc_1/dfpt_tspc_1.v), not the library view views/verilog/ditap.v with the Liberty delays.
-- §10 cells other than dfpt_tspc_1: C1, C2, C3, C4 or C5 (as §10 states for each cell), C7 to C11: not run; the cells are not built.
+- C6 block: the block of §9 is the spine block only (dfpt_tspc_1 sampling a kit delay line, dfnt_tspc_1 taking the samples again at the falling clock edge); the full block needs the cells of §4 not yet built.
+- §10 cells other than dfpt_tspc_1 and dfnt_tspc_1: C1, C2, C3, C4 or C5 (as §10 states for each cell), C7 to C11: not run; the cells are not built.
 - C5 dcodly_diff_1, dcodly_diff_2, biasmir_1, d2s_1, dcocap_1, dcocap_2, dcocap_4, biasfeed_1: no stated swing or DC test (cells not built).
-- C6 cells other than dfpt_tspc_1: not in the block and no Liberty file of theirs read by OpenSTA; the cells are not built.
+- C6 cells other than dfpt_tspc_1 and dfnt_tspc_1: not in the block and no Liberty file of theirs read by OpenSTA; the cells are not built.
 - C13 the characteriser run on the kit's sg13g2_dfrbp_1 (kit CDL, RESET_B high) against the kit's published Liberty: not met (make e-c13 and make e-c13 C13_POINTS=all, 2026-12-17; reports/char-vs-kit.md). Within their limits at tt and ss: delay (0.90 to 1.00 of the kit's), transition, setup, min_pulse_width, output internal power per event (0.84 to 0.92), leakage. Out: D fall_capacitance_range greatest state 0.65 (tt) and 0.64 (ss) of the kit's, CLK fall_capacitance 1.51 at ss; CLK pin internal power on falls in the states with Q high (least 0.51; the kit's values depend on Q, ours on D against Q only; cause not established); D pin internal power with CLK high, rise 0.17 to 0.63 and fall 1.6 to 2.6 of the kit's while rise plus fall agrees (1.03 to 1.19): the two files split the event's energy differently between the D edges; at ss hold fall [1][1] (-29 against -46 ps) and, with every point, [3][4]. The kit's CDL has no wiring capacitance while the kit's Liberty comes from an extracted cell (about 3 fJ of the CLK rise energy). In CI the comparison runs at a fixed subset of the kit's index points (slews 1, 4, 7; loads 1, 4, 7; constraint slews 1, 4; pulse-width slews 1, 4; pin-energy slews 1, 4, 7), to keep CI within C12.
 
 ## §11 Faults
-- §11 cells other than dfpt_tspc_1: D1 to D8 not run (the cells are not built); the gate runs one fixed list of faults on every design.
+- §11 D1 to D8 on dfnt_tspc_1: not run; the faults D1 to D8 are planted in dfpt_tspc_1 only (tests/t/90_fault_d*.sh), and dfnt_tspc_1 has its own fault P2. The other cells are not built.
 - P1 dfdet_tspc_1 and dfdet_tspc_2: no patch (the dual-edge mux clock gates swapped; caught by simulation naming the lost edge).
-- P2 dfnt_tspc_1: no patch (node N4 cut; caught by LVS and simulation).
 - P3 pfd_tspc_1: no patch (UP and DN swapped in the layout; caught by LVS and simulation).
 - P4 differential cells: no patch (BIAS and VDD ports swapped in the subcircuit line; caught by LVS).
 - P5 Monte Carlo: no patch (seeds fixed so that every sample is equal; caught by the spread check).
 
 ## §13 CI order
-- §13 CI order: the build stage runs cells-build, char-build, block-build, e-build in that order and stops at the first area that fails (tests/tests.mk); the staged order of §13 by cell group (central cells and the routed block, then the sequential cells' Liberty arcs, then the other cells) is not enforced, as only dfpt_tspc_1 is built.
+- §13 CI order: the build stage runs cells-build, char-build, block-build, e-build in that order and stops at the first area that fails (tests/tests.mk); the staged order of §13 by cell group (central cells and the routed block, then the sequential cells' Liberty arcs, then the other cells) is not enforced, as only the single-edge flops dfpt_tspc_1 and dfnt_tspc_1 are built.
 
 ## Failing test cases
 - test `40_c13_kit`: check C13 fails at tt and ss (see the row of C13 above: pin capacitance, CLK and D pin internal power, one hold point at ss); every planted case of the test behaves as required.
