@@ -120,6 +120,313 @@ library (ditap_fast_1p32V_m40C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
+  cell (dfnt_tspc_1) {
+    area : 16.3296;
+    cell_footprint : "dfnt_tspc";
+    cell_leakage_power : 77.3043;
+    leakage_power () {
+      value : 176.363;
+      when : "CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 239.994;
+      when : "CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : -506.697;
+      when : "CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 27.5636;
+      when : "CLK&D&!Q_N";
+    }
+    leakage_power () {
+      value : 224.968;
+      when : "!CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 196.183;
+      when : "!CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : 60.4952;
+      when : "!CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 199.564;
+      when : "!CLK&D&!Q_N";
+    }
+    pin (Q_N) {
+      direction : "output";
+      function : "IQN";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0257647, 0.122075, 0.187965, 0.295965, 0.476171, 0.776682, 1.27772", \
+            "0.043858, 0.151237, 0.217693, 0.32775, 0.510724, 0.816196, 1.32537", \
+            "0.0481316, 0.178964, 0.24605, 0.356177, 0.540335, 0.84706, 1.35866", \
+            "0.0426862, 0.22975, 0.301335, 0.411944, 0.596967, 0.905179, 1.41903", \
+            "0.00864973, 0.289357, 0.392311, 0.522238, 0.70842, 1.01772, 1.5334", \
+            "-0.0950705, 0.333299, 0.486458, 0.677437, 0.919241, 1.23904, 1.75647", \
+            "-0.37175, 0.298865, 0.532641, 0.820001, 1.17918, 1.62779, 2.19658" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0185174, 0.154335, 0.248994, 0.40384, 0.662225, 1.09405, 1.81423", \
+            "0.0354252, 0.15676, 0.252958, 0.410083, 0.673005, 1.11161, 1.84338", \
+            "0.049665, 0.163954, 0.25501, 0.412022, 0.675996, 1.1167, 1.85184", \
+            "0.0788177, 0.198831, 0.275576, 0.418896, 0.678774, 1.12128, 1.85993", \
+            "0.147154, 0.28593, 0.35445, 0.471386, 0.699874, 1.12504, 1.86643", \
+            "0.177767, 0.475953, 0.547809, 0.660674, 0.838425, 1.19377, 1.87774", \
+            "0.291808, 0.630357, 1.23654, 1.14736, 1.28527, 1.55126, 2.08732" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0683009, 0.119387, 0.150759, 0.201781, 0.287057, 0.428429, 0.663959", \
+            "0.0930871, 0.145212, 0.176841, 0.228155, 0.313751, 0.455307, 0.690784", \
+            "0.105108, 0.159883, 0.191704, 0.243273, 0.329006, 0.470545, 0.706194", \
+            "0.11435, 0.172706, 0.205462, 0.257483, 0.342958, 0.485119, 0.720653", \
+            "0.110664, 0.176408, 0.20943, 0.261658, 0.347952, 0.489985, 0.725853", \
+            "0.0559909, 0.140018, 0.175483, 0.228625, 0.315055, 0.457446, 0.692984", \
+            "-0.140359, -0.0229912, 0.0200714, 0.0778984, 0.165376, 0.307099, 0.543178" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0198766, 0.0785182, 0.120395, 0.190751, 0.309435, 0.507082, 0.834754", \
+            "0.0224553, 0.0791598, 0.120752, 0.190916, 0.309784, 0.507168, 0.835008", \
+            "0.0231083, 0.0805141, 0.121618, 0.191239, 0.309689, 0.507111, 0.834977", \
+            "0.0262457, 0.0817676, 0.122754, 0.192184, 0.309827, 0.506961, 0.834651", \
+            "0.038439, 0.0890947, 0.126588, 0.193655, 0.310423, 0.507418, 0.834917", \
+            "0.0470014, 0.0989137, 0.134834, 0.197964, 0.312008, 0.507453, 0.835468", \
+            "0.0730695, 0.129942, 0.160883, 0.216331, 0.320776, 0.510269, 0.83462" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00963542, 0.0100842, 0.0101608, 0.0103185, 0.0104019, 0.0104393, 0.0104292", \
+            "0.00943454, 0.00982735, 0.00982887, 0.0100363, 0.0101058, 0.0101217, 0.0101395", \
+            "0.00944053, 0.0097827, 0.00979077, 0.00997738, 0.0100024, 0.0100409, 0.0100606", \
+            "0.0095174, 0.00970446, 0.00970966, 0.00989077, 0.00993522, 0.00996071, 0.00998349", \
+            "0.00973312, 0.00985334, 0.00976968, 0.00981614, 0.00989199, 0.00990445, 0.00990701", \
+            "0.00984833, 0.00994147, 0.0100205, 0.0100584, 0.00991524, 0.00991048, 0.00990535", \
+            "0.00984649, 0.0102236, 0.0101807, 0.010124, 0.0100846, 0.0100012, 0.00995965" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0144617, 0.0138033, 0.01381, 0.0138198, 0.0138627, 0.013881, 0.0139533", \
+            "0.0140387, 0.013359, 0.0133633, 0.0134383, 0.013475, 0.0135525, 0.0136114", \
+            "0.0138423, 0.0133, 0.0132989, 0.013366, 0.0134354, 0.0135203, 0.0135816", \
+            "0.0137868, 0.0133698, 0.013359, 0.0133996, 0.0134418, 0.0134951, 0.0135534", \
+            "0.0141183, 0.0137204, 0.0136928, 0.0136953, 0.0137189, 0.0137584, 0.0138188", \
+            "0.0149852, 0.0143645, 0.0143415, 0.014294, 0.0142914, 0.014297, 0.0143163", \
+            "0.0155286, 0.0146034, 0.0145036, 0.0144337, 0.0143882, 0.0143543, 0.0143392" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 0.848753;
+      capacitance : 0.00776958;
+      rise_capacitance : 0.00776958;
+      rise_capacitance_range (0.0059062, 0.00776958);
+      fall_capacitance : 0.0068328;
+      fall_capacitance_range (0.00578924, 0.0068328);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0625115, 0.8616, 2.106, 4.18" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0661729, 0.8616, 2.106, 4.18" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00614859, -0.00632309, -0.00639832, -0.00656297, -0.00677029, -0.00686156, -0.00686505" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0067248, 0.00682761, 0.00684565, 0.00685951, 0.00687002, 0.00688046, 0.00689125" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00318414, 0.00309123, 0.00307348, 0.00307701, 0.00348771, 0.00348771, 0.00348771" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0, 0, 0, 0, 0, 0, 0" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00236655, -0.00267585, -0.00272923, -0.00269676, -0.00226063, -0.00226063, -0.00226063" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0, 0, 0, 0, 0, 0, 0" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00274854, -0.00298683, -0.00302766, -0.00301041, -0.00323387, -0.00389093, -0.0039946" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00431901, 0.004446, 0.00436736, 0.00414382, 0.00397636, 0.00398711, 0.00400525" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 2.5074;
+      capacitance : 0.00364262;
+      rise_capacitance : 0.00364262;
+      rise_capacitance_range (0.00290424, 0.00364262);
+      fall_capacitance : 0.00362806;
+      fall_capacitance_range (0.00288936, 0.00362806);
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0286948, -0.0395336, -0.0395336, -0.0395336", \
+            "-0.0843619, -0.0903954, -0.0903954, -0.0903954", \
+            "-0.157523, -0.177603, -0.177603, -0.177603", \
+            "-0.240304, -0.326544, -0.326544, 4.90842" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0380081, 0.082597, 0.0742178, 0.0742178", \
+            "0.0769493, 0.10902, 0.0594029, 0.0594029", \
+            "0.17065, 0.209123, 0.109918, 0.109918", \
+            "0.333545, 0.390993, 0.220448, 0.220448" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0510969, 0.144368, 0.313027, 0.313027", \
+            "0.14578, 0.216676, 0.406728, 0.406728", \
+            "0.2378, 0.304288, 0.485914, 0.485914", \
+            "0.369932, 0.431382, 0.590559, 0.590559" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0898601, 0.176489, 0.36604, 0.896781", \
+            "0.177195, 0.251653, 0.441885, 0.99424", \
+            "0.224673, 0.289135, 0.475302, 1.04561", \
+            "0.264562, 0.31881, 0.500559, 1.07727" \
+          );
+        }
+      }
+      internal_power () {
+        when : "Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00213878, -0.0022972, -0.00231721, -0.00233157, -0.00235218, -0.00237166, -0.00238706" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00219251, 0.00234947, 0.00238316, 0.00240427, 0.00242236, 0.00244066, 0.00245682" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00208638, -0.00228751, -0.00233113, -0.00235593, -0.00237574, -0.00239631, -0.00241328" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00589054, 0.00588498, 0.00583133, 0.00580643, 0.00579929, 0.00585103, 0.00586121" \
+          );
+        }
+      }
+    }
+    ff (IQ,IQN) {
+      clocked_on : "!CLK";
+      next_state : "D";
+    }
+  }
   cell (dfpt_tspc_1) {
     area : 16.3296;
     cell_footprint : "dfpt_tspc";

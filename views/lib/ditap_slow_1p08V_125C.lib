@@ -120,6 +120,313 @@ library (ditap_slow_1p08V_125C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
+  cell (dfnt_tspc_1) {
+    area : 16.3296;
+    cell_footprint : "dfnt_tspc";
+    cell_leakage_power : 324.321;
+    leakage_power () {
+      value : 357.768;
+      when : "CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 671.464;
+      when : "CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : -207.267;
+      when : "CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 679.698;
+      when : "CLK&D&!Q_N";
+    }
+    leakage_power () {
+      value : -0.275214;
+      when : "!CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 809.045;
+      when : "!CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : -401.716;
+      when : "!CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 685.85;
+      when : "!CLK&D&!Q_N";
+    }
+    pin (Q_N) {
+      direction : "output";
+      function : "IQN";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0544175, 0.28901, 0.448921, 0.71277, 1.15432, 1.89006, 3.11703", \
+            "0.0861627, 0.324237, 0.486904, 0.755152, 1.20389, 1.95222, 3.19865", \
+            "0.111537, 0.357469, 0.520782, 0.790781, 1.24246, 1.99531, 3.25076", \
+            "0.141594, 0.421558, 0.585988, 0.857347, 1.31188, 2.06958, 3.33251", \
+            "0.174244, 0.549273, 0.714379, 0.987259, 1.44413, 2.20585, 3.4758", \
+            "0.180956, 0.754171, 0.963948, 1.24321, 1.702, 2.46718, 3.74313", \
+            "0.0985601, 0.998363, 1.31597, 1.70969, 2.2102, 2.9783, 4.25936" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0447454, 0.3671, 0.589199, 0.957974, 1.57628, 2.60733, 4.32699", \
+            "0.0499868, 0.373345, 0.599336, 0.974395, 1.60285, 2.65119, 4.39928", \
+            "0.0682066, 0.375932, 0.603363, 0.980711, 1.61343, 2.66871, 4.42795", \
+            "0.101535, 0.380187, 0.607106, 0.986709, 1.62344, 2.68496, 4.4548", \
+            "0.156967, 0.422874, 0.623547, 0.991931, 1.6319, 2.69911, 4.47856", \
+            "0.25588, 0.579002, 0.735726, 1.04701, 1.64311, 2.71141, 4.49918", \
+            "0.482073, 0.884819, 1.06525, 1.31866, 1.8031, 2.75564, 4.51752" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.151391, 0.277217, 0.355978, 0.484952, 0.700867, 1.05938, 1.65677", \
+            "0.193979, 0.321939, 0.401071, 0.530751, 0.746527, 1.10533, 1.70305", \
+            "0.226528, 0.355026, 0.434814, 0.564604, 0.780904, 1.13993, 1.73704", \
+            "0.276603, 0.407798, 0.487727, 0.617857, 0.834406, 1.19353, 1.79095", \
+            "0.341554, 0.482265, 0.5633, 0.694053, 0.910669, 1.26987, 1.86772", \
+            "0.41057, 0.563457, 0.645307, 0.777036, 0.995742, 1.35559, 1.95284", \
+            "0.444607, 0.625127, 0.710043, 0.841988, 1.05946, 1.42028, 2.01983" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0452169, 0.189366, 0.292542, 0.465371, 0.754871, 1.23742, 2.04215", \
+            "0.0479516, 0.190886, 0.293569, 0.466101, 0.755496, 1.23815, 2.04274", \
+            "0.0485373, 0.191502, 0.293891, 0.466372, 0.755678, 1.2384, 2.04295", \
+            "0.0539471, 0.192903, 0.294553, 0.466537, 0.755778, 1.23839, 2.0431", \
+            "0.0598492, 0.198274, 0.298253, 0.468294, 0.755996, 1.23829, 2.04293", \
+            "0.0737617, 0.2044, 0.302185, 0.471824, 0.758812, 1.23949, 2.04305", \
+            "0.116341, 0.23339, 0.321435, 0.479715, 0.760337, 1.24172, 2.04518" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00612703, 0.00605777, 0.00587679, 0.00575613, 0.00548686, 0.00500929, 0.00412266", \
+            "0.00600918, 0.00599184, 0.00577738, 0.00562084, 0.00531731, 0.00474352, 0.00376395", \
+            "0.00599033, 0.00599507, 0.00576699, 0.00559691, 0.00524952, 0.00465447, 0.00364352", \
+            "0.00596075, 0.00602825, 0.00581657, 0.00562363, 0.00525064, 0.00462244, 0.00356482", \
+            "0.00597523, 0.00611679, 0.00596977, 0.00575382, 0.00537218, 0.00472022, 0.00362503", \
+            "0.0060437, 0.0062536, 0.00616373, 0.00600605, 0.00565486, 0.00501642, 0.00391067", \
+            "0.00617372, 0.0062952, 0.00630258, 0.00621854, 0.00599459, 0.00547268, 0.00444474" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00918043, 0.00884456, 0.0088711, 0.00888373, 0.00890432, 0.00897532, 0.00902968", \
+            "0.00906243, 0.00864245, 0.00866581, 0.00870273, 0.00873149, 0.00878158, 0.00883815", \
+            "0.0089744, 0.00854556, 0.00857861, 0.0086035, 0.00865221, 0.00870654, 0.00875261", \
+            "0.00876473, 0.00842942, 0.00845728, 0.0085098, 0.00856599, 0.00862101, 0.00866974", \
+            "0.00869297, 0.0084232, 0.00842632, 0.00846825, 0.00853289, 0.0085813, 0.00863934", \
+            "0.00865534, 0.00847912, 0.00847675, 0.00850583, 0.00855067, 0.00861264, 0.00867187", \
+            "0.00882043, 0.00864498, 0.008648, 0.00866024, 0.00869011, 0.0087351, 0.00878854" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00715656;
+      rise_capacitance : 0.00715656;
+      rise_capacitance_range (0.00537321, 0.00715656);
+      fall_capacitance : 0.00641433;
+      fall_capacitance_range (0.00519953, 0.00641433);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.136959, 0.8616, 2.106, 4.18" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.141841, 0.8616, 2.106, 4.18" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00365983, -0.00382078, -0.00384911, -0.00387053, -0.00390546, -0.00397361, -0.00410952" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0040978, 0.0041854, 0.00421002, 0.00422603, 0.00423213, 0.00423771, 0.00424681" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00211764, 0.00204362, 0.00202092, 0.00199097, 0.00198684, 0.00201559, 0.00224844" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0, 0, 0, 0, 0, 0, 0" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.000970975, -0.00123333, -0.0013212, -0.00134305, -0.00135816, -0.00132179, -0.00116183" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0, 0, 0, 0, 0, 0, 0" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00166063, -0.00178529, -0.00183424, -0.00188829, -0.00188596, -0.00186263, -0.00192436" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00263326, 0.00268608, 0.002715, 0.00276335, 0.00274642, 0.00264709, 0.00252003" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 2.5074;
+      capacitance : 0.00331478;
+      rise_capacitance : 0.00331478;
+      rise_capacitance_range (0.0026211, 0.00331478);
+      fall_capacitance : 0.00329933;
+      fall_capacitance_range (0.00260185, 0.00329933);
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0558794, -0.17543, -0.218109, -0.152369", \
+            "-0.174724, -0.27482, -0.309138, -0.225143", \
+            "-0.26052, -0.34975, -0.389641, -0.308425", \
+            "-0.375996, -0.463177, -0.50966, -0.436219" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0868396, 0.256968, 0.337767, 0.356287", \
+            "0.0451813, 0.227578, 0.289135, 0.288734", \
+            "0.0706836, 0.300045, 0.345674, 0.316515", \
+            "0.146305, 0.462317, 0.490447, 0.421047" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.111004, 0.273558, 0.403401, 0.531398", \
+            "0.28203, 0.413366, 0.531596, 0.659103", \
+            "0.433694, 0.530989, 0.650413, 0.781681", \
+            "0.614784, 0.684024, 0.798872, 0.934395" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.208415, 0.339212, 0.482163, 0.664816", \
+            "0.375569, 0.504215, 0.632823, 0.804329", \
+            "0.501854, 0.623125, 0.74517, 0.90404", \
+            "0.627671, 0.734724, 0.852467, 0.995086" \
+          );
+        }
+      }
+      internal_power () {
+        when : "Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00121148, -0.00131657, -0.00134915, -0.00136752, -0.00137907, -0.00138754, -0.00139925" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00127904, 0.00134195, 0.00137973, 0.00141087, 0.00142506, 0.00143391, 0.00144475" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00117938, -0.0012984, -0.00133325, -0.00135047, -0.00137206, -0.00138949, -0.00140405" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00390967, 0.00389038, 0.00390629, 0.00387369, 0.00388298, 0.00390989, 0.00391516" \
+          );
+        }
+      }
+    }
+    ff (IQ,IQN) {
+      clocked_on : "!CLK";
+      next_state : "D";
+    }
+  }
   cell (dfpt_tspc_1) {
     area : 16.3296;
     cell_footprint : "dfpt_tspc";

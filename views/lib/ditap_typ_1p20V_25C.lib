@@ -120,6 +120,313 @@ library (ditap_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
+  cell (dfnt_tspc_1) {
+    area : 16.3296;
+    cell_footprint : "dfnt_tspc";
+    cell_leakage_power : -35.2425;
+    leakage_power () {
+      value : 16.9964;
+      when : "CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 121.31;
+      when : "CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : -475.201;
+      when : "CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : -146.303;
+      when : "CLK&D&!Q_N";
+    }
+    leakage_power () {
+      value : 50.3624;
+      when : "!CLK&!D&Q_N";
+    }
+    leakage_power () {
+      value : 99.0565;
+      when : "!CLK&!D&!Q_N";
+    }
+    leakage_power () {
+      value : -61.6933;
+      when : "!CLK&D&Q_N";
+    }
+    leakage_power () {
+      value : 113.531;
+      when : "!CLK&D&!Q_N";
+    }
+    pin (Q_N) {
+      direction : "output";
+      function : "IQN";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0373151, 0.188517, 0.292078, 0.461904, 0.746032, 1.21969, 2.00909", \
+            "0.0649532, 0.221243, 0.325954, 0.49877, 0.787482, 1.26907, 2.07163", \
+            "0.0800174, 0.251648, 0.357098, 0.530587, 0.820955, 1.30487, 2.11178", \
+            "0.0933427, 0.31211, 0.418103, 0.592142, 0.883965, 1.37038, 2.18114", \
+            "0.0958218, 0.417728, 0.538545, 0.713661, 1.00647, 1.49493, 2.30926", \
+            "0.054464, 0.545306, 0.723952, 0.947644, 1.24831, 1.73834, 2.55558", \
+            "-0.107773, 0.65966, 0.930494, 1.26513, 1.68573, 2.21916, 3.03906" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0289743, 0.239743, 0.385512, 0.62522, 1.02845, 1.70037, 2.82117", \
+            "0.0408573, 0.243617, 0.392331, 0.636262, 1.04564, 1.72879, 2.86799", \
+            "0.0587171, 0.24523, 0.394325, 0.639588, 1.05105, 1.73794, 2.88301", \
+            "0.0890315, 0.262624, 0.399052, 0.642545, 1.05608, 1.74613, 2.89664", \
+            "0.139287, 0.33362, 0.44618, 0.660436, 1.06008, 1.75336, 2.90888", \
+            "0.242066, 0.493539, 0.606644, 0.777564, 1.11683, 1.76316, 2.919", \
+            "0.325504, 0.804191, 0.935906, 1.12555, 1.40329, 1.92999, 2.96229" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.101129, 0.178014, 0.225007, 0.301965, 0.429931, 0.64295, 0.998143", \
+            "0.135783, 0.213815, 0.26126, 0.338594, 0.467526, 0.680681, 1.03592", \
+            "0.160143, 0.239168, 0.287181, 0.364186, 0.492972, 0.70674, 1.06174", \
+            "0.189876, 0.274091, 0.322432, 0.400186, 0.529024, 0.742695, 1.09794", \
+            "0.220959, 0.311496, 0.36078, 0.439493, 0.569054, 0.782719, 1.13805", \
+            "0.236745, 0.340357, 0.390387, 0.469183, 0.598519, 0.814013, 1.17016", \
+            "0.174802, 0.31048, 0.365456, 0.446439, 0.576212, 0.790769, 1.14699" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0289861, 0.115129, 0.176625, 0.279964, 0.453883, 0.743074, 1.22498", \
+            "0.0305183, 0.116234, 0.17736, 0.2802, 0.454526, 0.743534, 1.22534", \
+            "0.0335673, 0.116758, 0.17748, 0.280538, 0.454322, 0.743554, 1.22554", \
+            "0.0353538, 0.119669, 0.179464, 0.281241, 0.454436, 0.743236, 1.22541", \
+            "0.0415189, 0.122257, 0.181736, 0.283538, 0.455775, 0.744074, 1.22514", \
+            "0.0609643, 0.134833, 0.188716, 0.28612, 0.456574, 0.745136, 1.22635", \
+            "0.0789196, 0.155092, 0.204853, 0.296498, 0.4606, 0.74514, 3.35419" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00773125, 0.0081069, 0.00823771, 0.00826955, 0.00832068, 0.00828917, 0.00825803", \
+            "0.00761964, 0.00792174, 0.00803697, 0.00806551, 0.00809688, 0.00809384, 0.00803198", \
+            "0.0075533, 0.0078575, 0.00795562, 0.00801184, 0.00801432, 0.00799403, 0.00796552", \
+            "0.00752183, 0.00782102, 0.00791393, 0.00794494, 0.00794833, 0.00792731, 0.00788132", \
+            "0.00763655, 0.00780625, 0.00787593, 0.00791729, 0.00791428, 0.0078896, 0.00783945", \
+            "0.00780963, 0.00796119, 0.00800118, 0.00794565, 0.00794295, 0.00791425, 0.00786086", \
+            "0.00792623, 0.00803955, 0.00804297, 0.00804395, 0.00799844, 0.00796367, 0.00791236" \
+          );
+        }
+        fall_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0115355, 0.0111119, 0.0111176, 0.0111306, 0.0111684, 0.0112146, 0.0112533", \
+            "0.0113795, 0.0108218, 0.0108403, 0.0108568, 0.010921, 0.0109489, 0.0110186", \
+            "0.011152, 0.0106624, 0.0107082, 0.0107338, 0.0107958, 0.0108664, 0.0109245", \
+            "0.0109928, 0.0106151, 0.0106192, 0.0106604, 0.0107316, 0.0108023, 0.0108657", \
+            "0.0109605, 0.010665, 0.0106662, 0.0107041, 0.0107455, 0.0107916, 0.0108515", \
+            "0.0111331, 0.0109035, 0.0108919, 0.0109027, 0.0109398, 0.0109865, 0.0110377", \
+            "0.0116769, 0.0113394, 0.0113287, 0.0113298, 0.0113347, 0.011351, 0.0113828" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      max_transition : 2.14489;
+      capacitance : 0.00742602;
+      rise_capacitance : 0.00742602;
+      rise_capacitance_range (0.00563284, 0.00742602);
+      fall_capacitance : 0.00663427;
+      fall_capacitance_range (0.00549218, 0.00663427);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0869207, 0.8616, 2.106, 4.18" \
+          );
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0966843, 0.8616, 2.106, 4.18" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00478639, -0.00494673, -0.00498327, -0.00501381, -0.00511568, -0.00529204, -0.00541682" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0052736, 0.00537518, 0.00539951, 0.00542341, 0.00542823, 0.00543904, 0.00545071" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!D&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00254878, 0.00250494, 0.00249213, 0.00244694, 0.00243865, 0.00268637, 0.00384475" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0, 0, 0, 0, 0, 0, 0" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00155273, -0.00187051, -0.00192425, -0.0019909, -0.00193879, -0.00175652, -0.00175652" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0, 0, 0, 0, 0, 0, 0" \
+          );
+        }
+      }
+      internal_power () {
+        when : "D&!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00214142, -0.00230399, -0.00238647, -0.00242923, -0.00238039, -0.00244408, -0.00289801" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00337504, 0.00350475, 0.00354691, 0.00349946, 0.00337682, 0.00320099, 0.00318044" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 2.5074;
+      capacitance : 0.00347527;
+      rise_capacitance : 0.00347527;
+      rise_capacitance_range (0.00274759, 0.00347527);
+      fall_capacitance : 0.00345613;
+      fall_capacitance_range (0.00273346, 0.00345613);
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0385115, -0.112247, -0.0787617, 0.449528", \
+            "-0.118248, -0.178974, -0.137597, 0.56114", \
+            "-0.183777, -0.240642, -0.206191, 0.470222", \
+            "-0.291094, -0.354902, -0.338762, 0.242766" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0568862, 0.166253, 0.181758, 0.160708", \
+            "0.0525938, 0.171252, 0.162449, 0.109134", \
+            "0.101986, 0.264889, 0.225901, 0.127415", \
+            "0.203159, 0.447709, 0.365054, 0.213684" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0707302, 0.198374, 0.279705, 0.482124", \
+            "0.199786, 0.297987, 0.378239, 0.607544", \
+            "0.306464, 0.383088, 0.464689, 0.700783", \
+            "0.445737, 0.513877, 0.600671, 0.835771" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.131644, 0.238966, 0.348369, 0.584462", \
+            "0.25838, 0.35931, 0.453402, 0.690039", \
+            "0.340796, 0.432187, 0.515479, 0.752355", \
+            "0.418447, 0.495831, 0.569323, 0.801632" \
+          );
+        }
+      }
+      internal_power () {
+        when : "Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.0016159, -0.00175981, -0.00178725, -0.00180377, -0.00180948, -0.00182461, -0.00183918" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00166944, 0.00179641, 0.0018297, 0.0018541, 0.00186796, 0.00188254, 0.0018979" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!Q_N";
+        rise_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "-0.00157806, -0.00173529, -0.00177413, -0.00179905, -0.00182085, -0.00183986, -0.00185487" \
+          );
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.00479397, 0.00481162, 0.00477194, 0.00472529, 0.00474369, 0.00479739, 0.00479669" \
+          );
+        }
+      }
+    }
+    ff (IQ,IQN) {
+      clocked_on : "!CLK";
+      next_state : "D";
+    }
+  }
   cell (dfpt_tspc_1) {
     area : 16.3296;
     cell_footprint : "dfpt_tspc";
