@@ -3,7 +3,9 @@
 # of block/sta_verdict.tcl on the reports of `make block-build` (build/block/sta/<corner>.rpt:
 # OpenRCX parasitics per corner, OpenSTA with the Liberty and RC rules of the same row of
 # §2) must be PASS: every corner's setup and hold worst slack >= 0, no limit of §12
-# violated, every driver annotated, nothing from check_setup, no message while reading.
+# violated, every driver annotated, nothing from check_setup, no message while reading, and
+# the sections of the falling-edge flops (paths captured at dfnt_tspc_1 and launched from it)
+# each hold a path with a falling clock edge, every slack MET and none below the worst.
 # Then the verdict must fail on planted reports made from tests/cases/block/sta_corner.rpt.in,
 # each with one corner failing while the other two pass (ss setup -0.001, ff hold -0.001,
 # one limit violator of each kind, an unannotated driver, a check_setup warning, a Liberty
@@ -23,9 +25,13 @@ bad() { echo "FAIL: $*"; fails=$((fails + 1)); }
 . "$TOP/tests/cases/block/lib.sh"
 [ -r "$T" ] || { echo "FAIL: no case template $T"; exit 1; }
 
-# gen DIR CORNER SETUP HOLD: one report from the template
+# gen DIR CORNER SETUP HOLD [FSETUP FHOLD]: one report from the template; the first path of
+# the sections fall_setup and fall_hold has slack FSETUP and FHOLD (default SETUP + 0.100 and
+# HOLD + 0.100; their second paths keep 0.532 and 1.123, above every SETUP and HOLD used here)
 gen() {
-  local dir=$1 c=$2 s=$3 h=$4 lib rules sw=MET hw=MET
+  local dir=$1 c=$2 s=$3 h=$4 lib rules sw=MET hw=MET fsw=MET fhw=MET
+  local fs=${5:-$(awk -v v="$3" 'BEGIN { printf "%.3f", v + 0.1 }')}
+  local fh=${6:-$(awk -v v="$4" 'BEGIN { printf "%.3f", v + 0.1 }')}
   case $c in
     tt) lib=typ_1p20V_25C;   rules=ihp-sg13g2.nom.magic.rules ;;
     ss) lib=slow_1p08V_125C; rules=ihp-sg13g2.max.magic.rules ;;
@@ -33,9 +39,12 @@ gen() {
   esac
   case $s in -*) sw=VIOLATED ;; esac
   case $h in -*) hw=VIOLATED ;; esac
+  case $fs in -*) fsw=VIOLATED ;; esac
+  case $fh in -*) fhw=VIOLATED ;; esac
   mkdir -p "$dir"
   sed -e "s/@CORNER@/$c/g" -e "s/@LIB@/$lib/g" -e "s/@RULES@/$rules/g" -e "s/@SETUP@/$s/g" \
-      -e "s/@HOLD@/$h/g" -e "s/@SETUP_WORD@/$sw/g" -e "s/@HOLD_WORD@/$hw/g" "$T" > "$dir/$c.rpt"
+      -e "s/@HOLD@/$h/g" -e "s/@SETUP_WORD@/$sw/g" -e "s/@HOLD_WORD@/$hw/g" \
+      -e "s/@FSETUP@/$fs/g" -e "s/@FHOLD@/$fh/g" -e "s/@FSETUP_WORD@/$fsw/g" -e "s/@FHOLD_WORD@/$fhw/g" "$T" > "$dir/$c.rpt"
 }
 # three passing corners: tt 0.447/0.273, ss 0.300/0.150, ff 0.500/0.101
 base() { gen "$D/$1" tt 0.447 0.273; gen "$D/$1" ss 0.300 0.150; gen "$D/$1" ff 0.500 0.101; }
@@ -115,6 +124,21 @@ base neg_a; gen "$D/neg_a" tt -0.010 0.273; gen "$D/neg_a" ss -0.200 0.150
 expect neg_a fail '^worst setup_wns -0.200 \(corner ss\)$' '^FAIL ss: setup worst slack -0.200 < 0$' '^FAIL tt: setup worst slack -0.010 < 0$'
 base neg_b; gen "$D/neg_b" tt -0.200 0.273; gen "$D/neg_b" ss -0.010 0.150
 expect neg_b fail '^worst setup_wns -0.200 \(corner tt\)$' '^FAIL tt: setup worst slack -0.200 < 0$' '^FAIL ss: setup worst slack -0.010 < 0$'
+
+# the falling-edge sections: a falling clock edge in each, every path MET and not below the
+# corner's worst slack; one corner planted at a time
+base fall_at_worst; gen "$D/fall_at_worst" tt 0.447 0.273 0.447 0.273
+expect fall_at_worst pass '^corner tt setup_wns 0.447 hold_wns 0.273 : PASS$'
+base fall_setup_rise; sed -i '/^== fall_setup$/,/^== fall_hold$/s/clock clk (fall edge)/clock clk (rise edge)/' "$D/fall_setup_rise/tt.rpt"
+expect fall_setup_rise fail '^corner tt .* : FAIL$' '^corner ss .* : PASS$' '^FAIL tt: fall_setup: no path with a falling clock edge$'
+base fall_hold_rise; sed -i '/^== fall_hold$/,/^== worst$/s/clock clk (fall edge)/clock clk (rise edge)/' "$D/fall_hold_rise/ff.rpt"
+expect fall_hold_rise fail '^corner ff .* : FAIL$' '^corner tt .* : PASS$' '^FAIL ff: fall_hold: no path with a falling clock edge$'
+base fall_setup_neg; gen "$D/fall_setup_neg" ss 0.300 0.150 -0.001 0.250
+expect fall_setup_neg fail '^corner ss .* : FAIL$' '^corner tt .* : PASS$' '^FAIL ss: fall_setup path slack -0.001 VIOLATED$'
+base fall_hold_below; gen "$D/fall_hold_below" tt 0.447 0.273 0.547 0.272
+expect fall_hold_below fail '^corner tt .* : FAIL$' '^corner ff .* : PASS$' '^FAIL tt: fall_hold path slack 0.272 below the worst slack 0.273$'
+base no_fall; awk '/^== fall_setup$/{skip=1; next} /^== fall_hold$/{skip=0} !skip' "$D/no_fall/ss.rpt" > "$D/no_fall/x" && mv "$D/no_fall/x" "$D/no_fall/ss.rpt"
+expect no_fall fail '^FAIL ss: sections'
 
 # missing, empty, cut short, garbled, inconsistent, a section left out
 base missing; rm -f "$D/missing/ss.rpt"
