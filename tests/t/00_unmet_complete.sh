@@ -9,10 +9,11 @@
 # 1. The real tree passes.
 # 2. Planted, each on a copy of the tree under this test's folder, each must fail naming the
 #    missing item and nothing else: a removed row for an unbuilt cell (§4 and §5 of
-#    dfnt_tspc_1), for an unmet figure (F4), for checks not run on the unbuilt cells (the
-#    "§10 cells other than" row), for C13, for a fault not built (P2); a claim taken out
-#    (C1 on dfpt_tspc_1, no row for it); claims naming a test that does not exist, a test
-#    that does not mention the id, an unbuilt cell, a test listed as failing; the
+#    dfdet_tspc_1), for an unmet figure (F4), for checks not run on the unbuilt cells (the
+#    "§10 cells other than" row), for C13, for a fault not built (P1); a claim taken out
+#    (C1 on the built cells, no row for it); claims naming a test that does not exist, a test
+#    that does not mention the id, an unbuilt cell, a test listed as failing (on both
+#    built cells, which the claims name alike); the
 #    datasheet row of the built cell removed (fails), and removed with a datasheet and
 #    plot present (passes), and with a datasheet without a plot (fails); the cell taken out
 #    of the LEF, the ss Liberty, the Verilog specify block and the CDL view, each without a
@@ -76,37 +77,37 @@ drop_row() {
 U=UNMET.md; M=tests/cases/unmet/met.txt; S=tests/cases/unmet/scope.txt
 
 # ---- 2. rows and claims taken out ------------------------------------------------------------
-case=row_unbuilt_cell_s4; t=$(mk $case); drop_row "$t/$U" '^- §4 dfnt_tspc_1: '
-changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: §4 dfnt_tspc_1: not built'
-case=row_unbuilt_cell_s5; t=$(mk $case); drop_row "$t/$U" '^- §5 dfnt_tspc_1: '
-changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: §5 dfnt_tspc_1: no view'
+case=row_unbuilt_cell_s4; t=$(mk $case); drop_row "$t/$U" '^- §4 dfdet_tspc_1: not built'; drop_row "$t/$U" '^- §4 dfdet_tspc_1 and dfdet_tspc_2 sizing'
+changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: §4 dfdet_tspc_1: not built'
+case=row_unbuilt_cell_s5; t=$(mk $case); drop_row "$t/$U" '^- §5 dfdet_tspc_1: '
+changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: §5 dfdet_tspc_1: no view'
 case=row_figure_F4; t=$(mk $case); drop_row "$t/$U" '^- F4 '
-changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: F4 (dfnt_tspc_1|dfdet_tspc_1|dfdet_tspc_2): '
-grep -q 'MISS: F4 dfnt_tspc_1:' "$D/$case.out" || bad "case $case: F4 of dfnt_tspc_1 not named"
-case=row_checks_other_cells; t=$(mk $case); drop_row "$t/$U" '^- §10 cells other than dfpt_tspc_1:'
+changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: F4 (dfdet_tspc_1|dfdet_tspc_2): '
+grep -q 'MISS: F4 dfdet_tspc_1:' "$D/$case.out" || bad "case $case: F4 of dfdet_tspc_1 not named"
+case=row_checks_other_cells; t=$(mk $case); drop_row "$t/$U" '^- §10 cells other than dfpt_tspc_1 and dfnt_tspc_1:'
 changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: C(1|2|3|4|5|7|8|9|10|11) [a-z0-9_]+: '
 grep -q 'MISS: C3 pfd_tspc_1:' "$D/$case.out" || bad "case $case: C3 of pfd_tspc_1 not named"
-grep -q 'MISS: C[0-9]* dfpt_tspc_1' "$D/$case.out" && bad "case $case: a check of dfpt_tspc_1 (claimed met) named"
+grep -qE 'MISS: C[0-9]* (dfpt_tspc_1|dfnt_tspc_1)' "$D/$case.out" && bad "case $case: a check of a built cell (claimed met) named"
 case=row_check_C13; t=$(mk $case); drop_row "$t/$U" '^- C13 '
 changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: C13: '
-case=row_fault_P2; t=$(mk $case); drop_row "$t/$U" '^- P2 '
-changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: P2 dfnt_tspc_1: '
+case=row_fault_P1; t=$(mk $case); drop_row "$t/$U" '^- P1 '
+changed "$t/$U" "$base/$U" && refuse '^UNMET COMPLETE MISS: P1 (dfdet_tspc_1|dfdet_tspc_2): '
 case=claim_C1_taken_out; t=$(mk $case); sed -i '/^C1 /d' "$t/$M"
-changed "$t/$M" "$base/$M" && refuse '^UNMET COMPLETE MISS: C1 dfpt_tspc_1: not claimed met'
+changed "$t/$M" "$base/$M" && refuse '^UNMET COMPLETE MISS: C1 (dfpt_tspc_1|dfnt_tspc_1): not claimed met'
 
 # ---- claims that do not stand ----------------------------------------------------------------
-case=claim_test_missing; t=$(mk $case); sed -i 's/^\(C2 .*\)10_cell_c2_abut$/\110_no_such_test/' "$t/$M"
-changed "$t/$M" "$base/$M" && refuse "claim C2 dfpt_tspc_1 .*test '10_no_such_test' does not exist|^UNMET COMPLETE MISS: C2 dfpt_tspc_1: not claimed"
+case=claim_test_missing; t=$(mk $case); sed -i 's/^\(C2 .*\)10_cell_c2_abut /\110_no_such_test /' "$t/$M"
+changed "$t/$M" "$base/$M" && refuse "claim C2 (dfpt_tspc_1|dfnt_tspc_1) .*test '10_no_such_test' does not exist|^UNMET COMPLETE MISS: C2 (dfpt_tspc_1|dfnt_tspc_1): not claimed"
 grep -q "test '10_no_such_test' does not exist" "$D/$case.out" || bad "case $case: the missing test not named"
-case=claim_test_without_id; t=$(mk $case); sed -i 's/^\(C2 .*\)10_cell_c2_abut$/\110_cell_c1_drc/' "$t/$M"
-changed "$t/$M" "$base/$M" && refuse "test '10_cell_c1_drc' does not mention C2|^UNMET COMPLETE MISS: C2 dfpt_tspc_1: not claimed"
+case=claim_test_without_id; t=$(mk $case); sed -i 's/^\(C2 .*\)10_cell_c2_abut 10_cell_c2_kitabut$/\110_cell_c1_drc/' "$t/$M"
+changed "$t/$M" "$base/$M" && refuse "test '10_cell_c1_drc' does not mention C2|^UNMET COMPLETE MISS: C2 (dfpt_tspc_1|dfnt_tspc_1): not claimed"
 grep -q "does not mention C2" "$D/$case.out" || bad "case $case: the test without C2 not named"
-case=claim_unbuilt_cell; t=$(mk $case); echo "C1   dfnt_tspc_1  10_cell_c1_drc" >> "$t/$M"
-refuse 'claim C1 dfnt_tspc_1 .*dfnt_tspc_1 is not built'
+case=claim_unbuilt_cell; t=$(mk $case); echo "C1   dfdet_tspc_1  10_cell_c1_drc" >> "$t/$M"
+refuse 'claim C1 dfdet_tspc_1 .*dfdet_tspc_1 is not built'
 case=claim_out_of_scope; t=$(mk $case); echo "P2   dfpt_tspc_1  90_fault_d2" >> "$t/$M"
 refuse 'claim P2 dfpt_tspc_1 .*not in the scope of P2'
 case=claim_test_listed_failing; t=$(mk $case); sed -i '/^## Failing test cases/a - test `10_cell_c1_drc`: planted listed failure' "$t/$U"
-changed "$t/$U" "$base/$U" && refuse "test '10_cell_c1_drc' is listed in UNMET.md as a failing test case|^UNMET COMPLETE MISS: C1 dfpt_tspc_1: not claimed"
+changed "$t/$U" "$base/$U" && refuse "test '10_cell_c1_drc' is listed in UNMET.md as a failing test case|^UNMET COMPLETE MISS: C1 (dfpt_tspc_1|dfnt_tspc_1): not claimed"
 
 # ---- views of the built cell -----------------------------------------------------------------
 c=dfpt_tspc_1

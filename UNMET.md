@@ -81,7 +81,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - C13 the characteriser run on the kit's sg13g2_dfrbp_1 (kit CDL, RESET_B high) against the kit's published Liberty: not met (make e-c13 and make e-c13 C13_POINTS=all, 2026-12-17; reports/char-vs-kit.md). Within their limits at tt and ss: delay (0.90 to 1.00 of the kit's), transition, setup, min_pulse_width, output internal power per event (0.84 to 0.92), leakage. Out: D fall_capacitance_range greatest state 0.65 (tt) and 0.64 (ss) of the kit's, CLK fall_capacitance 1.51 at ss; CLK pin internal power on falls in the states with Q high (least 0.51; the kit's values depend on Q, ours on D against Q only; cause not established); D pin internal power with CLK high, rise 0.17 to 0.63 and fall 1.6 to 2.6 of the kit's while rise plus fall agrees (1.03 to 1.19): the two files split the event's energy differently between the D edges; at ss hold fall [1][1] (-29 against -46 ps) and, with every point, [3][4]. The kit's CDL has no wiring capacitance while the kit's Liberty comes from an extracted cell (about 3 fJ of the CLK rise energy). In CI the comparison runs at a fixed subset of the kit's index points (slews 1, 4, 7; loads 1, 4, 7; constraint slews 1, 4; pulse-width slews 1, 4; pin-energy slews 1, 4, 7), to keep CI within C12.
 
 ## §11 Faults
-- §11 D1 to D8 on dfnt_tspc_1: not run; the faults D1 to D8 are planted in dfpt_tspc_1 only (tests/t/90_fault_d*.sh), and dfnt_tspc_1 has its own fault P2. The other cells are not built.
+- §11 cells other than dfpt_tspc_1: D1 to D8 not run. On dfnt_tspc_1 (built) the faults D1 to D8 are not planted: tests/t/90_fault_d*.sh plant them in dfpt_tspc_1 only, and dfnt_tspc_1 has its own fault P2 (tests/t/90_fault_p2.sh). The other cells are not built.
 - P1 dfdet_tspc_1 and dfdet_tspc_2: no patch (the dual-edge mux clock gates swapped; caught by simulation naming the lost edge).
 - P3 pfd_tspc_1: no patch (UP and DN swapped in the layout; caught by LVS and simulation).
 - P4 differential cells: no patch (BIAS and VDD ports swapped in the subcircuit line; caught by LVS).
