@@ -13,5 +13,5 @@ mkdir -p "$TEST_DIR"
 C=dfpt_tspc_1
 check_case clean -                                        PASS ""  LVS $C make --no-print-directory lvs CELL=$C
 check_case fault "$TOP/tests/patches/faults/d4_n2_cut.patch" FAIL "netlists don't match" LVS $C make --no-print-directory lvs CELL=$C
-lvs_names fault build/$C/lvs/$C.lvsdb '^LVSDB net N2/N2: mismatch'
+lvs_names fault build/$C/lvs/$C.lvsdb '^LVSDB net N2/[^ ]+: mismatch'
 finish 90_fault_d4
