@@ -13,10 +13,12 @@ export KIT PDK_ROOT
 all: lib
 
 # The library build: every cell from its sources, then the committed views (views/lef,
-# views/cdl from signoff/signoff.mk; views/lib, views/verilog from char/char.mk).
+# views/cdl from signoff/signoff.mk; views/lib, views/verilog from char/char.mk; views/doc
+# from char/sheet/sheet.mk).
 lib: check-kit
 	$(MAKE) cells-views
 	$(MAKE) lib-views
+	$(MAKE) doc-views
 
 help:
 	@echo "make lib                  build every cell and write views/"
@@ -37,5 +39,6 @@ check-cell: check-kit
 include template/template.mk
 include signoff/signoff.mk
 -include char/char.mk
+-include char/sheet/sheet.mk
 -include block/block.mk
 -include tests/tests.mk

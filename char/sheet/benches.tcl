@@ -1,0 +1,278 @@
+# DITAP datasheet benches of the kind "flop" (sourced by char/sheet/runs.tcl after
+# char/kinds/flop.tcl, whose pulse shapes, clock levels and judge they use). Times in ns
+# unless a name ends in _s; energy in fJ.
+#
+# F4, the lowest clock rate that still holds data at 125 C (the DITAP specification, §7):
+#  - one phase of the clock is stretched to T (50 % to 50 %), every other phase lasts
+#    F4_PHASE; the active phase is the clock level after the capturing edge (CLK high for
+#    edge rise, CLK low for edge fall), the inactive phase the other level;
+#  - data pattern: edge A0 captures the opposite value, edge A captures b, and D moves to
+#    the opposite value (not b) in the middle of the active phase after A, so that D is at
+#    the opposite value through the whole stretched phase (the worst pattern: the stored
+#    value and the input disagree); the next edge B then captures not b;
+#    stretched active phase: A, active T, inactive F4_PHASE, B;
+#    stretched inactive phase: A, active F4_PHASE, inactive T, B;
+#  - a step holds when the output crosses VDD/2 to its value for b after A and stays on that
+#    side until the ramp of B starts, and after B crosses to its value for not b and stays
+#    there until WATCH_AFTER after the ramp that ends the phase after B (::ditap::flop::judge);
+#  - bisection (::ditap::util::bisect, F4_ITERS steps) on log(T) between F4_PHASE and
+#    F4_MAX; the value is the passing end of the final interval (a phase that holds); a
+#    step at F4_MAX that holds gives "> F4_MAX" (limited 0);
+#  - clock and D slews the §12 input transition, every output the §12 output load
+#    (::ditap::flop::NOM_SLEW, NOM_LOAD); largest time step max(50 ps, T/F4_STEPS).
+# Per phase the longest holding phase is the least over the two captured values; the worse
+# phase is the one with the lesser value; the lowest clock rate that holds is
+# 1 / (2 x that phase) (a clock of 50 % duty whose phases both hold).
+#
+# Energy (energy per clock edge and per data bit), one run per corner at the corner's
+# MOS section, VDD and T: clock period E_PERIOD (the §12 dco_clk period), 50 % duty; D
+# changes E_DDELAY after each active edge (the §12 input delay, 20 % of the period); slews
+# and load of §12. Cycles: E_WARM warm-up cycles with alternating D, then D held at 0 for
+# E_HOLD + 1 cycles, then at 1 for E_HOLD + 1 cycles, then E_BITS cycles of random D
+# (Park-Miller generator, seed E_SEED, the top bit of each number). A cycle runs from 1/8
+# of the period before its active edge to 1/8 before the next one. Its energy: from VDD
+# (leakage and the charge of the output load included), and what the drivers of CLK and D
+# draw from their supply at the same VDD: VDD x the charge into the pin while its driver
+# pulls it up (from the start of a rising ramp to the start of the next falling ramp);
+# each given apart and summed.
+#  - energy per clock edge, D constant: the energy of the E_HOLD cycles of a held value
+#    that neither change the output nor hold a D change (all but the first and the last of
+#    the block) / (2 x E_HOLD), for D = 0 and for D = 1;
+#  - energy per data bit: the energy of the first E_BITS random cycles / E_BITS; each
+#    holds one capture and one D event of the random data, and the clock's two edges.
+
+namespace eval ::ditap::sheet {
+    variable F4_TEMP 125.0    ;# C: the DITAP specification, §7 (the ss row of §2 is at 125 C)
+    variable F4_PHASE 5.0     ;# ns: the other phases, and the least T searched (half the §12 ref_clk period)
+    variable F4_MAX 1.0e6     ;# ns: 1 ms, the greatest T searched
+    variable F4_ITERS 10      ;# bisection steps on log(T): the interval ends within 1.2 %
+    variable F4_STEPS 400     ;# largest time step T/F4_STEPS (at least 50 ps)
+    variable E_PERIOD 1.0     ;# ns: the DITAP specification §12 dco_clk period
+    variable E_DDELAY 0.2     ;# ns: §12 input delay, 20 % of the period
+    variable E_WARM 4
+    variable E_HOLD 8
+    variable E_BITS 64
+    variable E_SEED 20261217
+    variable E_MAXSTEP 10e-12 ;# s
+    variable ns 1e-9
+}
+
+proc ::ditap::sheet::criteria {} {
+    set out {}
+    foreach v {F4_TEMP F4_PHASE F4_MAX F4_ITERS F4_STEPS E_PERIOD E_DDELAY E_WARM E_HOLD E_BITS E_SEED E_MAXSTEP} {
+        lappend out [string tolower $v] [set ::ditap::sheet::$v]
+    }
+    lappend out nom_slew $::ditap::flop::NOM_SLEW nom_load $::ditap::flop::NOM_LOAD watch_after $::ditap::flop::WATCH_AFTER
+    return $out
+}
+
+# the clock level (1 high, 0 low) of a phase kind for a cell
+proc ::ditap::sheet::level {cfg kind} {
+    set pol [expr {[dict get $cfg edge] eq "rise"}]
+    return [expr {$kind eq "active" ? $pol : 1 - $pol}]
+}
+
+# ---- F4 ----------------------------------------------------------------------------------
+# One step: phase kind (active|inactive) stretched to T ns, captured value b. Returns 1 when
+# the flop holds (see the header), else 0.
+proc ::ditap::sheet::f4_step {sess cfg vdd key kind b T} {
+    variable F4_PHASE; variable F4_STEPS; variable ns
+    set P $F4_PHASE
+    set s $::ditap::flop::NOM_SLEW
+    set r [expr {$s / 0.6}]
+    set nb [expr {1 - $b}]
+    set tA0 [expr {1.0 + $r / 2.0}]
+    set tA [expr {$tA0 + 2.0 * $P}]
+    if {$kind eq "active"} {
+        set tI [expr {$tA + $T}]; set tB [expr {$tI + $P}]
+    } else {
+        set tI [expr {$tA + $P}]; set tB [expr {$tI + $T}]
+    }
+    set edges [list [list $tA0 1] [list [expr {$tA0 + $P}] 0] [list $tA 1] [list $tI 0] [list $tB 1] [list [expr {$tB + $P}] 0]]
+    set dch [list [list [expr {$tA0 + $P / 2.0}] $b] [list [expr {$tA + $P / 2.0}] $nb]]
+    set tstop [expr {$tB + $P + $r / 2.0 + $::ditap::flop::WATCH_AFTER}]
+    set loads {}
+    foreach p [dict keys [dict get $cfg outputs]] { dict set loads $p $::ditap::flop::NOM_LOAD }
+    set w [::ditap::sim::session_run $sess [dict create key $key \
+        pwl [dict create [dict get $cfg clock] [::ditap::flop::clock_pwl $cfg $edges $s] [dict get $cfg data] [::ditap::flop::data_pwl $nb $dch $s]] \
+        loads $loads tstop [expr {$tstop * $ns}] maxstep [expr {max(50e-12, $T * $ns / $F4_STEPS)}]]]
+    # before A the outputs hold the value captured at A0 (the set-up, not the judged part)
+    set t [dict get $w t]
+    dict for {p f} [dict get $cfg outputs] {
+        set v0 [::ditap::sim::at $t [::ditap::flop::wv $w $p] [expr {($tA - $r / 2.0) * $ns}]]
+        set want [::ditap::flop::oval $f $nb]
+        if {($want && $v0 < $vdd / 2.0) || (!$want && $v0 > $vdd / 2.0)} {
+            error "F4 $kind phase, b = $b, T = $T ns: output $p is $v0 V before the judged edge"
+        }
+    }
+    set jA [lindex [::ditap::flop::judge $cfg $w $vdd $tA $r $b [expr {$tB - $r / 2.0}]] 0]
+    set jB [lindex [::ditap::flop::judge $cfg $w $vdd $tB $r $nb $tstop] 0]
+    return [expr {$jA && $jB}]
+}
+
+# The bisection of one phase kind and captured value at one process (corner dict c with
+# the temperature set to F4_TEMP). Returns {value T limited 0|1}.
+proc ::ditap::sheet::bench_f4 {dir c cfg cell key kind b} {
+    variable F4_PHASE; variable F4_MAX; variable F4_ITERS
+    set vdd [dict get $c vdd]
+    set sess [::ditap::sim::session_open $dir $c $cell [::ditap::flop::spec $cfg "F4: $kind phase stretched, captured $b"]]
+    set pass [list apply {{sess cfg vdd key kind b lnT} {
+        return [::ditap::sheet::f4_step $sess $cfg $vdd $key $kind $b [expr {exp($lnT)}]]
+    }} $sess $cfg $vdd $key $kind $b]
+    if {[catch {
+        if {[{*}$pass [expr {log($F4_MAX)}]]} {
+            set res [dict create value $F4_MAX limited 0]
+        } else {
+            set v [::ditap::util::bisect [expr {log($F4_PHASE)}] [expr {log($F4_MAX)}] lo $F4_ITERS $pass]
+            set res [dict create value [expr {exp($v)}] limited 1]
+        }
+    } err]} { ::ditap::sim::session_close $sess; error $err }
+    ::ditap::sim::session_close $sess
+    return $res
+}
+
+# ---- energy --------------------------------------------------------------------------
+# fixed-seed bits: Park-Miller minimal standard generator, the top bit of each number
+proc ::ditap::sheet::bits {seed n} {
+    set x [expr {$seed % 2147483647}]
+    if {$x <= 0} { error "bits: seed $seed" }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {(16807 * $x) % 2147483647}]
+        lappend out [expr {$x >= 1073741824}]
+    }
+    return $out
+}
+
+proc ::ditap::sheet::bench_energy {dir c cfg cell key} {
+    variable E_PERIOD; variable E_DDELAY; variable E_WARM; variable E_HOLD; variable E_BITS
+    variable E_SEED; variable E_MAXSTEP; variable ns
+    set vdd [dict get $c vdd]
+    set s $::ditap::flop::NOM_SLEW
+    set r [expr {$s / 0.6}]
+    set P $E_PERIOD
+    # captured bit of each cycle: warm-up, a block of 0s, a block of 1s (E_HOLD + 2 each: the
+    # first cycle of a block changes the output, the last holds the D change of the next
+    # block), E_BITS + 1 random bits (cycle k holds the capture of bit k and the D change
+    # of bit k + 1)
+    set seq {}
+    for {set i 0} {$i < $E_WARM} {incr i} { lappend seq [expr {$i % 2}] }
+    set z [llength $seq]
+    for {set i 0} {$i < $E_HOLD + 2} {incr i} { lappend seq 0 }
+    set o [llength $seq]
+    for {set i 0} {$i < $E_HOLD + 2} {incr i} { lappend seq 1 }
+    set k2 [llength $seq]
+    set seq [concat $seq [bits $E_SEED [expr {$E_BITS + 1}]]]
+    set n [llength $seq]
+    # active edge k at t0 + k P captures bit k; D for bit k is set E_DDELAY after edge k-1
+    set t0 [expr {1.0 + $P}]
+    set edges {}; set dch {}
+    for {set k 0} {$k < $n} {incr k} {
+        set ta [expr {$t0 + $k * $P}]
+        lappend edges [list $ta 1] [list [expr {$ta + $P / 2.0}] 0]
+        if {$k > 0} { lappend dch [list [expr {$ta - $P + $E_DDELAY}] [lindex $seq $k]] }
+    }
+    set tend [expr {$t0 + $n * $P - $P / 8.0}]
+    set sess [::ditap::sim::session_open $dir $c $cell [::ditap::flop::spec $cfg "energy per clock edge and per data bit"]]
+    set loads {}
+    foreach p [dict keys [dict get $cfg outputs]] { dict set loads $p $::ditap::flop::NOM_LOAD }
+    if {[catch {::ditap::sim::session_run $sess [dict create key $key \
+        pwl [dict create [dict get $cfg clock] [::ditap::flop::clock_pwl $cfg $edges $s] [dict get $cfg data] [::ditap::flop::data_pwl [lindex $seq 0] $dch $s]] \
+        loads $loads tstop [expr {$tend * $ns}] maxstep $E_MAXSTEP]} w]} { ::ditap::sim::session_close $sess; error $w }
+    ::ditap::sim::session_close $sess
+    set t [dict get $w t]
+    # every capture right: each output at its value for bit k at the end of cycle k
+    for {set k 1} {$k < $n} {incr k} {
+        set te [expr {($t0 + ($k + 1) * $P - $P / 8.0) * $ns}]
+        dict for {p f} [dict get $cfg outputs] {
+            set v [::ditap::sim::at $t [::ditap::flop::wv $w $p] $te]
+            set want [::ditap::flop::oval $f [lindex $seq $k]]
+            if {($want && $v < 0.9 * $vdd) || (!$want && $v > 0.1 * $vdd)} { error "energy run: output $p is $v V at the end of cycle $k (bit [lindex $seq $k])" }
+        }
+    }
+    set pw {}; foreach iv [dict get $w i:vdd] { lappend pw [expr {-$vdd * $iv}] }
+    # the drivers of CLK and D: VDD x the charge into the pin while its driver pulls it up
+    # (from the start of each rising ramp to the start of the next falling ramp)
+    set pol [expr {[dict get $cfg edge] eq "rise"}]
+    set up {}
+    foreach e $edges { lassign $e te lvl; lappend up [list [expr {$te - $r / 2.0}] [expr {$pol ? $lvl : 1 - $lvl}]] }
+    set drv(clk) [drive $t [dict get $w i:[string tolower [dict get $cfg clock]]] [expr {$pol ? 0 : 1}] $up $vdd]
+    set up {}
+    foreach e $dch { lassign $e te lvl; lappend up [list [expr {$te - $r / 2.0}] $lvl] }
+    set drv(d) [drive $t [dict get $w i:[string tolower [dict get $cfg data]]] [lindex $seq 0] $up $vdd]
+    # energy (fJ) of cycles k0 .. k1-1: from VDD, into CLK, into D
+    set cyc [list apply {{t pw dclk dd t0 P k0 k1} {
+        set ns 1e-9
+        set a [expr {($t0 + $k0 * $P - $P / 8.0) * $ns}]; set b [expr {($t0 + $k1 * $P - $P / 8.0) * $ns}]
+        return [list [expr {[::ditap::sim::integ $t $pw $a $b] * 1e15}] [expr {[::ditap::sim::integ $t $dclk $a $b] * 1e15}] [expr {[::ditap::sim::integ $t $dd $a $b] * 1e15}]]
+    }} $t $pw $drv(clk) $drv(d) $t0 $P]
+    set res [dict create]
+    foreach {name k0 nc} [list d0 [expr {$z + 1}] $E_HOLD d1 [expr {$o + 1}] $E_HOLD bit $k2 $E_BITS] {
+        lassign [{*}$cyc $k0 [expr {$k0 + $nc}]] ev ec ed
+        # per clock edge (two a cycle) for the held values, per cycle (one bit) for the data
+        set per [expr {$name eq "bit" ? double($nc) : 2.0 * $nc}]
+        dict set res $name [dict create vdd [expr {$ev / $per}] clk [expr {$ec / $per}] d [expr {$ed / $per}] \
+            total [expr {($ev + $ec + $ed) / $per}]]
+    }
+    set nch 0
+    for {set k $k2} {$k < $k2 + $E_BITS} {incr k} { if {[lindex $seq $k] != [lindex $seq [expr {$k - 1}]]} { incr nch } }
+    dict set res bits $E_BITS
+    dict set res changes $nch
+    return $res
+}
+
+# Power (W, a list over the samples t) that a pin's driver draws from VDD: VDD x the
+# current into the pin (i: the source's branch current, whose negative flows into the pin)
+# while the driver pulls up. v0: the pin's first level; up: {t_ns level} from the start of
+# each ramp on.
+proc ::ditap::sheet::drive {t i v0 up vdd} {
+    set ev [lsort -real -index 0 $up]
+    set out {}; set j 0; set lvl $v0; set n [llength $ev]
+    foreach tx $t ix $i {
+        while {$j < $n && [lindex $ev $j 0] * 1e-9 <= $tx} { set lvl [lindex $ev $j 1]; incr j }
+        lappend out [expr {$lvl ? -$vdd * $ix : 0.0}]
+    }
+    return $out
+}
+
+# ---- tasks and results ------------------------------------------------------------------
+# Returns a flat list name runs command ... (name: {part corner ...}).
+proc ::ditap::sheet::tasks {rundir corners cfg cell parts} {
+    variable F4_TEMP; variable F4_ITERS
+    set T {}
+    dict for {cname c} $corners {
+        if {"f4" in $parts} {
+            set c4 [dict replace $c temp $F4_TEMP]
+            foreach kind {active inactive} {
+                foreach b {0 1} {
+                    lappend T [list f4 $cname $kind $b] [expr {$F4_ITERS + 3}] \
+                        [list ::ditap::sheet::bench_f4 [file join $rundir f4_${cname}_${kind}_$b] $c4 $cfg $cell "$cell $cname" $kind $b]
+                }
+            }
+        }
+        if {"energy" in $parts} {
+            lappend T [list energy $cname] 1 [list ::ditap::sheet::bench_energy [file join $rundir energy_$cname] $c $cfg $cell "$cell $cname"]
+        }
+    }
+    return $T
+}
+
+# The results of every task (R: task name -> result) in a fixed order (corners as in
+# char/corners.txt, phases active then inactive, b 0 then 1), with the F4 reductions of
+# char/sheet/reduce.tcl.
+proc ::ditap::sheet::assemble {R corners parts} {
+    set out [dict create]
+    if {"f4" in $parts} {
+        foreach cname [dict keys $corners] {
+            set raw [dict create]
+            foreach kind {active inactive} { foreach b {0 1} {
+                dict set raw $kind $b [dict get $R [list f4 $cname $kind $b]]
+            } }
+            dict set out f4 $cname [dict merge [dict create raw $raw] [f4_reduce $raw]]
+        }
+    }
+    if {"energy" in $parts} {
+        foreach cname [dict keys $corners] { dict set out energy $cname [dict get $R [list energy $cname]] }
+    }
+    return $out
+}

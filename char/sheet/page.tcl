@@ -1,0 +1,364 @@
+#!/usr/bin/env tclsh
+# DITAP datasheet page of one flop (the DITAP specification, §5: a one-page datasheet with
+# one plot; §7: what the datasheet of a dynamic flop holds): a Markdown page and its plot.
+#
+#   tclsh char/sheet/page.tcl -cell C -sheet build/sheet/C/sheet.res -resdir build/char/pex
+#                             -libdir build/lib -lef build/C/C.lef -out build/doc/C.md
+#
+# Writes the page (-out) and beside it C_clkq.svg (CLK->output delay against output load at
+# each corner of char/corners.txt, from the Liberty files). Reads:
+#  - the datasheet runs of char/sheet/runs.tcl (-sheet): F4, energy per clock edge and per
+#    data bit;
+#  - the characterisation results <resdir>/<corner>/C.res of char/char.tcl: the clock
+#    slew limit (F5: slew_limit, slew_limited) and the output ripple at the §12 point (F6:
+#    ripple);
+#  - the Liberty files <libdir>/ditap_<corner>.lib: the §12 point (bilinear interpolation
+#    of the tables at the §12 input transition and output load, as a timing tool reads
+#    them), CLK max_transition, cell_leakage_power, pins, function;
+#  - the LEF of the cell (-lef): SIZE (area).
+# Each table names its run; the list of runs gives each run's make target, command and
+# date (the results file's start date, or the date of the file it wrote).
+# A missing or unreadable input, or a figure not found, stops the writer (exit 1) and
+# writes nothing.
+
+set here [file dirname [file normalize [info script]]]
+set top [file dirname [file dirname $here]]
+source [file join $top char lib util.tcl]
+source [file join $top char lib kitlib.tcl]
+source [file join $top char lib libparse.tcl]
+source [file join $here reduce.tcl]
+
+proc die {msg} { puts stderr "ERROR: page.tcl: $msg"; exit 1 }
+proc usage {} { die "usage: page.tcl -cell C -sheet F -resdir D -libdir D -lef F -out F" }
+if {[llength $argv] % 2} usage
+array set opt $argv
+foreach k {-cell -sheet -resdir -libdir -lef -out} { if {![info exists opt($k)]} usage }
+set cell $opt(-cell)
+
+set NOM_SLEW 0.100   ;# ns, the DITAP specification \u00a712 input transition
+set NOM_LOAD 0.010   ;# pF, the DITAP specification \u00a712 output load
+set PAPER_RIPPLE 10  ;# %, the source paper's output ripple (compared, not a pass mark)
+
+# ---- inputs ------------------------------------------------------------------------------
+proc readkv {file what} {
+    if {![file readable $file]} { die "no $what $file" }
+    set f [open $file r]; set text [read $f]; close $f
+    set d [dict create]
+    foreach l [split $text \n] {
+        set t [string trim $l]
+        if {$t eq "" || [string index $t 0] eq "#"} continue
+        if {[catch {llength $l} n] || $n != 2} { die "$file: unparsed line '[string range $l 0 80]'" }
+        dict set d [lindex $l 0] [lindex $l 1]
+    }
+    return $d
+}
+proc need {d file args} {
+    foreach k $args { if {![dict exists $d {*}$k]} { die "$file: no '$k'" } }
+}
+proc num {x what} {
+    if {![string is double -strict $x]} { die "$what: '$x' is not a number" }
+    return $x
+}
+proc fdate {file} { return [clock format [file mtime $file] -format %Y-%m-%d] }
+
+set cfgfile [file join $top cells $cell char.tcl]
+if {![file readable $cfgfile]} { die "no cell data $cfgfile" }
+source $cfgfile
+need $cellcfg $cfgfile kind edge clock data outputs
+if {[dict get $cellcfg kind] ne "flop"} { die "$cell: a datasheet of the kind flop only" }
+set edge [dict get $cellcfg edge]
+if {$edge ni {rise fall}} { die "$cell: edge '$edge'" }
+set CLK [dict get $cellcfg clock]; set DP [dict get $cellcfg data]
+set OUTS [dict keys [dict get $cellcfg outputs]]
+set corners [::ditap::kitlib::corners [file join $top char corners.txt]]
+set CN [dict keys $corners]
+
+# the cell's description: the first line of its CDL source, "* <cell> -- <what> (..."
+set cdl [file join $top cells $cell $cell.cdl]
+if {![file readable $cdl]} { die "no CDL source $cdl" }
+set f [open $cdl r]; set first [gets $f]; close $f
+if {![regexp "^\\*\\s*$cell\\s+--\\s+(.*)\$" $first -> what]} { die "$cdl: first line is not '* $cell -- ...'" }
+regsub {\s*\(.*$} $what "" what
+
+set S [readkv $opt(-sheet) "datasheet runs"]
+need $S $opt(-sheet) cell started command f4 energy criteria
+if {[dict get $S cell] ne $cell} { die "$opt(-sheet) is of cell [dict get $S cell]" }
+set crit [dict get $S criteria]
+need $crit $opt(-sheet) f4_temp f4_phase f4_max f4_iters f4_steps e_period e_ddelay e_hold e_bits e_seed
+foreach c $CN {
+    need $S $opt(-sheet) [list f4 $c active value] [list f4 $c inactive value] [list f4 $c worst value] [list f4 $c worst kind] \
+        [list f4 $c active limited] [list f4 $c inactive limited] \
+        [list energy $c d0 total] [list energy $c d1 total] [list energy $c bit total] [list energy $c bit vdd] \
+        [list energy $c d0 vdd] [list energy $c d1 vdd] [list energy $c d0 clk] [list energy $c d1 clk] \
+        [list energy $c bit clk] [list energy $c bit d] [list energy $c changes]
+    foreach kind {active inactive} { foreach b {0 1} { need $S $opt(-sheet) [list f4 $c raw $kind $b value] [list f4 $c raw $kind $b limited] } }
+}
+set sheetdate [lindex [dict get $S started] 0]
+
+foreach c $CN {
+    set rf [file join $opt(-resdir) $c $cell.res]
+    set R($c) [readkv $rf "characterisation results"]
+    need $R($c) $rf slew_limit slew_limited ripple criteria
+    set resdate($c) [fdate $rf]
+    set kl [dict get $corners $c kitlib]
+    set lf [file join $opt(-libdir) [string map {sg13g2_stdcell_ ditap_} $kl].lib]
+    if {![file readable $lf]} { die "no Liberty file $lf" }
+    if {[catch {::ditap::lib::parse $lf} L($c)]} { die "$lf: $L($c)" }
+    set libfile($c) $lf
+    set libdate($c) [fdate $lf]
+}
+set slewmax [num [dict get $R([lindex $CN 0]) criteria slew_max] "slew_max"]
+
+# LEF SIZE
+if {![file readable $opt(-lef)]} { die "no LEF $opt(-lef)" }
+set f [open $opt(-lef) r]; set lef [read $f]; close $f
+if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $lef -> lw lh]} { die "$opt(-lef): no SIZE of MACRO $cell" }
+num $lw "LEF width"; num $lh "LEF height"
+regexp "MACRO\\s+$cell\\s.*?SITE\\s+(\\S+)\\s*;" $lef -> site
+set lefdate [fdate $opt(-lef)]
+
+# ---- Liberty ---------------------------------------------------------------------------
+proc cellgrp {c} {
+    global L cell
+    if {[catch {::ditap::lib::child $L($c) cell $cell} g]} { die "$::libfile($c): $g" }
+    return $g
+}
+proc pingrp {c p} {
+    if {[catch {::ditap::lib::child [cellgrp $c] pin $p} g]} { die "$::libfile($c): $g" }
+    return $g
+}
+proc lattr {g name c} {
+    if {[catch {::ditap::lib::attr $g $name} v]} { die "$::libfile($c): $v" }
+    return $v
+}
+# the one timing group of pin p related to CLK of timing_type t
+proc tgrp {c p t} {
+    set hit {}
+    foreach g [::ditap::lib::children [pingrp $c $p] timing] {
+        if {[::ditap::lib::has_attr $g timing_type] && [::ditap::lib::attr $g timing_type] eq $t \
+            && [::ditap::lib::has_attr $g related_pin] && [::ditap::lib::attr $g related_pin] eq $::CLK} { lappend hit $g }
+    }
+    if {[llength $hit] != 1} { die "$::libfile($c): [llength $hit] timing groups $t of pin $p related to $::CLK" }
+    return [lindex $hit 0]
+}
+# a table of group g at (a, b): bilinear, linear outside the grid
+proc tab {c g name a b} {
+    if {[catch {::ditap::lib::child $g $name} t]} { die "$::libfile($c): $t" }
+    if {[catch {::ditap::lib::table $t} x]} { die "$::libfile($c): $name: $x" }
+    lassign $x i1 i2 rows
+    if {[llength $i2] < 2 || [llength $rows] != [llength $i1]} { die "$::libfile($c): $name is not a 2-D table" }
+    return [::ditap::util::interp2 $i1 $i2 $rows $a $b]
+}
+set eword [expr {$edge eq "rise" ? "rising" : "falling"}]
+foreach c $CN {
+    foreach p $OUTS {
+        set g [tgrp $c $p ${eword}_edge]
+        foreach k {cell_rise cell_fall rise_transition fall_transition} { set PT($c,$p,$k) [tab $c $g $k $NOM_SLEW $NOM_LOAD] }
+        # the plot: delay at the §12 input transition over the load indices
+        set t [::ditap::lib::child $g cell_rise]
+        lassign [::ditap::lib::table $t] i1 i2
+        set PL($c,$p,loads) $i2
+        foreach k {cell_rise cell_fall} { set PL($c,$p,$k) [lmap l $i2 { tab $c $g $k $NOM_SLEW $l }] }
+    }
+    foreach kind {setup hold} {
+        set g [tgrp $c $DP ${kind}_$eword]
+        # index_1: the D transition, index_2: the CLK transition
+        set PT($c,$kind,rise) [tab $c $g rise_constraint $NOM_SLEW $NOM_SLEW]
+        set PT($c,$kind,fall) [tab $c $g fall_constraint $NOM_SLEW $NOM_SLEW]
+    }
+    set PT($c,leak) [num [lattr [cellgrp $c] cell_leakage_power $c] "cell_leakage_power at $c"]
+    set PT($c,area) [num [lattr [cellgrp $c] area $c] "area at $c"]
+    set PT($c,ckmax) [num [lattr [pingrp $c $CLK] max_transition $c] "CLK max_transition at $c"]
+    foreach p [list $CLK $DP] {
+        set PT($c,$p,cap) [num [lattr [pingrp $c $p] capacitance $c] "capacitance of $p at $c"]
+        set PT($c,$p,maxtr) [num [lattr [pingrp $c $p] max_transition $c] "max_transition of $p at $c"]
+    }
+    foreach p $OUTS { set PT($c,$p,maxcap) [num [lattr [pingrp $c $p] max_capacitance $c] "max_capacitance of $p at $c"] }
+}
+# function, from the first corner's file
+set c0 [lindex $CN 0]
+if {[catch {::ditap::lib::child [cellgrp $c0] ff} ff]} { die "$libfile($c0): $ff" }
+set ffargs [dict get $ff args]
+set clocked [lattr $ff clocked_on $c0]; set nextst [lattr $ff next_state $c0]
+foreach p $OUTS { set FUNC($p) [lattr [pingrp $c0 $p] function $c0] }
+
+# ---- figures -----------------------------------------------------------------------------
+set lvl(active) [expr {$edge eq "rise" ? "high" : "low"}]
+set lvl(inactive) [expr {$edge eq "rise" ? "low" : "high"}]
+set khigh [expr {$edge eq "rise" ? "active" : "inactive"}]
+set klow [expr {$edge eq "rise" ? "inactive" : "active"}]
+set f4all {}; set f5all {}; set f6all {}
+foreach c $CN {
+    dict set f4all $c [dict get $S f4 $c]
+    dict set f5all $c [dict create value [num [dict get $R($c) slew_limit] "slew_limit at $c"]]
+    dict set f6all $c [num [dict get $R($c) ripple] "ripple at $c"]
+}
+lassign [::ditap::sheet::f4_overall $f4all] f4c f4T f4rate
+lassign [::ditap::sheet::f5_overall $f5all] f5c f5v
+lassign [::ditap::sheet::f6_overall $f6all] f6c f6v
+
+proc ps {x} { return [format %.1f [expr {$x * 1000.0}]] }
+proc us {T} { return [format %.3f [expr {$T / 1000.0}]] }
+proc khz {T} { return [format %.1f [expr {[::ditap::sheet::rate_mhz $T] * 1000.0}]] }
+proc fj {x} {
+    set s [format %.2f $x]
+    # a value that rounds to zero is written 0.00, whatever its sign
+    if {$s eq "-0.00"} { set s 0.00 }
+    return $s
+}
+# a phase T with its search bound: "> T" where it held at the greatest T searched
+proc tval {x} {
+    if {[dict get $x limited]} { return [us [dict get $x value]] }
+    return "> [us [dict get $x value]]"
+}
+
+# ---- the page ----------------------------------------------------------------------------
+set crv {}
+foreach c $CN { lappend crv "$c [dict get $corners $c vdd] V [dict get $corners $c temp] C" }
+set o {}
+lappend o "# $cell: $what" ""
+lappend o "DITAP library for ihp-sg13g2. One page per flop (the DITAP specification, \u00a75 and \u00a77), written by \`make sheet-build\` (char/sheet/page.tcl); \`make lib\` copies it to views/doc. Every table names its run; the runs are listed at the end. Corners (the DITAP specification, \u00a72): [join $crv {, }]." ""
+set fl {}
+foreach p $OUTS {
+    switch -- $FUNC($p) {
+        IQN { lappend fl "$p = IQN, the complement of D captured at the $eword edge of $CLK" }
+        IQ { lappend fl "$p = IQ, D captured at the $eword edge of $CLK" }
+        default { die "$libfile($c0): output $p has function '$FUNC($p)'" }
+    }
+}
+lappend o "**Function.** ff ([join $ffargs ,]): clocked_on \"$clocked\", next_state \"$nextst\"; [join $fl {; }]. A dynamic (TSPC) flop: it holds data only while its clock runs (F4 below). Run LIB." ""
+set area [expr {$lw * $lh}]
+lappend o "**Area.** [format %.3f $lw] x [format %.3f $lh] um = [format %.4f $area] um2 (LEF SIZE, site $site; run LEF); Liberty area [format %.4f $PT($c0,area)] um2 (run LIB)." ""
+set pl {}
+foreach p [list $CLK $DP] {
+    set mt [join [lmap c $CN { format %.4g $PT($c,$p,maxtr) }] " / "]
+    lappend pl "| $p | input[expr {$p eq $CLK ? ", clock" : ""}] | [format %.2f [expr {$PT($c0,$p,cap) * 1000.0}]] | $mt |"
+}
+foreach p $OUTS { lappend pl "| $p | output, load up to [format %.3g $PT($c0,$p,maxcap)] pF | - | - |" }
+lappend o "**Pins** (run LIB; VDD and VSS: the Metal1 rails at the kit's positions)." ""
+lappend o "| pin | direction | capacitance at $c0 (fF) | max_transition [join $CN /] (ns) |" "|---|---|---|---|"
+set o [concat $o $pl]
+lappend o ""
+
+set outp [lindex $OUTS 0]
+lappend o "## At the \u00a712 point: input transition [format %.3f $NOM_SLEW] ns, output load [format %.3f $NOM_LOAD] pF" ""
+lappend o "Timing (ps), run LIB: bilinear interpolation of the Liberty tables at that point, as a timing tool reads them (setup and hold at D and $CLK transitions of [format %.3f $NOM_SLEW] ns)." ""
+lappend o "| corner | $CLK->$outp rise | $CLK->$outp fall | $outp rise transition | $outp fall transition | setup D rise | setup D fall | hold D rise | hold D fall |"
+lappend o "|---|---|---|---|---|---|---|---|---|"
+foreach c $CN {
+    lappend o "| $c | [ps $PT($c,$outp,cell_rise)] | [ps $PT($c,$outp,cell_fall)] | [ps $PT($c,$outp,rise_transition)] | [ps $PT($c,$outp,fall_transition)] | [ps $PT($c,setup,rise)] | [ps $PT($c,setup,fall)] | [ps $PT($c,hold,rise)] | [ps $PT($c,hold,fall)] |"
+}
+lappend o ""
+set ep [dict get $crit e_period]; set eh [dict get $crit e_hold]; set eb [dict get $crit e_bits]
+lappend o "Energy (fJ), run SHEET-E: ngspice on the extracted netlist, clock period [format %.3f $ep] ns (\u00a712 dco_clk), D moving [format %.3f [dict get $crit e_ddelay]] ns after the $eword edge (\u00a712 input delay), each output loaded with [format %.3f $NOM_LOAD] pF. Energy drawn from VDD plus what ideal drivers of $CLK and D draw from a supply at VDD (VDD x the charge into the pin while it is pulled up). Per clock edge: $eh cycles with D held at 0 and $eh with D held at 1, no output change, / (2 x $eh). Per data bit: $eb cycles of random D (Park-Miller, seed [dict get $crit e_seed]; one bit a cycle, both clock edges and the captures included) / $eb. Leakage (pW), run LIB: cell_leakage_power, the mean of the states."  ""
+lappend o "| corner | per clock edge, D = 0 | of which from VDD | per clock edge, D = 1 | of which from VDD | per data bit | from VDD | into $CLK | into D | output changes in $eb bits | leakage (pW) |"
+lappend o "|---|---|---|---|---|---|---|---|---|---|---|"
+foreach c $CN {
+    set E [dict get $S energy $c]
+    lappend o "| $c | [fj [dict get $E d0 total]] | [fj [dict get $E d0 vdd]] | [fj [dict get $E d1 total]] | [fj [dict get $E d1 vdd]] | [fj [dict get $E bit total]] | [fj [dict get $E bit vdd]] | [fj [dict get $E bit clk]] | [fj [dict get $E bit d]] | [dict get $E changes] | [format %.1f $PT($c,leak)] |"
+}
+lappend o ""
+lappend o "## Dynamic flop figures (the DITAP specification, \u00a77 and \u00a78)" ""
+set t4 [format %g [dict get $crit f4_temp]]
+lappend o "**F4, the lowest clock rate that still holds data at $t4 C** (run SHEET-F4): ngspice on the extracted netlist with each MOS section at its corner's VDD and $t4 C (the ss row of \u00a72 is the specification's $t4 C corner; tt and ff are given at $t4 C too). One clock phase is stretched to T, the others last [format %.1f [dict get $crit f4_phase]] ns; D moves to the opposite of the captured value in the middle of the phase after the capture, so that it disagrees with the stored value through the stretched phase; both captured values. The flop holds when $outp stays on its side of VDD/2 through the stretched phase and the next capture is right. Longest T that holds: [dict get $crit f4_iters]-step bisection of log(T) between [format %.1f [dict get $crit f4_phase]] ns and [us [dict get $crit f4_max]] us (the passing end, within 1.2 %); per phase the lesser over the captured values. Lowest clock rate = 1 / (2 x the longest T of the worse phase): a 50 % clock whose phases both hold." ""
+lappend o "| process at $t4 C | VDD (V) | CLK high: longest T (us) | CLK low: longest T (us) | worse phase | lowest clock rate (kHz) |"
+lappend o "|---|---|---|---|---|---|"
+foreach c $CN {
+    set x [dict get $S f4 $c]
+    lappend o "| $c | [format %.2f [dict get $corners $c vdd]] | [tval [dict get $x $khigh]] | [tval [dict get $x $klow]] | $CLK $lvl([dict get $x worst kind]) | [khz [dict get $x worst value]] |"
+}
+lappend o "" "Worst over the processes: [khz $f4T] kHz ($f4c), a clock phase of [us $f4T] us at most." ""
+lappend o "**F5, the clock slew limit** (run CHAR): the greatest $CLK slew at which a 14-edge data sequence with D moving in either clock phase, least load index, captures every value right at VDD/2; 10-step bisection of log(slew) up to [format %g $slewmax] ns (\"> [format %g $slewmax] ns\" where it captures at [format %g $slewmax] ns). The Liberty $CLK max_transition (run LIB) is 0.95 x the limit, at most the greatest table slew; it is never above the limit (a check of the library)." ""
+lappend o "| corner | clock slew limit (ns) | Liberty $CLK max_transition (ns) |" "|---|---|---|"
+foreach c $CN {
+    set v [dict get $R($c) slew_limit]
+    if {[dict get $R($c) slew_limited]} { set s [format %.3f $v] } else { set s "> [format %g $v]" }
+    lappend o "| $c | $s | [format %.4f $PT($c,ckmax)] |"
+}
+lappend o "" "Least over the corners: [format %.3f $f5v] ns ($f5c)." ""
+lappend o "**F6, the output ripple** (run CHAR): the greatest distance of $outp from its rail while it holds a value, from 1 ns after the capture that set it to the next change, over the data sequence at the \u00a712 point, as a fraction of VDD. The source paper reports about $PAPER_RIPPLE % for its 90 nm flop (compared, not a pass mark)." ""
+lappend o "| corner | ripple / VDD (%) | the source paper (%) |" "|---|---|---|"
+foreach c $CN { lappend o "| $c | [format %.2f [expr {100.0 * [dict get $R($c) ripple]}]] | about $PAPER_RIPPLE |" }
+lappend o "" "Greatest over the corners: [format %.2f [expr {100.0 * $f6v}]] % ($f6c)." ""
+lappend o "## $CLK->$outp delay against output load" ""
+lappend o "!\[$CLK->$outp delay against output load at [join $CN {, }]\](${cell}_clkq.svg)" ""
+lappend o "Run LIB: the Liberty cell_rise (solid) and cell_fall (dashed) tables at $CLK transition [format %.3f $NOM_SLEW] ns (interpolated between the slew rows) at each load index." ""
+lappend o "## Runs" ""
+lappend o "| run | make target | command | date |" "|---|---|---|---|"
+lappend o "| CHAR | make char-build | tclsh char/char.tcl -cell $cell (extracted netlist, corners [join $CN { }]) | [join [lsort -unique [lmap c $CN {set resdate($c)}]] {, }] |"
+lappend o "| LIB | make char-build | tclsh char/liberty.tcl -corner <corner> (build/lib) | [join [lsort -unique [lmap c $CN {set libdate($c)}]] {, }] |"
+lappend o "| LEF | make lef CELL=$cell | Magic lef write (build/$cell/$cell.lef) | $lefdate |"
+lappend o "| SHEET-F4 | make sheet-build | [dict get $S command] (part f4) | $sheetdate |"
+lappend o "| SHEET-E | make sheet-build | [dict get $S command] (part energy) | $sheetdate |"
+lappend o ""
+
+# ---- the plot (SVG text) -----------------------------------------------------------------
+# an axis: the step (1, 2, 2.5 or 5 x 10^k) that covers x in at most 6 steps; {step max}
+proc axis {x} {
+    set e [expr {pow(10, floor(log10($x / 6.0)))}]
+    foreach m {1 2 2.5 5 10} {
+        set st [expr {$m * $e}]
+        if {$x / $st <= 6.0 + 1e-9} { return [list $st [expr {$st * ceil($x / $st - 1e-9)}]] }
+    }
+}
+set W 560; set H 360; set x0 70; set y0 300; set x1 400; set y1 40
+set lmax 0.0; set dmax 0.0
+foreach c $CN {
+    foreach l $PL($c,$outp,loads) { set lmax [expr {max($lmax, $l)}] }
+    foreach k {cell_rise cell_fall} { foreach d $PL($c,$outp,$k) { set dmax [expr {max($dmax, $d * 1000.0)}] } }
+}
+lassign [axis $lmax] xs xm
+lassign [axis $dmax] ys ym
+proc px {l} { global x0 x1 xm; return [format %.1f [expr {$x0 + ($x1 - $x0) * $l / $xm}]] }
+proc py {d} { global y0 y1 ym; return [format %.1f [expr {$y0 - ($y0 - $y1) * $d / $ym}]] }
+set col {tt #000000 ss #c00000 ff #0050c0}
+set g {}
+lappend g "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$W\" height=\"$H\" viewBox=\"0 0 $W $H\" font-family=\"sans-serif\" font-size=\"12\">"
+lappend g "<title>$cell: $CLK-&gt;$outp delay against output load, $CLK transition [format %.3f $NOM_SLEW] ns (Liberty tables)</title>"
+lappend g "<rect x=\"0\" y=\"0\" width=\"$W\" height=\"$H\" fill=\"#ffffff\"/>"
+for {set i 0} {$i * $xs <= $xm + 1e-9} {incr i} {
+    set l [expr {$xs * $i}]
+    lappend g "<line x1=\"[px $l]\" y1=\"$y0\" x2=\"[px $l]\" y2=\"$y1\" stroke=\"#dddddd\"/>"
+    lappend g "<text x=\"[px $l]\" y=\"[expr {$y0 + 16}]\" text-anchor=\"middle\">[format %g $l]</text>"
+}
+for {set i 0} {$i * $ys <= $ym + 1e-9} {incr i} {
+    set d [expr {$ys * $i}]
+    lappend g "<line x1=\"$x0\" y1=\"[py $d]\" x2=\"$x1\" y2=\"[py $d]\" stroke=\"#dddddd\"/>"
+    lappend g "<text x=\"[expr {$x0 - 6}]\" y=\"[expr {[py $d] + 4}]\" text-anchor=\"end\">[format %g $d]</text>"
+}
+lappend g "<rect x=\"$x0\" y=\"$y1\" width=\"[expr {$x1 - $x0}]\" height=\"[expr {$y0 - $y1}]\" fill=\"none\" stroke=\"#000000\"/>"
+lappend g "<line x1=\"[px $NOM_LOAD]\" y1=\"$y0\" x2=\"[px $NOM_LOAD]\" y2=\"$y1\" stroke=\"#888888\" stroke-dasharray=\"2,3\"/>"
+lappend g "<text x=\"[expr {($x0 + $x1) / 2}]\" y=\"[expr {$y0 + 34}]\" text-anchor=\"middle\">output load (pF)</text>"
+lappend g "<text x=\"18\" y=\"[expr {($y0 + $y1) / 2}]\" text-anchor=\"middle\" transform=\"rotate(-90 18 [expr {($y0 + $y1) / 2}])\">$CLK-&gt;$outp delay (ps)</text>"
+lappend g "<text x=\"$x0\" y=\"24\">$cell: $CLK-&gt;$outp delay, $CLK transition [format %.3f $NOM_SLEW] ns</text>"
+set ly 60
+foreach c $CN {
+    set cc [dict get $col $c]
+    foreach k {cell_rise cell_fall} {
+        set pts {}
+        foreach l $PL($c,$outp,loads) d $PL($c,$outp,$k) { lappend pts "[px $l],[py [expr {$d * 1000.0}]]" }
+        set dash [expr {$k eq "cell_fall" ? " stroke-dasharray=\"6,4\"" : ""}]
+        lappend g "<polyline points=\"[join $pts { }]\" fill=\"none\" stroke=\"$cc\" stroke-width=\"1.5\"$dash/>"
+        foreach l $PL($c,$outp,loads) d $PL($c,$outp,$k) { lappend g "<circle cx=\"[px $l]\" cy=\"[py [expr {$d * 1000.0}]]\" r=\"2\" fill=\"$cc\"/>" }
+        set lab [expr {$k eq "cell_rise" ? "$outp rise" : "$outp fall"}]
+        lappend g "<line x1=\"415\" y1=\"$ly\" x2=\"445\" y2=\"$ly\" stroke=\"$cc\" stroke-width=\"1.5\"$dash/>"
+        lappend g "<text x=\"450\" y=\"[expr {$ly + 4}]\">$c $lab</text>"
+        incr ly 18
+    }
+}
+lappend g "<text x=\"415\" y=\"[expr {$ly + 10}]\" fill=\"#888888\">dotted: [format %.3f $NOM_LOAD] pF (\u00a712)</text>"
+lappend g "</svg>"
+
+# ---- write both ----------------------------------------------------------------------------
+set out $opt(-out)
+set svg [file join [file dirname $out] ${cell}_clkq.svg]
+file mkdir [file dirname $out]
+foreach {file lines} [list $svg $g $out $o] {
+    set f [open $file.tmp w]
+    fconfigure $f -encoding utf-8 -translation lf
+    puts -nonewline $f "[join $lines \n]\n"
+    close $f
+}
+file rename -force $svg.tmp $svg
+file rename -force $out.tmp $out
+puts "page.tcl: wrote $out and $svg"
