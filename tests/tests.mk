@@ -10,7 +10,7 @@
 # run on what an earlier failure left behind. It names the failed area and the areas not
 # run, and fails (tests/run.sh then fails the run; a test that reads an output that is not up
 # to date fails too).
-BUILD_AREAS := cells-build char-build block-build e-build
+BUILD_AREAS := cells-build char-build sheet-build block-build e-build
 
 .PHONY: test build-all
 

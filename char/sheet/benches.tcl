@@ -7,9 +7,10 @@
 #    F4_PHASE; the active phase is the clock level after the capturing edge (CLK high for
 #    edge rise, CLK low for edge fall), the inactive phase the other level;
 #  - data pattern: edge A0 captures the opposite value, edge A captures b, and D moves to
-#    the opposite value (not b) in the middle of the active phase after A, so that D is at
-#    the opposite value through the whole stretched phase (the worst pattern: the stored
-#    value and the input disagree); the next edge B then captures not b;
+#    the opposite value (not b) F4_DMOVE after A (past the hold time), so that D is at the
+#    opposite value through the whole stretched phase (the worst pattern: the stored value
+#    and the input disagree, from as early as the flop allows); the next edge B then
+#    captures not b;
 #    stretched active phase: A, active T, inactive F4_PHASE, B;
 #    stretched inactive phase: A, active F4_PHASE, inactive T, B;
 #  - a step holds when the output crosses VDD/2 to its value for b after A and stays on that
@@ -44,6 +45,7 @@
 namespace eval ::ditap::sheet {
     variable F4_TEMP 125.0    ;# C: the DITAP specification, §7 (the ss row of §2 is at 125 C)
     variable F4_PHASE 5.0     ;# ns: the other phases, and the least T searched (half the §12 ref_clk period)
+    variable F4_DMOVE 0.5     ;# ns: D moves this long after the capture (hold at the §12 point: 92 ps at most)
     variable F4_MAX 1.0e6     ;# ns: 1 ms, the greatest T searched
     variable F4_ITERS 10      ;# bisection steps on log(T): the interval ends within 1.2 %
     variable F4_STEPS 400     ;# largest time step T/F4_STEPS (at least 50 ps)
@@ -59,7 +61,7 @@ namespace eval ::ditap::sheet {
 
 proc ::ditap::sheet::criteria {} {
     set out {}
-    foreach v {F4_TEMP F4_PHASE F4_MAX F4_ITERS F4_STEPS E_PERIOD E_DDELAY E_WARM E_HOLD E_BITS E_SEED E_MAXSTEP} {
+    foreach v {F4_TEMP F4_PHASE F4_DMOVE F4_MAX F4_ITERS F4_STEPS E_PERIOD E_DDELAY E_WARM E_HOLD E_BITS E_SEED E_MAXSTEP} {
         lappend out [string tolower $v] [set ::ditap::sheet::$v]
     }
     lappend out nom_slew $::ditap::flop::NOM_SLEW nom_load $::ditap::flop::NOM_LOAD watch_after $::ditap::flop::WATCH_AFTER
@@ -89,7 +91,7 @@ proc ::ditap::sheet::f4_step {sess cfg vdd key kind b T} {
         set tI [expr {$tA + $P}]; set tB [expr {$tI + $T}]
     }
     set edges [list [list $tA0 1] [list [expr {$tA0 + $P}] 0] [list $tA 1] [list $tI 0] [list $tB 1] [list [expr {$tB + $P}] 0]]
-    set dch [list [list [expr {$tA0 + $P / 2.0}] $b] [list [expr {$tA + $P / 2.0}] $nb]]
+    set dch [list [list [expr {$tA0 + $P / 2.0}] $b] [list [expr {$tA + $::ditap::sheet::F4_DMOVE}] $nb]]
     set tstop [expr {$tB + $P + $r / 2.0 + $::ditap::flop::WATCH_AFTER}]
     set loads {}
     foreach p [dict keys [dict get $cfg outputs]] { dict set loads $p $::ditap::flop::NOM_LOAD }

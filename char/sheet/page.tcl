@@ -84,7 +84,7 @@ set S [readkv $opt(-sheet) "datasheet runs"]
 need $S $opt(-sheet) cell started command f4 energy criteria
 if {[dict get $S cell] ne $cell} { die "$opt(-sheet) is of cell [dict get $S cell]" }
 set crit [dict get $S criteria]
-need $crit $opt(-sheet) f4_temp f4_phase f4_max f4_iters f4_steps e_period e_ddelay e_hold e_bits e_seed
+need $crit $opt(-sheet) f4_temp f4_phase f4_dmove f4_max f4_iters f4_steps e_period e_ddelay e_hold e_bits e_seed
 foreach c $CN {
     need $S $opt(-sheet) [list f4 $c active value] [list f4 $c inactive value] [list f4 $c worst value] [list f4 $c worst kind] \
         [list f4 $c active limited] [list f4 $c inactive limited] \
@@ -242,16 +242,16 @@ lappend o ""
 
 set outp [lindex $OUTS 0]
 lappend o "## At the \u00a712 point: input transition [format %.3f $NOM_SLEW] ns, output load [format %.3f $NOM_LOAD] pF" ""
-lappend o "Timing (ps), run LIB: bilinear interpolation of the Liberty tables at that point, as a timing tool reads them (setup and hold at D and $CLK transitions of [format %.3f $NOM_SLEW] ns)." ""
-lappend o "| corner | $CLK->$outp rise | $CLK->$outp fall | $outp rise transition | $outp fall transition | setup D rise | setup D fall | hold D rise | hold D fall |"
+lappend o "Timing, run LIB: bilinear interpolation of the Liberty tables at that point, as a timing tool reads them (setup and hold at D and $CLK transitions of [format %.3f $NOM_SLEW] ns)." ""
+lappend o "| corner | $CLK->$outp rise (ps) | $CLK->$outp fall (ps) | $outp rise transition (ps) | $outp fall transition (ps) | setup D rise (ps) | setup D fall (ps) | hold D rise (ps) | hold D fall (ps) |"
 lappend o "|---|---|---|---|---|---|---|---|---|"
 foreach c $CN {
     lappend o "| $c | [ps $PT($c,$outp,cell_rise)] | [ps $PT($c,$outp,cell_fall)] | [ps $PT($c,$outp,rise_transition)] | [ps $PT($c,$outp,fall_transition)] | [ps $PT($c,setup,rise)] | [ps $PT($c,setup,fall)] | [ps $PT($c,hold,rise)] | [ps $PT($c,hold,fall)] |"
 }
 lappend o ""
 set ep [dict get $crit e_period]; set eh [dict get $crit e_hold]; set eb [dict get $crit e_bits]
-lappend o "Energy (fJ), run SHEET-E: ngspice on the extracted netlist, clock period [format %.3f $ep] ns (\u00a712 dco_clk), D moving [format %.3f [dict get $crit e_ddelay]] ns after the $eword edge (\u00a712 input delay), each output loaded with [format %.3f $NOM_LOAD] pF. Energy drawn from VDD plus what ideal drivers of $CLK and D draw from a supply at VDD (VDD x the charge into the pin while it is pulled up). Per clock edge: $eh cycles with D held at 0 and $eh with D held at 1, no output change, / (2 x $eh). Per data bit: $eb cycles of random D (Park-Miller, seed [dict get $crit e_seed]; one bit a cycle, both clock edges and the captures included) / $eb. Leakage (pW), run LIB: cell_leakage_power, the mean of the states."  ""
-lappend o "| corner | per clock edge, D = 0 | of which from VDD | per clock edge, D = 1 | of which from VDD | per data bit | from VDD | into $CLK | into D | output changes in $eb bits | leakage (pW) |"
+lappend o "Energy, run SHEET-E: ngspice on the extracted netlist, clock period [format %.3f $ep] ns (\u00a712 dco_clk), D moving [format %.3f [dict get $crit e_ddelay]] ns after the $eword edge (\u00a712 input delay), each output loaded with [format %.3f $NOM_LOAD] pF. Energy drawn from VDD plus what ideal drivers of $CLK and D draw from a supply at VDD (VDD x the charge into the pin while it is pulled up). Per clock edge: $eh cycles with D held at 0 and $eh with D held at 1, no output change, / (2 x $eh). Per data bit: $eb cycles of random D (Park-Miller, seed [dict get $crit e_seed]; one bit a cycle, both clock edges and the captures included) / $eb. Leakage (pW), run LIB: cell_leakage_power, the mean of the states."  ""
+lappend o "| corner | per clock edge, D = 0 (fJ) | of which from VDD (fJ) | per clock edge, D = 1 (fJ) | of which from VDD (fJ) | per data bit (fJ) | from VDD (fJ) | into $CLK (fJ) | into D (fJ) | output changes in $eb bits | leakage (pW) |"
 lappend o "|---|---|---|---|---|---|---|---|---|---|---|"
 foreach c $CN {
     set E [dict get $S energy $c]
@@ -260,7 +260,7 @@ foreach c $CN {
 lappend o ""
 lappend o "## Dynamic flop figures (the DITAP specification, \u00a77 and \u00a78)" ""
 set t4 [format %g [dict get $crit f4_temp]]
-lappend o "**F4, the lowest clock rate that still holds data at $t4 C** (run SHEET-F4): ngspice on the extracted netlist with each MOS section at its corner's VDD and $t4 C (the ss row of \u00a72 is the specification's $t4 C corner; tt and ff are given at $t4 C too). One clock phase is stretched to T, the others last [format %.1f [dict get $crit f4_phase]] ns; D moves to the opposite of the captured value in the middle of the phase after the capture, so that it disagrees with the stored value through the stretched phase; both captured values. The flop holds when $outp stays on its side of VDD/2 through the stretched phase and the next capture is right. Longest T that holds: [dict get $crit f4_iters]-step bisection of log(T) between [format %.1f [dict get $crit f4_phase]] ns and [us [dict get $crit f4_max]] us (the passing end, within 1.2 %); per phase the lesser over the captured values. Lowest clock rate = 1 / (2 x the longest T of the worse phase): a 50 % clock whose phases both hold." ""
+lappend o "**F4, the lowest clock rate that still holds data at $t4 C** (run SHEET-F4): ngspice on the extracted netlist with each MOS section at its corner's VDD and $t4 C (the ss row of \u00a72 is the specification's $t4 C corner; tt and ff are given at $t4 C too). One clock phase is stretched to T, the others last [format %.1f [dict get $crit f4_phase]] ns; D moves to the opposite of the captured value [format %.1f [dict get $crit f4_dmove]] ns after the capture (past the hold time), so that it disagrees with the stored value through the stretched phase; both captured values. The flop holds when $outp stays on its side of VDD/2 through the stretched phase and the next capture is right. Longest T that holds: [dict get $crit f4_iters]-step bisection of log(T) between [format %.1f [dict get $crit f4_phase]] ns and [us [dict get $crit f4_max]] us (the passing end, within 1.2 %); per phase the lesser over the captured values. Lowest clock rate = 1 / (2 x the longest T of the worse phase): a 50 % clock whose phases both hold." ""
 lappend o "| process at $t4 C | VDD (V) | CLK high: longest T (us) | CLK low: longest T (us) | worse phase | lowest clock rate (kHz) |"
 lappend o "|---|---|---|---|---|---|"
 foreach c $CN {

@@ -1,0 +1,562 @@
+#!/usr/bin/env tclsh
+# DITAP independent simulation of the datasheet's dynamic-flop figures (the DITAP
+# specification, §7 and §8: F4, F5, F6). Check code, written apart from the characteriser
+# and the datasheet runs (no code of char/char.tcl, char/lib/, char/kinds/ or char/sheet/):
+# its own decks, data sequences, netlist copy and waveform measures. It reads the figures
+# to check from the datasheet page itself, the corner rows from the specification (§2, §7,
+# §12) and the cell's clock edge, outputs and least load from its Liberty files.
+#
+#   tclsh indep_sheet.tcl f4|f5|f6 -page PAGE -net NETLIST -cell CELL -libdir DIR
+#                        -spec SPEC -out DIR [-corners "tt ss ff"] [-jobs 2]
+#
+# f4  per process and clock phase (CLK high, CLK low), the page's longest phase T: the flop
+#     must hold after a phase of F4_UNDER x T (both captured values), and must not hold
+#     after a phase of F4_OVER x T (at least one captured value fails). F4_UNDER leaves
+#     room for the search's own error: its value is the passing end of a bisection that
+#     ends within 1.2 %, and its time step (T/400) put it up to 0.9 % below a run with a
+#     ten times smaller step (2026-12-17); this deck's boundary for dfpt_tspc_1 at ff, CLK
+#     high, lay between 1.00 and 1.013 x the page's T (2026-12-17). A T given as "> X" (held
+#     at the greatest phase searched) is run at X only, where both values must hold.
+#     Deck: the capturing edge E1 takes b after an edge E0 that took the opposite value;
+#     D moves to the opposite of b 1 ns after E1 and stays there; the stretched phase is the
+#     clock level after E1 (CLK high for a rising-edge flop) or the level before the next
+#     capturing edge E2; every other phase lasts 4 ns; the stretched phase's MOS section at
+#     the corner's VDD and the §7 temperature (125 C); slews the §12 input transition,
+#     output load the §12 output load. It holds when every output is on its side of VDD/2
+#     for b from 1 ns after E1 to the start of E2's ramp, and for the opposite value from
+#     1 ns after E2 to the end (4 ns + 1 ns after E2).
+# f5  per corner, the page's clock slew limit S: a sequence of captures at a CLK slew of
+#     F5_UNDER x S must capture every value, one at F5_OVER x S must not (a wrong value at
+#     VDD/2, or an output crossing VDD/2 other than at a change). "> X" is run at X only
+#     (it must capture). Deck: captures 1 0 0 1 1 0 1 0 0 1; D (slew 0.100 ns) moves in the
+#     middle of the flat part of the phase before the capturing edge for the 2nd, 4th and
+#     7th values and of the phase after the previous capture for the 6th, 8th and 10th
+#     (each direction both ways); every phase
+#     flat 2 ns after its ramp; each output at the least load index of the Liberty delay
+#     table (the load at which the limit is defined).
+# f6  per corner, the output ripple at the §12 point (input transition, output load): a
+#     sequence of captures 1 1 1 0 0 0 1 0 1 1 0 0 1, D moving at most once a cycle (in the
+#     phase before the capturing edge, or in the phase after the previous capture), phases
+#     flat 2 ns; the ripple is the greatest distance of an output
+#     from the rail of its value over each interval in which it holds a value, from 1 ns
+#     after the end of the ramp of the capturing edge that set it to the start of the ramp
+#     of the capturing edge that changes it (or the end), as a fraction of VDD; it must be
+#     within F6_TOL (relative) of the page's value, or 0.2 % of VDD, whichever is larger.
+# Simulator: ngspice -b, one thread, the kit's PSP OSDI files, cornerMOSlv.lib section of
+# the corner, .option reltol=1e-4 method=gear, largest time step 20 ps (f4: T/2000 as well,
+# whichever is larger). Prints one line per case and the verdict "F4|F5|F6 PASS" or
+# "F4|F5|F6 FAIL: ..." naming each failed case; exit 0 on PASS, 1 on FAIL. A figure not
+# read from the page, a failed run, a missing file or tool is a FAIL.
+
+set F4_UNDER 0.97
+set F4_OVER 1.25
+set F5_UNDER 0.97
+set F5_OVER 1.03
+set F6_TOL 0.10
+set TWO_NS 2.0
+
+proc usage {} { puts stderr "usage: indep_sheet.tcl f4|f5|f6 -page F -net F -cell C -libdir D -spec F -out D \[-corners {..}\] \[-jobs N\]"; exit 2 }
+set part [lindex $argv 0]
+if {$part ni {f4 f5 f6}} usage
+set args [lrange $argv 1 end]
+if {[llength $args] % 2} usage
+array set opt {-corners {tt ss ff} -jobs 2}
+array set opt $args
+foreach k {-page -net -cell -libdir -spec -out} { if {![info exists opt($k)]} usage }
+set PART [string toupper $part]
+set fails {}
+proc bad {msg} { global fails; lappend fails $msg; puts "  FAIL $msg" }
+proc okl {msg} { puts "  ok $msg" }
+proc verdict {} {
+    global fails PART
+    if {[llength $fails]} { puts "$PART FAIL: [llength $fails] case(s): [join $fails {; }]"; exit 1 }
+    puts "$PART PASS"; exit 0
+}
+proc stop {msg} { bad $msg; verdict }
+
+foreach f [list $opt(-page) $opt(-net) $opt(-spec)] { if {![file readable $f]} { stop "cannot read $f" } }
+if {[catch {exec sh -c "command -v ngspice"}]} { stop "ngspice not found" }
+set KIT [expr {[info exists env(PDK_ROOT)] ? "$env(PDK_ROOT)/ihp-sg13g2" : ""}]
+if {$KIT eq "" || ![file isdirectory $KIT]} { stop "kit ihp-sg13g2 not found under PDK_ROOT" }
+set here [file dirname [file normalize [info script]]]
+set FLAT [file join [file dirname $here] libflat.awk]
+
+# ---- the specification -------------------------------------------------------------------
+proc slurp {f} { set h [open $f r]; fconfigure $h -encoding utf-8; set t [read $h]; close $h; return $t }
+set spec [slurp $opt(-spec)]
+proc section {text n} {
+    set out {}; set on 0
+    foreach l [split $text \n] {
+        if {[regexp {^## §(\d+)} $l -> k]} { set on [expr {$k == $n}]; continue }
+        if {[regexp {^## } $l]} { set on 0 }
+        if {$on} { lappend out $l }
+    }
+    return $out
+}
+foreach l [section $spec 2] {
+    set c [lmap x [split $l |] {string trim $x}]
+    if {[llength $c] >= 7 && [regexp {^mos_} [lindex $c 3]]} {
+        set SEC([lindex $c 1]) [lindex $c 3]; set VDDC([lindex $c 1]) [lindex $c 4]; set TC([lindex $c 1]) [lindex $c 5]
+        set KL([lindex $c 1]) [lindex $c 2]
+    }
+}
+foreach l [section $spec 12] {
+    set c [lmap x [split $l |] {string trim $x}]
+    if {[lindex $c 1] eq "input transition"} { set SLEW [lindex $c 2] }
+    if {[lindex $c 1] eq "output load"} { set LOAD [lindex $c 2] }
+}
+if {![info exists SLEW] || ![string is double -strict $SLEW]} { stop "input transition not read from the specification §12" }
+if {![info exists LOAD] || ![string is double -strict $LOAD]} { stop "output load not read from the specification §12" }
+if {![regexp {holds data at (-?\d+) C} [join [section $spec 7] " "] -> T4]} { stop "the F4 temperature not read from the specification §7" }
+foreach c $opt(-corners) {
+    if {![info exists SEC($c)] || ![string is double -strict $VDDC($c)] || ![string is double -strict $TC($c)]} { stop "corner $c not read from the specification §2" }
+}
+
+# ---- the Liberty files: clock edge, outputs, least load, CLK max_transition -------------
+proc libflat {c} {
+    global KL opt FLAT
+    set lf [file join $opt(-libdir) [string map {sg13g2_stdcell_ ditap_} $KL($c)].lib]
+    if {![file readable $lf]} { stop "no Liberty file $lf" }
+    if {[catch {exec awk -f $FLAT $lf} flat]} { stop "Liberty file $lf unreadable: [lindex [split $flat \n] 0]" }
+    set d [dict create]
+    foreach l [split $flat \n] {
+        lassign [split $l \t] kind key val
+        regsub {^library\([^)]*\)/} $key "" key
+        dict set d $key $val
+    }
+    return $d
+}
+set cell $opt(-cell)
+foreach c $opt(-corners) { set LF($c) [libflat $c] }
+set L0 $LF([lindex $opt(-corners) 0])
+set clk_on ""; set outs {}
+dict for {k v} $L0 {
+    if {[regexp "^cell\\($cell\\)/ff\\(\[^)\]*\\)/clocked_on\$" $k]} { set clk_on $v }
+    if {[regexp "^cell\\($cell\\)/pin\\((\[^)\]*)\\)/function\$" $k -> p]} { lappend outs $p $v }
+}
+if {$clk_on ni {CLK !CLK}} { stop "$cell: clocked_on '$clk_on' in the Liberty file (CLK or !CLK)" }
+if {![llength $outs]} { stop "$cell: no output function in the Liberty file" }
+dict for {p f} $outs { if {$f ni {IQ IQN}} { stop "$cell: output $p function '$f'" } }
+# the level of CLK after the capturing edge
+set CAPLVL [expr {$clk_on eq "CLK" ? 1 : 0}]
+set LMIN ""
+dict for {k v} $L0 { if {[regexp {^lu_table_template\(TIMING_DELAY[^)]*\)/index_2\[1\]$} $k]} { set LMIN $v } }
+if {![string is double -strict $LMIN]} { stop "no least load index in the Liberty file's delay template" }
+proc oval {f b} { expr {$f eq "IQ" ? $b : 1 - $b} }
+
+# ---- the page ------------------------------------------------------------------------------
+# rows of the first Markdown table after the line that starts with MARK: a list of dicts
+# header -> cell
+proc pagetable {mark} {
+    global opt
+    set lines [split [slurp $opt(-page)] \n]
+    set i [lsearch -glob $lines "$mark*"]
+    if {$i < 0} { stop "page $opt(-page): no paragraph '$mark'" }
+    set rows {}; set head {}
+    for {set j [expr {$i + 1}]} {$j < [llength $lines]} {incr j} {
+        set l [string trim [lindex $lines $j]]
+        if {$l eq "" && ![llength $head]} continue
+        if {![string match "|*" $l]} break
+        set cells [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+        if {![llength $head]} { set head $cells; continue }
+        if {[string match "---*" [lindex $cells 0]]} continue
+        if {[llength $cells] != [llength $head]} { stop "page: a row of the table after '$mark' has [llength $cells] cells, the header [llength $head]" }
+        set r [dict create]
+        foreach h $head x $cells { dict set r $h $x }
+        lappend rows $r
+    }
+    if {![llength $rows]} { stop "page $opt(-page): no table after '$mark'" }
+    return $rows
+}
+# the cell of column matching pattern pat in the row whose first column is key
+proc pagecell {rows key pat what} {
+    foreach r $rows {
+        if {[lindex [dict values $r] 0] ne $key} continue
+        foreach h [dict keys $r] { if {[string match $pat $h]} { return [dict get $r $h] } }
+        stop "page: no column '$pat' ($what)"
+    }
+    stop "page: no row '$key' ($what)"
+}
+# a figure "X" or "> X": {value bounded} (bounded 0 for "> X")
+proc figure {s what} {
+    set b 1
+    if {[regexp {^>\s*(\S+)$} $s -> s]} { set b 0 }
+    if {![string is double -strict $s]} { stop "page: $what is '$s', not a number" }
+    return [list $s $b]
+}
+
+# ---- decks ---------------------------------------------------------------------------------
+set OUT [file normalize $opt(-out)]
+file mkdir $OUT
+# simulation copy of the netlist: kit MOS M-lines as X-lines, lower-case parameters
+set net [slurp $opt(-net)]
+set sim {}; set ports {}
+foreach l [split [string map [list "\n+" " "] $net] \n] {
+    regsub {\s+\$.*$} $l "" l
+    if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $l -> n p] && $n eq $cell} { set ports $p }
+    if {[regexp {^[Mm]} $l]} {
+        set l "X$l"
+        regsub -all { W=} $l { w=} l; regsub -all { L=} $l { l=} l; regsub -all { NF=} $l { ng=} l
+        regsub -all { AS=} $l { as=} l; regsub -all { AD=} $l { ad=} l; regsub -all { PS=} $l { ps=} l; regsub -all { PD=} $l { pd=} l
+    }
+    lappend sim $l
+}
+if {![llength $ports]} { stop "no .subckt $cell in $opt(-net)" }
+set h [open [file join $OUT dut.spice] w]; puts $h [join $sim \n]; close $h
+set nodes [lmap p $ports {
+    switch -- [string toupper $p] { VDD { set x vsup } VSS { set x 0 } default { set x "n_[string tolower $p]" } }
+    set x
+}]
+foreach p [concat CLK D [dict keys $outs]] {
+    if {[lsearch -exact [string toupper $ports] $p] < 0} { stop "$cell has no port $p" }
+}
+set OUTN [lmap p [dict keys $outs] {string cat n_ [string tolower $p]}]
+
+proc tv {x} { return [format %.12g $x] }
+# a PWL source from events {t50 level} (ns), ramps rail to rail over slew/0.6
+proc pwl {v0 events slew vdd} {
+    set r [expr {$slew / 0.6}]
+    set pts [list 0 [expr {$v0 * $vdd}]]; set cur $v0; set last 0.0
+    foreach e [lsort -real -index 0 $events] {
+        lassign $e t v
+        if {$v == $cur} continue
+        set a [expr {$t - $r / 2.0}]
+        if {$a <= $last} { error "PWL events overlap at $t ns" }
+        lappend pts "[tv $a]n" [expr {$cur * $vdd}] "[tv [expr {$a + $r}]]n" [expr {$v * $vdd}]
+        set cur $v; set last [expr {$a + $r}]
+    }
+    return "PWL([join $pts { }])"
+}
+# one deck: name, corner section/vdd/temp, clock and D events, slews, load, tstop (ns), step
+proc deck {name sec vdd temp clk ck0 d d0 cslew dslew load tstop step} {
+    global OUT KIT nodes OUTN cell
+    set dir [file join $OUT $name]
+    file mkdir $dir
+    set h [open [file join $dir .spiceinit] w]
+    puts $h "set num_threads=1\nosdi $KIT/libs.tech/ngspice/osdi/psp103.osdi\nosdi $KIT/libs.tech/ngspice/osdi/psp103_nqs.osdi"
+    close $h
+    set s "* $name\n.lib $KIT/libs.tech/ngspice/models/cornerMOSlv.lib $sec\n.include [file join $OUT dut.spice]\n"
+    append s ".temp $temp\n.option reltol=1e-4 method=gear\nVsup vsup 0 $vdd\n"
+    append s "Vck n_clk 0 [pwl $ck0 $clk $cslew $vdd]\nVd n_d 0 [pwl $d0 $d $dslew $vdd]\n"
+    foreach o $OUTN { append s "C$o $o 0 [tv [expr {$load * 1e-12}]]\n" }
+    append s "Xdut $nodes $cell\n"
+    append s ".tran [tv $step]n [tv $tstop]n 0 [tv $step]n\n.control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt [join [lmap o $OUTN {string cat v( $o )}] { }]\nquit\n.endc\n.end\n"
+    set h [open [file join $dir deck.sp] w]; puts -nonewline $h $s; close $h
+    return $name
+}
+# runs the decks, opt(-jobs) at a time; a deck whose run fails or stops early is listed
+proc runall {names} {
+    global OUT opt
+    set list [file join $OUT decks.txt]
+    set h [open $list w]; puts $h [join $names \n]; close $h
+    file delete -force [file join $OUT failed.txt]
+    exec sh -c {xargs -P "$2" -I{} sh -c 'cd "$1/$2" && { ngspice -b deck.sp > run.out 2>&1 || echo "$2" >> "$1/failed.txt"; }; grep -qiE "timestep too small|aborted|singular" "$1/$2/run.out" && echo "$2" >> "$1/failed.txt"; exit 0' _ "$1" {} < "$3"} _ $OUT $opt(-jobs) $list
+    set failed {}
+    if {[file exists [file join $OUT failed.txt]]} { set failed [lsort -unique [split [string trim [slurp [file join $OUT failed.txt]]] \n]] }
+    return $failed
+}
+# the waveform of a deck: dict t -> list, v:<node> -> list
+proc wave {name} {
+    global OUT OUTN
+    set f [file join $OUT $name wave.txt]
+    if {![file readable $f]} { error "$name: no waveform" }
+    set lines [split [string trim [slurp $f]] \n]
+    set head [lindex $lines 0]
+    set cols [llength $head]
+    set w [dict create t {}]
+    foreach o $OUTN { dict set w $o {} }
+    foreach l [lrange $lines 1 end] {
+        if {[llength $l] != $cols} { error "$name: unparsed line '$l'" }
+        dict lappend w t [lindex $l 0]
+        set i 1
+        foreach o $OUTN { dict lappend w $o [lindex $l $i]; incr i }
+    }
+    if {[llength [dict get $w t]] < 10} { error "$name: too few samples" }
+    return $w
+}
+# least and greatest of node o over [a, b] (ns), samples inside and the values at the ends
+proc span {w o a b} {
+    set t [dict get $w t]; set v [dict get $w $o]
+    set a [expr {$a * 1e-9}]; set b [expr {$b * 1e-9}]
+    if {[lindex $t end] < $b - 1e-13} { error "the run ends at [lindex $t end] s, before [tv $b] s" }
+    set lo ""; set hi ""; set prev ""; set pv ""
+    foreach x $t y $v {
+        if {$prev ne "" && $x >= $a && $prev <= $a && $x > $prev} {
+            set ya [expr {$pv + ($y - $pv) * ($a - $prev) / ($x - $prev)}]
+            set lo $ya; set hi $ya
+        }
+        if {$x >= $a && $x <= $b} {
+            if {$lo eq "" || $y < $lo} { set lo $y }
+            if {$hi eq "" || $y > $hi} { set hi $y }
+        }
+        if {$prev ne "" && $x >= $b && $prev <= $b && $x > $prev} {
+            set yb [expr {$pv + ($y - $pv) * ($b - $prev) / ($x - $prev)}]
+            if {$yb < $lo} { set lo $yb }
+            if {$yb > $hi} { set hi $yb }
+            break
+        }
+        set prev $x; set pv $y
+    }
+    if {$lo eq ""} { error "no samples in \[[tv $a], [tv $b]\] s" }
+    return [list $lo $hi]
+}
+# crossings of vdd/2 by node o over [a, b] (ns)
+proc crossings {w o vh a b} {
+    set t [dict get $w t]; set v [dict get $w $o]
+    set a [expr {$a * 1e-9}]; set b [expr {$b * 1e-9}]
+    set n 0; set s ""
+    foreach x $t y $v {
+        if {$x < $a} continue
+        if {$x > $b} break
+        set s2 [expr {$y > $vh}]
+        if {$s ne "" && $s2 != $s} { incr n }
+        set s $s2
+    }
+    return $n
+}
+# is every output on its side of VDD/2 for captured bit b over [a, b] (ns)?
+proc holds {w b a e vdd} {
+    global outs OUTN
+    foreach o $OUTN f [dict values $outs] {
+        lassign [span $w $o $a $e] lo hi
+        if {[oval $f $b] ? $lo <= $vdd / 2.0 : $hi >= $vdd / 2.0} { return 0 }
+    }
+    return 1
+}
+
+# clock events in terms of the capturing edge: list of {t level-after-capture?} -> {t CLK level}
+proc ck {t cap} { global CAPLVL; return [list $t [expr {$cap ? $CAPLVL : 1 - $CAPLVL}]] }
+
+# ---- F4 ------------------------------------------------------------------------------------
+proc f4deck {name c kind b T} {
+    global SEC VDDC T4 SLEW LOAD
+    set Q 4.0
+    set r [expr {$SLEW / 0.6}]
+    set nb [expr {1 - $b}]
+    set e0 2.0; set o0 [expr {$e0 + $Q}]; set e1 [expr {$o0 + $Q}]
+    if {$kind eq "after"} { set o1 [expr {$e1 + $T}]; set e2 [expr {$o1 + $Q}] } else { set o1 [expr {$e1 + $Q}]; set e2 [expr {$o1 + $T}] }
+    set o2 [expr {$e2 + $Q}]; set tend [expr {$o2 + 1.0}]
+    set clk [list [ck $e0 1] [ck $o0 0] [ck $e1 1] [ck $o1 0] [ck $e2 1] [ck $o2 0]]
+    set d [list [list [expr {$e0 + 1.0}] $b] [list [expr {$e1 + 1.0}] $nb]]
+    global CAPLVL
+    deck $name $SEC($c) $VDDC($c) $T4 $clk [expr {1 - $CAPLVL}] $d $nb $SLEW $SLEW $LOAD $tend [expr {max(0.02, $T / 2000.0)}]
+    return [list $e1 $e2 $tend $r]
+}
+proc f4judge {name b times} {
+    global VDDC
+    lassign $times e1 e2 tend r
+    set c [lindex [split $name _] 1]
+    set w [wave $name]
+    set vdd $VDDC($c)
+    return [expr {[holds $w $b [expr {$e1 + 1.0}] [expr {$e2 - $r / 2.0}] $vdd] && [holds $w [expr {1 - $b}] [expr {$e2 + 1.0}] $tend $vdd]}]
+}
+
+if {$part eq "f4"} {
+    set rows [pagetable "**F4,"]
+    set decks {}
+    foreach c $opt(-corners) {
+        foreach lvl {high low} {
+            lassign [figure [pagecell $rows $c "CLK $lvl: longest T*" "F4 $c CLK $lvl"] "F4 longest T, $c, CLK $lvl"] Tus bounded
+            set T [expr {$Tus * 1000.0}]
+            # the stretched phase: the level after the capturing edge, or the one before it
+            set kind [expr {($lvl eq "high") == $CAPLVL ? "after" : "before"}]
+            set cases [list under [expr {$bounded ? $F4_UNDER * $T : $T}] 1]
+            if {$bounded} { lappend cases over [expr {$F4_OVER * $T}] 0 }
+            foreach {tag TT want} $cases {
+                foreach b {0 1} {
+                    set n f4_${c}_${lvl}_${tag}_$b
+                    set info($n) [f4deck $n $c $kind $b $TT]
+                    lappend decks $n
+                }
+                set case($c,$lvl,$tag) [list $TT $want $bounded]
+            }
+        }
+    }
+    set failed [runall $decks]
+    foreach c $opt(-corners) {
+        foreach lvl {high low} {
+            foreach tag {under over} {
+                if {![info exists case($c,$lvl,$tag)]} continue
+                lassign $case($c,$lvl,$tag) TT want bounded
+                set held {}
+                foreach b {0 1} {
+                    set n f4_${c}_${lvl}_${tag}_$b
+                    if {$n in $failed} { bad "F4 $c CLK $lvl: the run at T = [format %.4g [expr {$TT / 1000.0}]] us, b = $b failed or stopped early ($n)"; set held {}; break }
+                    if {[catch {f4judge $n $b $info($n)} h]} { bad "F4 $c CLK $lvl: $n: $h"; set held {}; break }
+                    lappend held $h
+                }
+                if {[llength $held] != 2} continue
+                set Ts [format %.4g [expr {$TT / 1000.0}]]
+                if {$want} {
+                    if {[lindex $held 0] && [lindex $held 1]} { okl "F4 $c CLK $lvl: holds after a phase of $Ts us ([expr {$bounded ? "$F4_UNDER x the page's T" : "the greatest T searched"}]; both captured values)" } else {
+                        bad "F4 $c CLK $lvl: does not hold after a phase of $Ts us, [expr {$bounded ? "$F4_UNDER x the page's longest T" : "the page's bound (it held at the greatest T searched)"}] (captured 0: [lindex $held 0], captured 1: [lindex $held 1])"
+                    }
+                } else {
+                    if {![lindex $held 0] || ![lindex $held 1]} { okl "F4 $c CLK $lvl: fails after a phase of $Ts us ($F4_OVER x the page's T; captured 0 holds: [lindex $held 0], captured 1: [lindex $held 1])" } else {
+                        bad "F4 $c CLK $lvl: still holds after a phase of $Ts us, $F4_OVER x the page's longest T (both captured values)"
+                    }
+                }
+            }
+        }
+    }
+    verdict
+}
+
+# ---- F5 ------------------------------------------------------------------------------------
+# captures and the phase in which D moves to each value ("before": in the phase before the
+# capturing edge; "after": in the phase after the previous capture)
+set F5_BITS {1 0 0 1 1 0 1 0 0 1}
+set F5_WHEN {- before - before - after before after - after}
+proc f5deck {name c s} {
+    global SEC VDDC TC SLEW LMIN F5_BITS F5_WHEN TWO_NS CAPLVL
+    set r [expr {$s / 0.6}]; set rd [expr {$SLEW / 0.6}]
+    set F $TWO_NS
+    set P [expr {2.0 * ($F + $r)}]
+    set t0 [expr {1.0 + $r / 2.0}]
+    set clk {}; set d {}; set caps {}
+    for {set k 0} {$k < [llength $F5_BITS]} {incr k} {
+        set te [expr {$t0 + $k * $P}]
+        lappend clk [ck $te 1] [ck [expr {$te + $P / 2.0}] 0]
+        lappend caps $te
+        set wn [lindex $F5_WHEN $k]
+        if {($k > 0 && [lindex $F5_BITS $k] != [lindex $F5_BITS [expr {$k - 1}]]) != ($wn ne "-")} { error "F5 sequence: value $k and its D move do not agree" }
+        if {$wn eq "before"} { lappend d [list [expr {$te - $P / 2.0 + $r / 2.0 + $F / 2.0}] [lindex $F5_BITS $k]] }
+        if {$wn eq "after"} { lappend d [list [expr {$te - $P + $r / 2.0 + $F / 2.0}] [lindex $F5_BITS $k]] }
+    }
+    set tend [expr {[lindex $caps end] + $P - $r / 2.0}]
+    deck $name $SEC($c) $VDDC($c) $TC($c) $clk [expr {1 - $CAPLVL}] $d [lindex $F5_BITS 0] $s $SLEW $LMIN $tend 0.02
+    return [list $caps $tend $r]
+}
+proc f5judge {name info} {
+    global VDDC F5_BITS outs OUTN
+    lassign $info caps tend r
+    set c [lindex [split $name _] 1]
+    set w [wave $name]
+    set vdd $VDDC($c)
+    set nch 0
+    for {set k 1} {$k < [llength $F5_BITS]} {incr k} {
+        set a [expr {[lindex $caps $k] - $r / 2.0}]
+        set e [expr {$k + 1 < [llength $caps] ? [lindex $caps [expr {$k + 1}]] - $r / 2.0 : $tend}]
+        # the value at the end of the cycle (just before the next capturing ramp)
+        if {![holds $w [lindex $F5_BITS $k] [expr {$e - 0.05}] $e $vdd]} { return 0 }
+        if {[lindex $F5_BITS $k] != [lindex $F5_BITS [expr {$k - 1}]]} { incr nch }
+    }
+    set a [expr {[lindex $caps 1] - $r / 2.0}]
+    foreach o $OUTN { if {[crossings $w $o [expr {$vdd / 2.0}] $a $tend] != $nch} { return 0 } }
+    return 1
+}
+if {$part eq "f5"} {
+    set rows [pagetable "**F5,"]
+    set decks {}
+    foreach c $opt(-corners) {
+        lassign [figure [pagecell $rows $c "clock slew limit*" "F5 $c"] "F5 clock slew limit, $c"] S bounded
+        set cases [list under [expr {$bounded ? $F5_UNDER * $S : $S}] 1]
+        if {$bounded} { lappend cases over [expr {$F5_OVER * $S}] 0 }
+        foreach {tag s want} $cases {
+            set n f5_${c}_$tag
+            set info($n) [f5deck $n $c $s]
+            lappend decks $n
+            set case($n) [list $c $s $want $bounded]
+        }
+    }
+    set failed [runall $decks]
+    foreach n $decks {
+        lassign $case($n) c s want bounded
+        set ss [format %.4g $s]
+        if {$n in $failed} { bad "F5 $c: the run at a CLK slew of $ss ns failed or stopped early ($n)"; continue }
+        if {[catch {f5judge $n $info($n)} ok]} { bad "F5 $c: $n: $ok"; continue }
+        if {$want} {
+            if {$ok} { okl "F5 $c: captures every value at a CLK slew of $ss ns" } else { bad "F5 $c: does not capture every value at a CLK slew of $ss ns, [expr {$bounded ? "$F5_UNDER x the page's limit" : "the page's bound (it captured at the greatest slew searched)"}]" }
+        } else {
+            if {!$ok} { okl "F5 $c: fails at a CLK slew of $ss ns, above the page's limit" } else { bad "F5 $c: still captures every value at a CLK slew of $ss ns, $F5_OVER x the page's limit" }
+        }
+    }
+    verdict
+}
+
+# ---- F6 ------------------------------------------------------------------------------------
+# captures, and the phase in which D moves to each new value ("before": in the phase before
+# the capturing edge; "after": in the phase after the previous capture); D moves at most
+# once a cycle, as data from a flop of the same clock does
+set F6_BITS {1 1 1 0 0 0 1 0 1 1 0 0 1}
+set F6_WHEN {- - - after - - before before after - before - after}
+# the diagnostic sequence (f6 prints it, judges nothing): the same captures with D pulsing
+# to the other value and back within each cycle that holds a value (a hazard on D)
+proc f6deck {name c pulses} {
+    global SEC VDDC TC SLEW LOAD F6_BITS F6_WHEN TWO_NS CAPLVL
+    set r [expr {$SLEW / 0.6}]
+    set F $TWO_NS
+    set P [expr {2.0 * ($F + $r)}]
+    set t0 [expr {1.0 + $r / 2.0}]
+    set clk {}; set d {}; set caps {}
+    for {set k 0} {$k < [llength $F6_BITS]} {incr k} {
+        set te [expr {$t0 + $k * $P}]
+        lappend clk [ck $te 1] [ck [expr {$te + $P / 2.0}] 0]
+        lappend caps $te
+        set wn [lindex $F6_WHEN $k]
+        set chg [expr {$k > 0 && [lindex $F6_BITS $k] != [lindex $F6_BITS [expr {$k - 1}]]}]
+        if {$chg != ($wn ne "-")} { error "F6 sequence: value $k and its D move do not agree" }
+        set mid_before [expr {$te - $P / 2.0 + $r / 2.0 + $F / 2.0}]
+        set mid_after [expr {$te - $P + $r / 2.0 + $F / 2.0}]
+        if {$wn eq "before"} { lappend d [list $mid_before [lindex $F6_BITS $k]] }
+        if {$wn eq "after"} { lappend d [list $mid_after [lindex $F6_BITS $k]] }
+        if {$k > 0 && !$chg && $pulses} {
+            set v [lindex $F6_BITS $k]
+            lappend d [list $mid_after [expr {1 - $v}]] [list $mid_before $v]
+        }
+    }
+    set tend [expr {[lindex $caps end] + $P - $r / 2.0}]
+    deck $name $SEC($c) $VDDC($c) $TC($c) $clk [expr {1 - $CAPLVL}] $d [lindex $F6_BITS 0] $SLEW $SLEW $LOAD $tend 0.02
+    return [list $caps $tend $r]
+}
+proc f6measure {name info} {
+    global VDDC F6_BITS outs OUTN
+    lassign $info caps tend r
+    set c [lindex [split $name _] 1]
+    set w [wave $name]
+    set vdd $VDDC($c)
+    set worst 0.0
+    set n [llength $F6_BITS]
+    set k 1
+    while {$k < $n} {
+        # from capture k (it changes the output, or is the first judged one) to the next change
+        set j [expr {$k + 1}]
+        while {$j < $n && [lindex $F6_BITS $j] == [lindex $F6_BITS $k]} { incr j }
+        set a [expr {[lindex $caps $k] + $r / 2.0 + 1.0}]
+        set e [expr {$j < $n ? [lindex $caps $j] - $r / 2.0 : $tend}]
+        foreach o $OUTN f [dict values $outs] {
+            lassign [span $w $o $a $e] lo hi
+            set dist [expr {[oval $f [lindex $F6_BITS $k]] ? max($vdd - $lo, $hi - $vdd) : max($hi, -$lo)}]
+            if {$dist > $worst} { set worst $dist }
+        }
+        set k $j
+    }
+    return [expr {$worst / $vdd}]
+}
+if {$part eq "f6"} {
+    set rows [pagetable "**F6,"]
+    set decks {}
+    foreach c $opt(-corners) {
+        lassign [figure [pagecell $rows $c "ripple / VDD*" "F6 $c"] "F6 ripple, $c"] pct bounded
+        if {!$bounded} { stop "page: F6 at $c is a bound, not a value" }
+        set page($c) [expr {$pct / 100.0}]
+        foreach {tag pulses} {seq 0 hazard 1} {
+            set n f6_${c}_$tag
+            set info($n) [f6deck $n $c $pulses]
+            lappend decks $n
+        }
+    }
+    set failed [runall $decks]
+    foreach c $opt(-corners) {
+        set n f6_${c}_seq
+        if {$n in $failed} { bad "F6 $c: the run failed or stopped early ($n)"; continue }
+        if {[catch {f6measure $n $info($n)} rip]} { bad "F6 $c: $n: $rip"; continue }
+        set tol [expr {max($F6_TOL * $page($c), 0.002)}]
+        set msg "F6 $c: ripple / VDD [format %.2f [expr {100.0 * $rip}]] % simulated, page [format %.2f [expr {100.0 * $page($c)}]] % (limit [format %.2f [expr {100.0 * $tol}]] % of VDD)"
+        if {abs($rip - $page($c)) <= $tol} { okl $msg } else { bad $msg }
+        set n f6_${c}_hazard
+        if {$n in $failed || [catch {f6measure $n $info($n)} rh]} { puts "  note F6 $c: the diagnostic run with D pulses gave no figure ($n)"; continue }
+        puts "  note F6 $c: with D pulsing to the other value and back within each cycle that holds a value, ripple / VDD [format %.2f [expr {100.0 * $rh}]] % (a diagnostic, not judged)"
+    }
+    verdict
+}
