@@ -25,6 +25,21 @@
 # phase is the one with the lesser value; the lowest clock rate that holds is
 # 1 / (2 x that phase) (a clock of 50 % duty whose phases both hold).
 #
+# Ripple with D pulses (beside F6 of the characterisation, whose data sequence moves D at
+# most once a clock cycle), one run per corner at the corner's MOS section, VDD and T, the
+# §12 slews and load, every phase flat H_FLAT after its ramp. In each cycle that holds a
+# value D pulses to the other value and back in one of three shapes: "across" (a: from the
+# middle of the flat part of the active phase after the capture to the middle of that of
+# the inactive phase before the next capture), "active" (b: within the active phase, from
+# a quarter to three quarters of its flat part), "inactive" (c: the same within the
+# inactive phase). H_SEQ lists the cycles: 0 or 1, a change to that value (D moves in the
+# middle of the inactive phase before its capture), or a, b, c, a held cycle with that
+# pulse; it holds every shape after every shape and after a change, for both values.
+# Every capture must be right. The ripple: the greatest distance of an output from the
+# rail of its value (either side) from min(1 ns, H_FLAT/2) after the ramp of the capture
+# that set it to the ramp of the capture that changes it (or the end), as a fraction of
+# VDD.
+#
 # Energy (energy per clock edge and per data bit), one run per corner at the corner's
 # MOS section, VDD and T: clock period E_PERIOD (the §12 dco_clk period), 50 % duty; D
 # changes E_DDELAY after each active edge (the §12 input delay, 20 % of the period); slews
@@ -49,6 +64,8 @@ namespace eval ::ditap::sheet {
     variable F4_MAX 1.0e6     ;# ns: 1 ms, the greatest T searched
     variable F4_ITERS 10      ;# bisection steps on log(T): the interval ends within 1.2 %
     variable F4_STEPS 400     ;# largest time step T/F4_STEPS (at least 50 ps)
+    variable H_FLAT 2.0       ;# ns
+    variable H_SEQ {1 0 a a b b c c a c b a 1 a a b b c c a c b a 0 b 1 b 0 c 1 c 0}
     variable E_PERIOD 1.0     ;# ns: the DITAP specification §12 dco_clk period
     variable E_DDELAY 0.2     ;# ns: §12 input delay, 20 % of the period
     variable E_WARM 4
@@ -61,7 +78,7 @@ namespace eval ::ditap::sheet {
 
 proc ::ditap::sheet::criteria {} {
     set out {}
-    foreach v {F4_TEMP F4_PHASE F4_DMOVE F4_MAX F4_ITERS F4_STEPS E_PERIOD E_DDELAY E_WARM E_HOLD E_BITS E_SEED E_MAXSTEP} {
+    foreach v {F4_TEMP F4_PHASE F4_DMOVE F4_MAX F4_ITERS F4_STEPS H_FLAT H_SEQ E_PERIOD E_DDELAY E_WARM E_HOLD E_BITS E_SEED E_MAXSTEP} {
         lappend out [string tolower $v] [set ::ditap::sheet::$v]
     }
     lappend out nom_slew $::ditap::flop::NOM_SLEW nom_load $::ditap::flop::NOM_LOAD watch_after $::ditap::flop::WATCH_AFTER
@@ -131,6 +148,73 @@ proc ::ditap::sheet::bench_f4 {dir c cfg cell key kind b} {
     } err]} { ::ditap::sim::session_close $sess; error $err }
     ::ditap::sim::session_close $sess
     return $res
+}
+
+# ---- ripple with D pulses --------------------------------------------------------------
+proc ::ditap::sheet::bench_hazard {dir c cfg cell key} {
+    variable H_FLAT; variable H_SEQ; variable ns
+    set vdd [dict get $c vdd]
+    set s $::ditap::flop::NOM_SLEW
+    set r [expr {$s / 0.6}]
+    set F $H_FLAT
+    set P [expr {2.0 * ($F + $r)}]
+    set t0 [expr {1.0 + $r / 2.0}]
+    set n [llength $H_SEQ]
+    set act {}; set edges {}; set dch {}; set bits {}
+    for {set k 0} {$k < $n} {incr k} {
+        set ta [expr {$t0 + $k * $P}]
+        lappend act $ta
+        lappend edges [list $ta 1] [list [expr {$ta + $P / 2.0}] 0]
+        set x [lindex $H_SEQ $k]
+        if {$k == 0} {
+            if {$x ni {0 1}} { error "ripple bench: the sequence starts with '$x', not a value" }
+            lappend bits $x; continue
+        }
+        set vp [lindex $bits end]
+        # flat parts of the cycle before capture k: active [fa, fa + F], inactive [fi, fi + F]
+        set fa [expr {$ta - $P + $r / 2.0}]; set fi [expr {$ta - $P / 2.0 + $r / 2.0}]
+        switch -- $x {
+            0 - 1 {
+                if {$x == $vp} { error "ripple bench: cycle $k changes to $x, the value it holds" }
+                lappend dch [list [expr {$fi + $F / 2.0}] $x]; lappend bits $x
+            }
+            a { lappend dch [list [expr {$fa + $F / 2.0}] [expr {1 - $vp}]] [list [expr {$fi + $F / 2.0}] $vp]; lappend bits $vp }
+            b { lappend dch [list [expr {$fa + $F / 4.0}] [expr {1 - $vp}]] [list [expr {$fa + 3.0 * $F / 4.0}] $vp]; lappend bits $vp }
+            c { lappend dch [list [expr {$fi + $F / 4.0}] [expr {1 - $vp}]] [list [expr {$fi + 3.0 * $F / 4.0}] $vp]; lappend bits $vp }
+            default { error "ripple bench: unknown cycle '$x'" }
+        }
+    }
+    set tend [expr {[lindex $act end] + $P - $r / 2.0}]
+    set sess [::ditap::sim::session_open $dir $c $cell [::ditap::flop::spec $cfg "ripple with D pulses in held cycles"]]
+    set loads {}
+    foreach p [dict keys [dict get $cfg outputs]] { dict set loads $p $::ditap::flop::NOM_LOAD }
+    if {[catch {::ditap::sim::session_run $sess [dict create key $key \
+        pwl [dict create [dict get $cfg clock] [::ditap::flop::clock_pwl $cfg $edges $s] [dict get $cfg data] [::ditap::flop::data_pwl [lindex $bits 0] $dch $s]] \
+        loads $loads tstop [expr {$tend * $ns}]]} w]} { ::ditap::sim::session_close $sess; error $w }
+    ::ditap::sim::session_close $sess
+    set t [dict get $w t]
+    set rip 0.0
+    dict for {p f} [dict get $cfg outputs] {
+        set v [::ditap::flop::wv $w $p]
+        # every capture right at the end of its cycle
+        for {set k 1} {$k < $n} {incr k} {
+            set te [expr {($k + 1 < $n ? [lindex $act [expr {$k + 1}]] - $r / 2.0 : $tend) * $ns}]
+            set x [::ditap::sim::at $t $v $te]
+            if {[::ditap::flop::oval $f [lindex $bits $k]] ? $x < $vdd / 2.0 : $x > $vdd / 2.0} { error "ripple bench: output $p wrong ($x V) at the end of cycle $k" }
+        }
+        set k 1
+        while {$k < $n} {
+            set j [expr {$k + 1}]
+            while {$j < $n && [lindex $bits $j] == [lindex $bits $k]} { incr j }
+            set a [expr {([lindex $act $k] + $r / 2.0 + min(1.0, $F / 2.0)) * $ns}]
+            set b [expr {($j < $n ? [lindex $act $j] - $r / 2.0 : $tend) * $ns}]
+            set lo [::ditap::sim::vmin $t $v $a $b]; set hi [::ditap::sim::vmax $t $v $a $b]
+            set d [expr {[::ditap::flop::oval $f [lindex $bits $k]] ? max($vdd - $lo, $hi - $vdd) : max($hi, -$lo)}]
+            set rip [::ditap::util::greatest [list $rip $d]]
+            set k $j
+        }
+    }
+    return [dict create ripple [expr {$rip / $vdd}]]
 }
 
 # ---- energy --------------------------------------------------------------------------
@@ -252,6 +336,9 @@ proc ::ditap::sheet::tasks {rundir corners cfg cell parts} {
                 }
             }
         }
+        if {"hazard" in $parts} {
+            lappend T [list hazard $cname] 1 [list ::ditap::sheet::bench_hazard [file join $rundir hazard_$cname] $c $cfg $cell "$cell $cname"]
+        }
         if {"energy" in $parts} {
             lappend T [list energy $cname] 1 [list ::ditap::sheet::bench_energy [file join $rundir energy_$cname] $c $cfg $cell "$cell $cname"]
         }
@@ -272,6 +359,9 @@ proc ::ditap::sheet::assemble {R corners parts} {
             } }
             dict set out f4 $cname [dict merge [dict create raw $raw] [f4_reduce $raw]]
         }
+    }
+    if {"hazard" in $parts} {
+        foreach cname [dict keys $corners] { dict set out hazard $cname [dict get $R [list hazard $cname]] }
     }
     if {"energy" in $parts} {
         foreach cname [dict keys $corners] { dict set out energy $cname [dict get $R [list energy $cname]] }

@@ -7,8 +7,8 @@
 #
 # Writes the page (-out) and beside it C_clkq.svg (CLK->output delay against output load at
 # each corner of char/corners.txt, from the Liberty files). Reads:
-#  - the datasheet runs of char/sheet/runs.tcl (-sheet): F4, energy per clock edge and per
-#    data bit;
+#  - the datasheet runs of char/sheet/runs.tcl (-sheet): F4, the output ripple with D
+#    pulses in held cycles, energy per clock edge and per data bit;
 #  - the characterisation results <resdir>/<corner>/C.res of char/char.tcl: the clock
 #    slew limit (F5: slew_limit, slew_limited) and the output ripple at the §12 point (F6:
 #    ripple);
@@ -81,16 +81,16 @@ if {![regexp "^\\*\\s*$cell\\s+--\\s+(.*)\$" $first -> what]} { die "$cdl: first
 regsub {\s*\(.*$} $what "" what
 
 set S [readkv $opt(-sheet) "datasheet runs"]
-need $S $opt(-sheet) cell started command f4 energy criteria
+need $S $opt(-sheet) cell started command f4 hazard energy criteria
 if {[dict get $S cell] ne $cell} { die "$opt(-sheet) is of cell [dict get $S cell]" }
 set crit [dict get $S criteria]
-need $crit $opt(-sheet) f4_temp f4_phase f4_dmove f4_max f4_iters f4_steps e_period e_ddelay e_hold e_bits e_seed
+need $crit $opt(-sheet) f4_temp f4_phase f4_dmove f4_max f4_iters f4_steps h_flat e_period e_ddelay e_hold e_bits e_seed
 foreach c $CN {
     need $S $opt(-sheet) [list f4 $c active value] [list f4 $c inactive value] [list f4 $c worst value] [list f4 $c worst kind] \
         [list f4 $c active limited] [list f4 $c inactive limited] \
         [list energy $c d0 total] [list energy $c d1 total] [list energy $c bit total] [list energy $c bit vdd] \
         [list energy $c d0 vdd] [list energy $c d1 vdd] [list energy $c d0 clk] [list energy $c d1 clk] \
-        [list energy $c bit clk] [list energy $c bit d] [list energy $c changes]
+        [list energy $c bit clk] [list energy $c bit d] [list energy $c changes] [list hazard $c ripple]
     foreach kind {active inactive} { foreach b {0 1} { need $S $opt(-sheet) [list f4 $c raw $kind $b value] [list f4 $c raw $kind $b limited] } }
 }
 set sheetdate [lindex [dict get $S started] 0]
@@ -196,9 +196,12 @@ foreach c $CN {
 lassign [::ditap::sheet::f4_overall $f4all] f4c f4T f4rate
 lassign [::ditap::sheet::f5_overall $f5all] f5c f5v
 lassign [::ditap::sheet::f6_overall $f6all] f6c f6v
+set f6h {}
+foreach c $CN { dict set f6h $c [num [dict get $S hazard $c ripple] "hazard ripple at $c"] }
+lassign [::ditap::sheet::f6_overall $f6h] f6hc f6hv
 
 proc ps {x} { return [format %.1f [expr {$x * 1000.0}]] }
-proc us {T} { return [format %.3f [expr {$T / 1000.0}]] }
+proc us {T} { return [format %.4g [expr {$T / 1000.0}]] }
 proc khz {T} { return [format %.1f [expr {[::ditap::sheet::rate_mhz $T] * 1000.0}]] }
 proc fj {x} {
     set s [format %.2f $x]
@@ -276,10 +279,10 @@ foreach c $CN {
     lappend o "| $c | $s | [format %.4f $PT($c,ckmax)] |"
 }
 lappend o "" "Least over the corners: [format %.3f $f5v] ns ($f5c)." ""
-lappend o "**F6, the output ripple** (run CHAR): the greatest distance of $outp from its rail while it holds a value, from 1 ns after the capture that set it to the next change, over the data sequence at the \u00a712 point, as a fraction of VDD. The source paper reports about $PAPER_RIPPLE % for its 90 nm flop (compared, not a pass mark)." ""
-lappend o "| corner | ripple / VDD (%) | the source paper (%) |" "|---|---|---|"
-foreach c $CN { lappend o "| $c | [format %.2f [expr {100.0 * [dict get $R($c) ripple]}]] | about $PAPER_RIPPLE |" }
-lappend o "" "Greatest over the corners: [format %.2f [expr {100.0 * $f6v}]] % ($f6c)." ""
+lappend o "**F6, the output ripple** (run CHAR): the greatest distance of $outp from its rail while it holds a value, from 1 ns after the capture that set it to the next change, over the 14-edge data sequence at the \u00a712 point (D moving at most once a clock cycle, as data from a flop of the same clock), as a fraction of VDD. Beside it (run SHEET-H) the same measure on a sequence in which D pulses to the other value and back within each cycle that holds a value (a hazard on D), phases flat [format %.1f [dict get $crit h_flat]] ns: across the phase boundary (middle to middle of the two flat parts) or within either phase (a quarter to three quarters of its flat part), each shape after each shape and after a change, both values. The source paper reports about $PAPER_RIPPLE % for its 90 nm flop (compared, not a pass mark)." ""
+lappend o "| corner | ripple / VDD (%) | with D pulses in held cycles (%) | the source paper (%) |" "|---|---|---|---|"
+foreach c $CN { lappend o "| $c | [format %.2f [expr {100.0 * [dict get $R($c) ripple]}]] | [format %.2f [expr {100.0 * [num [dict get $S hazard $c ripple] "hazard ripple at $c"]}]] | about $PAPER_RIPPLE |" }
+lappend o "" "Greatest over the corners: [format %.2f [expr {100.0 * $f6v}]] % ($f6c); with D pulses [format %.2f [expr {100.0 * $f6hv}]] % ($f6hc)." ""
 lappend o "## $CLK->$outp delay against output load" ""
 lappend o "!\[$CLK->$outp delay against output load at [join $CN {, }]\](${cell}_clkq.svg)" ""
 lappend o "Run LIB: the Liberty cell_rise (solid) and cell_fall (dashed) tables at $CLK transition [format %.3f $NOM_SLEW] ns (interpolated between the slew rows) at each load index." ""
@@ -289,6 +292,7 @@ lappend o "| CHAR | make char-build | tclsh char/char.tcl -cell $cell (extracted
 lappend o "| LIB | make char-build | tclsh char/liberty.tcl -corner <corner> (build/lib) | [join [lsort -unique [lmap c $CN {set libdate($c)}]] {, }] |"
 lappend o "| LEF | make lef CELL=$cell | Magic lef write (build/$cell/$cell.lef) | $lefdate |"
 lappend o "| SHEET-F4 | make sheet-build | [dict get $S command] (part f4) | $sheetdate |"
+lappend o "| SHEET-H | make sheet-build | [dict get $S command] (part hazard) | $sheetdate |"
 lappend o "| SHEET-E | make sheet-build | [dict get $S command] (part energy) | $sheetdate |"
 lappend o ""
 

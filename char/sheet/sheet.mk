@@ -2,8 +2,9 @@
 # (the DITAP specification, §5 and §7) with its plot.
 #   make sheet-build    for every cell whose characterisation data is of the kind flop:
 #                         build/sheet/<cell>/sheet.res   the datasheet runs (char/sheet/runs.tcl:
-#                                                        F4 at 125 C, energy per clock edge and
-#                                                        per data bit) on the extracted netlist
+#                                                        F4 at 125 C, the output ripple with D
+#                                                        pulses, energy per clock edge and per
+#                                                        data bit) on the extracted netlist
 #                         build/doc/<cell>.md            the page (char/sheet/page.tcl), from
 #                         build/doc/<cell>_clkq.svg      those runs, the characterisation results
 #                                                        (build/char/pex), the Liberty files

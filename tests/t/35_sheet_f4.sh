@@ -3,12 +3,12 @@
 # 125 C) of each regenerated datasheet (build/doc/<cell>.md) against an independent
 # simulation: char/check/sheet/indep_sheet.tcl f4 (its own decks and measures, no code of
 # the datasheet runs) on the extracted netlist, per process (tt, ss, ff at 125 C) and clock
-# phase: the flop must hold after 0.97 x the page's longest phase (both captured values)
-# and must not hold after 1.25 x it.
+# phase: the flop must hold after the page's longest phase (both captured values) and must
+# not hold after 1.25 x it.
 # Planted copies of the first cell's page at ff (the shortest phases, the fastest runs),
-# each failure naming its figure (expect_fail): the CLK high phase 1.06 x the page's (the
-# run at 0.97 x it, above the flop's own limit, does not hold) and 0.78 x it (the run at
-# 1.25 x it, below the limit, still holds); the CLK low phase given as "> 1000.000" (held
+# each failure naming its figure (expect_fail): the CLK high phase 1.06 x the page's (above
+# the independent deck's own limit, 1.02 to 1.04 x the page's there: it does not hold) and
+# 0.78 x it (the run at 1.25 x it, below that limit, still holds); the CLK low phase given as "> 1000.000" (held
 # at the greatest phase searched: the run at 1 ms does not hold); a garbled value; the F4
 # table removed; no page; no netlist.
 # reads: build/doc/<cell>.md build/<cell>/<cell>.pex.spice build/lib/ditap_typ_1p20V_25C.lib build/lib/ditap_slow_1p08V_125C.lib build/lib/ditap_fast_1p32V_m40C.lib
@@ -33,7 +33,7 @@ L=$(awk -F'|' '/^\| process at/ { for (i = 2; i < NF; i++) if ($i ~ /CLK low/) {
 x=$(pget "$P" "$T4" ff "$H")
 case $x in ''|*'>'*) bad "ff CLK high of $P is '$x': the planted cases need a phase found by the search"; finish 35_sheet_f4;; esac
 up=$(awk -v x="$x" 'BEGIN { printf "%.3f", x * 1.06 }'); dn=$(awk -v x="$x" 'BEGIN { printf "%.3f", x * 0.78 }')
-pset "$P" "$TEST_DIR/up.md" "$T4" ff "$H" "$up" && expect_fail up "FAIL F4 ff CLK high: does not hold after a phase of [0-9.]+ us, 0\.97 x the page's longest T" ind up "$TEST_DIR/up.md" "$c" ff
+pset "$P" "$TEST_DIR/up.md" "$T4" ff "$H" "$up" && expect_fail up "FAIL F4 ff CLK high: does not hold after a phase of [0-9.]+ us, the page's longest T" ind up "$TEST_DIR/up.md" "$c" ff
 pset "$P" "$TEST_DIR/dn.md" "$T4" ff "$H" "$dn" && expect_fail dn "FAIL F4 ff CLK high: still holds after a phase of [0-9.]+ us, 1\.25 x the page's longest T" ind dn "$TEST_DIR/dn.md" "$c" ff
 pset "$P" "$TEST_DIR/bound.md" "$T4" ff "$L" "> 1000.000" && expect_fail bound "FAIL F4 ff CLK low: does not hold after a phase of 1000 us, the page.s bound" ind bound "$TEST_DIR/bound.md" "$c" ff
 pset "$P" "$TEST_DIR/garbled.md" "$T4" ss "$H" "5.8o3" && expect_fail garbled "FAIL page: F4 longest T, ss, CLK high is '5\.8o3', not a number" ind garbled "$TEST_DIR/garbled.md" "$c" ss

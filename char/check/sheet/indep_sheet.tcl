@@ -11,12 +11,12 @@
 #
 # f4  per process and clock phase (CLK high, CLK low), the page's longest phase T: the flop
 #     must hold after a phase of F4_UNDER x T (both captured values), and must not hold
-#     after a phase of F4_OVER x T (at least one captured value fails). F4_UNDER leaves
-#     room for the search's own error: its value is the passing end of a bisection that
-#     ends within 1.2 %, and its time step (T/400) put it up to 0.9 % below a run with a
-#     ten times smaller step (2026-12-17); this deck's boundary for dfpt_tspc_1 at ff, CLK
-#     high, lay between 1.00 and 1.013 x the page's T (2026-12-17). A T given as "> X" (held
-#     at the greatest phase searched) is run at X only, where both values must hold.
+#     after a phase of F4_OVER x T (at least one captured value fails). This deck is milder
+#     than the datasheet run's (D moves 1 ns after the capture there 0.5 ns; the phase after
+#     the stretched one lasts 4 ns, there 5 ns): for dfpt_tspc_1 its own limit lay between
+#     1.02 and 1.06 x the page's T at every process and phase (2026-12-17). A T given as
+#     "> X" (held at the greatest phase searched) is run at X only, where both values must
+#     hold.
 #     Deck: the capturing edge E1 takes b after an edge E0 that took the opposite value;
 #     D moves to the opposite of b 1 ns after E1 and stays there; the stretched phase is the
 #     clock level after E1 (CLK high for a rising-edge flop) or the level before the next
@@ -37,22 +37,26 @@
 # f6  per corner, the output ripple at the §12 point (input transition, output load): a
 #     sequence of captures 1 1 1 0 0 0 1 0 1 1 0 0 1, D moving at most once a cycle (in the
 #     phase before the capturing edge, or in the phase after the previous capture), phases
-#     flat 2 ns; the ripple is the greatest distance of an output
+#     flat 2 ns; and a sequence with D pulsing to the other value and back in each cycle
+#     that holds a value (F6_PULSES: across the phase boundary, within either phase; each
+#     pulse after each pulse and after a change, both values; its own order), against the
+#     page's column "with D pulses". The ripple is the greatest distance of an output
 #     from the rail of its value over each interval in which it holds a value, from 1 ns
 #     after the end of the ramp of the capturing edge that set it to the start of the ramp
 #     of the capturing edge that changes it (or the end), as a fraction of VDD; it must be
 #     within F6_TOL (relative) of the page's value, or 0.2 % of VDD, whichever is larger.
 # Simulator: ngspice -b, one thread, the kit's PSP OSDI files, cornerMOSlv.lib section of
-# the corner, .option reltol=1e-4 method=gear, largest time step 20 ps (f4: T/2000 as well,
-# whichever is larger). Prints one line per case and the verdict "F4|F5|F6 PASS" or
+# the corner, .option reltol=1e-4 trtol=1 method=gear, largest time step 20 ps (f4: T/2000
+# as well, whichever is larger). With ngspice's default trtol (7) the f6 deck with D pulses
+# gave 19.96 % at tt where trtol=1 gave 21.48 % and a 5 ps step 21.6 % (2026-12-17). Prints one line per case and the verdict "F4|F5|F6 PASS" or
 # "F4|F5|F6 FAIL: ..." naming each failed case; exit 0 on PASS, 1 on FAIL. A figure not
 # read from the page, a failed run, a missing file or tool is a FAIL.
 
-set F4_UNDER 0.97
+set F4_UNDER 1.00
 set F4_OVER 1.25
 set F5_UNDER 0.97
 set F5_OVER 1.03
-set F6_TOL 0.10
+set F6_TOL 0.05
 set TWO_NS 2.0
 
 proc usage {} { puts stderr "usage: indep_sheet.tcl f4|f5|f6 -page F -net F -cell C -libdir D -spec F -out D \[-corners {..}\] \[-jobs N\]"; exit 2 }
@@ -236,7 +240,7 @@ proc deck {name sec vdd temp clk ck0 d d0 cslew dslew load tstop step} {
     puts $h "set num_threads=1\nosdi $KIT/libs.tech/ngspice/osdi/psp103.osdi\nosdi $KIT/libs.tech/ngspice/osdi/psp103_nqs.osdi"
     close $h
     set s "* $name\n.lib $KIT/libs.tech/ngspice/models/cornerMOSlv.lib $sec\n.include [file join $OUT dut.spice]\n"
-    append s ".temp $temp\n.option reltol=1e-4 method=gear\nVsup vsup 0 $vdd\n"
+    append s ".temp $temp\n.option reltol=1e-4 trtol=1 method=gear\nVsup vsup 0 $vdd\n"
     append s "Vck n_clk 0 [pwl $ck0 $clk $cslew $vdd]\nVd n_d 0 [pwl $d0 $d $dslew $vdd]\n"
     foreach o $OUTN { append s "C$o $o 0 [tv [expr {$load * 1e-12}]]\n" }
     append s "Xdut $nodes $cell\n"
@@ -388,8 +392,8 @@ if {$part eq "f4"} {
                 if {[llength $held] != 2} continue
                 set Ts [format %.4g [expr {$TT / 1000.0}]]
                 if {$want} {
-                    if {[lindex $held 0] && [lindex $held 1]} { okl "F4 $c CLK $lvl: holds after a phase of $Ts us ([expr {$bounded ? "$F4_UNDER x the page's T" : "the greatest T searched"}]; both captured values)" } else {
-                        bad "F4 $c CLK $lvl: does not hold after a phase of $Ts us, [expr {$bounded ? "$F4_UNDER x the page's longest T" : "the page's bound (it held at the greatest T searched)"}] (captured 0: [lindex $held 0], captured 1: [lindex $held 1])"
+                    if {[lindex $held 0] && [lindex $held 1]} { okl "F4 $c CLK $lvl: holds after a phase of $Ts us ([expr {$bounded ? "the page's longest T" : "the greatest T searched"}]; both captured values)" } else {
+                        bad "F4 $c CLK $lvl: does not hold after a phase of $Ts us, [expr {$bounded ? "the page's longest T" : "the page's bound (it held at the greatest T searched)"}] (captured 0: [lindex $held 0], captured 1: [lindex $held 1])"
                     }
                 } else {
                     if {![lindex $held 0] || ![lindex $held 1]} { okl "F4 $c CLK $lvl: fails after a phase of $Ts us ($F4_OVER x the page's T; captured 0 holds: [lindex $held 0], captured 1: [lindex $held 1])" } else {
@@ -480,9 +484,7 @@ if {$part eq "f5"} {
 # once a cycle, as data from a flop of the same clock does
 set F6_BITS {1 1 1 0 0 0 1 0 1 1 0 0 1}
 set F6_WHEN {- - - after - - before before after - before - after}
-# the diagnostic sequence (f6 prints it, judges nothing): the same captures with D pulsing
-# to the other value and back within each cycle that holds a value (a hazard on D)
-proc f6deck {name c pulses} {
+proc f6deck {name c} {
     global SEC VDDC TC SLEW LOAD F6_BITS F6_WHEN TWO_NS CAPLVL
     set r [expr {$SLEW / 0.6}]
     set F $TWO_NS
@@ -496,37 +498,70 @@ proc f6deck {name c pulses} {
         set wn [lindex $F6_WHEN $k]
         set chg [expr {$k > 0 && [lindex $F6_BITS $k] != [lindex $F6_BITS [expr {$k - 1}]]}]
         if {$chg != ($wn ne "-")} { error "F6 sequence: value $k and its D move do not agree" }
-        set mid_before [expr {$te - $P / 2.0 + $r / 2.0 + $F / 2.0}]
-        set mid_after [expr {$te - $P + $r / 2.0 + $F / 2.0}]
-        if {$wn eq "before"} { lappend d [list $mid_before [lindex $F6_BITS $k]] }
-        if {$wn eq "after"} { lappend d [list $mid_after [lindex $F6_BITS $k]] }
-        if {$k > 0 && !$chg && $pulses} {
-            set v [lindex $F6_BITS $k]
-            lappend d [list $mid_after [expr {1 - $v}]] [list $mid_before $v]
-        }
+        if {$wn eq "before"} { lappend d [list [expr {$te - $P / 2.0 + $r / 2.0 + $F / 2.0}] [lindex $F6_BITS $k]] }
+        if {$wn eq "after"} { lappend d [list [expr {$te - $P + $r / 2.0 + $F / 2.0}] [lindex $F6_BITS $k]] }
     }
     set tend [expr {[lindex $caps end] + $P - $r / 2.0}]
     deck $name $SEC($c) $VDDC($c) $TC($c) $clk [expr {1 - $CAPLVL}] $d [lindex $F6_BITS 0] $SLEW $SLEW $LOAD $tend 0.02
-    return [list $caps $tend $r]
+    return [list $caps $tend $r $F6_BITS]
+}
+# D pulses: cycles of F6_PULSES are 0 or 1 (a change to that value, D moving in the middle
+# of the phase before the capturing edge) or a held cycle with a pulse of D to the other
+# value and back: X across the phase boundary (from the middle of the flat part of the
+# phase after the previous capture to the middle of that of the phase before the capturing
+# edge), Y within the phase before the capturing edge, Z within the phase after the
+# previous capture (from a quarter to three quarters of the flat part). Every pulse after
+# every pulse and after a change, for both values.
+set F6_PULSES {0 1 Z Z X X Y Y Z Y X Z 0 Z Z X X Y Y Z Y X Z 1 X 0 X 1 Y 0 Y}
+proc f6hdeck {name c} {
+    global SEC VDDC TC SLEW LOAD F6_PULSES TWO_NS CAPLVL
+    set r [expr {$SLEW / 0.6}]
+    set F $TWO_NS
+    set P [expr {2.0 * ($F + $r)}]
+    set t0 [expr {1.0 + $r / 2.0}]
+    set clk {}; set d {}; set caps {}; set bits {}
+    for {set k 0} {$k < [llength $F6_PULSES]} {incr k} {
+        set te [expr {$t0 + $k * $P}]
+        lappend clk [ck $te 1] [ck [expr {$te + $P / 2.0}] 0]
+        lappend caps $te
+        set x [lindex $F6_PULSES $k]
+        if {$k == 0} { lappend bits $x; continue }
+        set v [lindex $bits end]
+        set fa [expr {$te - $P + $r / 2.0}]; set fb [expr {$te - $P / 2.0 + $r / 2.0}]
+        switch -- $x {
+            0 - 1 { lappend d [list [expr {$fb + $F / 2.0}] $x]; lappend bits $x }
+            X { lappend d [list [expr {$fa + $F / 2.0}] [expr {1 - $v}]] [list [expr {$fb + $F / 2.0}] $v]; lappend bits $v }
+            Y { lappend d [list [expr {$fb + 0.25 * $F}] [expr {1 - $v}]] [list [expr {$fb + 0.75 * $F}] $v]; lappend bits $v }
+            Z { lappend d [list [expr {$fa + 0.25 * $F}] [expr {1 - $v}]] [list [expr {$fa + 0.75 * $F}] $v]; lappend bits $v }
+        }
+    }
+    set tend [expr {[lindex $caps end] + $P - $r / 2.0}]
+    deck $name $SEC($c) $VDDC($c) $TC($c) $clk [expr {1 - $CAPLVL}] $d [lindex $bits 0] $SLEW $SLEW $LOAD $tend 0.02
+    return [list $caps $tend $r $bits]
 }
 proc f6measure {name info} {
-    global VDDC F6_BITS outs OUTN
-    lassign $info caps tend r
+    global VDDC outs OUTN
+    lassign $info caps tend r bits
     set c [lindex [split $name _] 1]
     set w [wave $name]
     set vdd $VDDC($c)
     set worst 0.0
-    set n [llength $F6_BITS]
+    set n [llength $bits]
+    # every capture right at the end of its cycle
+    for {set k 1} {$k < $n} {incr k} {
+        set e [expr {$k + 1 < $n ? [lindex $caps [expr {$k + 1}]] - $r / 2.0 : $tend}]
+        if {![holds $w [lindex $bits $k] [expr {$e - 0.05}] $e $vdd]} { error "capture $k ([lindex $bits $k]) is wrong at the end of its cycle" }
+    }
     set k 1
     while {$k < $n} {
         # from capture k (it changes the output, or is the first judged one) to the next change
         set j [expr {$k + 1}]
-        while {$j < $n && [lindex $F6_BITS $j] == [lindex $F6_BITS $k]} { incr j }
+        while {$j < $n && [lindex $bits $j] == [lindex $bits $k]} { incr j }
         set a [expr {[lindex $caps $k] + $r / 2.0 + 1.0}]
         set e [expr {$j < $n ? [lindex $caps $j] - $r / 2.0 : $tend}]
         foreach o $OUTN f [dict values $outs] {
             lassign [span $w $o $a $e] lo hi
-            set dist [expr {[oval $f [lindex $F6_BITS $k]] ? max($vdd - $lo, $hi - $vdd) : max($hi, -$lo)}]
+            set dist [expr {[oval $f [lindex $bits $k]] ? max($vdd - $lo, $hi - $vdd) : max($hi, -$lo)}]
             if {$dist > $worst} { set worst $dist }
         }
         set k $j
@@ -540,11 +575,11 @@ if {$part eq "f6"} {
         lassign [figure [pagecell $rows $c "ripple / VDD*" "F6 $c"] "F6 ripple, $c"] pct bounded
         if {!$bounded} { stop "page: F6 at $c is a bound, not a value" }
         set page($c) [expr {$pct / 100.0}]
-        foreach {tag pulses} {seq 0 hazard 1} {
-            set n f6_${c}_$tag
-            set info($n) [f6deck $n $c $pulses]
-            lappend decks $n
-        }
+        lassign [figure [pagecell $rows $c "with D pulses*" "F6 $c with D pulses"] "F6 ripple with D pulses, $c"] pct bounded
+        if {!$bounded} { stop "page: F6 with D pulses at $c is a bound, not a value" }
+        set pageh($c) [expr {$pct / 100.0}]
+        set n f6_${c}_seq; set info($n) [f6deck $n $c]; lappend decks $n
+        set n f6_${c}_hazard; set info($n) [f6hdeck $n $c]; lappend decks $n
     }
     set failed [runall $decks]
     foreach c $opt(-corners) {
@@ -555,8 +590,11 @@ if {$part eq "f6"} {
         set msg "F6 $c: ripple / VDD [format %.2f [expr {100.0 * $rip}]] % simulated, page [format %.2f [expr {100.0 * $page($c)}]] % (limit [format %.2f [expr {100.0 * $tol}]] % of VDD)"
         if {abs($rip - $page($c)) <= $tol} { okl $msg } else { bad $msg }
         set n f6_${c}_hazard
-        if {$n in $failed || [catch {f6measure $n $info($n)} rh]} { puts "  note F6 $c: the diagnostic run with D pulses gave no figure ($n)"; continue }
-        puts "  note F6 $c: with D pulsing to the other value and back within each cycle that holds a value, ripple / VDD [format %.2f [expr {100.0 * $rh}]] % (a diagnostic, not judged)"
+        if {$n in $failed} { bad "F6 $c with D pulses: the run failed or stopped early ($n)"; continue }
+        if {[catch {f6measure $n $info($n)} rh]} { bad "F6 $c with D pulses: $n: $rh"; continue }
+        set tol [expr {max($F6_TOL * $pageh($c), 0.002)}]
+        set msg "F6 $c with D pulses: ripple / VDD [format %.2f [expr {100.0 * $rh}]] % simulated, page [format %.2f [expr {100.0 * $pageh($c)}]] % (limit [format %.2f [expr {100.0 * $tol}]] % of VDD)"
+        if {abs($rh - $pageh($c)) <= $tol} { okl $msg } else { bad $msg }
     }
     verdict
 }

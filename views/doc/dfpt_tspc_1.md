@@ -34,15 +34,15 @@ Energy, run SHEET-E: ngspice on the extracted netlist, clock period 1.000 ns (§
 
 ## Dynamic flop figures (the DITAP specification, §7 and §8)
 
-**F4, the lowest clock rate that still holds data at 125 C** (run SHEET-F4): ngspice on the extracted netlist with each MOS section at its corner's VDD and 125 C (the ss row of §2 is the specification's 125 C corner; tt and ff are given at 125 C too). One clock phase is stretched to T, the others last 5.0 ns; D moves to the opposite of the captured value 0.5 ns after the capture (past the hold time), so that it disagrees with the stored value through the stretched phase; both captured values. The flop holds when Q_N stays on its side of VDD/2 through the stretched phase and the next capture is right. Longest T that holds: 10-step bisection of log(T) between 5.0 ns and 1000.000 us (the passing end, within 1.2 %); per phase the lesser over the captured values. Lowest clock rate = 1 / (2 x the longest T of the worse phase): a 50 % clock whose phases both hold.
+**F4, the lowest clock rate that still holds data at 125 C** (run SHEET-F4): ngspice on the extracted netlist with each MOS section at its corner's VDD and 125 C (the ss row of §2 is the specification's 125 C corner; tt and ff are given at 125 C too). One clock phase is stretched to T, the others last 5.0 ns; D moves to the opposite of the captured value 0.5 ns after the capture (past the hold time), so that it disagrees with the stored value through the stretched phase; both captured values. The flop holds when Q_N stays on its side of VDD/2 through the stretched phase and the next capture is right. Longest T that holds: 10-step bisection of log(T) between 5.0 ns and 1000 us (the passing end, within 1.2 %); per phase the lesser over the captured values. Lowest clock rate = 1 / (2 x the longest T of the worse phase): a 50 % clock whose phases both hold.
 
 | process at 125 C | VDD (V) | CLK high: longest T (us) | CLK low: longest T (us) | worse phase | lowest clock rate (kHz) |
 |---|---|---|---|---|---|
 | tt | 1.20 | 0.872 | 2.345 | CLK high | 573.4 |
-| ss | 1.08 | 5.803 | 18.006 | CLK high | 86.2 |
-| ff | 1.32 | 0.151 | 0.475 | CLK high | 3307.0 |
+| ss | 1.08 | 5.803 | 18.01 | CLK high | 86.2 |
+| ff | 1.32 | 0.1512 | 0.4748 | CLK high | 3307.0 |
 
-Worst over the processes: 3307.0 kHz (ff), a clock phase of 0.151 us at most.
+Worst over the processes: 3307.0 kHz (ff), a clock phase of 0.1512 us at most.
 
 **F5, the clock slew limit** (run CHAR): the greatest CLK slew at which a 14-edge data sequence with D moving in either clock phase, least load index, captures every value right at VDD/2; 10-step bisection of log(slew) up to 20 ns ("> 20 ns" where it captures at 20 ns). The Liberty CLK max_transition (run LIB) is 0.95 x the limit, at most the greatest table slew; it is never above the limit (a check of the library).
 
@@ -54,15 +54,15 @@ Worst over the processes: 3307.0 kHz (ff), a clock phase of 0.151 us at most.
 
 Least over the corners: 0.970 ns (ff).
 
-**F6, the output ripple** (run CHAR): the greatest distance of Q_N from its rail while it holds a value, from 1 ns after the capture that set it to the next change, over the data sequence at the §12 point, as a fraction of VDD. The source paper reports about 10 % for its 90 nm flop (compared, not a pass mark).
+**F6, the output ripple** (run CHAR): the greatest distance of Q_N from its rail while it holds a value, from 1 ns after the capture that set it to the next change, over the 14-edge data sequence at the §12 point (D moving at most once a clock cycle, as data from a flop of the same clock), as a fraction of VDD. Beside it (run SHEET-H) the same measure on a sequence in which D pulses to the other value and back within each cycle that holds a value (a hazard on D), phases flat 2.0 ns: across the phase boundary (middle to middle of the two flat parts) or within either phase (a quarter to three quarters of its flat part), each shape after each shape and after a change, both values. The source paper reports about 10 % for its 90 nm flop (compared, not a pass mark).
 
-| corner | ripple / VDD (%) | the source paper (%) |
-|---|---|---|
-| tt | 4.96 | about 10 |
-| ss | 4.76 | about 10 |
-| ff | 4.99 | about 10 |
+| corner | ripple / VDD (%) | with D pulses in held cycles (%) | the source paper (%) |
+|---|---|---|---|
+| tt | 4.96 | 21.49 | about 10 |
+| ss | 4.76 | 20.67 | about 10 |
+| ff | 4.99 | 21.70 | about 10 |
 
-Greatest over the corners: 4.99 % (ff).
+Greatest over the corners: 4.99 % (ff); with D pulses 21.70 % (ff).
 
 ## CLK->Q_N delay against output load
 
@@ -77,6 +77,7 @@ Run LIB: the Liberty cell_rise (solid) and cell_fall (dashed) tables at CLK tran
 | CHAR | make char-build | tclsh char/char.tcl -cell dfpt_tspc_1 (extracted netlist, corners tt ss ff) | 2026-12-17 |
 | LIB | make char-build | tclsh char/liberty.tcl -corner <corner> (build/lib) | 2026-12-17 |
 | LEF | make lef CELL=dfpt_tspc_1 | Magic lef write (build/dfpt_tspc_1/dfpt_tspc_1.lef) | 2026-12-17 |
-| SHEET-F4 | make sheet-build | tclsh char/sheet/runs.tcl -cell dfpt_tspc_1 -parts {f4 energy} (part f4) | 2026-12-17 |
-| SHEET-E | make sheet-build | tclsh char/sheet/runs.tcl -cell dfpt_tspc_1 -parts {f4 energy} (part energy) | 2026-12-17 |
+| SHEET-F4 | make sheet-build | tclsh char/sheet/runs.tcl -cell dfpt_tspc_1 -parts {f4 hazard energy} (part f4) | 2026-12-17 |
+| SHEET-H | make sheet-build | tclsh char/sheet/runs.tcl -cell dfpt_tspc_1 -parts {f4 hazard energy} (part hazard) | 2026-12-17 |
+| SHEET-E | make sheet-build | tclsh char/sheet/runs.tcl -cell dfpt_tspc_1 -parts {f4 hazard energy} (part energy) | 2026-12-17 |
 
