@@ -21,6 +21,9 @@
 # A missing or unreadable input, or a figure not found, stops the writer (exit 1) and
 # writes nothing.
 
+# the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
+fconfigure stdout -encoding utf-8
+fconfigure stderr -encoding utf-8
 set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
 source [file join $top char lib util.tcl]

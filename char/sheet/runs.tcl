@@ -17,6 +17,9 @@
 # command, the start date and the settings of the benches. At most -jobs ngspice processes
 # at a time, one thread each.
 
+# the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
+fconfigure stdout -encoding utf-8
+fconfigure stderr -encoding utf-8
 set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
 source [file join $top char lib sim.tcl]

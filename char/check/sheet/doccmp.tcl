@@ -13,6 +13,9 @@
 # within 1 % or 0.5 (a drawing coordinate in pixels). Prints "DOC FAIL <file>: ..." for
 # each difference and the verdict "DOC PASS" or "DOC FAIL: ..."; exit 0 on PASS, 1 on FAIL.
 
+# the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
+fconfigure stdout -encoding utf-8
+fconfigure stderr -encoding utf-8
 if {[llength $argv] != 2} { puts stderr "usage: doccmp.tcl COMMITTED_DIR REGENERATED_DIR"; exit 2 }
 lassign $argv cdir rdir
 set fails 0

@@ -52,6 +52,9 @@
 # "F4|F5|F6 FAIL: ..." naming each failed case; exit 0 on PASS, 1 on FAIL. A figure not
 # read from the page, a failed run, a missing file or tool is a FAIL.
 
+# the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
+fconfigure stdout -encoding utf-8
+fconfigure stderr -encoding utf-8
 set F4_UNDER 1.00
 set F4_OVER 1.25
 set F5_UNDER 0.97
@@ -91,7 +94,7 @@ set spec [slurp $opt(-spec)]
 proc section {text n} {
     set out {}; set on 0
     foreach l [split $text \n] {
-        if {[regexp {^## §(\d+)} $l -> k]} { set on [expr {$k == $n}]; continue }
+        if {[regexp {^## \u00a7(\d+)} $l -> k]} { set on [expr {$k == $n}]; continue }
         if {[regexp {^## } $l]} { set on 0 }
         if {$on} { lappend out $l }
     }
@@ -109,11 +112,11 @@ foreach l [section $spec 12] {
     if {[lindex $c 1] eq "input transition"} { set SLEW [lindex $c 2] }
     if {[lindex $c 1] eq "output load"} { set LOAD [lindex $c 2] }
 }
-if {![info exists SLEW] || ![string is double -strict $SLEW]} { stop "input transition not read from the specification §12" }
-if {![info exists LOAD] || ![string is double -strict $LOAD]} { stop "output load not read from the specification §12" }
-if {![regexp {holds data at (-?\d+) C} [join [section $spec 7] " "] -> T4]} { stop "the F4 temperature not read from the specification §7" }
+if {![info exists SLEW] || ![string is double -strict $SLEW]} { stop "input transition not read from the specification \u00a712" }
+if {![info exists LOAD] || ![string is double -strict $LOAD]} { stop "output load not read from the specification \u00a712" }
+if {![regexp {holds data at (-?\d+) C} [join [section $spec 7] " "] -> T4]} { stop "the F4 temperature not read from the specification \u00a77" }
 foreach c $opt(-corners) {
-    if {![info exists SEC($c)] || ![string is double -strict $VDDC($c)] || ![string is double -strict $TC($c)]} { stop "corner $c not read from the specification §2" }
+    if {![info exists SEC($c)] || ![string is double -strict $VDDC($c)] || ![string is double -strict $TC($c)]} { stop "corner $c not read from the specification \u00a72" }
 }
 
 # ---- the Liberty files: clock edge, outputs, least load, CLK max_transition -------------

@@ -24,6 +24,9 @@
 # Each failed figure is printed on a line "  FAIL <figure>: ..." and named in the verdict.
 # Exit 0 on PASS, 1 on FAIL (an unreadable input or a figure not found is a FAIL).
 
+# the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
+fconfigure stdout -encoding utf-8
+fconfigure stderr -encoding utf-8
 proc usage {} { puts stderr "usage: sheetcheck.tcl point|limit -page F -cell C -libdir D \[-lef F\] \[-resdir D\] -spec F"; exit 2 }
 set part [lindex $argv 0]
 if {$part ni {point limit}} usage
@@ -55,15 +58,15 @@ set FLAT [file join [file dirname $here] libflat.awk]
 set spec [slurp $opt(-spec)]
 set sec 0; set CORNERS {}
 foreach l [split $spec \n] {
-    if {[regexp {^## §(\d+)} $l -> sec]} continue
+    if {[regexp {^## \u00a7(\d+)} $l -> sec]} continue
     if {[regexp {^## } $l]} { set sec 0 }
     set c [lmap x [split $l |] {string trim $x}]
     if {$sec == 2 && [llength $c] >= 7 && [regexp {^mos_} [lindex $c 3]]} { lappend CORNERS [lindex $c 1]; set KL([lindex $c 1]) [lindex $c 2] }
     if {$sec == 12 && [lindex $c 1] eq "input transition"} { set SLEW [lindex $c 2] }
     if {$sec == 12 && [lindex $c 1] eq "output load"} { set LOAD [lindex $c 2] }
 }
-if {![llength $CORNERS]} { stop "no corner read from the specification §2" }
-if {![info exists SLEW] || ![string is double -strict $SLEW] || ![info exists LOAD] || ![string is double -strict $LOAD]} { stop "the §12 input transition and output load not read from the specification" }
+if {![llength $CORNERS]} { stop "no corner read from the specification \u00a72" }
+if {![info exists SLEW] || ![string is double -strict $SLEW] || ![info exists LOAD] || ![string is double -strict $LOAD]} { stop "the \u00a712 input transition and output load not read from the specification" }
 
 # ---- Liberty ---------------------------------------------------------------------------------
 proc lib {c} {
@@ -191,9 +194,9 @@ proc same {what s v {scale 1.0} {src Liberty}} {
 }
 
 if {$part eq "point"} {
-    set head [lsearch -inline -glob $page "## At the §12 point*"]
-    if {![regexp {input transition ([0-9.]+) ns, output load ([0-9.]+) pF} $head -> ps pl]} { stop "page: no heading '## At the §12 point: input transition X ns, output load Y pF'" }
-    if {abs($ps - $SLEW) > 1e-9 || abs($pl - $LOAD) > 1e-9} { bad "§12 point: the page names $ps ns and $pl pF, the specification $SLEW ns and $LOAD pF" }
+    set head [lsearch -inline -glob $page "## At the \u00a712 point*"]
+    if {![regexp {input transition ([0-9.]+) ns, output load ([0-9.]+) pF} $head -> ps pl]} { stop "page: no heading '## At the \u00a712 point: input transition X ns, output load Y pF'" }
+    if {abs($ps - $SLEW) > 1e-9 || abs($pl - $LOAD) > 1e-9} { bad "\u00a712 point: the page names $ps ns and $pl pF, the specification $SLEW ns and $LOAD pF" }
     set rows [table "| corner | CLK->*"]
     set o [lindex $OUTS 0]
     foreach c $CORNERS {

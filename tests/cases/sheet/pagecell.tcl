@@ -3,6 +3,9 @@
 #   tclsh pagecell.tcl set PAGE OUT HEADER ROW COLUMN VALUE
 # HEADER: the start of the table's header line; ROW: the first cell of the row; COLUMN: the
 # header text of the column. Exit 1 when the table, the row or the column is not found once.
+# the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
+fconfigure stdout -encoding utf-8
+fconfigure stderr -encoding utf-8
 lassign $argv mode page
 if {$mode eq "get"} { lassign [lrange $argv 2 end] head row col } else { lassign [lrange $argv 2 end] out head row col val }
 set f [open $page r]; fconfigure $f -encoding utf-8; set lines [split [read $f] \n]; close $f

@@ -2,6 +2,9 @@
 # as the first argument) on unequal inputs in both orders. Prints one line per case and
 # "UNIT PASS" or "UNIT FAIL: N of M cases"; exit 1 on a failed case.
 #   tclsh reduce_unit.tcl [REDUCE_TCL]
+# the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
+fconfigure stdout -encoding utf-8
+fconfigure stderr -encoding utf-8
 set top [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 source [file join $top char lib util.tcl]
 set src [expr {[llength $argv] ? [lindex $argv 0] : [file join $top char sheet reduce.tcl]}]
