@@ -1,5 +1,5 @@
 # DITAP datasheet benches of the kind "flop" (sourced by char/sheet/runs.tcl after
-# char/kinds/flop.tcl, whose pulse shapes, clock levels and judge they use). Times in ns
+# char/kinds/flop.tcl, whose PWL writers, clock levels and judge they use). Times in ns
 # unless a name ends in _s; energy in fJ.
 #
 # F4, the lowest clock rate that still holds data at 125 C (the DITAP specification, §7):
@@ -44,7 +44,7 @@
 # MOS section, VDD and T: clock period E_PERIOD (the §12 dco_clk period), 50 % duty; D
 # changes E_DDELAY after each active edge (the §12 input delay, 20 % of the period); slews
 # and load of §12. Cycles: E_WARM warm-up cycles with alternating D, then D held at 0 for
-# E_HOLD + 1 cycles, then at 1 for E_HOLD + 1 cycles, then E_BITS cycles of random D
+# E_HOLD + 2 cycles, then at 1 for E_HOLD + 2 cycles, then E_BITS + 1 cycles of random D
 # (Park-Miller generator, seed E_SEED, the top bit of each number). A cycle runs from 1/8
 # of the period before its active edge to 1/8 before the next one. Its energy: from VDD
 # (leakage and the charge of the output load included), and what the drivers of CLK and D
@@ -63,7 +63,7 @@ namespace eval ::ditap::sheet {
     variable F4_DMOVE 0.5     ;# ns: D moves this long after the capture (hold at the §12 point: 92 ps at most)
     variable F4_MAX 1.0e6     ;# ns: 1 ms, the greatest T searched
     variable F4_ITERS 10      ;# bisection steps on log(T): the interval ends within 1.2 %
-    variable F4_STEPS 400     ;# largest time step T/F4_STEPS (at least 50 ps)
+    variable F4_STEPS 400     ;# largest time step T/F4_STEPS (at least 50 ps); T/2000 gave the same values for dfpt_tspc_1 (2026-12-17)
     variable H_FLAT 2.0       ;# ns
     variable H_SEQ {1 0 a a b b c c a c b a 1 a a b b c c a c b a 0 b 1 b 0 c 1 c 0}
     variable E_PERIOD 1.0     ;# ns: the DITAP specification §12 dco_clk period
