@@ -3,6 +3,7 @@
 #   make build-all   every area's build target, in this order:
 #                      cells-build  every cell: gds lef lvsnet pex, and their sign-off runs
 #                      char-build   Liberty and Verilog model (char/char.mk)
+#                      sheet-build  the datasheet runs and pages (char/sheet/sheet.mk)
 #                      block-build  the ORFS block (block/block.mk)
 #                      e-build      device counts, extracted-netlist simulation, kit-cell XOR
 # build-all stops at the first area that fails, or that no .mk file defines yet (an error

@@ -151,7 +151,8 @@ echo "$out" | grep -q 'STALE: build/ca.txt' && bad "case $case: the up-to-date b
 
 # ---- 2. build-all stops at the first failing area ---------------------------------------------
 # areas: cells-build makes cells.txt from cells.src (fails when the file fail-cells exists),
-# char-build makes lib.txt from cells.txt; block-build and e-build note that they ran
+# char-build makes lib.txt from cells.txt; sheet-build, block-build and e-build note that
+# they ran (the areas of BUILD_AREAS in tests/tests.mk, in its order)
 mk_build() {   # mk_build [AREA_LEFT_OUT]
   rm -rf "$T"; mkdir -p "$T/tests/t"
   cp "$TOP/tests/run.sh" "$TOP/tests/tests.mk" "$T/tests/"
@@ -161,7 +162,7 @@ mk_build() {   # mk_build [AREA_LEFT_OUT]
     printf 'cells.txt: cells.src\n\t@echo cells-build > ran.cells-build; if [ -f fail-cells ]; then echo "planted cell build failure"; exit 1; fi; cp cells.src cells.txt\n'
     printf 'lib.txt: cells.txt\n\t@echo char-build > ran.char-build; cp cells.txt lib.txt\n'
     local a
-    for a in cells-build char-build block-build e-build; do
+    for a in cells-build char-build sheet-build block-build e-build; do
       [ "$a" = "${1:-}" ] && continue
       printf '.PHONY: %s\n' "$a"
       case $a in
@@ -177,7 +178,7 @@ mk_build() {   # mk_build [AREA_LEFT_OUT]
     echo 'echo "output of t_reads"; cat lib.txt'; } > "$T/tests/t/t_reads.sh"
 }
 build_all() { out=$(cd "$T" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory build-all 2>&1); rc=$?; echo "$out" > "$TEST_DIR/case-$case.out"; }
-ran_areas() { (cd "$T" && for a in cells-build char-build block-build e-build; do [ -f "ran.$a" ] && printf '%s ' "$a"; done); }
+ran_areas() { (cd "$T" && for a in cells-build char-build sheet-build block-build e-build; do [ -f "ran.$a" ] && printf '%s ' "$a"; done); }
 expect_build() {   # expect_build RC "AREAS THAT RAN " PATTERN...
   local want=$1 areas=$2 p; shift 2
   [ "$rc" = "$want" ] || bad "case $case: build-all exit $rc, expected $want"
@@ -188,23 +189,23 @@ expect_build() {   # expect_build RC "AREAS THAT RAN " PATTERN...
 
 case=build-all-passes; f0=$fails
 mk_build; build_all
-expect_build 0 "cells-build char-build block-build e-build " '^== build-all: every area built'
+expect_build 0 "cells-build char-build sheet-build block-build e-build " '^== build-all: every area built'
 
 case=build-all-first-fails; f0=$fails
 mk_build; touch "$T/fail-cells"; build_all
-expect_build 2 "cells-build " "ERROR: build-all: make cells-build failed; build-all stops; not run: char-build block-build e-build"
+expect_build 2 "cells-build " "ERROR: build-all: make cells-build failed; build-all stops; not run: char-build sheet-build block-build e-build"
 
 case=build-all-second-fails; f0=$fails
 mk_build; touch "$T/fail-char"; build_all
-expect_build 2 "cells-build char-build " "ERROR: build-all: make char-build failed; build-all stops; not run: block-build e-build"
+expect_build 2 "cells-build char-build " "ERROR: build-all: make char-build failed; build-all stops; not run: sheet-build block-build e-build"
 
 case=build-all-area-undefined; f0=$fails
 mk_build block-build; build_all
-expect_build 2 "cells-build char-build " "ERROR: build-all: make target 'block-build' is not defined by any .mk file yet; build-all stops; not run: e-build"
+expect_build 2 "cells-build char-build sheet-build " "ERROR: build-all: make target 'block-build' is not defined by any .mk file yet; build-all stops; not run: e-build"
 
 case=build-all-last-fails; f0=$fails
 mk_build; sed -i 's/^\(\t@echo e-build > ran.e-build\)$/\1; exit 1/' "$T/Makefile"; build_all
-expect_build 2 "cells-build char-build block-build e-build " "ERROR: build-all: make e-build failed; build-all stops; not run: \(none\)"
+expect_build 2 "cells-build char-build sheet-build block-build e-build " "ERROR: build-all: make e-build failed; build-all stops; not run: \(none\)"
 
 # through the runner: a good build, then the cell source changed and its build failing
 case=runner-cell-build-fails; f0=$fails
@@ -214,7 +215,7 @@ touch -d "$NEW" "$T/cells.txt"; touch -d "$NEWER" "$T/lib.txt"
 echo "cells changed" > "$T/cells.src"; touch -d "2026-01-01 00:00:30" "$T/cells.src"
 touch "$T/fail-cells"; rm -f "$T"/ran.*
 run
-expect 1 "0 passed, 2 failed" '^FAIL build-all' 'make cells-build failed; build-all stops; not run: char-build block-build e-build' \
+expect 1 "0 passed, 2 failed" '^FAIL build-all' 'make cells-build failed; build-all stops; not run: char-build sheet-build block-build e-build' \
   '^FAIL t_reads 0s \(not run' 'STALE: lib.txt is older than its sources'
 [ "$(ran_areas)" = "cells-build " ] || bad "case $case: areas run '$(ran_areas)', expected 'cells-build '"
 not_run
