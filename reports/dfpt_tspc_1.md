@@ -29,9 +29,14 @@ Runs named below:
 | second-stage switching point (M5/M6, the source paper §3) | N1 = 0.607 V for N2 = 0.600 V at tt | TRIP |
 
 Floor plan: one PMOS and one NMOS row of Magic generator devices at 0.51 um pitch, three
-Metal1 tracks between them (R1, R2 = CLK, R3); N1 and N2 cross the CLK track on their own
-gate poly. Ties under the rails, NWell and pSD edges read from the kit, pSD band added to
-the GDS (`template/`).
+Metal1 tracks between them (tracks 1, 2 = CLK, 3); N1 and N2 cross the CLK track on their
+own gate poly. Ties under the rails, NWell and pSD edges read from the kit, pSD band added
+to the GDS (`template/`). The layout source is written with the template's floor-plan procs
+(rows, gate columns, tracks, drops, rail straps, gate contacts), which the falling-edge twin
+dfnt_tspc_1 shares; its GDS is unchanged by that rewrite (a KLayout XOR of every layer and
+text against the GDS of the earlier source gave no difference, 2026-12-17). The names of the
+inner nodes N1 and N2 are written on the kit's TEXT layer (63/0), not on the Metal1 pin text
+layer, so that the kit's LVS sees the five pins of the CDL only.
 
 ## Sign-off (the DITAP specification, §10), run CI-f89b61c
 | check | result | test |
@@ -103,8 +108,12 @@ RC rules of §2:
 
 Block stage times in that run: flow 68 s, merged-GDS DRC 65 s, LVS 10 s.
 
+## Datasheet
+The one-page datasheet, views/doc/dfpt_tspc_1.md, with the §12 point per corner, energy per
+clock edge and per data bit, leakage, F4, F5 and F6 and the CLK->Q_N plot, is written by
+`make lib` (its runs by `make sheet-build`); each figure there names its run.
+
 ## Not done
-Listed in UNMET.md: the datasheet; energy per edge and per bit; the lowest clock rate that
-holds data at 125 C (F4); the table points above the clock slew limit, which cannot be the
-worst over every data history; the one leakage state per corner at ss and ff that does not
-settle while Q_N holds.
+Listed in UNMET.md: the table points above the clock slew limit, which cannot be the worst
+over every data history; the one leakage state per corner at ss and ff that does not settle
+while Q_N holds.
