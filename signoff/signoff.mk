@@ -62,7 +62,7 @@ abut: gds
 abutkit: gds
 	@mkdir -p $(CB)/abutkit
 	$(PYTHON) signoff/abut_kit.py $(KITDIR) $(CB)/$(CELL).gds $(CELL) $(CB)/abutkit/abutkit_$(CELL).gds
-	signoff/drc.sh $(CB)/abutkit/abutkit_$(CELL).gds abutkit_$(CELL) $(CB)/abutkit/drc
+	signoff/drc.sh $(CB)/abutkit/abutkit_$(CELL).gds abutkit_$(CELL) $(CB)/abutkit/drc flat
 # C3: LVS of the cell against its CDL source, and in context (port order of the .SUBCKT line).
 lvs: gds
 	signoff/lvs.sh $(CB)/$(CELL).gds cells/$(CELL)/$(CELL).cdl $(CELL) $(CB)/lvs

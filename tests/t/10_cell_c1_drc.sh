@@ -4,7 +4,8 @@
 # Cases: each cell's GDS (build/<cell>/<cell>.gds) must PASS. The verdict parser, on copies
 # of the real report: one marker added (just past the limit of 0) FAIL; the report removed
 # FAIL; the report cut short FAIL; the maximal deck's categories missing FAIL; another top
-# cell FAIL; and drc.sh on a GDS that does not exist FAIL. Each FAIL case counts only when
+# cell FAIL; drc.sh on a GDS that does not exist FAIL; drc.sh with a run mode that run_drc.py
+# does not have FAIL. Each FAIL case counts only when
 # its verdict names the planted fault (the rule, the report, the top cell, the GDS:
 # expect_fail, tests/cases/expect_fail.sh).
 # reads: build/<cell>/<cell>.gds
@@ -47,4 +48,5 @@ expect_fail maximal_deck_missing "DRC FAIL $c: category pSD\.b missing" $PY sign
 f=$(mk top); sed -i "s#<top-cell>$c</top-cell>#<top-cell>other</top-cell>#" "$f"
 expect_fail other_top "DRC FAIL $c: report top cell 'other', expected '$c'" $PY signoff/drc_verdict.py "$TEST_DIR/p_top" "$c"
 expect_fail no_gds "DRC FAIL $c: no GDS .*/none\.gds" signoff/drc.sh "$TEST_DIR/none.gds" "$c" "$TEST_DIR/run_none"
+expect_fail bad_run_mode "DRC FAIL $c: run mode 'fast' \(deep or flat\)" signoff/drc.sh "build/$c/$c.gds" "$c" "$TEST_DIR/run_mode" fast
 finish

@@ -27,6 +27,8 @@
 #    below a whole number of 0.48 um sites, a height one grid step above and below 3.78 um.
 # At most two DRC runs at a time. A planted case counts only when its message names its
 # cause (expect_fail, tests/cases/expect_fail.sh).
+# The DRC of these arrays runs in run_drc.py's flat mode (signoff/drc.sh ... flat): the same
+# decks and rules as the deep mode of the other DRC runs, in about half the time here.
 # reads: build/<cell>/<cell>.gds build/<cell>/<cell>.magic.gds
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}; cd "$TOP"
@@ -216,7 +218,7 @@ for c in $cells_list; do
   else
     echo "FAIL: ${c}_kit_count: $(cat "$TEST_DIR/${c}_kit_count.out")"; fails=$((fails + 1))
   fi
-  throttle; expect_bg "${c}_array" PASS timed "${c}_array" signoff/drc.sh "$d/abutkit_$c.gds" "abutkit_$c" "$d/run"
+  throttle; expect_bg "${c}_array" PASS timed "${c}_array" signoff/drc.sh "$d/abutkit_$c.gds" "abutkit_$c" "$d/run" flat
   labels+=("${c}_array")
   if [ "$c" = "$C1" ]; then
     mkdir -p "$d/shift" "$d/band"
@@ -224,8 +226,8 @@ for c in $cells_list; do
       || { echo "FAIL: the shifted copy of abut_kit.py: $(tail -n 1 "$d/shift/abut_kit.out")"; exit 1; }
     $AK "$KIT" "build/$c/$c.magic.gds" "$c" "$d/band/abutkit_$c.gds" > "$d/band/abut_kit.out" 2>&1 \
       || { echo "FAIL: abut_kit.py on $c.magic.gds: $(tail -n 1 "$d/band/abut_kit.out")"; exit 1; }
-    throttle; expect_fail_bg "${c}_shift_0.005" 'DRC FAIL .*[(, ](Act\.b|M1\.b):[0-9]+' timed "${c}_shift_0.005" signoff/drc.sh "$d/shift/abutkit_$c.gds" "abutkit_$c" "$d/run_shift"
-    throttle; expect_fail_bg "${c}_no_psd_band" 'DRC FAIL .*[(, ]pSD\.b:[0-9]+' timed "${c}_no_psd_band" signoff/drc.sh "$d/band/abutkit_$c.gds" "abutkit_$c" "$d/run_band"
+    throttle; expect_fail_bg "${c}_shift_0.005" 'DRC FAIL .*[(, ](Act\.b|M1\.b):[0-9]+' timed "${c}_shift_0.005" signoff/drc.sh "$d/shift/abutkit_$c.gds" "abutkit_$c" "$d/run_shift" flat
+    throttle; expect_fail_bg "${c}_no_psd_band" 'DRC FAIL .*[(, ]pSD\.b:[0-9]+' timed "${c}_no_psd_band" signoff/drc.sh "$d/band/abutkit_$c.gds" "abutkit_$c" "$d/run_band" flat
     labels+=("${c}_shift_0.005" "${c}_no_psd_band")
   fi
 done
