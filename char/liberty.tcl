@@ -182,9 +182,11 @@ set H {/* DITAP library @LIB@, written by char/liberty.tcl from ngspice runs of 
      energy is in the output's internal power).
    - D pin internal power: per state of the outputs, a D change in the phase after the
      active clock edge, where D driven by a flop of the same clock changes (window: the D
-     ramp to 1 ns after it). A D change in the other phase draws more (its first stage
-     switches at the D change instead of at the next clock edge); those energies are in
-     the results file of char/char.tcl, not here.
+     ramp to 1 ns after it), the greater of two histories: after an active edge that
+     changed the outputs and after one that captured the value they held. A D change in
+     the other phase draws more (its first stage switches at the D change instead of at
+     the next clock edge); those energies are in the results file of char/char.tcl, not
+     here.
    - the input pins have no internal_power group without "when": the states of each pin
      cover every case, and OpenSTA 3.1.0 adds a group without "when" to the state groups
      (weight 1), which would count the pin's energy twice.

@@ -14,7 +14,10 @@
 #   char/check/indep.sh NETLIST CELL CORNER LIBERTY SPEC OUTDIR [PARTS]
 # PARTS: a comma-separated list of arcs, pins, leak, cons, cons2, mpw, slew, dslew; "all"
 # (the default) is every part, "constraints" is cons and cons2; "params" writes
-# OUTDIR/params.txt only.
+# OUTDIR/params.txt only. A part may name one figure of its own: cons:setup_rise (setup,
+# hold; rise, fall), cons2:hold_fall, mpw:1.high (table point 1 or 2; high, low): then only
+# that figure's simulations of the part run (one item per figure: cons:setup_rise,
+# cons:setup_fall).
 # The corner's MOS section, VDD and T are read from the DITAP specification, §2; the
 # output load (the load of every deck without a load axis) and input transition from §12;
 # the table points and the values to bracket from the Liberty file:
@@ -89,7 +92,24 @@ die() { echo "indep.sh: $*" >&2; exit 1; }
 command -v ngspice > /dev/null || die "ngspice not found"
 command -v tclsh > /dev/null || die "tclsh not found"
 ALLPARTS="arcs pins leak cons cons2 mpw slew dslew"
-case $WHAT in all) PARTS=$ALLPARTS;; constraints) PARTS="cons cons2";; params) PARTS="cons mpw";; *) PARTS=$(echo "$WHAT" | tr ',' ' ');; esac
+ONLY=""
+case $WHAT in all) PARTS=$ALLPARTS;; constraints) PARTS="cons cons2";; params) PARTS="cons mpw";;
+  *) PARTS=""
+     for x in $(echo "$WHAT" | tr ',' ' '); do
+       p=${x%%:*}
+       if [ "$p" != "$x" ]; then
+         f=${x#*:}
+         case $p:$f in
+           cons:setup_rise|cons:setup_fall|cons:hold_rise|cons:hold_fall) ONLY="$ONLY ${f}_";;
+           cons2:setup_rise|cons2:setup_fall|cons2:hold_rise|cons2:hold_fall) ONLY="$ONLY c2_${f}_";;
+           mpw:[12].high|mpw:[12].low) ONLY="$ONLY mpw${f%%.*}_${f#*.}";;
+           *) die "unknown figure $x";;
+         esac
+       fi
+       [[ " $PARTS " == *" $p "* ]] || PARTS="$PARTS $p"
+     done
+     PARTS=${PARTS# };;
+esac
 for p in $PARTS; do [[ " $ALLPARTS " == *" $p "* ]] || die "unknown part $p"; done
 has() { [[ " $PARTS " == *" $1 "* ]]; }
 mkdir -p "$OUT" || die "cannot make $OUT"
@@ -121,6 +141,7 @@ PRM=$OUT/params.txt
 {
   echo "kit $KIT"; echo "sec $SEC"; echo "vdd $VDD"; echo "temp $TEMP"; echo "simnet $SIMNET"
   echo "cell $CELL"; echo "nodes $nodes"; echo "cload $CLOAD"; echo "dslew $DSLEW"; echo "parts $PARTS"
+  echo "only ${ONLY# }"
 } > "$PRM"
 
 # the capturing clock edge, from the edge probe

@@ -60,6 +60,14 @@ set V2 [expr {$VDD * 0.2}]
 set V8 [expr {$VDD * 0.8}]
 set parts [p parts]
 proc want {part} { global parts; expr {[lsearch -exact $parts $part] >= 0} }
+# the figures of parts cons, cons2 and mpw to simulate: every one, or (PARAMS "only", a
+# list of deck name prefixes) those named
+proc sel {name} {
+  global P
+  if {![info exists P(only)] || [string trim $P(only)] eq ""} { return 1 }
+  foreach x $P(only) { if {[string match "$x*" $name]} { return 1 } }
+  return 0
+}
 
 # ---------------------------------------------------------------------------------------
 # a piecewise-linear source: list of "time value" pairs, each ramp appended in time order
@@ -498,6 +506,7 @@ if {$mode eq "write"} {
     set sd [p ${pre}con.sd]; set sc [p ${pre}con.sc]
     set ref [expr {1.0 + $sd / 1.2 + $sc / 1.2}]
     foreach {c kind cap} {setup_rise setup 1 setup_fall setup 0 hold_rise hold 0 hold_fall hold 1} {
+      if {![sel $pre${c}_]} continue
       set v [p $pre$c]; set mg [margin $v]
       edgedeck $pre${c}_ref $kind $cap $sc $sd $ref
       edgedeck $pre${c}_safe $kind $cap $sc $sd [expr {$v + $mg}]
@@ -508,6 +517,7 @@ if {$mode eq "write"} {
     foreach x [p mpw.list] {
       set sc [p mpw$x.s]; set rc [expr {$sc / 0.6}]
       foreach c {high low} {
+        if {![sel mpw${x}_$c]} continue
         set kind [dkind $c]
         set v [p mpw$x.$c]; set mg [margin $v]
         foreach cap {0 1} {
@@ -695,6 +705,7 @@ foreach {part pre} {cons "" cons2 c2_} {
   if {![want $part]} continue
   put ${pre}con.i [p ${pre}con.i]; put ${pre}con.j [p ${pre}con.j]; put ${pre}con.sd [p ${pre}con.sd]; put ${pre}con.sc [p ${pre}con.sc]
   foreach c {setup_rise setup_fall hold_rise hold_fall} {
+    if {![sel $pre${c}_]} continue
     foreach s {ref safe unsafe} { edge_res $pre${c}_$s $pre${c}_$s }
     put $pre$c.at [p $pre$c]; put $pre$c.margin [t [margin [p $pre$c]]]
   }
@@ -703,6 +714,7 @@ if {[want mpw]} {
   foreach x [p mpw.list] {
     put mpw$x.slew [p mpw$x.s]
     foreach c {high low} {
+      if {![sel mpw${x}_$c]} continue
       put mpw$x.$c.at [p mpw$x.$c]; put mpw$x.$c.margin [t [margin [p mpw$x.$c]]]
       put mpw$x.$c.floor [t [expr {[p mpw$x.s] / 0.6}]]
       foreach cap {0 1} {

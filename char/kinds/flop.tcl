@@ -289,14 +289,19 @@ proc ::ditap::flop::bench_point {dir c cfg cell key} {
 # D pin events at D slew sd (clock slew 0.100 ns, least load): per state (clock phase,
 # outputs) one D rise and one D fall, none of which may move an output. Returns per event
 # E (pJ), T (ns), q (pC, charge into D over its ramp + 1 ns, positive for a rise).
-# Active edges A, B, C capture 0, 1, 0: each inactive phase with measured events ends with
-# one more D change (setup_1, setup_0), so that no edge captures again the value it held
-# after D left it and came back. At such an edge a TSPC output races the node that the D
-# pulse discharged or charged (a hazard of the topology, not a D pin event): with
-# A, B, C capturing 0, 1, 1, Q_N of dfnt_tspc_1 (CDL, tt, 0.001 pF) rose to 0.85 V at C,
-# 2026-12-17; the same in the complementary order (a D pulse to 1 between two captures
-# of 0) took Q_N of dfpt_tspc_1 (extracted) down to 0.31 V.
-proc ::ditap::flop::bench_pins {dir c cfg cell key sd lmin} {
+# Two histories (order): "change", active edges A, B, C capture 0, 1, 0 and the events of
+# each active phase follow an edge that changed the outputs (A the first edge); "hold",
+# active edges Z, A, B, B2, C capture 0, 0, 1, 1, 0 and the events of each active phase
+# follow an edge that captured the value the outputs held (A, B2; B's phases are quiet).
+# The events of the inactive phases follow the active phase's events in both. Each
+# inactive phase with measured events ends with one more D change (setup_1, setup_0), so
+# that no edge captures again the value it held after D left it and came back. At such an
+# edge a TSPC output races the node that the D pulse discharged or charged (a hazard of
+# the topology, not a D pin event): with A, B, C capturing 0, 1, 1, Q_N of dfnt_tspc_1
+# (CDL, tt, 0.001 pF) rose to 0.85 V at C, 2026-12-17; the same in the complementary order
+# (a D pulse to 1 between two captures of 0) took Q_N of dfpt_tspc_1 (extracted) down to
+# 0.31 V.
+proc ::ditap::flop::bench_pins {dir c cfg cell key sd lmin {order change}} {
     variable NOM_SLEW; variable ns
     set vdd [dict get $c vdd]
     set rc [expr {$NOM_SLEW / 0.6}]; set rd [expr {$sd / 0.6}]
@@ -304,15 +309,22 @@ proc ::ditap::flop::bench_pins {dir c cfg cell key sd lmin} {
     set Fp [expr {3.0 * $slot + 1.0}]
     set P [expr {2.0 * ($Fp + $rc)}]
     set tA [expr {1.0 + $rc/2.0}]
-    # active edges A (captures 0), B (captures 1), C (captures 0)
-    set act [list $tA [expr {$tA + $P}] [expr {$tA + 2*$P}]]
+    # the captured value of each active edge; the measured events follow edge ia (captured
+    # 0) and edge ib (captured 1)
+    switch -- $order {
+        change { set caps {0 1 0}; set ia 0; set ib 1 }
+        hold   { set caps {0 0 1 1 0}; set ia 1; set ib 3 }
+        default { error "D pin bench: order '$order' (change or hold)" }
+    }
+    set act {}
+    for {set k 0} {$k < [llength $caps]} {incr k} { lappend act [expr {$tA + $k*$P}] }
     set edges {}
     foreach a $act { lappend edges [list $a 1] [list [expr {$a + $P/2.0}] 0] }
     set edges [lrange $edges 0 end-1]
     # D events: slot i of a flat part starting at a: t50 = a + 0.5 + i*slot + rd/2
     set slt [list apply {{slot rd a i} { return [expr {$a + 0.5 + $i*$slot + $rd/2.0}] }} $slot $rd]
-    set fa [expr {[lindex $act 0] + $rc/2.0}]; set fi [expr {[lindex $act 0] + $P/2.0 + $rc/2.0}]
-    set fb [expr {[lindex $act 1] + $rc/2.0}]; set fj [expr {[lindex $act 1] + $P/2.0 + $rc/2.0}]
+    set fa [expr {[lindex $act $ia] + $rc/2.0}]; set fi [expr {[lindex $act $ia] + $P/2.0 + $rc/2.0}]
+    set fb [expr {[lindex $act $ib] + $rc/2.0}]; set fj [expr {[lindex $act $ib] + $P/2.0 + $rc/2.0}]
     # name: rise|fall _ phase(a|i) _ captured bit
     set evs [list \
         rise_a_0 [{*}$slt $fa 0] 1 fall_a_0 [{*}$slt $fa 1] 0 \
@@ -321,8 +333,8 @@ proc ::ditap::flop::bench_pins {dir c cfg cell key sd lmin} {
         fall_i_1 [{*}$slt $fj 0] 0 rise_i_1 [{*}$slt $fj 1] 1 setup_0 [{*}$slt $fj 2] 0]
     set dch {}
     foreach {name td v} $evs { lappend dch [list $td $v] }
-    set tend [expr {[lindex $act 2] + $rc/2.0 + 2.0}]
-    set sess [::ditap::sim::session_open $dir $c $cell [spec $cfg "D pin events, D slew $sd ns"]]
+    set tend [expr {[lindex $act end] + $rc/2.0 + 2.0}]
+    set sess [::ditap::sim::session_open $dir $c $cell [spec $cfg "D pin events, D slew $sd ns, history $order"]]
     set loads {}
     foreach p [dict keys [dict get $cfg outputs]] { dict set loads $p $lmin }
     set cmd [dict create key $key pwl [dict create [dict get $cfg clock] [clock_pwl $cfg $edges $NOM_SLEW] [dict get $cfg data] [data_pwl 0 $dch $sd]] \
@@ -331,18 +343,23 @@ proc ::ditap::flop::bench_pins {dir c cfg cell key sd lmin} {
     ::ditap::sim::session_close $sess
     set t [dict get $w t]
     set h [expr {$vdd/2.0}]
-    # outputs: captured 0 from A to B, 1 from B to C, 0 from 1 ns after C to the end
+    # outputs: the value captured at each active edge from 0.5 ns after it to the next one;
+    # after the last edge from 1 ns after it to the end
     dict for {p f} [dict get $cfg outputs] {
         set v [wv $w $p]
-        set v0 [oval $f 0]
-        set a [expr {([lindex $act 0] + $rc/2.0 + 0.5)*$ns}]; set b [expr {([lindex $act 1] - $rc/2.0)*$ns}]
-        set x [expr {$v0 ? [::ditap::sim::vmin $t $v $a $b] > $h : [::ditap::sim::vmax $t $v $a $b] < $h}]
-        set a [expr {([lindex $act 1] + $rc/2.0 + 0.5)*$ns}]; set b [expr {([lindex $act 2] - $rc/2.0)*$ns}]
-        set y [expr {!$v0 ? [::ditap::sim::vmin $t $v $a $b] > $h : [::ditap::sim::vmax $t $v $a $b] < $h}]
-        set a [expr {([lindex $act 2] + $rc/2.0 + 1.0)*$ns}]; set b [expr {$tend*$ns}]
-        set z [expr {$v0 ? [::ditap::sim::vmin $t $v $a $b] > $h : [::ditap::sim::vmax $t $v $a $b] < $h}]
-        if {!$x || !$y} { error "D pin bench (D slew $sd ns): output $p moved on a D event" }
-        if {!$z} { error "D pin bench (D slew $sd ns): output $p did not take the value captured at the last edge" }
+        set n [llength $act]
+        for {set k 0} {$k < $n} {incr k} {
+            set lv [oval $f [lindex $caps $k]]
+            if {$k + 1 < $n} {
+                set a [expr {([lindex $act $k] + $rc/2.0 + 0.5)*$ns}]; set b [expr {([lindex $act [expr {$k+1}]] - $rc/2.0)*$ns}]
+            } else {
+                set a [expr {([lindex $act $k] + $rc/2.0 + 1.0)*$ns}]; set b [expr {$tend*$ns}]
+            }
+            if {!($lv ? [::ditap::sim::vmin $t $v $a $b] > $h : [::ditap::sim::vmax $t $v $a $b] < $h)} {
+                if {$k + 1 < $n} { error "D pin bench (D slew $sd ns, history $order): output $p moved on a D event" }
+                error "D pin bench (D slew $sd ns, history $order): output $p did not take the value captured at the last edge"
+            }
+        }
     }
     set pw {}; foreach iv [dict get $w i:vdd] { lappend pw [expr {-$vdd * $iv}] }
     set dp [string tolower [dict get $cfg data]]
@@ -664,6 +681,10 @@ proc ::ditap::flop::tasks {rundir c cname cfg cell key grid} {
     foreach sd [lsort -real -unique [concat [dict get $grid pslews] $NOM_SLEW]] {
         lappend T [list [list pins $sd] 1 [list ::ditap::flop::bench_pins $d/pins_s$sd $c $cfg $cell $key $sd $lmin]]
     }
+    # the D pin energies also after an edge that captured the value held (the greater is taken)
+    foreach sd [dict get $grid pslews] {
+        lappend T [list [list pins $sd hold] 1 [list ::ditap::flop::bench_pins $d/pins_hold_s$sd $c $cfg $cell $key $sd $lmin hold]]
+    }
     foreach kind {setup hold} { foreach ddir {rise fall} {
         foreach sd [dict get $grid cslews] { foreach sc [dict get $grid cslews] {
             lappend T [list [list $kind $ddir $sd $sc] [expr {$CONSTR_ITERS + 3}] [list ::ditap::flop::bench_constraint $d/${kind}_${ddir}_d${sd}_c$sc $c $cfg $cell $key $kind $ddir $sd $sc]]
@@ -695,7 +716,9 @@ proc ::ditap::flop::tasks {rundir c cname cfg cell key grid} {
 #    that do not move an output, the greatest per state; 0 for a state whose edge moves
 #    the output (that energy is in the output arc);
 #  - pin capacitance: charge / VDD at the specification's point, per state; the range
-#    (least, greatest) per direction.
+#    (least, greatest) per direction;
+#  - D pin energies per state and direction: the greater of the two histories of the D pin
+#    bench (after an edge that changed the outputs, after one that held them).
 proc ::ditap::flop::assemble {R cfg c grid} {
     set g ::ditap::util::greatest; set lst ::ditap::util::least; set mean ::ditap::util::mean
     set vdd [dict get $c vdd]
@@ -853,13 +876,16 @@ proc ::ditap::flop::assemble {R cfg c grid} {
     foreach st $dstates {
         set rr {}; set ff {}
         foreach sd [dict get $grid pslews] {
-            set pr [dict get $R [list pins $sd]]
             set xr {}; set xf {}
-            dict for {name e} $pr {
-                set s2 [dict get $e state]; dict set s2 $clk [{*}$lvl [dict get $s2 $clk]]
-                if {$s2 ne $st} continue
-                set x [expr {[dict get $e E] - [{*}$eleak [dict get $e T]]}]
-                if {[dict get $e dir] eq "rise"} { lappend xr $x } else { lappend xf $x }
+            # both histories of the D pin bench (change, hold)
+            foreach pk [list [list pins $sd] [list pins $sd hold]] {
+                if {![dict exists $R $pk]} { error "D pin energies: no results of the bench '$pk'" }
+                dict for {name e} [dict get $R $pk] {
+                    set s2 [dict get $e state]; dict set s2 $clk [{*}$lvl [dict get $s2 $clk]]
+                    if {$s2 ne $st} continue
+                    set x [expr {[dict get $e E] - [{*}$eleak [dict get $e T]]}]
+                    if {[dict get $e dir] eq "rise"} { lappend xr $x } else { lappend xf $x }
+                }
             }
             lappend rr [$g $xr]; lappend ff [$g $xf]
         }

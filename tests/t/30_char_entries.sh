@@ -40,7 +40,9 @@
 # comparison prints it; for setup, hold and min_pulse_width the bisection's value), so
 # that each case fails for its own figure whether or not the committed value agrees.
 # Setup, hold, min_pulse_width and max_transition cases are simulated again with the
-# planted value (the check brackets the Liberty value); the rest reuse the simulation.
+# planted value (the check brackets the Liberty value; of setup, hold and pulse widths only
+# the planted figure's simulations, the other figures, unchanged in the copy, keep those of
+# the first simulation); the rest reuse the simulation.
 # reads: build/<cell>/<cell>.pex.spice build/char/pex/tt/<cell>.res build/char/pex/ss/<cell>.res build/char/pex/ff/<cell>.res
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
@@ -243,14 +245,26 @@ fi
 # (REGEX "pass:OKRE": the planted value is right, see pass_case); the results of PARTS
 # replace those of the first simulation
 declare -A PREFIX=([cons]='^(setup|hold)_|^con\.' [cons2]='^c2_' [mpw]='^mpw' [slew]='^slew\.' [dslew]='^dslew\.')
+# the results of PARTS (parts, or part:figure items: only the planted figure is simulated
+# again, char/check/indep.sh) as a regular expression on the keys of sim.txt
+pfx() {
+  local x p f r=""
+  for x in $(echo "$1" | tr ',' ' '); do
+    p=${x%%:*}; f=${x#*:}
+    if [ "$p" = "$x" ]; then r="$r|${PREFIX[$p]}"
+    else case $p in cons) r="$r|^${f}[._]";; cons2) r="$r|^c2_${f}[._]";; mpw) r="$r|^mpw${f%%.*}\.${f#*.}";; esac; fi
+  done
+  echo "${r#|}"
+}
 sim_case() {
   local name=$1 parts=$2 re=$3; shift 3
   "$@" || { bad "$name: cannot make the copy"; return; }
   if ! bash char/check/indep.sh "$NET" $CELL "$CORNER" "$TEST_DIR/$name.lib" "$SPEC" "$TEST_DIR/sim_$name" "$parts" > "$TEST_DIR/sim_$name.out" 2>&1; then
     bad "$name: simulation failed: $(tail -n 1 "$TEST_DIR/sim_$name.out")"; return
   fi
-  grep -vE "${PREFIX[$parts]}" "$SIM" > "$TEST_DIR/sim_$name.txt"
-  grep -E "${PREFIX[$parts]}" "$TEST_DIR/sim_$name/sim.txt" >> "$TEST_DIR/sim_$name.txt"
+  local kre; kre=$(pfx "$parts")
+  grep -vE "$kre" "$SIM" > "$TEST_DIR/sim_$name.txt"
+  grep -E "$kre" "$TEST_DIR/sim_$name/sim.txt" >> "$TEST_DIR/sim_$name.txt"
   case $re in
     pass:*) pass_case "$name" "${re#pass:}" CMP "$TEST_DIR/sim_$name.txt" "$TEST_DIR/$name.lib";;
     *) expect_fail "$name" "$re" CMP "$TEST_DIR/sim_$name.txt" "$TEST_DIR/$name.lib";;
@@ -272,24 +286,24 @@ pass_case() {
 bv() { awk -v n="$1" '$1 == n && $2 == "independent" { print $3 }' "$TEST_DIR/bisect.out"; }
 get vSR bv setup_rise; get vSF bv setup_fall; get vHR bv hold_rise; get vHF bv hold_fall; get vM1 bv mpw1.high; get vL1 bv mpw1.low
 cx() { plant "$L" "$TEST_DIR/$1.lib.x" "$2" set "$3" && plant "$TEST_DIR/$1.lib.x" "$TEST_DIR/$1.lib" "$4" set "$5"; local rc=$?; rm -f "$TEST_DIR/$1.lib.x"; return $rc; }
-sim_case setup_x2   cons "FAIL setup rise_constraint\[3\]\[2\]: Liberty" plant "$L" "$TEST_DIR/setup_x2.lib" "$SR" set "$(x "$vSR" 2)"
-sim_case setup_x0.5 cons "FAIL setup rise_constraint\[3\]\[2\]: Liberty" plant "$L" "$TEST_DIR/setup_x0.5.lib" "$SR" set "$(x "$vSR" 0.5)"
-sim_case hold_x2    cons "FAIL hold rise_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_x2.lib" "$HR" set "$(x "$vHR" 2)"
-sim_case hold_x0.5  cons "FAIL hold rise_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_x0.5.lib" "$HR" set "$(x "$vHR" 0.5)"
+sim_case setup_x2   cons:setup_rise "FAIL setup rise_constraint\[3\]\[2\]: Liberty" plant "$L" "$TEST_DIR/setup_x2.lib" "$SR" set "$(x "$vSR" 2)"
+sim_case setup_x0.5 cons:setup_rise "FAIL setup rise_constraint\[3\]\[2\]: Liberty" plant "$L" "$TEST_DIR/setup_x0.5.lib" "$SR" set "$(x "$vSR" 0.5)"
+sim_case hold_x2    cons:hold_rise "FAIL hold rise_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_x2.lib" "$HR" set "$(x "$vHR" 2)"
+sim_case hold_x0.5  cons:hold_rise "FAIL hold rise_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_x0.5.lib" "$HR" set "$(x "$vHR" 0.5)"
 # rise and fall exchanged: at [3][2] (the bisection's values) where the two are apart by
 # more than the check's margin; else at [1][1] (part cons2: the Liberty's two values
 # exchanged; they must be apart there)
 swap_con() {   # KIND (setup|hold) VRISE VFALL KRISE KFALL
   local kind=$1 vr=$2 vf=$3 kr=$4 kf=$5 k1r k1f l1r l1f
   if apart_q "$vr" "$vf" 0.1 0.004; then
-    sim_case swap_$kind cons "FAIL $kind (rise|fall)_constraint\[3\]\[2\]: Liberty" cx swap_$kind "$kr" "$vf" "$kf" "$vr"
+    sim_case swap_$kind cons:${kind}_rise,cons:${kind}_fall "FAIL $kind (rise|fall)_constraint\[3\]\[2\]: Liberty" cx swap_$kind "$kr" "$vf" "$kf" "$vr"
     return
   fi
   echo "swap_$kind: the values at [3][2] ($vr, $vf ns) are within the check's margin: exchanged at [1][1]"
   get k1r tk D ${kind}_$CE rise_constraint 1 1 && get k1f tk D ${kind}_$CE fall_constraint 1 1 || return
   l1r=$(libval "$L" "$k1r"); l1f=$(libval "$L" "$k1f")
   apart "$l1r" "$l1f" 0.1 0.004 "swap_$kind at [1][1]"
-  sim_case swap_$kind cons2 "FAIL $kind (rise|fall)_constraint\[1\]\[1\]: Liberty" cx swap_$kind "$k1r" "$l1f" "$k1f" "$l1r"
+  sim_case swap_$kind cons2:${kind}_rise,cons2:${kind}_fall "FAIL $kind (rise|fall)_constraint\[1\]\[1\]: Liberty" cx swap_$kind "$k1r" "$l1f" "$k1f" "$l1r"
 }
 swap_con setup "$vSR" "$vSF" "$SR" "$SF"
 swap_con hold "$vHR" "$vHF" "$HR" "$HF"
@@ -301,32 +315,32 @@ else dS=""; bad "$CELL: the independent setups at $CORNER are $vSF (D falling) a
 if awk -v v="$vHF" 'BEGIN { exit !(v != "" && v + 0 < 0) }'; then dH=fall; kH=$HF; vH=$vHF
 elif awk -v v="$vHR" 'BEGIN { exit !(v != "" && v + 0 < 0) }'; then dH=rise; kH=$HR; vH=$vHR
 else dH=""; bad "$CELL: the independent holds at $CORNER are '$vHF' (D falling) and '$vHR' (D rising), none negative: the legal negative case needs another figure"; fi
-[ -n "$dH" ] && sim_case hold_sign  cons "FAIL hold ${dH}_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_sign.lib" "$kH" set "$(x "$vH" -1)"
+[ -n "$dH" ] && sim_case hold_sign  cons:hold_$dH "FAIL hold ${dH}_constraint\[3\]\[2\]: Liberty"  plant "$L" "$TEST_DIR/hold_sign.lib" "$kH" set "$(x "$vH" -1)"
 # a negative setup value: simulated and judged (the setup of D $dS is positive here)
-[ -n "$dS" ] && sim_case setup_neg cons "FAIL setup ${dS}_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/setup_neg.lib" "$kS" set "$(x "$vS" -1)"
+[ -n "$dS" ] && sim_case setup_neg cons:setup_$dS "FAIL setup ${dS}_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/setup_neg.lib" "$kS" set "$(x "$vS" -1)"
 # a legal negative hold value (the bisection's, negative for D $dH) passes, judged "ok";
 # 0.1 ns more negative fails
 if [ -n "$dH" ]; then
-  sim_case hold_neg_legal cons "pass:hold ${dH}_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/hold_neg_legal.lib" "$kH" set "$vH"
-  sim_case hold_neg_opt cons "FAIL hold ${dH}_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/hold_neg_opt.lib" "$kH" set "$(awk -v v="$vH" 'BEGIN { printf "%.6g", v - 0.1 }')"
+  sim_case hold_neg_legal cons:hold_$dH "pass:hold ${dH}_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/hold_neg_legal.lib" "$kH" set "$vH"
+  sim_case hold_neg_opt cons:hold_$dH "FAIL hold ${dH}_constraint\[3\]\[2\]: Liberty -" plant "$L" "$TEST_DIR/hold_neg_opt.lib" "$kH" set "$(awk -v v="$vH" 'BEGIN { printf "%.6g", v - 0.1 }')"
 fi
 # just inside and just past the margin m (10 % of the value, at least 4 ps), from the
 # bisection's value v: a value v' with v' - v = k m(v') passes for |k| = 0.7 and fails for
 # |k| = 1.3 (the check simulates v' - m and v' + m)
 near() { awk -v v="$1" -v k="$2" 'BEGIN { w = v / (1 - 0.1 * k); if ((w < 0 ? -w : w) * 0.1 < 0.004) w = v + k * 0.004; printf "%.6g", w }'; }
 for k in 0.7 -0.7; do
-  sim_case setup_in_$k cons "pass:setup rise_constraint\[3\]\[2\]: Liberty" plant "$L" "$TEST_DIR/setup_in_$k.lib" "$SR" set "$(near "$vSR" $k)"
-  sim_case mpw_in_$k mpw "pass:min_pulse_width rise_constraint\[1\] \(high pulse" plant "$L" "$TEST_DIR/mpw_in_$k.lib" "$MH1" set "$(near "$vM1" $k)"
+  sim_case setup_in_$k cons:setup_rise "pass:setup rise_constraint\[3\]\[2\]: Liberty" plant "$L" "$TEST_DIR/setup_in_$k.lib" "$SR" set "$(near "$vSR" $k)"
+  sim_case mpw_in_$k mpw:1.high "pass:min_pulse_width rise_constraint\[1\] \(high pulse" plant "$L" "$TEST_DIR/mpw_in_$k.lib" "$MH1" set "$(near "$vM1" $k)"
 done
 for k in 1.3 -1.3; do
-  sim_case setup_out_$k cons "FAIL setup rise_constraint\[3\]\[2\]: Liberty" plant "$L" "$TEST_DIR/setup_out_$k.lib" "$SR" set "$(near "$vSR" $k)"
-  sim_case mpw_out_$k mpw "FAIL min_pulse_width rise_constraint\[1\]" plant "$L" "$TEST_DIR/mpw_out_$k.lib" "$MH1" set "$(near "$vM1" $k)"
+  sim_case setup_out_$k cons:setup_rise "FAIL setup rise_constraint\[3\]\[2\]: Liberty" plant "$L" "$TEST_DIR/setup_out_$k.lib" "$SR" set "$(near "$vSR" $k)"
+  sim_case mpw_out_$k mpw:1.high "FAIL min_pulse_width rise_constraint\[1\]" plant "$L" "$TEST_DIR/mpw_out_$k.lib" "$MH1" set "$(near "$vM1" $k)"
 done
 # min_pulse_width
-sim_case mpw_high_x2  mpw "FAIL min_pulse_width rise_constraint\[1\]" plant "$L" "$TEST_DIR/mpw_high_x2.lib" "$MH1" set "$(x "$vM1" 2)"
-sim_case mpw_low_x0.5 mpw "FAIL min_pulse_width fall_constraint\[1\]" plant "$L" "$TEST_DIR/mpw_low_x0.5.lib" "$ML1" set "$(x "$vL1" 0.5)"
+sim_case mpw_high_x2  mpw:1.high "FAIL min_pulse_width rise_constraint\[1\]" plant "$L" "$TEST_DIR/mpw_high_x2.lib" "$MH1" set "$(x "$vM1" 2)"
+sim_case mpw_low_x0.5 mpw:1.low "FAIL min_pulse_width fall_constraint\[1\]" plant "$L" "$TEST_DIR/mpw_low_x0.5.lib" "$ML1" set "$(x "$vL1" 0.5)"
 tri2=$(awk '$1 == "mpw2.slew" { printf "%.6f", $2 / 0.6 / 2 }' "$SIM")   # half the triangular pulse at [2]
-sim_case mpw_tri      mpw "FAIL min_pulse_width rise_constraint\[2\].*narrower than the triangular pulse" plant "$L" "$TEST_DIR/mpw_tri.lib" "$MH2" set "$tri2"
+sim_case mpw_tri      mpw:2.high "FAIL min_pulse_width rise_constraint\[2\].*narrower than the triangular pulse" plant "$L" "$TEST_DIR/mpw_tri.lib" "$MH2" set "$tri2"
 # max_transition
 CK="$C/pin(CLK)/max_transition"; DK="$C/pin(D)/max_transition"
 sim_case clkslew_x4   slew "FAIL CLK max_transition capture: .* fail"  plant "$L" "$TEST_DIR/clkslew_x4.lib" "$CK" mul 4

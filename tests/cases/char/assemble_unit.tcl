@@ -50,10 +50,17 @@ foreach order {ab ba} {
         fall_a_0 [dict create dir fall state {CLK active Q_N 1} E 0.002 T 1.0 q -0.0035] \
         rise_i_1 [dict create dir rise state {CLK inactive Q_N 0} E 0.003 T 1.0 q $p2] \
         fall_i_1 [dict create dir fall state {CLK inactive Q_N 0} E 0.004 T 1.0 q -0.0036]]
+    # the D pin energies of the second history (hold): rise_a_0 against the first's
+    lassign [pick 0.0010 0.0017] y1 y2
+    set pins [dict set pins rise_a_0 E $y1]
+    set pinsh [dict create rise_a_0 [dict create dir rise state {CLK active Q_N 1} E $y2 T 1.0 q 0.0031] \
+        fall_a_0 [dict create dir fall state {CLK active Q_N 1} E 0.002 T 1.0 q -0.0035] \
+        rise_i_1 [dict create dir rise state {CLK inactive Q_N 0} E 0.003 T 1.0 q 0.0031] \
+        fall_i_1 [dict create dir fall state {CLK inactive Q_N 0} E 0.004 T 1.0 q -0.0036]]
     set R [dict create leak $leak slewlim {value 20.0 limited 0} \
         [list arc Q_N 0.1 0.01] [dict create events $events] \
         point [dict create events $events ripple 0.01] \
-        [list pins 0.1] $pins [list pins 0.100] $pins \
+        [list pins 0.1] $pins [list pins 0.100] $pins [list pins 0.1 hold] $pinsh \
         {setup rise 0.1 0.1} {value 0.1} {setup fall 0.1 0.1} {value 0.2} \
         {hold rise 0.1 0.1} {value -0.1} {hold fall 0.1 0.1} {value 0.05} \
         {mpw active 0.1} {value 0.3 triangle 0} {mpw inactive 0.1} {value 0.4 triangle 0}]
@@ -68,6 +75,7 @@ foreach order {ab ba} {
     t "$order CLK rise power in !D&Q_N: the greater" [lindex [lindex [dict get $A clk_power] 0] 1 0] [expr {0.004 - $pl*1e-9*1e12}]
     t "$order CLK rise_capacitance range least" [lindex [dict get $A clk_cap rise] 0] 0.0050
     t "$order CLK rise_capacitance range greatest" [lindex [dict get $A clk_cap rise] 1] 0.0060
+    t "$order D rise power in state CLK active, Q_N 1: the greater of the two histories" [lindex [lindex [dict get $A d_power] 0] 1 0] [expr {0.0017 - $pl*1e-9*1e12}]
     t "$order D rise capacitance range least" [lindex [dict get $A d_cap rise] 0] 0.0030
     t "$order D rise capacitance range greatest" [lindex [dict get $A d_cap rise] 1] 0.0040
     t "$order CLK max_transition: the lesser of the limit and the greatest slew" [dict get $A clk_max_transition] 0.1
