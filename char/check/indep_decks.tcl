@@ -619,6 +619,19 @@ if {[want arcs]} {
         set q [need $M $dn ql$k]
         if {[side $q] != 1 - [lindex $seq $k]} { append why ",edge${k}_low:[format %.3g $q]V" }
       }
+      # each judged edge crosses 50 %, then 20 % and 80 % (in its direction) after its ramp
+      # starts: an output already past the first threshold before the edge (a sag of a
+      # floating output) has no transition to measure; the sequence then counts as one
+      # whose captures are not right
+      foreach {k dir hh te win} [dict get $I judged] {
+        set miss_ {}
+        set lvl [dict create d 50% a [expr {$dir eq "rise" ? "20%" : "80%"}] b [expr {$dir eq "rise" ? "80%" : "20%"}]]
+        foreach x {d a b} { if {![dict exists $M $x$k]} { lappend miss_ [dict get $lvl $x] } }
+        if {[llength $miss_]} {
+          set before [expr {$k > 0 && [dict exists $M ql[expr {$k - 1}]] ? "(Q_N:[format %.3g [dict get $M ql[expr {$k - 1}]]]V_before)" : ""}]
+          append why ",edge${k}_no_${dir}_crossing_of_[join $miss_ _]$before"
+        }
+      }
       put arc$a.valid.$h [expr {$why eq "" ? 1 : 0}]
       if {$why ne ""} { put arc$a.why.$h [string range $why 1 end]; continue }
       foreach {k dir hh te win} [dict get $I judged] {
