@@ -66,23 +66,28 @@ cell_cases() {
     if [ "$3" = pass ]; then plant_rel "$1" $TT "$LK" "$2" && expect pass "$1" "$CMP" -dir "$TEST_DIR/$1" "$R"
     else plant_rel "$1" $TT "$LK" "$2" && expect_fail "$1" "$(out_tol $TT "$LK")" "$CMP" -dir "$TEST_DIR/$1" "$R"; fi
   done
+  # the first values of cell_rise and cell_fall: the one below 50 ps takes the 0.5 ps cases,
+  # the other the 1 % cases (which of the two is faster depends on the cell: dfpt_tspc_1 falls
+  # faster at the least load, dfnt_tspc_1 rises faster)
+  if awk -v t="$(libval "$R/$TT" "$CF11")" 'BEGIN { exit !(t < 0.05) }'; then SMALL=$CF11; BIG11=$CR11
+  else SMALL=$CR11; BIG11=$CF11; fi
   # a time below 50 ps: 0.5 ps rules
-  t11=$(libval "$R/$TT" "$CF11")
+  t11=$(libval "$R/$TT" "$SMALL")
   if awk -v t="$t11" 'BEGIN { exit !(t < 0.05) }'; then
     for c in "t_up_0.51 0.00051 fail" "t_up_0.49 0.00049 pass" "t_dn_0.51 -0.00051 fail" "t_dn_0.49 -0.00049 pass"; do
       set -- $c
-      if [ "$3" = pass ]; then plant_add "$1" $TT "$CF11" "$2" && expect pass "$1" "$CMP" -dir "$TEST_DIR/$1" "$R"
-      else plant_add "$1" $TT "$CF11" "$2" && expect_fail "$1" "$(out_tol $TT "$CF11")" "$CMP" -dir "$TEST_DIR/$1" "$R"; fi
+      if [ "$3" = pass ]; then plant_add "$1" $TT "$SMALL" "$2" && expect pass "$1" "$CMP" -dir "$TEST_DIR/$1" "$R"
+      else plant_add "$1" $TT "$SMALL" "$2" && expect_fail "$1" "$(out_tol $TT "$SMALL")" "$CMP" -dir "$TEST_DIR/$1" "$R"; fi
     done
   else
-    bad "$CF11 is $t11 ns, not below 50 ps: the 0.5 ps cases need another figure"
+    bad "neither $CF11 nor $CR11 is below 50 ps ($t11 ns): the 0.5 ps cases need another figure"
   fi
   # a time above 50 ps: 1 % rules, above and below, at the first and the last value of a table
-  for k in "$CR11" "$CRNN"; do
+  for k in "$BIG11" "$CRNN"; do
     t=$(libval "$R/$TT" "$k"); awk -v t="$t" 'BEGIN { exit !(t > 0.05) }' || bad "$k is $t ns, not above 50 ps: the 1 % cases need another figure"
   done
   for c in "tlast_up_1.01 1.0101 fail CRNN" "tlast_up_0.99 1.0099 pass CRNN" "tlast_dn_1.01 0.9899 fail CRNN" "tlast_dn_0.99 0.9901 pass CRNN" \
-           "tfirst_up_1.01 1.0101 fail CR11" "tfirst_up_0.99 1.0099 pass CR11" "tfirst_dn_1.01 0.9899 fail CR11" "tfirst_dn_0.99 0.9901 pass CR11"; do
+           "tfirst_up_1.01 1.0101 fail BIG11" "tfirst_up_0.99 1.0099 pass BIG11" "tfirst_dn_1.01 0.9899 fail BIG11" "tfirst_dn_0.99 0.9901 pass BIG11"; do
     set -- $c; k=${!4}
     if [ "$3" = pass ]; then plant_rel "$1" $TT "$k" "$2" && expect pass "$1" "$CMP" -dir "$TEST_DIR/$1" "$R"
     else plant_rel "$1" $TT "$k" "$2" && expect_fail "$1" "$(out_tol $TT "$k")" "$CMP" -dir "$TEST_DIR/$1" "$R"; fi
