@@ -24,9 +24,11 @@
      energy is in the output's internal power).
    - D pin internal power: per state of the outputs, a D change in the phase after the
      active clock edge, where D driven by a flop of the same clock changes (window: the D
-     ramp to 1 ns after it). A D change in the other phase draws more (its first stage
-     switches at the D change instead of at the next clock edge); those energies are in
-     the results file of char/char.tcl, not here.
+     ramp to 1 ns after it), the greater of two histories: after an active edge that
+     changed the outputs and after one that captured the value they held. A D change in
+     the other phase draws more (its first stage switches at the D change instead of at
+     the next clock edge); those energies are in the results file of char/char.tcl, not
+     here.
    - the input pins have no internal_power group without "when": the states of each pin
      cover every case, and OpenSTA 3.1.0 adds a group without "when" to the state groups
      (weight 1), which would count the pin's energy twice.
@@ -396,7 +398,7 @@ library (ditap_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00213878, -0.0022972, -0.00231721, -0.00233157, -0.00235218, -0.00237166, -0.00238706" \
+            "-0.00212784, -0.00229133, -0.00231624, -0.00232605, -0.00235218, -0.00237163, -0.00238704" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
@@ -411,13 +413,13 @@ library (ditap_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00208638, -0.00228751, -0.00233113, -0.00235593, -0.00237574, -0.00239631, -0.00241328" \
+            "-0.00208638, -0.00228751, -0.00233069, -0.00235593, -0.00237574, -0.00239631, -0.00241328" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00589054, 0.00588498, 0.00583133, 0.00580643, 0.00579929, 0.00585103, 0.00586121" \
+            "0.00731909, 0.00719709, 0.00710735, 0.00706368, 0.00701991, 0.00704713, 0.00704758" \
           );
         }
       }
@@ -703,13 +705,13 @@ library (ditap_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000761787, -0.000922753, -0.000964968, -0.000967679, -0.000987392, -0.000983858, -0.000981066" \
+            "-0.000439871, -0.000627889, -0.000676656, -0.000687344, -0.00070714, -0.00072358, -0.000733803" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00262442, 0.00264835, 0.00263544, 0.00261135, 0.00260556, 0.00261332, 0.00262248" \
+            "0.00262442, 0.00266679, 0.00264871, 0.00261497, 0.00260556, 0.00261332, 0.00262248" \
           );
         }
       }
@@ -718,13 +720,13 @@ library (ditap_fast_1p32V_m40C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00244444, -0.00253359, -0.00255798, -0.00256233, -0.00257662, -0.00258634, -0.00259532" \
+            "-0.00243586, -0.00253356, -0.00255653, -0.00256233, -0.00257662, -0.00258634, -0.00259532" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00342681, 0.00340988, 0.00338314, 0.00338364, 0.00339439, 0.00340876, 0.00341315" \
+            "0.00349576, 0.00344013, 0.00345396, 0.00344402, 0.00344855, 0.00347359, 0.00348732" \
           );
         }
       }

@@ -24,9 +24,11 @@
      energy is in the output's internal power).
    - D pin internal power: per state of the outputs, a D change in the phase after the
      active clock edge, where D driven by a flop of the same clock changes (window: the D
-     ramp to 1 ns after it). A D change in the other phase draws more (its first stage
-     switches at the D change instead of at the next clock edge); those energies are in
-     the results file of char/char.tcl, not here.
+     ramp to 1 ns after it), the greater of two histories: after an active edge that
+     changed the outputs and after one that captured the value they held. A D change in
+     the other phase draws more (its first stage switches at the D change instead of at
+     the next clock edge); those energies are in the results file of char/char.tcl, not
+     here.
    - the input pins have no internal_power group without "when": the states of each pin
      cover every case, and OpenSTA 3.1.0 adds a group without "when" to the state groups
      (weight 1), which would count the pin's energy twice.
@@ -396,13 +398,13 @@ library (ditap_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00121148, -0.00131657, -0.00134915, -0.00136752, -0.00137907, -0.00138754, -0.00139925" \
+            "-0.00120401, -0.00131341, -0.00134915, -0.00136752, -0.00137864, -0.00138754, -0.00139925" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00127904, 0.00134195, 0.00137973, 0.00141087, 0.00142506, 0.00143391, 0.00144475" \
+            "0.00127904, 0.00134217, 0.00137973, 0.00141087, 0.00142506, 0.00143391, 0.00144475" \
           );
         }
       }
@@ -417,7 +419,7 @@ library (ditap_slow_1p08V_125C) {
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00390967, 0.00389038, 0.00390629, 0.00387369, 0.00388298, 0.00390989, 0.00391516" \
+            "0.00485564, 0.00479298, 0.0047747, 0.00471285, 0.0046992, 0.00470284, 0.00468521" \
           );
         }
       }
@@ -703,13 +705,13 @@ library (ditap_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000209633, -0.000331669, -0.000344276, -0.000388944, -0.000385501, -0.000370634, -0.000363656" \
+            "0.00012121, -1.80256e-05, -5.87529e-05, -0.000115022, -0.000134627, -0.000136655, -0.000150779" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00154934, 0.00160448, 0.00161183, 0.00161539, 0.00160993, 0.00159523, 0.00158875" \
+            "0.00155121, 0.00161401, 0.0016199, 0.00162503, 0.00161861, 0.00159523, 0.00158875" \
           );
         }
       }
@@ -718,13 +720,13 @@ library (ditap_slow_1p08V_125C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0014302, -0.0015154, -0.00151577, -0.0015266, -0.00153833, -0.00155109, -0.00155993" \
+            "-0.0014302, -0.00151283, -0.00151577, -0.0015266, -0.00153833, -0.00155109, -0.00155993" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00206701, 0.00208515, 0.00205764, 0.00206814, 0.00207357, 0.00208354, 0.00208613" \
+            "0.00212965, 0.0021349, 0.00211375, 0.00211505, 0.00213283, 0.00214887, 0.00215874" \
           );
         }
       }

@@ -24,9 +24,11 @@
      energy is in the output's internal power).
    - D pin internal power: per state of the outputs, a D change in the phase after the
      active clock edge, where D driven by a flop of the same clock changes (window: the D
-     ramp to 1 ns after it). A D change in the other phase draws more (its first stage
-     switches at the D change instead of at the next clock edge); those energies are in
-     the results file of char/char.tcl, not here.
+     ramp to 1 ns after it), the greater of two histories: after an active edge that
+     changed the outputs and after one that captured the value they held. A D change in
+     the other phase draws more (its first stage switches at the D change instead of at
+     the next clock edge); those energies are in the results file of char/char.tcl, not
+     here.
    - the input pins have no internal_power group without "when": the states of each pin
      cover every case, and OpenSTA 3.1.0 adds a group without "when" to the state groups
      (weight 1), which would count the pin's energy twice.
@@ -396,13 +398,13 @@ library (ditap_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.0016159, -0.00175981, -0.00178725, -0.00180377, -0.00180948, -0.00182461, -0.00183918" \
+            "-0.00161318, -0.00175861, -0.00178725, -0.00180377, -0.00180948, -0.00182412, -0.00183918" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00166944, 0.00179641, 0.0018297, 0.0018541, 0.00186796, 0.00188254, 0.0018979" \
+            "0.00166944, 0.00179641, 0.00183595, 0.00185429, 0.00186796, 0.00188254, 0.0018979" \
           );
         }
       }
@@ -411,13 +413,13 @@ library (ditap_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00157806, -0.00173529, -0.00177413, -0.00179905, -0.00182085, -0.00183986, -0.00185487" \
+            "-0.00157104, -0.00173529, -0.00177413, -0.00179905, -0.00182085, -0.00183986, -0.00185487" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00479397, 0.00481162, 0.00477194, 0.00472529, 0.00474369, 0.00479739, 0.00479669" \
+            "0.00600393, 0.00591296, 0.00587331, 0.00578319, 0.00577424, 0.00577796, 0.00576992" \
           );
         }
       }
@@ -703,13 +705,13 @@ library (ditap_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.000453334, -0.000595119, -0.000652198, -0.000688972, -0.000679238, -0.00066082, -0.000663571" \
+            "-0.000104196, -0.000278387, -0.000340618, -0.000389589, -0.000390584, -0.000374941, -0.000398035" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00201253, 0.0020745, 0.00207085, 0.00207377, 0.00205335, 0.00204229, 0.00205032" \
+            "0.00202779, 0.00208183, 0.00208244, 0.00208254, 0.00205927, 0.00204229, 0.00205032" \
           );
         }
       }
@@ -718,13 +720,13 @@ library (ditap_typ_1p20V_25C) {
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "-0.00188601, -0.00196676, -0.00198597, -0.00199129, -0.00200557, -0.00201627, -0.00202372" \
+            "-0.00188592, -0.00196676, -0.00198597, -0.00199129, -0.00200557, -0.00201627, -0.00202372" \
           );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.00267339, 0.00266021, 0.00265452, 0.00265407, 0.00266797, 0.00267752, 0.0026743" \
+            "0.0027214, 0.00270406, 0.00268977, 0.0026925, 0.00272269, 0.0027476, 0.00275608" \
           );
         }
       }

@@ -34,10 +34,9 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §4 Release 2: none of its cells is built (static master-slave and C-element dual-edge flops, the pulse-clocked split-output TSPC flop with its XNOR pulse generator, scan and reset variants).
 
 ## §5 Views of every cell
-- §5 dfpt_tspc_1 Liberty, table points above the clock slew limit: the §5 rule "each table value is the worst over the data histories the cell can see" cannot hold where the cell does not capture every history: at tt the Q_N tables at clock slew 2.5074 ns (load 0.001 pF: 4 of 8 histories fail), at ff at 1.263 and 2.5074 ns (every load), are the worst over the histories that capture; at ff the setup, hold and low-pulse entries at those clock slews, where no capture was found, repeat the value of the next lower clock slew (at least the triangular pulse). CLK max_transition (tt 2.344, ff 0.921 ns: 0.95 x the clock slew limit) stops a timing tool below them; the results files name each point (beyond_limit).
+- §5 dfpt_tspc_1 Liberty, table points above the clock slew limit: the §5 rule "each table value is the worst over the data histories the cell can see" cannot hold where the cell does not capture every history: at tt the Q_N tables at clock slew 2.5074 ns (load 0.001 pF: 4 of 8 histories fail), at ff at 1.263 and 2.5074 ns (every load), are the worst over the histories that capture; at ff the setup, hold and low-pulse entries at those clock slews, where no capture was found, repeat the value of the next lower clock slew (at least the triangular pulse). CLK max_transition (tt 2.344, ff 0.921 ns: 0.95 x the clock slew limit) stops a timing tool below them; the results files name each point (beyond_limit). The same holds for dfnt_tspc_1 at the same clock slews (tt 2.5074 ns; ff 1.263 and 2.5074 ns; CLK max_transition tt 2.145, ff 0.849 ns).
 - §5 dfpt_tspc_1 Liberty, leakage: at ss and ff the state CLK&D&Q_N does not settle by the rule of the Liberty header while Q_N still holds its value (a dynamic node drifts); its value is the least window mean while Q_N is right.
-- §5 dfpt_tspc_1 datasheet: views/doc/ holds none; the one-page datasheet (area, pins, function, per-corner delay and energy, and the §7 figures) is not written.
-- §5 dfnt_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
+- §5 dfnt_tspc_1 Liberty, leakage: states that do not settle by the rule of the Liberty header while Q_N holds (tt 2, ss 3, ff 1 of 8) take the least window mean while Q_N is right, and for this cell that mean is negative in the first windows (charge that the last clock edge pushed onto a floating node drains into VDD): their leakage_power values are negative (down to -506 pW at ff), and cell_leakage_power at tt is -35 pW (make char-build, 2026-12-17). A state of a dynamic flop held in one clock phase has no settled leakage; the Liberty header's rule does not give a usable value for it.
 - §5 dfdet_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
 - §5 dfdet_tspc_2: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
 - §5 pfd_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
@@ -50,8 +49,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §6 dfdet_tspc_2: not computed (cell not built); to be printed beside the source paper's 24 and 8.
 
 ## §7 Datasheet of every dynamic flop
-- §7 dfpt_tspc_1: no datasheet. Not measured: energy per clock edge and per data bit; the lowest clock rate that holds data at 125 C (F4). Measured by the characterisation but in no datasheet: the clock slew limit (F5) and the output ripple at the §12 point (F6); see the rows of F5 and F6.
-- §7 dfnt_tspc_1: no datasheet (cell not built).
+- §7 energy per clock edge and per data bit (dfpt_tspc_1, dfnt_tspc_1): from the datasheet runs only (make sheet-build, 2026-12-17); no independent simulation compares them, as it does the other datasheet figures.
 - §7 dfdet_tspc_1: no datasheet (cell not built).
 - §7 dfdet_tspc_2: no datasheet (cell not built).
 
@@ -59,9 +57,9 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - F1 devices and clocked devices of dfdet_tspc_1: not reported (cell not built).
 - F2 post-extraction clk-to-Q of dfdet_tspc_1 beside sg13g2_dfrbp_1, tt and ss: not reported (cell not built; no bench).
 - F3 post-extraction energy per clock edge and per data bit: not reported (cell not built; no bench).
-- F4 lowest clock rate holding data at 125 C, each dynamic flop: not reported (no bench).
-- F5 clock slew limit, each dynamic flop: found for dfpt_tspc_1 by the characterisation (data moving in either clock phase, searched up to 20 ns) and written to Liberty as CLK max_transition (capped at the greatest table slew), but not reported in a datasheet; the other flops are not built.
-- F6 output ripple / VDD, each dynamic flop: measured for dfpt_tspc_1 by the characterisation at the §12 point (results files, key ripple) but not reported beside 10 % in a datasheet; the other flops are not built.
+- F4 lowest clock rate holding data at 125 C, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built.
+- F5 clock slew limit, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc, and CLK max_transition in Liberty); dfdet_tspc_1 and dfdet_tspc_2 are not built.
+- F6 output ripple / VDD, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 beside the source paper's about 10 % (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built. With D pulsing to the other value and back within a cycle that holds a value (a hazard on D), Q_N of the single-edge flops moves about 21 % (dfpt_tspc_1) and 24 % (dfnt_tspc_1) of VDD (make sheet-build, 2026-12-17), beyond the paper's about 10 %; the characterisation's F6 (5 to 6 %) covers D moving at most once a cycle.
 - F7 DETFF capture under Monte Carlo: not run (dfdet_tspc_1 not built; no Monte Carlo bench).
 - F8 PFD dead zone and offset under Monte Carlo: not run (pfd_tspc_1 not built).
 - F9 bbpd offset under Monte Carlo against one tdcvern_1 LSB: not run (bbpd_det_1 and tdcvern_1 not built).
