@@ -115,7 +115,7 @@ if [ -e "$base/views/doc/$c.md" ]; then
   echo "note: views/doc/$c.md exists; the datasheet cases are made from a copy without it"
   rm -f "$base/views/doc/$c.md"
 fi
-grep -q "^- §5 $c datasheet:" "$base/$U" || sed -i "/^## §5 /a - §5 $c datasheet: planted row of the base copy (views/doc/$c.md taken out)" "$base/$U"
+grep -q "^- §5 $c datasheet:" "$base/$U" || sed -i "/^## §5 /a - §5 $c datasheet: not present in this copy (views/doc/$c.md taken out)" "$base/$U"
 case=datasheet_row_removed; t=$(mk $case); drop_row "$t/$U" "^- §5 $c datasheet:"
 changed "$t/$U" "$base/$U" && refuse "^UNMET COMPLETE MISS: §5 $c datasheet: not present"
 case=datasheet_present; t=$(mk $case); drop_row "$t/$U" "^- §5 $c datasheet:"; mkdir -p "$t/views/doc"
@@ -129,7 +129,8 @@ case=lef_macro_removed; t=$(mk $case); sed -i "s/^MACRO $c\$/MACRO other_cell/" 
 changed "$t/views/lef/ditap.lef" "$base/views/lef/ditap.lef" && refuse "^UNMET COMPLETE MISS: §5 $c LEF: not present"
 case=liberty_ss_cell_removed; t=$(mk $case); sed -i "s/cell ($c)/cell (other_cell)/" "$t/views/lib/ditap_slow_1p08V_125C.lib"
 changed "$t/views/lib/ditap_slow_1p08V_125C.lib" "$base/views/lib/ditap_slow_1p08V_125C.lib" && refuse "^UNMET COMPLETE MISS: §5 $c Liberty ss: not present"
-case=verilog_specify_removed; t=$(mk $case); sed -i '/^[[:space:]]*specify[[:space:]]*$/,/^[[:space:]]*endspecify/d' "$t/views/verilog/ditap.v"
+case=verilog_specify_removed; t=$(mk $case)
+awk -v m="$c" '$1 == "module" { inm = ($2 == m || index($2, m "(") == 1) } inm && /^[[:space:]]*specify[[:space:]]*$/ { skip = 1 } !skip { print } skip && /^[[:space:]]*endspecify/ { skip = 0 } $1 == "endmodule" { inm = 0 }' "$base/views/verilog/ditap.v" > "$t/views/verilog/ditap.v"
 changed "$t/views/verilog/ditap.v" "$base/views/verilog/ditap.v" && refuse "^UNMET COMPLETE MISS: §5 $c Verilog: not present"
 case=cdl_subckt_removed; t=$(mk $case); sed -i "s/^\.SUBCKT $c /.SUBCKT other_cell /" "$t/views/cdl/ditap.cdl"
 changed "$t/views/cdl/ditap.cdl" "$base/views/cdl/ditap.cdl" && refuse "^UNMET COMPLETE MISS: §5 $c CDL: not present"
