@@ -43,9 +43,14 @@ for x in "up_1.01 v*1.0101 fail" "up_0.99 v*1.0099 pass" "dn_1.01 v*0.9899 fail"
   if [ "$3" = pass ]; then expect pass "$1" $CMP "$TEST_DIR/$1" build/doc
   else expect_fail "$1" "FAIL $c\.md: line [0-9]+: figure committed $(re_quote "$n"), regenerated $(re_quote "$v")" $CMP "$TEST_DIR/$1" build/doc; fi
 done
-col="hold D fall (ps)"
-v=$(pget "$R" "$T" ff "$col")
-awk -v v="$v" 'BEGIN { exit !(v < 50 && v > -50) }' || bad "ff $col is $v ps, not within 50 ps: the 0.5 ps cases need another figure"
+# a hold time at ff within 50 ps: of D fall or of D rise, whichever the cell has (the two
+# flops hold their D edges in opposite senses)
+col=""
+for k in "hold D fall (ps)" "hold D rise (ps)"; do
+  v=$(pget "$R" "$T" ff "$k")
+  if awk -v v="$v" 'BEGIN { exit !(v < 50 && v > -50) }'; then col=$k; break; fi
+done
+[ -n "$col" ] || bad "ff hold D fall and hold D rise of $c are not within 50 ps: the 0.5 ps cases need another figure"
 for x in "ps_0.6 v+0.6 fail" "ps_0.4 v+0.4 pass"; do
   set -- $x
   n=$(plantf "$1" "$T" ff "$col" "$2" "%.1f") || continue
