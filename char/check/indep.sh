@@ -27,8 +27,9 @@
 #          falling of dfnt_tspc_1, its CDL at tt and ss, 2026-12-17, are within 3 %, too
 #          close for a rise-fall exchange to show)
 #   mpw    the min_pulse_width tables (4: CLK slew) at [1] and [2]
-#   pins   the CLK pin's passive power table (7 slews) at [2] and [5]; capacitance at the
-#          §12 input transition
+#   pins   the CLK pin's passive power table (7 slews) at [2] and [5] (the D events of the
+#          high phase: the greater of two data histories, after an edge that changed Q_N and
+#          after one that held it); capacitance at the §12 input transition
 #   slew   the CLK max_transition (and 1.1 times it, when it is below the greatest slew
 #          index of the delay table); dslew: the D max_transition
 # Where the definitions leave a choice, these decks read them so:

@@ -31,7 +31,8 @@
 #                           where the edge moves Q_N); D pin per Q_N state for a D change
 #                           in the phase after the capturing edge (CLK high for a
 #                           rising-edge capture, low for a falling-edge one), at [2] and
-#                           [5] of the passive tables; within 10 %
+#                           [5] of the passive tables (a D event of the high phase:
+#                           the greater of two data histories); within 10 %
 #                           or 0.2 fJ, whichever is larger; energies less the Liberty's
 #                           cell_leakage_power x window (what a timing tool adds as leakage;
 #                           the simulated leakage is compared on its own); every

@@ -20,7 +20,8 @@
 #                   changed the output (c) or not (d)); no D change falls in the high phase
 #                   of a judged edge; phases flat max(2 ns, 80 ns/pF x load).
 #   pinsX           CLK and D pin events in every state (pin capacitance at the §12 input
-#                   transition; pin energies at the passive table points), §12 output load
+#                   transition; pin energies at the passive table points), §12 output load;
+#                   pinsXh: the D events of the high phase after the other kind of capture
 #   leak_CDQ        one leakage state, set by a capture and held 81.92 us (doubling windows
 #                   from 10 ns)
 #   setup_*, hold_*  setup and hold at the point [3][2] (part cons; c2_setup_*, c2_hold_* at
@@ -239,8 +240,25 @@ set PHASES {
   {E 1 ckr.10} {H {f df.10}} {F ckf.00} {L {r dr.00}}
   {E 1 -} {H {f -} {r dr.10}}
 }
-proc pindeck {name s cl} {
-  global PHASES VDD VH
+# A second sequence (the pins decks at the passive table points, names ending in h) in
+# which each D event of the high phase measured above follows the other kind of capture:
+# dr.11 after an edge that captured the value held (above: one that changed it); df.11,
+# df.10 and dr.10 after an edge that changed it (above: one that held it). The energy of
+# each of these events is the greater of the two sequences (the worst of two data
+# histories).
+set PHASES2 {
+  {E 1 -} {H} {F -} {L {f -}}
+  {E 0 -} {H} {F -} {L}
+  {E 0 -} {H {r dr.11}} {F -} {L}
+  {E 1 -} {H} {F -} {L {f -}}
+  {E 0 -} {H {r -} {f df.11}} {F -} {L {r -}}
+  {E 1 -} {H {f df.10}} {F -} {L}
+  {E 0 -} {H} {F -} {L {r -}}
+  {E 1 -} {H {f -} {r dr.10}}
+}
+proc pindeck {name s cl {seq PHASES}} {
+  global VDD VH
+  upvar #0 $seq PHASES
   set r [expr {$s / 0.6}]
   set G 2.5
   set F [expr {3 * $G + 2 * $r}]
@@ -496,7 +514,7 @@ if {$mode eq "write"} {
   }
   if {[want pins]} {
     pindeck pinsc [p dslew] [p cload]
-    foreach x [p pas.list] { pindeck pins$x [p pas$x.s] [p cload] }
+    foreach x [p pas.list] { pindeck pins$x [p pas$x.s] [p cload]; pindeck pins${x}h [p pas$x.s] [p cload] PHASES2 }
   }
   if {[want leak]} {
     foreach st {000 001 010 011 100 101 110 111} { leakdeck leak_$st $st [p cload] }
@@ -646,21 +664,34 @@ if {[want arcs]} {
 }
 if {[want pins]} {
   foreach x [concat c [p pas.list]] {
-    set dn pins$x; set M [meas $dn]; set I [deckinfo $dn]
-    foreach {k want} [dict get $I checks] {
-      set q [need $M $dn $k]
-      if {[side $q] != $want} { fail "$dn: Q_N is $q V at the end of high phase [string range $k 2 end], not [expr {$want ? "high" : "low"}]" }
-    }
     if {$x eq "c"} { put pinsc.slew [p dslew] } else { put pins$x.slew [p pas$x.s]; put pins$x.i $x }
-    foreach {nm win} [dict get $I events] {
-      set mn [string map {. _} $nm]
-      set pn [physname $nm]
-      put pins$x.e_$pn [t [expr {[need $M $dn e_$mn] * 1e12}]]
-      put pins$x.w_$pn $win
-      set q [expr {[need $M $dn q_$mn] / $VDD * 1e12}]
-      if {[string match *f.* $pn]} { set q [expr {-$q}] }
-      put pins$x.c_$pn [t $q]
+    # the decks of this point: the first sequence, and at the passive table points the
+    # second (its D events' energies: the greater of the two)
+    set E [dict create]
+    foreach dn [expr {$x eq "c" ? [list pins$x] : [list pins$x pins${x}h]}] {
+      set M [meas $dn]; set I [deckinfo $dn]
+      foreach {k want} [dict get $I checks] {
+        set q [need $M $dn $k]
+        if {[side $q] != $want} { fail "$dn: Q_N is $q V at the end of high phase [string range $k 2 end], not [expr {$want ? "high" : "low"}]" }
+      }
+      foreach {nm win} [dict get $I events] {
+        set mn [string map {. _} $nm]
+        set pn [physname $nm]
+        set e [expr {[need $M $dn e_$mn] * 1e12}]
+        if {$dn eq "pins${x}h"} {
+          if {![dict exists $E $pn]} { fail "$dn: event $nm is not in the first sequence" }
+          put pins$x.e2_$pn [t $e]
+          if {$e > [dict get $E $pn]} { dict set E $pn $e }
+          continue
+        }
+        dict set E $pn $e
+        put pins$x.w_$pn $win
+        set q [expr {[need $M $dn q_$mn] / $VDD * 1e12}]
+        if {[string match *f.* $pn]} { set q [expr {-$q}] }
+        put pins$x.c_$pn [t $q]
+      }
     }
+    dict for {pn e} $E { put pins$x.e_$pn [t $e] }
   }
 }
 # leakage of a state: the first window whose mean is within 5 % of the next window's mean
