@@ -3,6 +3,7 @@
 #   make build-all   every area's build target, in this order:
 #                      cells-build  every cell: gds lef lvsnet pex, and their sign-off runs
 #                      char-build   Liberty and Verilog model (char/char.mk)
+#                      sheet-build  the datasheet runs and pages (char/sheet/sheet.mk)
 #                      block-build  the ORFS block (block/block.mk)
 #                      e-build      device counts, extracted-netlist simulation, kit-cell XOR
 # build-all stops at the first area that fails, or that no .mk file defines yet (an error
@@ -10,7 +11,7 @@
 # run on what an earlier failure left behind. It names the failed area and the areas not
 # run, and fails (tests/run.sh then fails the run; a test that reads an output that is not up
 # to date fails too).
-BUILD_AREAS := cells-build char-build block-build e-build
+BUILD_AREAS := cells-build char-build sheet-build block-build e-build
 
 .PHONY: test build-all
 

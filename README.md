@@ -2,15 +2,25 @@
 
 Dual-edge TSPC timing cells for the IHP SG13G2 kit (ihp-sg13g2), built to abut and route
 beside the kit's sg13g2_stdcell. The product is defined in the DITAP specification; the
-contributor rules are in DEVELOPERS.md.
+contributor rules are in CONTRIBUTING.md.
+
+Cells built so far (one row of 3.78 um, 9 sites of 0.48 um each; pins Q_N, CLK, D, VDD, VSS):
+
+| cell | what it is | datasheet |
+|---|---|---|
+| dfpt_tspc_1 | positive-edge TSPC D flop, inverting: Q_N is the complement of D captured at the rising CLK edge | views/doc/dfpt_tspc_1.md |
+| dfnt_tspc_1 | negative-edge TSPC D flop, inverting: Q_N is the complement of D captured at the falling CLK edge | views/doc/dfnt_tspc_1.md |
+
+UNMET.md lists what the specification asks for and is not yet built or met.
 
 ## On a fresh machine
 
     make lib          # builds the library: every cell from its Tcl layout source, then views/
     bash .ci/run      # installs and checks the tools, runs the tests, prints UNMET.md
 
-`make lib` writes the committed views (views/lef, views/lib, views/verilog, views/cdl) from
-the sources. The characterisation is its long part: it prints, per cell and corner, how many
+`make lib` writes the committed views (views/lef, views/lib, views/verilog, views/cdl,
+views/doc) from the sources, and the library GDS build/views/ditap.gds (GDS is never
+committed). The characterisation is its long part: it prints, per cell and corner, how many
 ngspice runs are done of at most how many (`char.tcl: dfpt_tspc_1 tt: 250 of at most 1231
 ngspice runs done`). `.ci/run` calls `make test`, which rebuilds everything under build/ and compares
 it with the committed views; it never writes views/.
@@ -20,7 +30,7 @@ it with the committed views; it never writes views/.
 | folder | what it holds |
 |---|---|
 | cells/<cell>/ | one cell: `<cell>.tcl` (layout source, Magic Tcl), `<cell>.cdl` (schematic source), `<cell>.v` (Verilog model; its specify block is written from the Liberty file), `char.tcl` (characterisation data: the kind of benches, clock edge, pins and their functions) |
-| template/ | the row template (template.tcl), shared placing and wiring procs, kit values read at build time (kit_values.py) |
+| template/ | the row template and the floor-plan procs (template.tcl: rows, gate columns, Metal1 tracks, drops, rail straps, gate contacts), the pSD band and pin-text step of the written GDS (psd_band.py), kit values read at build time (kit_values.py) |
 | signoff/ | one small script per step (DRC, abutment DRC, LVS, extraction, LEF), each with one verdict parser |
 | char/ | the characteriser (`char.tcl`; benches by cell kind in `kinds/`, e.g. `kinds/flop.tcl` for edge-triggered flops), the Liberty writer, the Verilog view writer, and `check/`: the checks of the Liberty files (C8, the independent simulation of C10 and of each entry type, C13 against the kit's own Liberty, total energy against OpenSTA) |
 | views/ | committed library views: cdl, lef, lib, verilog, doc |
@@ -38,15 +48,51 @@ it with the committed views; it never writes views/.
 | build/<cell>/<cell>.pex.spice | `make pex CELL=<cell>` (Magic, coupling capacitance) |
 | build/template/kit.tcl | kit values read from the kit LEF and GDS |
 | build/views/ditap.lef, ditap.cdl | the library LEF and CDL regenerated from source (`make lef-lib cdl-lib`) |
+| build/views/ditap.gds | the library GDS, every cell's GDS in one file (`make gds-lib`; also made by `make lib` and `make cells-build`) |
 | build/char/<NETLIST>/ | ngspice runs of the characterisation (`make char-build`, NETLIST=pex or cdl, default pex); one results file per corner and cell, `<corner>/<cell>.res` |
 | build/lib/ | regenerated Liberty files, one per corner, from the extracted netlists (NETLIST=cdl writes build/lib-cdl/ instead) |
 | build/verilog/ditap.v | regenerated Verilog view, specify delays from the tt Liberty file |
+| build/sheet/<cell>/ | the datasheet runs of a flop (`make sheet-build`): F4 at 125 C, the output ripple with D pulses, energy per clock edge and per data bit; results in sheet.res |
+| build/doc/ | the regenerated datasheets, `<cell>.md` and its plot `<cell>_clkq.svg` (`make sheet-build`; `make doc-views`, run by `make lib`, copies them to views/doc) |
 | build/e/ | C4 co-simulation, C11 XOR and device counts, C13 (the characteriser on the kit's sg13g2_dfrbp_1 against the kit's Liberty: `e-c13`, build/e/c13/) and the total energy of OpenSTA against ngspice (`e-energy`, build/e/energy/) (`make e-build`) |
 | build/block/ | the ORFS run and its C6 sign-off runs (`make block-build`): libread/, flow/, sta/, drc/, lvs/, times.txt |
 | build/tests/ | one folder and one .out file per test (`make test`) |
 
 Variables: `CELL` (default dfpt_tspc_1); `KIT` (must be ihp-sg13g2, under `$PDK_ROOT`).
 The environment's `$PDK` is not read by the build.
+
+## Using the library in OpenROAD-flow-scripts
+
+After `make lib`, these lines in a design's `config.mk` (platform ihp-sg13g2) give the flow
+the DITAP cells: the library LEF and the Liberty files are the committed views, the GDS is
+the library GDS that `make lib` writes (every cell's GDS merged, one top-level cell per
+DITAP cell; GDS files are not committed). Set `DITAP_HOME` to the folder of this
+repository.
+
+```make
+DITAP_HOME := /path/to/ditap
+export ADDITIONAL_LEFS      += $(DITAP_HOME)/views/lef/ditap.lef
+export ADDITIONAL_TYP_LIBS  += $(DITAP_HOME)/views/lib/ditap_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(DITAP_HOME)/views/lib/ditap_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(DITAP_HOME)/views/lib/ditap_fast_1p32V_m40C.lib
+export ADDITIONAL_GDS       += $(DITAP_HOME)/build/views/ditap.gds
+export DONT_USE_CELLS       += $(shell sed -n 's/^MACRO //p' $(DITAP_HOME)/views/lef/ditap.lef)
+```
+
+- Liberty per corner: the ihp-sg13g2 platform (`$FLOW_HOME/platforms/ihp-sg13g2/config.mk`)
+  builds `TYP_LIB_FILES`, `SLOW_LIB_FILES` and `FAST_LIB_FILES` from its own Liberty file of
+  each corner and `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS`;
+  `LIB_FILES` (synthesis, and every step when `CORNERS` is not set) is `TYP_LIB_FILES`, and
+  with `CORNERS = typ slow fast` each corner reads its `<CORNER>_LIB_FILES`
+  (`$FLOW_HOME/scripts/read_liberty.tcl`). `ADDITIONAL_LIBS` is not read by this platform:
+  the one flow script that names it (`$FLOW_HOME/scripts/synth_preamble.tcl`) only asks
+  whether it is set, to black-box the Liberty cells when Yosys reads the Verilog with the
+  slang front end. So the lines above give the three corners and no `ADDITIONAL_LIBS` (read
+  in the installed ORFS on 2026-12-17).
+- `DONT_USE_CELLS`: the DITAP cells (the MACROs of the library LEF) are placed only where
+  the design's Verilog instantiates them; synthesis and resizing do not pick them.
+- The spine block (`block/config.mk`, `make block-build`) uses these same lines, with
+  `DITAP_HOME` set to this repository; `tests/t/00_readme_orfs.sh` fails when they differ.
 
 ## Tool versions
 Run with Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, ngspice 45, OpenROAD 26Q2 with

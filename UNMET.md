@@ -18,7 +18,6 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §3 bias rail pin: the Metal3 BIAS (and BIASP) rail, one y offset and one width defined once in the template, is not defined; the differential cells of §4 need it.
 
 ## §4 Cells
-- §4 dfnt_tspc_1: not built (no CDL, no layout source, no view).
 - §4 dfdet_tspc_1: not built (no CDL, no layout source, no view).
 - §4 dfdet_tspc_2: not built (no CDL, no layout source, no view).
 - §4 dfdet_tspc_1 and dfdet_tspc_2 sizing: M5 and M6 of the positive-edge half are not sized against charge sharing at N1 judged at VOUT = VDD/2 (the cells do not exist).
@@ -35,10 +34,9 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §4 Release 2: none of its cells is built (static master-slave and C-element dual-edge flops, the pulse-clocked split-output TSPC flop with its XNOR pulse generator, scan and reset variants).
 
 ## §5 Views of every cell
-- §5 dfpt_tspc_1 Liberty, table points above the clock slew limit: the §5 rule "each table value is the worst over the data histories the cell can see" cannot hold where the cell does not capture every history: at tt the Q_N tables at clock slew 2.5074 ns (load 0.001 pF: 4 of 8 histories fail), at ff at 1.263 and 2.5074 ns (every load), are the worst over the histories that capture; at ff the setup, hold and low-pulse entries at those clock slews, where no capture was found, repeat the value of the next lower clock slew (at least the triangular pulse). CLK max_transition (tt 2.344, ff 0.921 ns: 0.95 x the clock slew limit) stops a timing tool below them; the results files name each point (beyond_limit).
+- §5 dfpt_tspc_1 Liberty, table points above the clock slew limit: the §5 rule "each table value is the worst over the data histories the cell can see" cannot hold where the cell does not capture every history: at tt the Q_N tables at clock slew 2.5074 ns (load 0.001 pF: 4 of 8 histories fail), at ff at 1.263 and 2.5074 ns (every load), are the worst over the histories that capture; at ff the setup, hold and low-pulse entries at those clock slews, where no capture was found, repeat the value of the next lower clock slew (at least the triangular pulse). CLK max_transition (tt 2.344, ff 0.921 ns: 0.95 x the clock slew limit) stops a timing tool below them; the results files name each point (beyond_limit). The same holds for dfnt_tspc_1 at the same clock slews (tt 2.5074 ns; ff 1.263 and 2.5074 ns; CLK max_transition tt 2.145, ff 0.849 ns).
 - §5 dfpt_tspc_1 Liberty, leakage: at ss and ff the state CLK&D&Q_N does not settle by the rule of the Liberty header while Q_N still holds its value (a dynamic node drifts); its value is the least window mean while Q_N is right.
-- §5 dfpt_tspc_1 datasheet: views/doc/ holds none; the one-page datasheet (area, pins, function, per-corner delay and energy, and the §7 figures) is not written.
-- §5 dfnt_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
+- §5 dfnt_tspc_1 Liberty, leakage: states that do not settle by the rule of the Liberty header while Q_N holds (tt 2, ss 3, ff 1 of 8) take the least window mean while Q_N is right, and for this cell that mean is negative in the first windows (charge that the last clock edge pushed onto a floating node drains into VDD): their leakage_power values are negative (down to -506 pW at ff), and cell_leakage_power at tt is -35 pW (make char-build, 2026-12-17). A state of a dynamic flop held in one clock phase has no settled leakage; the Liberty header's rule does not give a usable value for it.
 - §5 dfdet_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
 - §5 dfdet_tspc_2: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
 - §5 pfd_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
@@ -47,13 +45,11 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §5 group 6 cells (dcodly_diff_2, dcocap_1, dcocap_2, dcocap_4, biasmir_1, biasfeed_1, d2s_1, tdcdly_1, tdcvern_1): no view of any.
 
 ## §6 Device counts
-- §6 dfnt_tspc_1: not computed (cell not built).
 - §6 dfdet_tspc_1: not computed (cell not built); to be printed beside the source paper's 24 and 8.
 - §6 dfdet_tspc_2: not computed (cell not built); to be printed beside the source paper's 24 and 8.
 
 ## §7 Datasheet of every dynamic flop
-- §7 dfpt_tspc_1: no datasheet. Not measured: energy per clock edge and per data bit; the lowest clock rate that holds data at 125 C (F4). Measured by the characterisation but in no datasheet: the clock slew limit (F5) and the output ripple at the §12 point (F6); see the rows of F5 and F6.
-- §7 dfnt_tspc_1: no datasheet (cell not built).
+- §7 energy per clock edge and per data bit (dfpt_tspc_1, dfnt_tspc_1): from the datasheet runs only (make sheet-build, 2026-12-17); no independent simulation compares them, as it does the other datasheet figures.
 - §7 dfdet_tspc_1: no datasheet (cell not built).
 - §7 dfdet_tspc_2: no datasheet (cell not built).
 
@@ -61,9 +57,9 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - F1 devices and clocked devices of dfdet_tspc_1: not reported (cell not built).
 - F2 post-extraction clk-to-Q of dfdet_tspc_1 beside sg13g2_dfrbp_1, tt and ss: not reported (cell not built; no bench).
 - F3 post-extraction energy per clock edge and per data bit: not reported (cell not built; no bench).
-- F4 lowest clock rate holding data at 125 C, each dynamic flop: not reported (no bench).
-- F5 clock slew limit, each dynamic flop: found for dfpt_tspc_1 by the characterisation (data moving in either clock phase, searched up to 20 ns) and written to Liberty as CLK max_transition (capped at the greatest table slew), but not reported in a datasheet; the other flops are not built.
-- F6 output ripple / VDD, each dynamic flop: measured for dfpt_tspc_1 by the characterisation at the §12 point (results files, key ripple) but not reported beside 10 % in a datasheet; the other flops are not built.
+- F4 lowest clock rate holding data at 125 C, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built.
+- F5 clock slew limit, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc, and CLK max_transition in Liberty); dfdet_tspc_1 and dfdet_tspc_2 are not built.
+- F6 output ripple / VDD, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 beside the source paper's about 10 % (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built. With D pulsing to the other value and back within a cycle that holds a value (a hazard on D), Q_N of the single-edge flops moves about 21 % (dfpt_tspc_1) and 24 % (dfnt_tspc_1) of VDD (make sheet-build, 2026-12-17), beyond the paper's about 10 %; the characterisation's F6 (5 to 6 %) covers D moving at most once a cycle.
 - F7 DETFF capture under Monte Carlo: not run (dfdet_tspc_1 not built; no Monte Carlo bench).
 - F8 PFD dead zone and offset under Monte Carlo: not run (pfd_tspc_1 not built).
 - F9 bbpd offset under Monte Carlo against one tdcvern_1 LSB: not run (bbpd_det_1 and tdcvern_1 not built).
@@ -76,23 +72,21 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §9 full block: the 4-stage DCO, the 16-stage TDC line sampled by the dual-edge flops, and pfd_tspc_1 with bbpd_det_1 need cells not yet built.
 
 ## §10 Sign-off checks
-- C6 block: the block of §9 is the spine block only (dfpt_tspc_1 sampling a kit delay line); the full block needs the cells of §4 not yet built.
-- C4 dfpt_tspc_1: the co-simulation runs the cell's Verilog model source (cells/dfpt_tspc_1/dfpt_tspc_1.v), not the library view views/verilog/ditap.v with the Liberty delays.
-- §10 cells other than dfpt_tspc_1: C1, C2, C3, C4 or C5 (as §10 states for each cell), C7 to C11: not run; the cells are not built.
+- C6 block: the block of §9 is the spine block only (dfpt_tspc_1 sampling a kit delay line, dfnt_tspc_1 taking the samples again at the falling clock edge); the full block needs the cells of §4 not yet built.
+- §10 cells other than dfpt_tspc_1 and dfnt_tspc_1: C1, C2, C3, C4 or C5 (as §10 states for each cell), C7 to C11: not run; the cells are not built.
 - C5 dcodly_diff_1, dcodly_diff_2, biasmir_1, d2s_1, dcocap_1, dcocap_2, dcocap_4, biasfeed_1: no stated swing or DC test (cells not built).
-- C6 cells other than dfpt_tspc_1: not in the block and no Liberty file of theirs read by OpenSTA; the cells are not built.
+- C6 cells other than dfpt_tspc_1 and dfnt_tspc_1: not in the block and no Liberty file of theirs read by OpenSTA; the cells are not built.
 - C13 the characteriser run on the kit's sg13g2_dfrbp_1 (kit CDL, RESET_B high) against the kit's published Liberty: not met (make e-c13 and make e-c13 C13_POINTS=all, 2026-12-17; reports/char-vs-kit.md). Within their limits at tt and ss: delay (0.90 to 1.00 of the kit's), transition, setup, min_pulse_width, output internal power per event (0.84 to 0.92), leakage. Out: D fall_capacitance_range greatest state 0.65 (tt) and 0.64 (ss) of the kit's, CLK fall_capacitance 1.51 at ss; CLK pin internal power on falls in the states with Q high (least 0.51; the kit's values depend on Q, ours on D against Q only; cause not established); D pin internal power with CLK high, rise 0.17 to 0.63 and fall 1.6 to 2.6 of the kit's while rise plus fall agrees (1.03 to 1.19): the two files split the event's energy differently between the D edges; at ss hold fall [1][1] (-29 against -46 ps) and, with every point, [3][4]. The kit's CDL has no wiring capacitance while the kit's Liberty comes from an extracted cell (about 3 fJ of the CLK rise energy). In CI the comparison runs at a fixed subset of the kit's index points (slews 1, 4, 7; loads 1, 4, 7; constraint slews 1, 4; pulse-width slews 1, 4; pin-energy slews 1, 4, 7), to keep CI within C12.
 
 ## §11 Faults
-- §11 cells other than dfpt_tspc_1: D1 to D8 not run (the cells are not built); the gate runs one fixed list of faults on every design.
+- §11 cells other than dfpt_tspc_1: D1 to D8 not run. On dfnt_tspc_1 (built) the faults D1 to D8 are not planted: tests/t/90_fault_d*.sh plant them in dfpt_tspc_1 only, and dfnt_tspc_1 has its own fault P2 (tests/t/90_fault_p2.sh). The other cells are not built.
 - P1 dfdet_tspc_1 and dfdet_tspc_2: no patch (the dual-edge mux clock gates swapped; caught by simulation naming the lost edge).
-- P2 dfnt_tspc_1: no patch (node N4 cut; caught by LVS and simulation).
 - P3 pfd_tspc_1: no patch (UP and DN swapped in the layout; caught by LVS and simulation).
 - P4 differential cells: no patch (BIAS and VDD ports swapped in the subcircuit line; caught by LVS).
 - P5 Monte Carlo: no patch (seeds fixed so that every sample is equal; caught by the spread check).
 
 ## §13 CI order
-- §13 CI order: the build stage runs cells-build, char-build, block-build, e-build in that order and stops at the first area that fails (tests/tests.mk); the staged order of §13 by cell group (central cells and the routed block, then the sequential cells' Liberty arcs, then the other cells) is not enforced, as only dfpt_tspc_1 is built.
+- §13 CI order: the build stage runs cells-build, char-build, block-build, e-build in that order and stops at the first area that fails (tests/tests.mk); the staged order of §13 by cell group (central cells and the routed block, then the sequential cells' Liberty arcs, then the other cells) is not enforced, as only the single-edge flops dfpt_tspc_1 and dfnt_tspc_1 are built.
 
 ## Failing test cases
 - test `40_c13_kit`: check C13 fails at tt and ss (see the row of C13 above: pin capacitance, CLK and D pin internal power, one hold point at ss); every planted case of the test behaves as required.
