@@ -8,9 +8,10 @@
 # copy differs from views/lib, and it is a value of the cell_rise table of the rising_edge
 # arc of Q_N of dfpt_tspc_1 (found by tabkey, whatever the table's template and size),
 # halved. Each check must fail naming that value (expect_fail, tests/cases/char/lib.sh).
-# C10 on the undamaged copy must pass for every characterised cell (cells/<cell>/char.tcl),
-# each against its own independent simulation at tt.
-# reads: build/lib/ditap_typ_1p20V_25C.lib build/<cell>/<cell>.pex.spice
+# C10 runs on the cell that the patch damages, dfpt_tspc_1, against its independent
+# simulation at tt: it must pass on the undamaged copy and fail on the damaged one (C10 of
+# every cell on the committed views is test 30_char_c10).
+# reads: build/lib/ditap_typ_1p20V_25C.lib build/dfpt_tspc_1/dfpt_tspc_1.pex.spice
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_d6}
@@ -47,8 +48,7 @@ KRE=$(re_quote "$k")
 expect pass c8_clean char/check/libcmp.sh -dir "$TEST_DIR/clean/views/lib" build/lib
 expect_fail c8_damaged "out of tolerance: library\(${TT%.lib}\)/$KRE committed $(re_quote "$b") " char/check/libcmp.sh -dir "$TEST_DIR/damaged/views/lib" build/lib
 
-CELLS=$(char_cells) || { bad "no characterised cell"; finish 30_char_d6; }
-for c in $CELLS; do
+for c in dfpt_tspc_1; do
   [ -f "build/$c/$c.pex.spice" ] || { bad "missing build/$c/$c.pex.spice"; continue; }
   if ! bash char/check/indep.sh "build/$c/$c.pex.spice" $c tt "views/lib/$TT" "$SPEC" "$TEST_DIR/sim_$c" arcs > "$TEST_DIR/sim_$c.out" 2>&1; then
     bad "independent simulation of $c failed: $(tail -n 1 "$TEST_DIR/sim_$c.out")"; continue

@@ -75,6 +75,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - C6 block: the block of §9 is the spine block only (dfpt_tspc_1 sampling a kit delay line, dfnt_tspc_1 taking the samples again at the falling clock edge); the full block needs the cells of §4 not yet built.
 - §10 cells other than dfpt_tspc_1 and dfnt_tspc_1: C1, C2, C3, C4 or C5 (as §10 states for each cell), C7 to C11: not run; the cells are not built.
 - C5 dcodly_diff_1, dcodly_diff_2, biasmir_1, d2s_1, dcocap_1, dcocap_2, dcocap_4, biasfeed_1: no stated swing or DC test (cells not built).
+- C10 dfpt_tspc_1 and dfnt_tspc_1: test 30_char_c10 fails on dfnt_tspc_1 at tt: fall_transition[7][7] (CLK slew 2.5074 ns, load 0.3 pF, above the CLK max_transition of 2.145 ns) is 3.354 ns in the Liberty and 1.227 ns in the independent simulation. The characteriser measures the 20-80 % time of a history whose floating Q_N had sagged to 0.925 V, below 80 % of VDD, before the clock edge; the independent simulation counts that history as one that does not capture right and leaves it out. The two definitions differ above the clock slew limit. The test's cases on dfpt_tspc_1, and on dfnt_tspc_1 at ss and ff, pass; as the test fails, C10 is not claimed for either cell.
 - C6 cells other than dfpt_tspc_1 and dfnt_tspc_1: not in the block and no Liberty file of theirs read by OpenSTA; the cells are not built.
 - C13 the characteriser run on the kit's sg13g2_dfrbp_1 (kit CDL, RESET_B high) against the kit's published Liberty: not met (make e-c13 and make e-c13 C13_POINTS=all, 2026-12-17; reports/char-vs-kit.md). Within their limits at tt and ss: delay (0.90 to 1.00 of the kit's), transition, setup, min_pulse_width, output internal power per event (0.84 to 0.92), leakage. Out: D fall_capacitance_range greatest state 0.65 (tt) and 0.64 (ss) of the kit's, CLK fall_capacitance 1.51 at ss; CLK pin internal power on falls in the states with Q high (least 0.51; the kit's values depend on Q, ours on D against Q only; cause not established); D pin internal power with CLK high, rise 0.17 to 0.63 and fall 1.6 to 2.6 of the kit's while rise plus fall agrees (1.03 to 1.19): the two files split the event's energy differently between the D edges; at ss hold fall [1][1] (-29 against -46 ps) and, with every point, [3][4]. The kit's CDL has no wiring capacitance while the kit's Liberty comes from an extracted cell (about 3 fJ of the CLK rise energy). In CI the comparison runs at a fixed subset of the kit's index points (slews 1, 4, 7; loads 1, 4, 7; constraint slews 1, 4; pulse-width slews 1, 4; pin-energy slews 1, 4, 7), to keep CI within C12.
 
@@ -89,6 +90,10 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §13 CI order: the build stage runs cells-build, char-build, block-build, e-build in that order and stops at the first area that fails (tests/tests.mk); the staged order of §13 by cell group (central cells and the routed block, then the sequential cells' Liberty arcs, then the other cells) is not enforced, as only the single-edge flops dfpt_tspc_1 and dfnt_tspc_1 are built.
 
 ## Failing test cases
+- test `30_char_c10`: C10 of dfnt_tspc_1 at tt fails at fall_transition[7][7], above the clock slew limit (see the row of C10 above); with it the test's 4.9 % and 1.9 ps pass cases on dfnt_tspc_1 at tt fail too.
+- test `30_char_entries`: the independent simulation of every Liberty entry type, tt: 8 of 169 comparisons of dfnt_tspc_1 out of limit: the leakage of 4 states and cell_leakage_power (-35.2 pW in the Liberty, 7.5 pW simulated: states of a dynamic node that do not settle, see the §5 row of its leakage); CLK rise_power[2] when "D&Q_N" (-1.87 against -1.43 fJ) and CLK fall_power[2] when "!D&Q_N" (5.38 against 4.83 fJ), where the characteriser's 14-edge sequence holds no history like the independent one; fall_transition[7][7] above the clock slew limit (as C10). 2 of 169 of dfpt_tspc_1 out of limit as well.
+- test `30_char_entries_ss`: the same at ss: 8 of 168 comparisons of dfnt_tspc_1 out of limit: the leakage of 5 states; Q_N rise_power[4][5] (5.25 against 6.30 fJ) and [7][7] (4.44 against 6.29 fJ); CLK rise_power[2] when "D&Q_N" (-1.23 against -0.84 fJ). 2 of 168 of dfpt_tspc_1.
+- test `30_char_entries_ff`: the same at ff: 3 of 169 comparisons of dfnt_tspc_1 out of limit: leakage when "CLK&D&!Q_N" (27.6 against 69.6 pW); CLK rise_power[2] and [5] when "D&Q_N" (-2.68 and -2.26 against -2.18 and -1.86 fJ). 2 of 169 of dfpt_tspc_1.
 - test `40_c13_kit`: check C13 fails at tt and ss (see the row of C13 above: pin capacitance, CLK and D pin internal power, one hold point at ss); every planted case of the test behaves as required.
 
 ## Problems found in files the finder could not touch
