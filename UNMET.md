@@ -91,9 +91,9 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 
 ## Failing test cases
 - test `30_char_c10`: C10 of dfnt_tspc_1 at tt fails at fall_transition[7][7], above the clock slew limit (see the row of C10 above); with it the test's 4.9 % and 1.9 ps pass cases on dfnt_tspc_1 at tt fail too.
-- test `30_char_entries`: the independent simulation of every Liberty entry type, tt: 8 of 169 comparisons of dfnt_tspc_1 out of limit: the leakage of 4 states and cell_leakage_power (-35.2 pW in the Liberty, 7.5 pW simulated: states of a dynamic node that do not settle, see the §5 row of its leakage); CLK rise_power[2] when "D&Q_N" (-1.87 against -1.43 fJ) and CLK fall_power[2] when "!D&Q_N" (5.38 against 4.83 fJ), where the characteriser's 14-edge sequence holds no history like the independent one; fall_transition[7][7] above the clock slew limit (as C10). 2 of 169 of dfpt_tspc_1 out of limit as well.
-- test `30_char_entries_ss`: the same at ss: 8 of 168 comparisons of dfnt_tspc_1 out of limit: the leakage of 5 states; Q_N rise_power[4][5] (5.25 against 6.30 fJ) and [7][7] (4.44 against 6.29 fJ); CLK rise_power[2] when "D&Q_N" (-1.23 against -0.84 fJ). 2 of 168 of dfpt_tspc_1.
-- test `30_char_entries_ff`: the same at ff: 3 of 169 comparisons of dfnt_tspc_1 out of limit: leakage when "CLK&D&!Q_N" (27.6 against 69.6 pW); CLK rise_power[2] and [5] when "D&Q_N" (-2.68 and -2.26 against -2.18 and -1.86 fJ). 2 of 169 of dfpt_tspc_1.
+- test `30_char_entries`: the independent simulation of every Liberty entry type, tt: 8 of 169 comparisons of dfnt_tspc_1 out of limit: the leakage of 4 states and cell_leakage_power (-35.2 pW in the Liberty, 7.5 pW simulated: states of a dynamic node that do not settle, see the §5 row of its leakage); CLK rise_power[2] when "D&Q_N" (-1.87 against -1.43 fJ) and CLK fall_power[2] when "!D&Q_N" (5.38 against 4.83 fJ), where the characteriser's 14-edge sequence holds no history like the independent one (the two benches set the state by different histories, and this cell's clock pin energy depends on them); fall_transition[7][7] above the clock slew limit (as C10). Every comparison of dfpt_tspc_1 passes.
+- test `30_char_entries_ss`: the same at ss: 8 of 168 comparisons of dfnt_tspc_1 out of limit: the leakage of 5 states; Q_N rise_power[4][5] (5.25 against 6.30 fJ) and [7][7] (4.44 against 6.29 fJ); CLK rise_power[2] when "D&Q_N" (-1.23 against -0.84 fJ). Every comparison of dfpt_tspc_1 passes.
+- test `30_char_entries_ff`: the same at ff: 3 of 169 comparisons of dfnt_tspc_1 out of limit: leakage when "CLK&D&!Q_N" (27.6 against 69.6 pW); CLK rise_power[2] and [5] when "D&Q_N" (-2.68 and -2.26 against -2.18 and -1.86 fJ). Every comparison of dfpt_tspc_1 passes.
 - test `40_c13_kit`: check C13 fails at tt and ss (see the row of C13 above: pin capacitance, CLK and D pin internal power, one hold point at ss); every planted case of the test behaves as required.
 
 ## Problems found in files the finder could not touch
