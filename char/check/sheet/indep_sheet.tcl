@@ -71,15 +71,8 @@ array set opt {-corners {tt ss ff} -jobs 2}
 array set opt $args
 foreach k {-page -net -cell -libdir -spec -out} { if {![info exists opt($k)]} usage }
 set PART [string toupper $part]
-set fails {}
-proc bad {msg} { global fails; lappend fails $msg; puts "  FAIL $msg" }
-proc okl {msg} { puts "  ok $msg" }
-proc verdict {} {
-    global fails PART
-    if {[llength $fails]} { puts "$PART FAIL: [llength $fails] case(s): [join $fails {; }]"; exit 1 }
-    puts "$PART PASS"; exit 0
-}
-proc stop {msg} { bad $msg; verdict }
+set NAME $PART; set WHAT case(s)
+source [file join [file dirname [file normalize [info script]]] verdict.tcl]
 
 foreach f [list $opt(-page) $opt(-net) $opt(-spec)] { if {![file readable $f]} { stop "cannot read $f" } }
 if {[catch {exec sh -c "command -v ngspice"}]} { stop "ngspice not found" }

@@ -36,16 +36,8 @@ array set opt $args
 foreach k {-page -cell -libdir -spec} { if {![info exists opt($k)]} usage }
 if {$part eq "point" && ![info exists opt(-lef)]} usage
 if {$part eq "limit" && ![info exists opt(-resdir)]} usage
-set NAME [string toupper $part]
-set fails {}
-proc bad {msg} { global fails; lappend fails $msg; puts "  FAIL $msg" }
-proc okl {msg} { puts "  ok $msg" }
-proc verdict {} {
-    global fails NAME
-    if {[llength $fails]} { puts "$NAME FAIL: [llength $fails] figure(s): [join $fails {; }]"; exit 1 }
-    puts "$NAME PASS"; exit 0
-}
-proc stop {msg} { bad $msg; verdict }
+set NAME [string toupper $part]; set WHAT figure(s)
+source [file join [file dirname [file normalize [info script]]] verdict.tcl]
 proc slurp {f} {
     if {![file readable $f]} { stop "cannot read $f" }
     set h [open $f r]; fconfigure $h -encoding utf-8; set t [read $h]; close $h; return $t

@@ -12,15 +12,8 @@
 #                                     the column whose header is COLUMN
 #   pset PAGE OUT HEADER ROW COLUMN VALUE   a copy of PAGE with that cell set to VALUE
 # and, from tests/cases/char/lib.sh, plant, libval and tabkey for planted Liberty copies.
+# (bad, ok, finish and expect_fail come from there too)
 . "$TOP/tests/cases/char/lib.sh"
-fails=0
-bad() { echo "FAIL: $*"; fails=$((fails + 1)); }
-ok()  { echo "ok: $*"; }
-finish() {
-  if [ "$fails" -gt 0 ]; then echo "$1: $fails failure(s)"; exit 1; fi
-  echo "$1: all checks passed"; exit 0
-}
-. "$TOP/tests/cases/expect_fail.sh"
 VERDICT_RE='^(F4|F5|F6|POINT|LIMIT|DOC|UNIT|PAGE) (PASS|FAIL)'
 SPEC=${SPEC:-${DITAP_SPEC:-$TOP/../shared/spec/ditap-specification.md}}
 SHEETCHECK="$TOP/char/check/sheet/sheetcheck.tcl"
