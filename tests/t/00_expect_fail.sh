@@ -10,6 +10,16 @@
 # the char helpers is refused (a planted case is written expect_fail); `expect pass` is
 # kept; judge (block tests) refuses a fail case without a REGEX, and one whose REGEXes
 # match no failure line.
+# The Tcl unit scripts' harness (tests/cases/unit.tcl) and its judges (tests/cases/unit.sh),
+# on toy unit scripts made under TEST_DIR: unit_run accepts one whose planned cases all run
+# and pass (a bracketed name in braces), and refuses, each for its own reason named in its
+# message: a case name in double quotes whose brackets run as a command and stop the script
+# on the error (the error quoted), a skipped case (2 cases run of 3 planned), a failed case
+# (quoted), an early exit 0 (no verdict line), a stray line (unparsed line), a verdict
+# printed by the script that counts more cases than its case lines, a case before the plan,
+# and a number comparison on no number; the harness refuses to run from standard input.
+# unit_fail accepts a failed case named by its REGEX and refuses a REGEX of a case that
+# passed and a script stopped by an error.
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/00_expect_fail}
@@ -71,6 +81,63 @@ accepted judge STA j fail 1 '^FAIL ss: setup worst slack -0\.001 < 0$'
 refused "no REGEX names the planted figure" judge STA j fail 1
 refused "no failure line matches" judge STA j fail 1 '^worst setup_wns -0\.001 \(corner ss\)$'
 refused "expected fail" judge STA j fail 0 '^FAIL ss: setup worst slack -0\.001 < 0$'
+
+# the unit scripts' harness (tests/cases/unit.tcl) and its judge unit_run (tests/cases/unit.sh):
+# utoy NAME BODY: a unit script under TEST_DIR that sources the harness, then BODY
+utoy() {
+  printf 'source {%s}\n%s\n' "$TOP/tests/cases/unit.tcl" "$2" > "$TEST_DIR/$1.tcl"; echo "$TEST_DIR/$1.tcl"
+}
+accepted unit_run u_good "$(utoy u_good '::unit::plan 3
+::unit::equal {a [1, 2]} 1 1.0
+::unit::same b x x
+::unit::near c 1.0 [expr {1.0 + 1e-13}] 1e-12
+::unit::done')"
+# the case of the issue: a name in double quotes whose brackets run as a command
+refused 'invalid command name "0.7-1/1024,"' unit_run u_name_runs_command "$(utoy u_name_runs_command '::unit::plan 3
+::unit::equal "bisect hi" 1 1
+::unit::equal "bisect lo: greatest passing in [0.7-1/1024, 0.7]" 1 1
+::unit::equal "bisect error" 1 1
+::unit::done')"
+refused "2 cases run of 3 planned" unit_run u_skipped_case "$(utoy u_skipped_case '::unit::plan 3
+::unit::equal a 1 1
+if {0} { ::unit::equal b 1 1 }
+::unit::equal c 1 1
+::unit::done')"
+refused "1 failed case(s), the first: 'FAIL b: got '2', want '1''" unit_run u_failing_case "$(utoy u_failing_case '::unit::plan 3
+::unit::equal a 1 1
+::unit::equal b 2 1
+::unit::equal c 1 1
+::unit::done')"
+refused "no verdict line (exit 0)" unit_run u_early_exit0 "$(utoy u_early_exit0 '::unit::plan 3
+::unit::equal a 1 1
+exit 0
+::unit::equal b 1 1
+::unit::equal c 1 1
+::unit::done')"
+refused "1 unparsed line(s), the first: 'note: a stray line'" unit_run u_stray_line "$(utoy u_stray_line '::unit::plan 2
+::unit::equal a 1 1
+puts "note: a stray line"
+::unit::equal b 1 1
+::unit::done')"
+refused "2 case lines, the verdict counts 3" unit_run u_forged_verdict "$(utoy u_forged_verdict '::unit::plan 2
+::unit::equal a 1 1
+::unit::equal b 1 1
+puts "UNIT PASS: 3 cases run of 3 planned, 0 failed"
+exit 0')"
+refused "before the plan" unit_run u_no_plan "$(utoy u_no_plan '::unit::equal a 1 1
+::unit::done')"
+refused "not a number" unit_run u_near_nan "$(utoy u_near_nan '::unit::plan 1
+::unit::near a {} 1.0 1e-12
+::unit::done')"
+# the harness refuses a unit script read from standard input (where tclsh goes on after an error)
+out=$(tclsh < "$TEST_DIR/u_good.tcl" 2>&1); rc=$?
+if [ $rc -ne 0 ] && printf '%s\n' "$out" | grep -q 'not from standard input'; then
+  echo "ok: refused as it must be: tclsh < u_good.tcl :: exit $rc: $(printf '%s\n' "$out" | head -n 1)"
+else echo "FAIL: tclsh < u_good.tcl: exit $rc: $(printf '%s\n' "$out" | tail -n 1)"; own=$((own + 1)); fi
+# unit_fail: a planted case counts only as a failed case named by REGEX, under a UNIT FAIL verdict
+accepted unit_fail u_fail_named 'FAIL b: ' "$TEST_DIR/u_failing_case.tcl"
+refused "no failure line matches" unit_fail u_fail_other 'FAIL c: ' "$TEST_DIR/u_failing_case.tcl"
+refused "no verdict line" unit_fail u_fail_error 'bisect lo' "$TEST_DIR/u_name_runs_command.tcl"
 
 fails=$own
 finish 00_expect_fail

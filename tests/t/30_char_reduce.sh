@@ -1,18 +1,27 @@
 #!/usr/bin/env bash
 # Each least/greatest choice of the characterisation, on unequal inputs in both orders
-# (the DITAP developers' rules, "Checks that mean something"): ::ditap::util::greatest and least, the
-# waveform extremes ::ditap::sim::vmax and vmin, the
-# fixed-count bisection (the least passing value for setup/hold, the greatest passing
-# value for the CLK slew limit), the reductions of ::ditap::flop::assemble on synthetic
-# bench results (the greatest delay, transition and energy over the data histories, the
-# greatest clock pin energy per state, the pin capacitance ranges, the lesser of the clock
-# slew limit and the greatest slew, a failed capture in and beyond the limit, the clock
-# level of the leakage and D pin states for a cell that captures at the rising and at the
-# falling edge: tests/cases/char/assemble_unit.tcl), and, for every characterised cell
-# (cells/<cell>/char.tcl), the Liberty writer's capacitance entries from its results file
-# with two states given in both orders: rise/fall_capacitance must be the greater state,
-# *_capacitance_range (least, greatest), capacitance the greater of rise and fall, Q_N
-# min/max_capacitance the least/greatest load.
+# (the DITAP developers' rules, "Checks that mean something"). Two unit scripts, each run as
+# a file under the harness tests/cases/unit.tcl and judged by unit_run (tests/cases/unit.sh:
+# exit 0, verdict UNIT PASS with all its planned cases run, no failed case, no unparsed
+# line):
+#  - tests/cases/char/util_unit.tcl (19 cases): ::ditap::util::greatest and least, the
+#    fixed-count bisection (the least passing value for setup/hold, the greatest passing
+#    value for the CLK slew limit, an error when the ends are exchanged or none fails),
+#    ::ditap::util::interp2, the waveform extremes ::ditap::sim::vmax and vmin;
+#  - tests/cases/char/assemble_unit.tcl (38 cases): the reductions of
+#    ::ditap::flop::assemble on synthetic bench results (the greatest delay, transition and
+#    energy over the data histories, the greatest clock pin energy per state, the pin
+#    capacitance ranges, the lesser of the clock slew limit and the greatest slew, a failed
+#    capture in and beyond the limit, the clock level of the leakage and D pin states for a
+#    cell that captures at the rising and at the falling edge).
+# Then each planted bisection bug of tests/patches/util/ (at least 3: side lo returns its
+# failing end, or one step below the greatest passing value; side hi returns its failing
+# end), applied to a copy of char/lib/util.tcl (unit_plant), must make util_unit.tcl exit
+# non-zero with the verdict UNIT FAIL and the failed case of that side (unit_fail).
+# And, for every characterised cell (cells/<cell>/char.tcl), the Liberty writer's
+# capacitance entries from its results file with two states given in both orders:
+# rise/fall_capacitance must be the greater state, *_capacitance_range (least, greatest),
+# capacitance the greater of rise and fall, Q_N min/max_capacitance the least/greatest load.
 # reads: build/char/pex/tt/<cell>.res build/<cell>/<cell>.lef
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
@@ -20,51 +29,21 @@ TEST_DIR=${TEST_DIR:-$TOP/build/tests/30_char_reduce}
 mkdir -p "$TEST_DIR"; cd "$TOP" || exit 1
 . "$TOP/tests/cases/char/lib.sh"
 
-out=$(tclsh <<'TCL' 2>&1
-source char/lib/util.tcl
-source char/lib/sim.tcl
-set n 0; set bad 0
-proc t {name got want} {
-    global n bad; incr n
-    if {$got != $want} { incr bad; puts "FAIL $name: got $got, want $want" } else { puts "ok $name: $got" }
+# the least/greatest choices of char/lib/util.tcl and char/lib/sim.tcl, and the reductions
+# of ::ditap::flop::assemble, each a unit script run as a file under tests/cases/unit.tcl
+unit_run util tests/cases/char/util_unit.tcl
+unit_run assemble tests/cases/char/assemble_unit.tcl
+# each planted bisection bug (tests/patches/util/: side lo returns its failing end or one
+# step below, side hi its failing end), applied to a copy of char/lib/util.tcl, must make
+# the case of its side fail
+util_case() {
+  case $1 in
+    bisect_lo_*) echo 'FAIL bisect lo: greatest passing ' ;;
+    bisect_hi_*) echo 'FAIL bisect hi: least passing ' ;;
+    *) return 1 ;;
+  esac
 }
-t "greatest {1.5 2.5}" [::ditap::util::greatest {1.5 2.5}] 2.5
-t "greatest {2.5 1.5}" [::ditap::util::greatest {2.5 1.5}] 2.5
-t "greatest {-3 -1}" [::ditap::util::greatest {-3 -1}] -1
-t "greatest {-1 -3}" [::ditap::util::greatest {-1 -3}] -1
-t "least {1.5 2.5}" [::ditap::util::least {1.5 2.5}] 1.5
-t "least {2.5 1.5}" [::ditap::util::least {2.5 1.5}] 1.5
-t "least {-1 -3}" [::ditap::util::least {-1 -3}] -3
-t "least {3 1 2}" [::ditap::util::least {3 1 2}] 1
-t "greatest {1 3 2}" [::ditap::util::greatest {1 3 2}] 3
-# bisection: pass above 0.3 (setup-like): the least passing value, within one step above
-set v [::ditap::util::bisect 0.0 1.0 hi 12 {apply {x { expr {$x >= 0.3} }}}]
-t "bisect hi: least passing in (0.3, 0.3+1/4096]" [expr {$v >= 0.3 && $v <= 0.3 + 1.0/4096}] 1
-# pass below 0.7 (slew-limit-like): the greatest passing value, within one step below
-set v [::ditap::util::bisect 0.0 1.0 lo 10 {apply {x { expr {$x <= 0.7} }}}]
-t "bisect lo: greatest passing in [0.7-1/1024, 0.7]" [expr {$v <= 0.7 && $v >= 0.7 - 1.0/1024}] 1
-# the wrong side: the passing end fails -> error, never a value
-t "bisect with the sides exchanged is an error" [catch {::ditap::util::bisect 0.0 1.0 lo 10 {apply {x { expr {$x >= 0.3} }}}}] 1
-t "bisect with no failing end is an error" [catch {::ditap::util::bisect 0.0 1.0 hi 10 {apply {x { expr 1 }}}}] 1
-# interpolation on grid points and between
-set rows {{1 2} {3 4}}
-t "interp2 corner" [::ditap::util::interp2 {0 1} {0 1} $rows 1 1] 4
-t "interp2 middle" [::ditap::util::interp2 {0 1} {0 1} $rows 0.5 0.5] 2.5
-# waveform extremes (the ripple and the benches' hold checks) on samples in both orders
-t "vmax {1 3}" [::ditap::sim::vmax {0 1 2} {0 1 3} 1 2] 3
-t "vmax {3 1}" [::ditap::sim::vmax {0 1 2} {0 3 1} 1 2] 3
-t "vmin {1 3}" [::ditap::sim::vmin {0 1 2} {0 1 3} 1 2] 1
-t "vmin {3 1}" [::ditap::sim::vmin {0 1 2} {0 3 1} 1 2] 1
-puts "unit: $n tests, $bad failed"
-TCL
-)
-echo "$out"
-echo "$out" | grep -q "unit: .* 0 failed" || bad "unit tests of char/lib/util.tcl: $(echo "$out" | grep -c FAIL) failed"
-
-# the reductions of the results (::ditap::flop::assemble) on synthetic bench results, both orders
-out=$(tclsh tests/cases/char/assemble_unit.tcl 2>&1)
-echo "$out"
-echo "$out" | grep -q "^unit: .* 0 failed" || bad "assemble: $(echo "$out" | grep -c '^FAIL') failed: $(echo "$out" | grep '^FAIL' | head -n 3 | tr '\n' ' ')"
+unit_planted tests/patches/util char/lib/util.tcl tests/cases/char/util_unit.tcl 3 util_case
 
 # the writer on a results file with unequal states in both orders, for every cell
 CELLS=$(char_cells) || { bad "no characterised cell"; finish 30_char_reduce; }

@@ -1,16 +1,18 @@
 # Unit test of ::ditap::flop::assemble (char/kinds/flop.tcl) on synthetic bench results:
 # every greatest or least choice it makes, on unequal inputs given in both orders (order
 # "ab" and "ba"). Test code: it builds raw results as the benches return them, for a
-# one-point grid, and prints "ok ..." / "FAIL ..." lines and a last line "unit: N tests,
-# M failed". Run: tclsh tests/cases/char/assemble_unit.tcl (from the repository top).
-source char/lib/util.tcl
-source char/lib/sim.tcl
-source char/kinds/flop.tcl
-set n 0; set bad 0
-proc t {name got want} {
-    global n bad; incr n
-    if {abs($got - $want) > 1e-12 * max(1.0, abs($want))} { incr bad; puts "FAIL $name: got $got, want $want" } else { puts "ok $name: $got" }
-}
+# one-point grid. Runs under the harness tests/cases/unit.tcl: one line per case, the
+# verdict line "UNIT PASS|FAIL: R cases run of P planned, F failed" last; exit 1 on a
+# failed case or a count that differs from the plan (38 cases: 14 per order, 3 per clock
+# edge, 1 failed capture within the limit, 3 beyond it).
+#   tclsh tests/cases/char/assemble_unit.tcl
+set top [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+source [file join $top tests cases unit.tcl]
+source [file join $top char lib util.tcl]
+source [file join $top char lib sim.tcl]
+source [file join $top char kinds flop.tcl]
+::unit::plan 38
+proc t {name got want} { ::unit::near $name $got $want 1e-12 }
 set cfg {kind flop edge rise clock CLK data D outputs {Q_N IQN} ties {} footprint x ff {IQ IQN}}
 set grid {slews {0.1} loads {0.01} cslews {0.1} mslews {0.1} pslews {0.1}}
 set c {vdd 1.0}
@@ -64,7 +66,7 @@ foreach order {ab ba} {
         {setup rise 0.1 0.1} {value 0.1} {setup fall 0.1 0.1} {value 0.2} \
         {hold rise 0.1 0.1} {value -0.1} {hold fall 0.1 0.1} {value 0.05} \
         {mpw active 0.1} {value 0.3 triangle 0} {mpw inactive 0.1} {value 0.4 triangle 0}]
-    if {[catch {::ditap::flop::assemble $R $cfg $c $grid} A]} { incr bad; puts "FAIL $order: assemble: $A"; continue }
+    if {[catch {::ditap::flop::assemble $R $cfg $c $grid} A]} { ::unit::fail "$order: assemble" $A; continue }
     set pl [expr {([::ditap::util::mean [list $l1 $l2 60.0 70.0]]) * 1e-12}]
     t "$order cell_leakage: the mean of the states" [dict get $A cell_leakage] [expr {($l1 + $l2 + 130.0) / 4}]
     t "$order cell_rise: the greater of 0.10 and 0.20" [lindex [dict get $A arc Q_N cell_rise] 0 0] 0.20
@@ -85,7 +87,7 @@ foreach order {ab ba} {
 # for a cell that captures at the rising edge, CLK low for one that captures at the falling
 # edge (leakage and D pin states; the clock pin's own states carry no clock level)
 foreach {edge lvl} {rise 1 fall 0} {
-    if {[catch {::ditap::flop::assemble $R [dict replace $cfg edge $edge] $c $grid} A]} { incr bad; puts "FAIL edge $edge: assemble: $A"; continue }
+    if {[catch {::ditap::flop::assemble $R [dict replace $cfg edge $edge] $c $grid} A]} { ::unit::fail "edge $edge: assemble" $A; continue }
     t "edge $edge: leakage state of the active phase has CLK $lvl" [dict get [lindex [dict get $A leakage] 0 0] CLK] $lvl
     t "edge $edge: leakage state of the inactive phase has CLK [expr {1 - $lvl}]" [dict get [lindex [dict get $A leakage] 1 0] CLK] [expr {1 - $lvl}]
     t "edge $edge: D pin state of the active phase has CLK $lvl" [dict get [lindex [dict get $A d_power] 0 0] CLK] $lvl
@@ -95,9 +97,9 @@ set bevents [lreplace $events 2 2 [ev 2 change active rise 1 1 0.02 0.005 fall 0
 dict set R [list arc Q_N 0.1 0.01] events $bevents
 t "a failed capture at a slew within the limit is an error" [catch {::ditap::flop::assemble $R $cfg $c $grid}] 1
 dict set R slewlim {value 0.05 limited 1}
-if {[catch {::ditap::flop::assemble $R $cfg $c $grid} A]} { incr bad; puts "FAIL beyond the limit: $A" } else {
+if {[catch {::ditap::flop::assemble $R $cfg $c $grid} A]} { ::unit::fail "beyond the limit: assemble" $A } else {
     t "beyond the limit: CLK max_transition is 0.95 x the limit 0.05" [dict get $A clk_max_transition] 0.0475
     t "beyond the limit: the failed history is left out (cell_fall of the other one)" [lindex [dict get $A arc Q_N cell_fall] 0 0] $f2
     t "beyond the limit: the point is named" [llength [dict get $A beyond_limit]] 1
 }
-puts "unit: $n tests, $bad failed"
+::unit::done

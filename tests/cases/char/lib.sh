@@ -6,6 +6,7 @@
 #   only when CMD exits non-zero, its verdict line (C8|C9|C10|ENTRIES PASS|FAIL) says FAIL,
 #   and a failure line of its output matches REGEX, the planted figure's name or key.
 # Keys of table values are found with tabkey, whatever the table's template and size.
+# The Tcl unit scripts run under unit_run, unit_fail and unit_plant (tests/cases/unit.sh).
 
 fails=0
 bad() { echo "FAIL: $*"; fails=$((fails + 1)); }
@@ -15,6 +16,7 @@ finish() {
   echo "$1: all checks passed"; exit 0
 }
 . "$TOP/tests/cases/expect_fail.sh"
+. "$TOP/tests/cases/unit.sh"
 VERDICT_RE='^(C8|C9|C10|ENTRIES) (PASS|FAIL)'
 
 FLAT="$TOP/char/check/libflat.awk"

@@ -1,19 +1,15 @@
 # Test code: the datasheet's worst-of reductions (char/sheet/reduce.tcl, or the copy given
-# as the first argument) on unequal inputs in both orders. Prints one line per case and
-# "UNIT PASS" or "UNIT FAIL: N of M cases"; exit 1 on a failed case.
+# as the first argument) on unequal inputs in both orders. Runs under the harness
+# tests/cases/unit.tcl: one line per case, the verdict line "UNIT PASS|FAIL: R cases run of
+# P planned, F failed" last; exit 1 on a failed case or a count that differs from the plan
+# (32 cases: f4_reduce 20 + 3, f4_overall 3, f5_overall 3, f6_overall 3).
 #   tclsh reduce_unit.tcl [REDUCE_TCL]
-# the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
-fconfigure stdout -encoding utf-8
-fconfigure stderr -encoding utf-8
 set top [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
+source [file join $top tests cases unit.tcl]
 source [file join $top char lib util.tcl]
-set src [expr {[llength $argv] ? [lindex $argv 0] : [file join $top char sheet reduce.tcl]}]
-source $src
-set n 0; set bad 0
-proc t {name got want} {
-    global n bad; incr n
-    if {$got ne $want} { incr bad; puts "  FAIL $name: got '$got', want '$want'" } else { puts "  ok $name: $got" }
-}
+source [expr {[llength $argv] ? [lindex $argv 0] : [file join $top char sheet reduce.tcl]}]
+::unit::plan 32
+proc t {name got want} { ::unit::same $name $got $want }
 proc ph {v {lim 1}} { return [dict create value $v limited $lim] }
 # F4 of one process: per phase the least over the captured values, the worse phase the
 # lesser; inputs unequal, in both orders
@@ -53,5 +49,4 @@ foreach {order want} {{tt 2.4 ss 4.8 ff 0.97} {ff 0.97} {ff 0.97 ss 4.8 tt 2.4} 
 foreach {order want} {{tt 0.049 ss 0.047 ff 0.050} {ff 0.050} {ff 0.050 ss 0.047 tt 0.049} {ff 0.050} {tt 0.060 ss 0.047 ff 0.050} {tt 0.060}} {
     t "f6_overall {$order}" [::ditap::sheet::f6_overall [dict create {*}$order]] $want
 }
-if {$bad} { puts "UNIT FAIL: $bad of $n cases"; exit 1 }
-puts "UNIT PASS: $n cases"
+::unit::done
