@@ -2,8 +2,10 @@
 # DITAP_VIEW = lvsnet | pex | lef. Reads $DITAP_OUT/<cell>.mag (written by
 # template/build_cell.tcl from the cell's Tcl layout source).
 #   lvsnet: <cell>.lvs.spice, devices as M-lines (extract style ngspice(lvs)), no parasitics.
-#   pex:    <cell>.pex.spice, a .subckt with the kit's devices as X-lines (ngspice) and the
-#           extracted capacitance to substrate and between nets (coupling), no threshold.
+#   pex:    <cell>.pex.unchecked.spice, a .subckt with the kit's devices as X-lines (ngspice)
+#           and the extracted capacitance to substrate and between nets (coupling), no
+#           threshold; signoff/signoff.mk names it <cell>.pex.spice once signoff/pex_check.sh
+#           passes it.
 #   lef:    <cell>.magic.lef, Magic's LEF before signoff/lef_clean.tcl.
 if {[catch {
     set cell $env(DITAP_CELL)
@@ -28,7 +30,7 @@ if {[catch {
             ext2spice format ngspice
             ext2spice subcircuit top on
             ext2spice cthresh 0
-            ext2spice -o $out/$cell.pex.spice
+            ext2spice -o $out/$cell.pex.unchecked.spice
         }
         lef {
             lef write $out/$cell.magic.lef

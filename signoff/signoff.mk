@@ -9,8 +9,13 @@
 #                                  computes its antenna gate and diffusion areas from the
 #                                  layout, lef_clean.tcl writes them as the kit LEF does
 #   <cell>.lvs.spice               Magic LVS extraction (M-lines)
-#   <cell>.pex.spice               Magic extraction with coupling capacitance (X-lines)
+#   <cell>.pex.spice               Magic extraction with coupling capacitance (X-lines),
+#                                  written only when signoff/pex_check.sh passes it: its
+#                                  nets' capacitance within a factor of 2 of an estimate
+#                                  from <cell>.gds and the kit's interconnect stack
 # Sign-off runs write <run>/verdict.txt and fail the make target on FAIL.
+
+PEX_CHECK_SRC := signoff/pex_check.sh signoff/pex_estimate.py signoff/pex_verdict.py
 
 define CELL_RULES
 $(BUILD)/$(1)/$(1).mag $(BUILD)/$(1)/$(1).magic.gds &: cells/$(1)/$(1).tcl template/template.tcl template/build_cell.tcl $(BUILD)/template/kit.tcl
@@ -35,10 +40,21 @@ $(BUILD)/$(1)/$(1).lvs.spice: $(BUILD)/$(1)/$(1).mag signoff/magic_views.tcl
 	  $(MAGIC) $(TOP)/signoff/magic_views.tcl > $(BUILD)/$(1)/lvsnet.out 2>&1 || { tail $(BUILD)/$(1)/lvsnet.out; exit 1; }
 	@test -s $$@ || { echo "ERROR: no $$@"; exit 1; }
 
-$(BUILD)/$(1)/$(1).pex.spice: $(BUILD)/$(1)/$(1).mag signoff/magic_views.tcl
+# The extracted netlist is judged before it takes its name: Magic writes
+# <cell>.pex.unchecked.spice, signoff/pex_check.sh compares its capacitance with the estimate
+# from <cell>.gds (report in <cell>/pex/verdict.txt), and only on PASS is it renamed
+# <cell>.pex.spice, which the characterisation, the datasheets, C4 and the independent benches
+# read. On FAIL the rule fails and there is no <cell>.pex.spice.
+$(BUILD)/$(1)/$(1).pex.spice: $(BUILD)/$(1)/$(1).mag $(BUILD)/$(1)/$(1).gds signoff/magic_views.tcl $(PEX_CHECK_SRC)
+	@rm -f $$@ $(BUILD)/$(1)/$(1).pex.unchecked.spice
 	cd $(BUILD)/$(1) && DITAP_CELL=$(1) DITAP_OUT=$(BUILD)/$(1) DITAP_VIEW=pex \
 	  $(MAGIC) $(TOP)/signoff/magic_views.tcl > $(BUILD)/$(1)/pex.out 2>&1 || { tail $(BUILD)/$(1)/pex.out; exit 1; }
-	@test -s $$@ || { echo "ERROR: no $$@"; exit 1; }
+	@test -s $(BUILD)/$(1)/$(1).pex.unchecked.spice || { echo "ERROR: no $(BUILD)/$(1)/$(1).pex.unchecked.spice"; exit 1; }
+	@signoff/pex_check.sh $(BUILD)/$(1)/$(1).pex.unchecked.spice $(BUILD)/$(1)/$(1).gds $(1) $(BUILD)/$(1)/pex > /dev/null 2>&1; \
+	  rc=$$$$?; tail -n 1 $(BUILD)/$(1)/pex/verdict.txt 2>/dev/null || echo "PEX FAIL $(1): no verdict written"; \
+	  if [ $$$$rc -ne 0 ]; then grep '^  FAIL ' $(BUILD)/$(1)/pex/verdict.txt 2>/dev/null | head -n 20; \
+	    echo "ERROR: the extracted netlist of $(1) is no extraction with parasitics (report: $(BUILD)/$(1)/pex/verdict.txt); $$@ not written"; exit 1; fi
+	@mv $(BUILD)/$(1)/$(1).pex.unchecked.spice $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 

@@ -31,7 +31,7 @@ it with the committed views; it never writes views/.
 |---|---|
 | cells/<cell>/ | one cell: `<cell>.tcl` (layout source, Magic Tcl), `<cell>.cdl` (schematic source), `<cell>.v` (Verilog model; its specify block is written from the Liberty file), `char.tcl` (characterisation data: the kind of benches, clock edge, pins and their functions) |
 | template/ | the row template and the floor-plan procs (template.tcl: rows, gate columns, Metal1 tracks, drops, rail straps, gate contacts), the pSD band and pin-text step of the written GDS (psd_band.py), kit values read at build time (kit_values.py) |
-| signoff/ | one small script per step (DRC, abutment DRC, LVS, extraction, LEF), each with one verdict parser |
+| signoff/ | one small script per step (DRC, abutment DRC, LVS, extraction, the extracted netlist's capacitance against the layout, LEF), each with one verdict parser |
 | char/ | the characteriser (`char.tcl`; benches by cell kind in `kinds/`, e.g. `kinds/flop.tcl` for edge-triggered flops), the Liberty writer, the Verilog view writer, and `check/`: the checks of the Liberty files (C8, the independent simulation of C10 and of each entry type, C13 against the kit's own Liberty, total energy against OpenSTA) |
 | views/ | committed library views: cdl, lef, lib, verilog, doc |
 | block/ | the ORFS block (spine block for now) |
@@ -45,7 +45,7 @@ it with the committed views; it never writes views/.
 | build/<cell>/<cell>.gds | `make gds CELL=<cell>` (Magic, then the template's pSD band added with KLayout) |
 | build/<cell>/<cell>.lef | `make lef CELL=<cell>` |
 | build/<cell>/<cell>.lvs.spice | `make lvsnet CELL=<cell>` (Magic `extract style ngspice(lvs)`, no parasitics) |
-| build/<cell>/<cell>.pex.spice | `make pex CELL=<cell>` (Magic, coupling capacitance) |
+| build/<cell>/<cell>.pex.spice | `make pex CELL=<cell>` (Magic: the devices, the wiring's capacitance to the substrate and between nets; no resistance). Written only when `signoff/pex_check.sh` passes it: the netlist holds capacitors, and the capacitance of each named net (the pins and the labelled inner nodes) and of the whole cell is at least half and at most twice an estimate from the cell's GDS and the kit's interconnect stack (sg13g2_typ.itf); report in build/<cell>/pex/verdict.txt, test 10_cell_pex |
 | build/template/kit.tcl | kit values read from the kit LEF and GDS |
 | build/views/ditap.lef, ditap.cdl | the library LEF and CDL regenerated from source (`make lef-lib cdl-lib`) |
 | build/views/ditap.gds | the library GDS, every cell's GDS in one file (`make gds-lib`; also made by `make lib` and `make cells-build`) |

@@ -19,6 +19,8 @@ Runs named below:
   against views/lib), C9, C10 and the entry checks at tt, ss and ff, D6, and the total
   energy against OpenSTA.
 - **TRIP**: `tclsh cells/dfpt_tspc_1/trip_m5m6.tcl`, 2026-12-17.
+- **PEX1**: `make cells-build`, then `TOP=$PWD TEST_DIR=$PWD/build/tests/10_cell_pex bash
+  tests/t/10_cell_pex.sh`, 2026-12-18: every case as expected.
 
 ## Layout
 | item | value | run |
@@ -44,7 +46,7 @@ layer, so that the kit's LVS sees the five pins of the CDL only.
 | C1 kit DRC of the cell (no density, main and maximal decks) | 0 errors | 10_cell_c1_drc |
 | C2 kit DRC of the abutment array (kit cells on both sides, mirrored, flipped rows sharing VDD and VSS) | 0 errors; the same array without the pSD band has 22 pSD.b errors | 10_cell_c2_abut |
 | C3 LVS against the CDL, and in context by the Verilog model's port order | match, match | 10_cell_c3_lvs |
-| C4 extracted netlist in ngspice against the Verilog model, tt and ss | 80 of 80 sampled bits equal at each corner | 40_c4_cosim |
+| C4 extracted netlist in ngspice against the Verilog model, tt and ss (the netlist's parasitics: see "Extracted netlist" below, run PEX1) | 80 of 80 sampled bits equal at each corner | 40_c4_cosim |
 | C6 OpenSTA reads the three Liberty files; spine block routed; merged GDS DRC and LVS | read without messages; DRC 0 errors; LVS match | 50_block_libread, 50_block_drc, 50_block_lvs |
 | C7 committed LEF against the regenerated one | equal | 10_cell_c7_lef |
 | C8 committed Liberty against regenerated (run CI-e56a972) | within 1 % or 0.5 ps | 30_char_c8 |
@@ -58,6 +60,30 @@ removed, LVS), D3 (D and CLK swapped in the layout, LVS), D4 (N2 cut, LVS), D5 (
 moved 0.005 um, LEF check), D6 (a Liberty delay halved, C8 and C10), D7 (M3's W just past
 the LVS tolerance of 1e-6 relative, both ways, LVS alone), D8 (CLK and D swapped in the
 .SUBCKT line, LVS in context): each made its check fail.
+
+## Extracted netlist (run PEX1)
+The netlist that C4, the characterisation, the datasheet runs and the independent benches
+simulate, build/dfpt_tspc_1/dfpt_tspc_1.pex.spice, is Magic's extraction of the devices with
+the wiring's capacitance to the substrate and between nets (no resistance): 39 capacitors.
+`make pex` writes it only when `signoff/pex_check.sh` passes it: each named net's
+capacitance, and the cell's total, between half and twice an estimate computed from the GDS
+with the kit's interconnect stack (sg13g2_typ.itf: plate, edge fringe and same-layer
+coupling of Metal1 and GatPoly; the Magic extraction rules are not read). Sum of the
+capacitors on each net, fF:
+
+| net | netlist | estimate | ratio |
+|---|---|---|---|
+| CLK | 1.870 | 1.365 | 1.371 |
+| D | 0.591 | 0.445 | 1.327 |
+| N1 | 1.374 | 1.048 | 1.311 |
+| N2 | 1.437 | 1.075 | 1.337 |
+| Q_N | 0.643 | 0.512 | 1.255 |
+| VDD | 1.486 | 1.710 | 0.869 |
+| VSS | 1.539 | 1.568 | 0.981 |
+| total | 4.962 | 4.216 | 1.177 |
+
+A netlist written without capacitance (Magic's `extract no capacitance`, test 10_cell_pex)
+fails the check, and `make pex` then writes no .pex.spice.
 
 ## Timing and power (post-extraction, run CHAR2)
 Run **CHAR2**: `make char-build CHAR_JOBS=5` (char/char.tcl on the extracted netlist at tt,
