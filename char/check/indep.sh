@@ -31,7 +31,9 @@
 #          high phase: the greater of two data histories, after an edge that changed Q_N and
 #          after one that held it); capacitance at the §12 input transition
 #   slew   the CLK max_transition (and 1.1 times it, when it is below the greatest slew
-#          index of the delay table); dslew: the D max_transition
+#          index of the delay table), with short phases and, where the cell's datasheet
+#          (INDEP_PAGE, default views/doc/<cell>.md) gives a long phase searched for the
+#          corner (its F5 table), with phases that long too; dslew: the D max_transition
 # Where the definitions leave a choice, these decks read them so:
 #   - output arc: every clock phase flat for max(2 ns, 80 ns/pF x load) after its ramp;
 #     data arrival (a): the D 50 % point in the middle of the flat part of the high phase
@@ -56,7 +58,10 @@
 #     for a LOW pulse D changes in the middle of a high phase of 4 ns + the D ramp, and the
 #     output is watched until 5.0 ns after the rising 50 % point (CLK then stays high);
 #   - CLK slew limit: every phase flat for max(2 ns, 80 ns/pF x load) after its ramp (2 ns
-#     at the least load index), D (slew 0.1 ns) changing in the middle of the flat part;
+#     at the least load index), and again with every phase (50 % to 50 %) as long as the
+#     datasheet's long phase (after a slow clock edge a held output can drift through the
+#     phase that follows: the Liberty header says the limit holds for such phases), D
+#     (slew 0.1 ns) changing in the middle of the flat part;
 #     captures 0 1 0 1 0 0 with D changes in the high, low, low and high phase; D
 #     max_transition: CLK slew the §12 input transition, phases 5.0 ns (50 % to 50 %), D
 #     ramps centred in the flat part (a ramp longer than the spacing follows the previous
@@ -254,6 +259,19 @@ awk -F'\t' -v cell="$CELL" -v parts=" $PARTS " '
     if (index(parts, " slew ")) pr("ckmax", num("cell(" cell ")/pin(CLK)/max_transition", "CLK max_transition"))
     if (index(parts, " dslew ")) pr("dmax", num("cell(" cell ")/pin(D)/max_transition", "D max_transition"))
   }' "$FL" >> "$PRM" || exit 1
+# the long phase of the clock slew limit at this corner: the F5 table of the datasheet
+# (column "long phase searched (ns)": a number, or "-" where the search had short phases only)
+if has slew; then
+  PAGE=${INDEP_PAGE:-$here/../../views/doc/$CELL.md}
+  [ -r "$PAGE" ] || die "no datasheet $PAGE (the long phase of the clock slew limit is read from its F5 table)"
+  LONG=$(awk -F'|' -v c="$CORNER" '
+    /^\| corner \| clock slew limit/ { for (i = 2; i < NF; i++) { h = $i; gsub(/^ +| +$/, "", h); if (h == "long phase searched (ns)") col = i }; t = 1; next }
+    t && !/^\|/ { t = 0 }
+    t && col { k = $2; gsub(/ /, "", k); if (k == c) { v = $col; gsub(/ /, "", v); print v; exit } }' "$PAGE")
+  [ "$LONG" = "-" ] && LONG=0
+  [[ "$LONG" =~ ^[0-9.]+$ ]] || die "datasheet $PAGE: no long phase searched at $CORNER in its F5 table ('$LONG')"
+  echo "cklong $LONG" >> "$PRM"
+fi
 
 # (part "params": the parameters only, for char/check/indep_bisect.sh)
 [ "$WHAT" = params ] && exit 0

@@ -364,8 +364,13 @@ END {
       if (abs(S("slew.at") - mt) > 1e-9) miss = miss " sim:slew(simulated at " SIM["slew.at"] ", Liberty " mt ")"
       else {
         check("CLK max_transition cap", mt <= sm * (1 + 1e-6), "Liberty " mt " ns, greatest slew index of the delay table " sm " ns")
-        check("CLK max_transition capture", S("slew.at.pass") == 1, "captures at a CLK slew of " mt " ns with D changing in either phase: " (SIM["slew.at.pass"] == 1 ? "all right" : "fail (" SIM["slew.at.why"] ")"))
-        if (mt < sm * (1 - 1e-6)) check("CLK max_transition limit", S("slew.over.pass") == 0, "Liberty " mt " ns is below the greatest slew index, so it is the slew limit: at " SIM["slew.over"] " ns (10 % above) captures " (SIM["slew.over.pass"] == 1 ? "are still all right" : "fail (" SIM["slew.over.why"] ")"))
+        lg = S("slew.long") + 0
+        check("CLK max_transition capture", S("slew.at.pass") == 1, "captures at a CLK slew of " mt " ns with D changing in either phase, phases flat 2 ns: " (SIM["slew.at.pass"] == 1 ? "all right" : "fail (" SIM["slew.at.why"] ")"))
+        if (lg > 0) check("CLK max_transition capture, long phases", S("slew.atl.pass") == 1, "captures at a CLK slew of " mt " ns with D changing in either phase, phases of " lg " ns: " (SIM["slew.atl.pass"] == 1 ? "all right" : "fail (" SIM["slew.atl.why"] ")"))
+        if (mt < sm * (1 - 1e-6)) {
+          ov = (S("slew.over.pass") == 0) || (lg > 0 && S("slew.overl.pass") == 0)
+          check("CLK max_transition limit", ov, "Liberty " mt " ns is below the greatest slew index, so it is the slew limit: at " SIM["slew.over"] " ns (10 % above) captures " (SIM["slew.over.pass"] == 1 ? "are still all right" : "fail (" SIM["slew.over.why"] ")") " with phases flat 2 ns" (lg > 0 ? ", " (SIM["slew.overl.pass"] == 1 ? "are still all right" : "fail (" SIM["slew.overl.why"] ")") " with phases of " lg " ns" : ""))
+        }
       }
     }
     # ---- D max_transition: the greatest index of the constraint and power tables;

@@ -431,14 +431,16 @@ proc edgedeck {name kind cap sc sd skew {W 0}} {
 # after edge 0 and cross VDD/2 exactly 4 times after the end of edge 0's high phase.
 #   kind clk: CLK slew sc, load the least load index of the delay table, every phase flat
 #             for max(2 ns, 80 ns/pF x load) after its ramp (as in the history sequence of
-#             the output arc), D slew = the §12 input transition
+#             the output arc), or for long - ramp where long (ns, 50 % to 50 %) is given,
+#             D slew = the §12 input transition
 #   kind d:   CLK slew = the §12 input transition, phases 5.0 ns (50 % to 50 %), D slew sd
 set SSEQ {0 1 0 1 0 0}
 set SPH {- H L L H -}
-proc slewdeck {name kind sc sd} {
+proc slewdeck {name kind sc sd {long 0}} {
   global SSEQ SPH VDD VH
   set rc [expr {$sc / 0.6}]; set rd [expr {$sd / 0.6}]
   if {$kind eq "clk"} { set F [max2 2.0 [expr {80.0 * [p lmin]}]]; set cl [p lmin] } else { set F [expr {5.0 - $rc}]; set cl [p cload] }
+  if {$long > 0} { set F [max2 $F [expr {$long - $rc}]] }
   set Per [expr {2.0 * ($rc + $F)}]
   set t0 1.0
   set n [llength $SSEQ]
@@ -463,7 +465,7 @@ proc slewdeck {name kind sc sd} {
   for {set j 1} {$j <= 6} {incr j} { append m "meas tran x$j when v(qn)=$VH cross=$j td=[tn $tx]\n" }
   set tstop [expr {$t0 + $n * $Per - 0.01}]
   deck $name "capture sequence, CLK slew $sc ns, D slew $sd ns, load $cl pF" \
-    "Vck ck 0 PULSE(0 $VDD [tn $t0] [tn $rc] [tn $rc] [tn $F] [tn $Per])\nVdin dd 0 [pwl_text $d]\nCl qn 0 [t $cl]p" $m $tstop 50p
+    "Vck ck 0 PULSE(0 $VDD [tn $t0] [tn $rc] [tn $rc] [tn $F] [tn $Per])\nVdin dd 0 [pwl_text $d]\nCl qn 0 [t $cl]p" $m $tstop [expr {$F > 100.0 ? "[t [expr {$F / 2000.0}]]n" : "50p"}]
   info_put $name seq $SSEQ tstop [t $tstop]
 }
 
@@ -556,6 +558,10 @@ if {$mode eq "write"} {
   if {[want slew]} {
     slewdeck slew_at clk [p ckmax] [p dslew]
     if {[p ckmax] < [p smax] * (1 - 1e-6)} { slewdeck slew_over clk [expr {[p ckmax] * 1.1}] [p dslew] }
+    if {[p cklong] > 0} {
+      slewdeck slew_atl clk [p ckmax] [p dslew] [p cklong]
+      if {[p ckmax] < [p smax] * (1 - 1e-6)} { slewdeck slew_overl clk [expr {[p ckmax] * 1.1}] [p dslew] [p cklong] }
+    }
   }
   if {[want dslew]} {
     slewdeck dslew_at d [p dslew] [p dmax]
@@ -792,6 +798,12 @@ if {[want slew]} {
   put slew.at [p ckmax]; put slew.smax [p smax]
   seq_res slew.at slew_at
   if {[file exists $out/slew_over/check.out]} { put slew.over [t [expr {[p ckmax] * 1.1}]]; seq_res slew.over slew_over }
+  # with the long phases (the datasheet's long phase searched, cklong ns; 0: none)
+  put slew.long [p cklong]
+  if {[p cklong] > 0} {
+    seq_res slew.atl slew_atl
+    if {[file exists $out/slew_over/check.out]} { seq_res slew.overl slew_overl }
+  }
 }
 if {[want dslew]} {
   put dslew.at [p dmax]

@@ -44,25 +44,39 @@ namespace eval ::ditap::flop {
     variable LEAK_T0 10.0     ;# ns: the first leakage window is [10, 20] ns
     variable LEAK_T 81920.0   ;# ns: windows double up to [40.96, 81.92] us
     variable LEAK_SETTLE 0.05 ;# settled: a window mean within 5 % of the next one
+    variable F4_TEMP 125.0    ;# C: the DITAP specification §7 (the ss row of §2 is at 125 C)
+    variable F4_T0 20.0       ;# ns: the first active edge of the F4 runs
+    variable F4_CYCLES 4      ;# captures judged in one F4 run
+    variable F4_DMOVE 0.5     ;# ns: D leaves the captured value this long after the clock ramp (hold at the §12 point: 92 ps at most)
+    variable F4_PMIN 10.0     ;# ns: the least clock period searched (twice the half §12 ref_clk period)
+    variable F4_PMAX 2.0e6    ;# ns: the greatest clock period searched (phases of 1 ms)
+    variable F4_ITERS 10      ;# bisection steps on log(P): the interval ends within 1.2 %
+    variable F4_STEPS 400     ;# largest time step: half the period / F4_STEPS (at least 50 ps)
+    variable F4_GUARD 1.10    ;# the stated lowest clock rate is F4_GUARD x the rate found: the same
+                               # bench with ngspice's default tolerance (reltol 1e-3) held at a
+                               # clock period up to 3 % shorter than with reltol 1e-4 (dfpt_tspc_1
+                               # and dfnt_tspc_1 at ss, 2026-12-18)
     variable ns 1e-9
 }
 
 # the benches' settings, written into each results file
 proc ::ditap::flop::criteria {} {
     set out {}
-    foreach v {PUSHOUT PHASE WATCH_AFTER CONSTR_ITERS MPW_ITERS SLEW_ITERS SLEW_MAX SLEW_GUARD NOM_SLEW NOM_LOAD LEAK_T0 LEAK_T LEAK_SETTLE} {
+    foreach v {PUSHOUT PHASE WATCH_AFTER CONSTR_ITERS MPW_ITERS SLEW_ITERS SLEW_MAX SLEW_GUARD NOM_SLEW NOM_LOAD LEAK_T0 LEAK_T LEAK_SETTLE F4_TEMP F4_T0 F4_CYCLES F4_DMOVE F4_PMIN F4_PMAX F4_ITERS F4_STEPS F4_GUARD} {
         lappend out [string tolower $v] [set ::ditap::flop::$v]
     }
     return $out
 }
 
 # ---- cell data -------------------------------------------------------------------------
-# cfg: the cell's dict (cells/<cell>/char.tcl): kind flop, edge rise|fall, clock, data,
+# cfg: the cell's dict (cells/<cell>/char.tcl): kind flop, edge rise|fall, dynamic 0|1 (1: a
+# dynamic flop, which holds data only while its clock runs: F4 is measured), clock, data,
 # outputs {pin func ...}, ties {pin 0|1 ...}, footprint, ff {IQ IQN}.
 proc ::ditap::flop::check_cfg {cfg ports} {
-    foreach k {kind edge clock data outputs ties footprint ff} {
+    foreach k {kind edge dynamic clock data outputs ties footprint ff} {
         if {![dict exists $cfg $k]} { error "cell data has no '$k'" }
     }
+    if {[dict get $cfg dynamic] ni {0 1}} { error "flop dynamic '[dict get $cfg dynamic]' (1: holds data only while the clock runs, 0: static)" }
     if {[dict get $cfg edge] ni {rise fall}} { error "flop edge '[dict get $cfg edge]': benches exist for rise and fall only" }
     if {[llength [dict get $cfg outputs]] % 2 || ![llength [dict get $cfg outputs]]} { error "outputs must be pin function pairs" }
     dict for {p f} [dict get $cfg outputs] { if {$f ni {IQ IQN}} { error "output $p: function '$f' (IQ or IQN)" } }
@@ -134,7 +148,9 @@ proc ::ditap::flop::hist_run {sess cfg s F sd loads key} {
     set L [hist_layout $s $F $sd]
     set edges {}
     foreach a [dict get $L act] i [dict get $L inact] { lappend edges [list $a 1] [list $i 0] }
-    set ms [expr {max(50e-12, [dict get $L r] * $ns / 100.0)}]
+    # largest time step: 1 % of the clock ramp, at least 50 ps; a long flat part (the
+    # long-phase runs of the clock slew limit) up to F/F4_STEPS
+    set ms [expr {max(50e-12, [dict get $L r] * $ns / 100.0, $F * $ns / $::ditap::flop::F4_STEPS)}]
     set w [::ditap::sim::session_run $sess [dict create key $key \
         pwl [dict create [dict get $cfg clock] [clock_pwl $cfg $edges $s] [dict get $cfg data] [data_pwl [lindex $BITS 0] [dict get $L dch] $sd]] \
         loads $loads tstop [expr {[dict get $L tend] * $ns}] maxstep $ms]]
@@ -558,37 +574,161 @@ proc ::ditap::flop::bench_mpw {dir c cfg cell key kind sc} {
     return $res
 }
 
-# The clock slew limit (the DITAP specification §7, F5): the history sequence (D moving in
-# both phases) at clock slew s, the least table load on every output (where a race through
-# a slow clock edge is least damped: on dfpt_tspc_1 at tt a 2.5074 ns clock slew failed at
-# 0.001 pF and passed at 0.0234 pF, 2026-12-17), flat time 2 ns, D slew 0.100 ns; a step passes
-# when every capture is right at VDD/2 (ok50 of hist_events) and held, and the outputs cross
-# VDD/2 only at the changes.
-# Bisection on log(slew) between the least slew index and 20 ns.
-proc ::ditap::flop::bench_slewlim {dir c cfg cell key smin lmin} {
-    variable SLEW_ITERS; variable SLEW_MAX; variable NOM_SLEW; variable BITS; variable ns
+# The lowest clock rate that holds data (the DITAP specification §7, F4) at CLK slew s, in
+# session sess (the corner's MOS section and VDD at F4_TEMP). One step: a clock of 50 %
+# duty at period P; before the first active edge (at F4_T0) CLK sits at its level before an
+# active edge and D at 1, so that edge captures 1; D leaves each captured value F4_DMOVE
+# after the end of the clock ramp of its capture (past the hold time), so that the stored
+# value and D disagree through both phases and each active edge captures the other value;
+# F4_CYCLES captures (1 0 1 0 ...). A step holds when, for every capture, every output is on
+# the side of VDD/2 of its value for the captured bit from 1 ns after the end of the clock
+# ramp to the start of the ramp of the next active edge. A droop in one phase carries into
+# the next (a storage node floats through both), so the phases are judged together, never
+# added. Every output at load (the least load index of the tables: a floating output drifts
+# fastest at the least load; dfnt_tspc_1 at ff and 125 C held a 130 ns period at 0.010 pF and
+# lost data at 100 ns with 0.001 pF, 2026-12-18); D slew the §12 input transition; largest
+# time step max(50 ps, P/2/F4_STEPS).
+# Returns {ok 1} or {ok 0 capture m bit b phase active|inactive output p}: the first wrong
+# sample's capture, captured bit and clock phase.
+proc ::ditap::flop::f4_step {sess cfg vdd key s P load} {
+    variable F4_T0; variable F4_CYCLES; variable F4_DMOVE; variable F4_STEPS; variable NOM_SLEW; variable ns
+    set r [expr {$s / 0.6}]; set rd [expr {$NOM_SLEW / 0.6}]
+    set edges {}; set dch {}; set bits {}
+    for {set m 0} {$m <= $F4_CYCLES} {incr m} {
+        set ta [expr {$F4_T0 + $m * $P}]
+        lappend edges [list $ta 1]
+        if {$m == $F4_CYCLES} break
+        lappend edges [list [expr {$ta + $P / 2.0}] 0]
+        set b [expr {1 - $m % 2}]
+        lappend bits $b
+        lappend dch [list [expr {$ta + $r / 2.0 + $F4_DMOVE + $rd / 2.0}] [expr {1 - $b}]]
+    }
+    set tstop [expr {$F4_T0 + $F4_CYCLES * $P - $r / 2.0}]
+    set loads {}
+    foreach p [dict keys [dict get $cfg outputs]] { dict set loads $p $load }
+    set w [::ditap::sim::session_run $sess [dict create key $key \
+        pwl [dict create [dict get $cfg clock] [clock_pwl $cfg $edges $s] [dict get $cfg data] [data_pwl 1 $dch $NOM_SLEW]] \
+        loads $loads tstop [expr {$tstop * $ns}] maxstep [expr {max(50e-12, $P * $ns / 2.0 / $F4_STEPS)}]]]
+    set t [dict get $w t]
+    set h [expr {$vdd / 2.0}]
+    set m 0
+    foreach b $bits {
+        set ta [expr {$F4_T0 + $m * $P}]
+        set a [expr {($ta + $r / 2.0 + 1.0) * $ns}]; set e [expr {($ta + $P - $r / 2.0) * $ns}]
+        dict for {p f} [dict get $cfg outputs] {
+            set v [wv $w $p]
+            set want [oval $f $b]
+            if {$want ? [::ditap::sim::vmin $t $v $a $e] > $h : [::ditap::sim::vmax $t $v $a $e] < $h} continue
+            # the first wrong sample: in the phase after the capture (active) or before the next one
+            set tw [::ditap::sim::cross $t $v $h [expr {$want ? "fall" : "rise"}] $a $e]
+            if {$tw eq ""} { set tw $a }
+            set ph [expr {$tw < ($ta + $P / 2.0) * $ns ? "active" : "inactive"}]
+            return [dict create ok 0 capture $m bit $b phase $ph output $p]
+        }
+        incr m
+    }
+    return [dict create ok 1]
+}
+
+# F4 at CLK slew s, every output at load (pF): bisection (::ditap::util::bisect, F4_ITERS steps) on log(P) between
+# F4_PMIN and F4_PMAX; "found" is the passing end of the final interval (the longest period
+# that holds), with the first failure of the run at the failing end of that interval
+# (fail_period); the stated longest period ("value": the lowest clock rate is its inverse)
+# is found / F4_GUARD. A step at F4_PMAX that holds gives value F4_PMAX, limited 0 (the
+# flop held at the greatest period searched). The session is opened here at F4_TEMP with
+# the MOS section and VDD of corner c.
+# Returns {slew s load l value P found P limited 0|1 fail {capture m bit b phase .. output ..}
+# fail_period P}.
+proc ::ditap::flop::f4_search {dir c cfg cell key s load} {
+    variable F4_TEMP; variable F4_PMIN; variable F4_PMAX; variable F4_ITERS
+    set c4 [dict replace $c temp $F4_TEMP]
+    set vdd [dict get $c4 vdd]
+    set sess [::ditap::sim::session_open $dir $c4 $cell [spec $cfg "F4: a 50 % clock, CLK slew $s ns, load $load pF, at $F4_TEMP C"]]
+    set ::ditap::flop::f4fail($dir) {}
+    set pass [list apply {{sess cfg vdd key s load dir lnP} {
+        set x [::ditap::flop::f4_step $sess $cfg $vdd $key $s [expr {exp($lnP)}] $load]
+        if {![dict get $x ok]} { lappend ::ditap::flop::f4fail($dir) [list $lnP [dict remove $x ok]] }
+        return [dict get $x ok]
+    }} $sess $cfg $vdd $key $s $load $dir]
+    if {[catch {
+        if {[{*}$pass [expr {log($F4_PMAX)}]]} {
+            set res [dict create slew $s load $load value $F4_PMAX found $F4_PMAX limited 0 fail {} fail_period {}]
+        } else {
+            set v [::ditap::util::bisect [expr {log($F4_PMIN)}] [expr {log($F4_PMAX)}] lo $F4_ITERS $pass]
+            # the failing end of the final interval: the shortest failing period above it
+            set fl [lsort -real -index 0 [lmap x $::ditap::flop::f4fail($dir) { if {[lindex $x 0] > $v} { set x } else continue }]]
+            set res [dict create slew $s load $load value [expr {exp($v) / $::ditap::flop::F4_GUARD}] found [expr {exp($v)}] limited 1 \
+                fail [lindex $fl 0 1] fail_period [expr {exp([lindex $fl 0 0])}]]
+        }
+    } err]} { ::ditap::sim::session_close $sess; unset -nocomplain ::ditap::flop::f4fail($dir); error $err }
+    ::ditap::sim::session_close $sess
+    unset -nocomplain ::ditap::flop::f4fail($dir)
+    return $res
+}
+
+# The Liberty CLK max_transition of a clock slew limit: the limit less SLEW_GUARD (another
+# data history can fail slightly below the limit found: an independent sequence failed
+# 0.7 % below it at ff, 2026-12-17), and never above the greatest table slew.
+proc ::ditap::flop::clk_maxtr {limit slews} {
+    return [::ditap::util::least [list [expr {(1.0 - $::ditap::flop::SLEW_GUARD) * $limit}] [::ditap::util::greatest $slews]]]
+}
+
+# The clock slew limit (the DITAP specification §7, F5) with F4 of a dynamic flop. A step at
+# clock slew s passes when the history sequence (D moving in both phases) captures every
+# value right at VDD/2 (ok50 of hist_events) and holds it, and the outputs cross VDD/2 only
+# at the changes, in each of its runs:
+#  - short phases: every phase flat 2 ns after its ramp (races through a slow clock edge
+#    with D moving near it);
+#  - long phases (a dynamic flop at a corner below F4_TEMP): every phase (50 % to 50 %) as
+#    long as the longest phase of F4 at this corner's MOS section and VDD (F4 at F4_TEMP, the
+#    §12 input transition and the least load, found first): after a slow inactive edge, an output that
+#    holds its value can drift towards the other rail through the phase that follows (on
+#    dfpt_tspc_1 at tt with a 2.34 ns clock slew, Q_N crossed VDD/2 6.5 ns into a 10 ns
+#    phase, 2026-12-18), so the limit falls as the phases grow, and the phases of every clock
+#    down to the lowest clock rate that the datasheet states must hold.
+# Each output at the least table load (where a race through a slow clock edge is least
+# damped: on dfpt_tspc_1 at tt a 2.5074 ns clock slew failed at 0.001 pF and passed at
+# 0.0234 pF, 2026-12-17); D slew 0.100 ns. Bisection on log(slew) between the least slew
+# index and SLEW_MAX.
+# At a corner at F4_TEMP or above (where F4 itself is measured) the longest phase and the
+# clock slew trade against each other: the limit is searched with short phases only, and F4
+# there is found again at the clock slew of the Liberty CLK max_transition (clk_maxtr of
+# the limit), the lesser of the two periods being the corner's lowest clock rate.
+# Returns {value S limited 0|1 f4 {nom F4 maxtr F4|{}} long T|{}} (f4 {} for a static flop).
+proc ::ditap::flop::bench_slewlim {dir c cfg cell key smin lmin slews} {
+    variable SLEW_ITERS; variable SLEW_MAX; variable NOM_SLEW; variable BITS; variable F4_TEMP; variable ns
     set vdd [dict get $c vdd]
+    set dyn [dict get $cfg dynamic]
+    set f4 {}; set long {}
+    if {$dyn} {
+        dict set f4 nom [f4_search $dir/f4_nom $c $cfg $cell $key $NOM_SLEW $lmin]
+        dict set f4 maxtr {}
+        if {[dict get $c temp] < $F4_TEMP} { set long [expr {[dict get $f4 nom value] / 2.0}] }
+    }
     set sess [::ditap::sim::session_open $dir $c $cell [spec $cfg "clock slew limit"]]
     set loads {}
     foreach p [dict keys [dict get $cfg outputs]] { dict set loads $p $lmin }
-    set pass [list apply {{sess cfg key loads vdd lns} {
+    set pass [list apply {{sess cfg key loads vdd long lns} {
         set s [expr {exp($lns)}]
-        lassign [::ditap::flop::hist_run $sess $cfg $s 2.0 $::ditap::flop::NOM_SLEW $loads $key] L w
-        foreach e [::ditap::flop::hist_events $cfg $L $w $vdd] {
-            if {[dict get $e edge] ne "active"} continue
-            dict for {p x} [dict get $e out] { if {![dict get $x ok50]} { return 0 } }
-        }
-        set nch 0
-        set b $::ditap::flop::BITS
-        for {set k 2} {$k < [llength $b]} {incr k} { if {[lindex $b $k] != [lindex $b [expr {$k-1}]]} { incr nch } }
-        set t [dict get $w t]
-        set r [dict get $L r]
-        set t0 [expr {([lindex [dict get $L act] 1] + [dict get $L P]/2.0)*1e-9}]
-        foreach p [dict keys [dict get $cfg outputs]] {
-            if {[::ditap::sim::count_cross $t [::ditap::flop::wv $w $p] [expr {$vdd/2.0}] $t0 [expr {[dict get $L tend]*1e-9}]] != $nch} { return 0 }
+        set runs [list 2.0]
+        if {$long ne ""} { lappend runs [expr {max(2.0, $long - $s / 0.6)}] }
+        foreach F $runs {
+            lassign [::ditap::flop::hist_run $sess $cfg $s $F $::ditap::flop::NOM_SLEW $loads $key] L w
+            foreach e [::ditap::flop::hist_events $cfg $L $w $vdd] {
+                if {[dict get $e edge] ne "active"} continue
+                dict for {p x} [dict get $e out] { if {![dict get $x ok50]} { return 0 } }
+            }
+            set nch 0
+            set b $::ditap::flop::BITS
+            for {set k 2} {$k < [llength $b]} {incr k} { if {[lindex $b $k] != [lindex $b [expr {$k-1}]]} { incr nch } }
+            set t [dict get $w t]
+            set t0 [expr {([lindex [dict get $L act] 1] + [dict get $L P]/2.0)*1e-9}]
+            foreach p [dict keys [dict get $cfg outputs]] {
+                if {[::ditap::sim::count_cross $t [::ditap::flop::wv $w $p] [expr {$vdd/2.0}] $t0 [expr {[dict get $L tend]*1e-9}]] != $nch} { return 0 }
+            }
         }
         return 1
-    }} $sess $cfg $key $loads $vdd]
+    }} $sess $cfg $key $loads $vdd $long]
     if {[catch {
         if {[{*}$pass [expr {log($SLEW_MAX)}]]} {
             set res [dict create value $SLEW_MAX limited 0]
@@ -598,6 +738,11 @@ proc ::ditap::flop::bench_slewlim {dir c cfg cell key smin lmin} {
         }
     } err]} { ::ditap::sim::session_close $sess; error $err }
     ::ditap::sim::session_close $sess
+    if {$dyn && [dict get $c temp] >= $F4_TEMP} {
+        dict set f4 maxtr [f4_search $dir/f4_maxtr $c $cfg $cell $key [clk_maxtr [dict get $res value] $slews] $lmin]
+    }
+    dict set res f4 $f4
+    dict set res long $long
     return $res
 }
 
@@ -664,13 +809,17 @@ proc ::ditap::flop::bench_leak {dir c cfg cell key} {
 # Returns a list of {name runs command}: runs is the number of ngspice runs the task makes
 # (for the progress count). grid: dict slews loads cslews mslews pslews (the kit's indices).
 proc ::ditap::flop::tasks {rundir c cname cfg cell key grid} {
-    variable CONSTR_ITERS; variable MPW_ITERS; variable SLEW_ITERS; variable NOM_SLEW
+    variable CONSTR_ITERS; variable MPW_ITERS; variable SLEW_ITERS; variable NOM_SLEW; variable F4_ITERS; variable F4_TEMP
     set lmin [::ditap::util::least [dict get $grid loads]]
     set T {}
     set d [file join $rundir $cname]
     lappend T [list leak 8 [list ::ditap::flop::bench_leak $d/leak $c $cfg $cell $key]]
     lappend T [list point 1 [list ::ditap::flop::bench_point $d/point $c $cfg $cell $key]]
-    lappend T [list slewlim [expr {$SLEW_ITERS + 3}] [list ::ditap::flop::bench_slewlim $d/slewlim $c $cfg $cell $key [::ditap::util::least [dict get $grid slews]] $lmin]]
+    # F4 (a dynamic flop): at most F4_ITERS + 3 runs, twice at a corner at F4_TEMP; each
+    # slew step of the limit two runs (short and long phases) at a corner below it
+    set nf4 [expr {[dict get $cfg dynamic] ? ($F4_ITERS + 3) * ([dict get $c temp] >= $F4_TEMP ? 2 : 1) : 0}]
+    set nsl [expr {($SLEW_ITERS + 3) * ([dict get $cfg dynamic] && [dict get $c temp] < $F4_TEMP ? 2 : 1)}]
+    lappend T [list slewlim [expr {$nf4 + $nsl}] [list ::ditap::flop::bench_slewlim $d/slewlim $c $cfg $cell $key [::ditap::util::least [dict get $grid slews]] $lmin [dict get $grid slews]]]
     foreach j [dict keys [dict get $cfg outputs]] {
         foreach s [dict get $grid slews] {
             foreach l [dict get $grid loads] {
@@ -749,10 +898,12 @@ proc ::ditap::flop::assemble {R cfg c grid} {
     set sl [dict get $R slewlim]
     dict set out slew_limit [dict get $sl value]
     dict set out slew_limited [dict get $sl limited]
-    # the Liberty CLK max_transition: the limit less SLEW_GUARD (another data history can
-    # fail slightly below the limit found with this sequence: an independent sequence failed
-    # 0.7 % below it at ff, 2026-12-17), and never above the greatest table slew
-    set maxtr [$lst [list [expr {(1.0 - $::ditap::flop::SLEW_GUARD) * [dict get $sl value]}] [$g $slews]]]
+    # F4 of a dynamic flop (bench_slewlim), and the long phase of its limit search
+    if {[dict exists $cfg dynamic] && [dict get $cfg dynamic] && ![dict exists $sl f4]} { error "clock slew limit: no F4 result for a dynamic flop" }
+    if {[dict exists $sl f4]} { dict set out f4 [dict get $sl f4]; dict set out slew_long_phase [dict get $sl long] }
+    # the Liberty CLK max_transition (clk_maxtr: the limit less SLEW_GUARD, never above the
+    # greatest table slew)
+    set maxtr [::ditap::flop::clk_maxtr [dict get $sl value] $slews]
     dict set out clk_max_transition $maxtr
     # output arcs
     set beyond {}

@@ -320,7 +320,10 @@ proc ::ditap::sim::session_run {id set} {
     }
     set w [read_wave $wf]
     file delete -force $wf
-    if {[lindex [dict get $w t] end] < $tstop - 1e-13} { error "ngspice in [dict get $s dir], run $n stopped at [lindex [dict get $w t] end] s, before $tstop s" }
+    # the stop time as sent (9 digits) against the last time as written (9 digits): a
+    # relative 1e-8 is the rounding of the two, far below any stop before the end
+    set tsent [format %.9g $tstop]
+    if {[lindex [dict get $w t] end] < $tsent - max(1e-13, 1e-8 * $tsent)} { error "ngspice in [dict get $s dir], run $n stopped at [lindex [dict get $w t] end] s, before $tsent s" }
     progress [dict get $set key]
     return $w
 }

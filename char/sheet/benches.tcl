@@ -2,28 +2,10 @@
 # char/kinds/flop.tcl, whose PWL writers, clock levels and judge they use). Times in ns
 # unless a name ends in _s; energy in fJ.
 #
-# F4, the lowest clock rate that still holds data at 125 C (the DITAP specification, §7):
-#  - one phase of the clock is stretched to T (50 % to 50 %), every other phase lasts
-#    F4_PHASE; the active phase is the clock level after the capturing edge (CLK high for
-#    edge rise, CLK low for edge fall), the inactive phase the other level;
-#  - data pattern: edge A0 captures the opposite value, edge A captures b, and D moves to
-#    the opposite value (not b) F4_DMOVE after A (past the hold time), so that D is at the
-#    opposite value through the whole stretched phase (the worst pattern: the stored value
-#    and the input disagree, from as early as the flop allows); the next edge B then
-#    captures not b;
-#    stretched active phase: A, active T, inactive F4_PHASE, B;
-#    stretched inactive phase: A, active F4_PHASE, inactive T, B;
-#  - a step holds when the output crosses VDD/2 to its value for b after A and stays on that
-#    side until the ramp of B starts, and after B crosses to its value for not b and stays
-#    there until WATCH_AFTER after the ramp that ends the phase after B (::ditap::flop::judge);
-#  - bisection (::ditap::util::bisect, F4_ITERS steps) on log(T) between F4_PHASE and
-#    F4_MAX; the value is the passing end of the final interval (a phase that holds); a
-#    step at F4_MAX that holds gives "> F4_MAX" (limited 0);
-#  - clock and D slews the §12 input transition, every output the §12 output load
-#    (::ditap::flop::NOM_SLEW, NOM_LOAD); largest time step max(50 ps, T/F4_STEPS).
-# Per phase the longest holding phase is the least over the two captured values; the worse
-# phase is the one with the lesser value; the lowest clock rate that holds is
-# 1 / (2 x that phase) (a clock of 50 % duty whose phases both hold).
+# F4, the lowest clock rate that still holds data at 125 C (the DITAP specification, §7),
+# is measured by the characterisation (char/kinds/flop.tcl, bench_slewlim: the clock slew
+# limit of a dynamic flop is searched with the longest phase of that rate), and read by
+# the page from its results files.
 #
 # Ripple with D pulses (beside F6 of the characterisation, whose data sequence moves D at
 # most once a clock cycle), one run per corner at the corner's MOS section, VDD and T, the
@@ -58,12 +40,6 @@
 #    holds one capture and one D event of the random data, and the clock's two edges.
 
 namespace eval ::ditap::sheet {
-    variable F4_TEMP 125.0    ;# C: the DITAP specification, §7 (the ss row of §2 is at 125 C)
-    variable F4_PHASE 5.0     ;# ns: the other phases, and the least T searched (half the §12 ref_clk period)
-    variable F4_DMOVE 0.5     ;# ns: D moves this long after the capture (hold at the §12 point: 92 ps at most)
-    variable F4_MAX 1.0e6     ;# ns: 1 ms, the greatest T searched
-    variable F4_ITERS 10      ;# bisection steps on log(T): the interval ends within 1.2 %
-    variable F4_STEPS 400     ;# largest time step T/F4_STEPS (at least 50 ps); T/2000 gave the same values for dfpt_tspc_1 (2026-12-17)
     variable H_FLAT 2.0       ;# ns
     variable H_SEQ {1 0 a a b b c c a c b a 1 a a b b c c a c b a 0 b 1 b 0 c 1 c 0}
     variable E_PERIOD 1.0     ;# ns: the DITAP specification §12 dco_clk period
@@ -78,7 +54,7 @@ namespace eval ::ditap::sheet {
 
 proc ::ditap::sheet::criteria {} {
     set out {}
-    foreach v {F4_TEMP F4_PHASE F4_DMOVE F4_MAX F4_ITERS F4_STEPS H_FLAT H_SEQ E_PERIOD E_DDELAY E_WARM E_HOLD E_BITS E_SEED E_MAXSTEP} {
+    foreach v {H_FLAT H_SEQ E_PERIOD E_DDELAY E_WARM E_HOLD E_BITS E_SEED E_MAXSTEP} {
         lappend out [string tolower $v] [set ::ditap::sheet::$v]
     }
     lappend out nom_slew $::ditap::flop::NOM_SLEW nom_load $::ditap::flop::NOM_LOAD watch_after $::ditap::flop::WATCH_AFTER
@@ -89,65 +65,6 @@ proc ::ditap::sheet::criteria {} {
 proc ::ditap::sheet::level {cfg kind} {
     set pol [expr {[dict get $cfg edge] eq "rise"}]
     return [expr {$kind eq "active" ? $pol : 1 - $pol}]
-}
-
-# ---- F4 ----------------------------------------------------------------------------------
-# One step: phase kind (active|inactive) stretched to T ns, captured value b. Returns 1 when
-# the flop holds (see the header), else 0.
-proc ::ditap::sheet::f4_step {sess cfg vdd key kind b T} {
-    variable F4_PHASE; variable F4_STEPS; variable ns
-    set P $F4_PHASE
-    set s $::ditap::flop::NOM_SLEW
-    set r [expr {$s / 0.6}]
-    set nb [expr {1 - $b}]
-    set tA0 [expr {1.0 + $r / 2.0}]
-    set tA [expr {$tA0 + 2.0 * $P}]
-    if {$kind eq "active"} {
-        set tI [expr {$tA + $T}]; set tB [expr {$tI + $P}]
-    } else {
-        set tI [expr {$tA + $P}]; set tB [expr {$tI + $T}]
-    }
-    set edges [list [list $tA0 1] [list [expr {$tA0 + $P}] 0] [list $tA 1] [list $tI 0] [list $tB 1] [list [expr {$tB + $P}] 0]]
-    set dch [list [list [expr {$tA0 + $P / 2.0}] $b] [list [expr {$tA + $::ditap::sheet::F4_DMOVE}] $nb]]
-    set tstop [expr {$tB + $P + $r / 2.0 + $::ditap::flop::WATCH_AFTER}]
-    set loads {}
-    foreach p [dict keys [dict get $cfg outputs]] { dict set loads $p $::ditap::flop::NOM_LOAD }
-    set w [::ditap::sim::session_run $sess [dict create key $key \
-        pwl [dict create [dict get $cfg clock] [::ditap::flop::clock_pwl $cfg $edges $s] [dict get $cfg data] [::ditap::flop::data_pwl $nb $dch $s]] \
-        loads $loads tstop [expr {$tstop * $ns}] maxstep [expr {max(50e-12, $T * $ns / $F4_STEPS)}]]]
-    # before A the outputs hold the value captured at A0 (the set-up, not the judged part)
-    set t [dict get $w t]
-    dict for {p f} [dict get $cfg outputs] {
-        set v0 [::ditap::sim::at $t [::ditap::flop::wv $w $p] [expr {($tA - $r / 2.0) * $ns}]]
-        set want [::ditap::flop::oval $f $nb]
-        if {($want && $v0 < $vdd / 2.0) || (!$want && $v0 > $vdd / 2.0)} {
-            error "F4 $kind phase, b = $b, T = $T ns: output $p is $v0 V before the judged edge"
-        }
-    }
-    set jA [lindex [::ditap::flop::judge $cfg $w $vdd $tA $r $b [expr {$tB - $r / 2.0}]] 0]
-    set jB [lindex [::ditap::flop::judge $cfg $w $vdd $tB $r $nb $tstop] 0]
-    return [expr {$jA && $jB}]
-}
-
-# The bisection of one phase kind and captured value at one process (corner dict c with
-# the temperature set to F4_TEMP). Returns {value T limited 0|1}.
-proc ::ditap::sheet::bench_f4 {dir c cfg cell key kind b} {
-    variable F4_PHASE; variable F4_MAX; variable F4_ITERS
-    set vdd [dict get $c vdd]
-    set sess [::ditap::sim::session_open $dir $c $cell [::ditap::flop::spec $cfg "F4: $kind phase stretched, captured $b"]]
-    set pass [list apply {{sess cfg vdd key kind b lnT} {
-        return [::ditap::sheet::f4_step $sess $cfg $vdd $key $kind $b [expr {exp($lnT)}]]
-    }} $sess $cfg $vdd $key $kind $b]
-    if {[catch {
-        if {[{*}$pass [expr {log($F4_MAX)}]]} {
-            set res [dict create value $F4_MAX limited 0]
-        } else {
-            set v [::ditap::util::bisect [expr {log($F4_PHASE)}] [expr {log($F4_MAX)}] lo $F4_ITERS $pass]
-            set res [dict create value [expr {exp($v)}] limited 1]
-        }
-    } err]} { ::ditap::sim::session_close $sess; error $err }
-    ::ditap::sim::session_close $sess
-    return $res
 }
 
 # ---- ripple with D pulses --------------------------------------------------------------
@@ -324,18 +241,8 @@ proc ::ditap::sheet::drive {t i v0 up vdd} {
 # ---- tasks and results ------------------------------------------------------------------
 # Returns a flat list name runs command ... (name: {part corner ...}).
 proc ::ditap::sheet::tasks {rundir corners cfg cell parts} {
-    variable F4_TEMP; variable F4_ITERS
     set T {}
     dict for {cname c} $corners {
-        if {"f4" in $parts} {
-            set c4 [dict replace $c temp $F4_TEMP]
-            foreach kind {active inactive} {
-                foreach b {0 1} {
-                    lappend T [list f4 $cname $kind $b] [expr {$F4_ITERS + 3}] \
-                        [list ::ditap::sheet::bench_f4 [file join $rundir f4_${cname}_${kind}_$b] $c4 $cfg $cell "$cell $cname" $kind $b]
-                }
-            }
-        }
         if {"hazard" in $parts} {
             lappend T [list hazard $cname] 1 [list ::ditap::sheet::bench_hazard [file join $rundir hazard_$cname] $c $cfg $cell "$cell $cname"]
         }
@@ -347,19 +254,9 @@ proc ::ditap::sheet::tasks {rundir corners cfg cell parts} {
 }
 
 # The results of every task (R: task name -> result) in a fixed order (corners as in
-# char/corners.txt, phases active then inactive, b 0 then 1), with the F4 reductions of
-# char/sheet/reduce.tcl.
+# char/corners.txt).
 proc ::ditap::sheet::assemble {R corners parts} {
     set out [dict create]
-    if {"f4" in $parts} {
-        foreach cname [dict keys $corners] {
-            set raw [dict create]
-            foreach kind {active inactive} { foreach b {0 1} {
-                dict set raw $kind $b [dict get $R [list f4 $cname $kind $b]]
-            } }
-            dict set out f4 $cname [dict merge [dict create raw $raw] [f4_reduce $raw]]
-        }
-    }
     if {"hazard" in $parts} {
         foreach cname [dict keys $corners] { dict set out hazard $cname [dict get $R [list hazard $cname]] }
     }

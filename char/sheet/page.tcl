@@ -7,10 +7,11 @@
 #
 # Writes the page (-out) and beside it C_clkq.svg (CLK->output delay against output load at
 # each corner of char/corners.txt, from the Liberty files). Reads:
-#  - the datasheet runs of char/sheet/runs.tcl (-sheet): F4, the output ripple with D
-#    pulses in held cycles, energy per clock edge and per data bit;
-#  - the characterisation results <resdir>/<corner>/C.res of char/char.tcl: the clock
-#    slew limit (F5: slew_limit, slew_limited) and the output ripple at the §12 point (F6:
+#  - the datasheet runs of char/sheet/runs.tcl (-sheet): the output ripple with D pulses in
+#    held cycles, energy per clock edge and per data bit;
+#  - the characterisation results <resdir>/<corner>/C.res of char/char.tcl: the lowest
+#    clock rate at 125 C (F4: f4, with the settings in criteria), the clock slew limit (F5:
+#    slew_limit, slew_limited, slew_long_phase) and the output ripple at the §12 point (F6:
 #    ripple);
 #  - the Liberty files <libdir>/ditap_<corner>.lib: the §12 point (bilinear interpolation
 #    of the tables at the §12 input transition and output load, as a timing tool reads
@@ -84,24 +85,25 @@ if {![regexp "^\\*\\s*$cell\\s+--\\s+(.*)\$" $first -> what]} { die "$cdl: first
 regsub {\s*\(.*$} $what "" what
 
 set S [readkv $opt(-sheet) "datasheet runs"]
-need $S $opt(-sheet) cell started command f4 hazard energy criteria
+need $S $opt(-sheet) cell started command hazard energy criteria
 if {[dict get $S cell] ne $cell} { die "$opt(-sheet) is of cell [dict get $S cell]" }
 set crit [dict get $S criteria]
-need $crit $opt(-sheet) f4_temp f4_phase f4_dmove f4_max f4_iters f4_steps h_flat e_period e_ddelay e_hold e_bits e_seed
+need $crit $opt(-sheet) h_flat e_period e_ddelay e_hold e_bits e_seed
 foreach c $CN {
-    need $S $opt(-sheet) [list f4 $c active value] [list f4 $c inactive value] [list f4 $c worst value] [list f4 $c worst kind] \
-        [list f4 $c active limited] [list f4 $c inactive limited] \
-        [list energy $c d0 total] [list energy $c d1 total] [list energy $c bit total] [list energy $c bit vdd] \
+    need $S $opt(-sheet) [list energy $c d0 total] [list energy $c d1 total] [list energy $c bit total] [list energy $c bit vdd] \
         [list energy $c d0 vdd] [list energy $c d1 vdd] [list energy $c d0 clk] [list energy $c d1 clk] \
         [list energy $c bit clk] [list energy $c bit d] [list energy $c changes] [list hazard $c ripple]
-    foreach kind {active inactive} { foreach b {0 1} { need $S $opt(-sheet) [list f4 $c raw $kind $b value] [list f4 $c raw $kind $b limited] } }
 }
 set sheetdate [lindex [dict get $S started] 0]
 
 foreach c $CN {
     set rf [file join $opt(-resdir) $c $cell.res]
     set R($c) [readkv $rf "characterisation results"]
-    need $R($c) $rf slew_limit slew_limited ripple criteria
+    need $R($c) $rf slew_limit slew_limited slew_long_phase ripple criteria [list f4 nom value] [list f4 nom found] \
+        [list f4 nom limited] [list f4 nom slew] [list f4 nom load] [list f4 nom fail] [list f4 maxtr] \
+        [list criteria f4_temp] [list criteria f4_dmove] [list criteria f4_pmin] [list criteria f4_pmax] \
+        [list criteria f4_iters] [list criteria f4_cycles] [list criteria f4_guard]
+    if {[llength [dict get $R($c) f4 maxtr]]} { need $R($c) $rf [list f4 maxtr value] [list f4 maxtr found] [list f4 maxtr limited] [list f4 maxtr slew] [list f4 maxtr fail] }
     set resdate($c) [fdate $rf]
     set kl [dict get $corners $c kitlib]
     set lf [file join $opt(-libdir) [string map {sg13g2_stdcell_ ditap_} $kl].lib]
@@ -111,6 +113,7 @@ foreach c $CN {
     set libdate($c) [fdate $lf]
 }
 set slewmax [num [dict get $R([lindex $CN 0]) criteria slew_max] "slew_max"]
+set R([lindex $CN 0],crit) [dict get $R([lindex $CN 0]) criteria]
 
 # LEF SIZE
 if {![file readable $opt(-lef)]} { die "no LEF $opt(-lef)" }
@@ -192,7 +195,11 @@ set khigh [expr {$edge eq "rise" ? "active" : "inactive"}]
 set klow [expr {$edge eq "rise" ? "inactive" : "active"}]
 set f4all {}; set f5all {}; set f6all {}
 foreach c $CN {
-    dict set f4all $c [dict get $S f4 $c]
+    foreach r {nom maxtr} {
+        if {$r eq "maxtr" && ![llength [dict get $R($c) f4 maxtr]]} continue
+        foreach k {value found slew} { num [dict get $R($c) f4 $r $k] "f4 $r $k at $c" }
+    }
+    dict set f4all $c [::ditap::sheet::f4_process [dict get $R($c) f4]]
     dict set f5all $c [dict create value [num [dict get $R($c) slew_limit] "slew_limit at $c"]]
     dict set f6all $c [num [dict get $R($c) ripple] "ripple at $c"]
 }
@@ -205,17 +212,25 @@ lassign [::ditap::sheet::f6_overall $f6h] f6hc f6hv
 
 proc ps {x} { return [format %.1f [expr {$x * 1000.0}]] }
 proc us {T} { return [format %.4g [expr {$T / 1000.0}]] }
-proc khz {T} { return [format %.1f [expr {[::ditap::sheet::rate_mhz $T] * 1000.0}]] }
+proc khz {P} { return [format %.1f [expr {[::ditap::sheet::rate_mhz $P] * 1000.0}]] }
 proc fj {x} {
     set s [format %.2f $x]
     # a value that rounds to zero is written 0.00, whatever its sign
     if {$s eq "-0.00"} { set s 0.00 }
     return $s
 }
-# a phase T with its search bound: "> T" where it held at the greatest T searched
-proc tval {x} {
-    if {[dict get $x limited]} { return [us [dict get $x value]] }
-    return "> [us [dict get $x value]]"
+# an F4 row's longest period that held and its lowest clock rate, with the search bound:
+# "> P" and "< rate" where it held at the greatest period searched
+proc f4row {x} {
+    if {[dict get $x limited]} { return [list [us [dict get $x found]] [khz [dict get $x value]]] }
+    return [list "> [us [dict get $x found]]" "< [khz [dict get $x value]]"]
+}
+# where the outputs first went wrong at the failing end of an F4 search
+proc f4fail {x} {
+    global CLK lvl
+    set f [dict get $x fail]
+    if {![llength $f]} { return "-" }
+    return "[dict get $f output] after capturing [dict get $f bit], $CLK [set lvl([dict get $f phase])]"
 }
 
 # ---- the page ----------------------------------------------------------------------------
@@ -265,21 +280,30 @@ foreach c $CN {
 }
 lappend o ""
 lappend o "## Dynamic flop figures (the DITAP specification, \u00a77 and \u00a78)" ""
-set t4 [format %g [dict get $crit f4_temp]]
-lappend o "**F4, the lowest clock rate that still holds data at $t4 C** (run SHEET-F4): ngspice on the extracted netlist with each MOS section at its corner's VDD and $t4 C (the ss row of \u00a72 is the specification's $t4 C corner; tt and ff are given at $t4 C too). One clock phase is stretched to T, the others last [format %.1f [dict get $crit f4_phase]] ns; D moves to the opposite of the captured value [format %.1f [dict get $crit f4_dmove]] ns after the capture (past the hold time), so that it disagrees with the stored value through the stretched phase; both captured values. The flop holds when $outp stays on its side of VDD/2 through the stretched phase and the next capture is right. Longest T that holds: [dict get $crit f4_iters]-step bisection of log(T) between [format %.1f [dict get $crit f4_phase]] ns and [us [dict get $crit f4_max]] us (the passing end, within 1.2 %); per phase the lesser over the captured values. Lowest clock rate = 1 / (2 x the longest T of the worse phase): a 50 % clock whose phases both hold." ""
-lappend o "| process at $t4 C | VDD (V) | CLK high: longest T (us) | CLK low: longest T (us) | worse phase | lowest clock rate (kHz) |"
+set cr $R([lindex $CN 0],crit)
+set t4 [format %g [dict get $cr f4_temp]]
+lappend o "**F4, the lowest clock rate that still holds data at $t4 C** (run CHAR): ngspice on the extracted netlist with each corner's MOS section at its VDD and $t4 C (the ss row of \u00a72 is the specification's $t4 C corner; tt and ff are given at $t4 C too). A clock of 50 % duty; D leaves each captured value [format %.1f [dict get $cr f4_dmove]] ns after the end of the clock ramp (past the hold time), so that it disagrees with the stored value through both phases and each capture takes the other value; [dict get $cr f4_cycles] captures; every output loaded with [format %.3f [dict get $R([lindex $CN 0]) f4 nom load]] pF, the least load index of the Liberty tables, where a floating output drifts fastest (the \u00a712 output load, [format %.3f $NOM_LOAD] pF, holds longer); D transition [format %.3f $NOM_SLEW] ns. The flop holds when $outp stays on its side of VDD/2 from 1 ns after the end of each capture's clock ramp to the start of the next capture's ramp: the two phases are judged together, as a droop in one carries into the next. Longest period that holds: [dict get $cr f4_iters]-step bisection of log(period) between [format %g [dict get $cr f4_pmin]] ns and [us [dict get $cr f4_pmax]] us (the passing end, within 1.2 %). The lowest clock rate is [format %.2f [dict get $cr f4_guard]] x the rate of that period (a guard: the same bench with ngspice's default tolerance, reltol 1e-3, held only up to a period 3 % shorter). Each process at $CLK transition [format %.3f $NOM_SLEW] ns (\u00a712), and the corner at $t4 C also at its Liberty $CLK max_transition (run LIB): its lowest clock rate is the higher of its two rows, so that every $CLK transition up to the max_transition holds from that rate up. The last column: where an output first went wrong at the failing end of the search." ""
+lappend o "| process at $t4 C | VDD (V) | $CLK transition (ns) | longest period that holds (us) | lowest clock rate (kHz) | first wrong beyond it |"
 lappend o "|---|---|---|---|---|---|"
 foreach c $CN {
-    set x [dict get $S f4 $c]
-    lappend o "| $c | [format %.2f [dict get $corners $c vdd]] | [tval [dict get $x $khigh]] | [tval [dict get $x $klow]] | $CLK $lvl([dict get $x worst kind]) | [khz [dict get $x worst value]] |"
+    foreach r {nom maxtr} {
+        set x [dict get $R($c) f4 $r]
+        if {![llength $x]} continue
+        lassign [f4row $x] pv rv
+        set sl [format %.4f [dict get $x slew]]
+        if {$r eq "maxtr"} { append sl " (CLK max_transition)" }
+        lappend o "| $c | [format %.2f [dict get $corners $c vdd]] | $sl | $pv | $rv | [f4fail $x] |"
+    }
 }
-lappend o "" "Worst over the processes: [khz $f4T] kHz ($f4c), a clock phase of [us $f4T] us at most." ""
-lappend o "**F5, the clock slew limit** (run CHAR): the greatest $CLK slew at which a 14-edge data sequence with D moving in either clock phase, least load index, captures every value right at VDD/2; 10-step bisection of log(slew) up to [format %g $slewmax] ns (\"> [format %g $slewmax] ns\" where it captures at [format %g $slewmax] ns). The Liberty $CLK max_transition (run LIB) is 0.95 x the limit, at most the greatest table slew; it is never above the limit (a check of the library)." ""
-lappend o "| corner | clock slew limit (ns) | Liberty $CLK max_transition (ns) |" "|---|---|---|"
+set pr [join [lmap c $CN { string cat "$c " [khz [dict get $f4all $c value]] " kHz" }] ", "]
+lappend o "" "Lowest clock rate of each process (the higher of its rows): $pr. Highest over the processes: [khz $f4T] kHz ($f4c)." ""
+lappend o "**F5, the clock slew limit** (run CHAR): the greatest $CLK slew at which a 14-edge data sequence with D moving in either clock phase, least load index, captures every value right at VDD/2 and holds it to the next capture, with every clock phase flat for 2 ns and, at each corner below $t4 C, also with every phase (50 % to 50 %) as long as the longest phase of its process's lowest clock rate (F4): after a slow clock edge an output that holds its value can drift through the phase that follows, so the limit holds for every clock from that rate up. At the corner at $t4 C the search has the short phases, and F4 is found at its $CLK max_transition instead. 10-step bisection of log(slew) up to [format %g $slewmax] ns (\"> [format %g $slewmax] ns\" where it captures at [format %g $slewmax] ns). The Liberty $CLK max_transition (run LIB) is 0.95 x the limit, at most the greatest table slew; it is never above the limit (a check of the library)." ""
+lappend o "| corner | clock slew limit (ns) | long phase searched (ns) | Liberty $CLK max_transition (ns) |" "|---|---|---|---|"
 foreach c $CN {
     set v [dict get $R($c) slew_limit]
     if {[dict get $R($c) slew_limited]} { set s [format %.3f $v] } else { set s "> [format %g $v]" }
-    lappend o "| $c | $s | [format %.4f $PT($c,ckmax)] |"
+    set lp [dict get $R($c) slew_long_phase]
+    lappend o "| $c | $s | [expr {$lp eq "" ? "-" : [format %.1f [num $lp "slew_long_phase at $c"]]}] | [format %.4f $PT($c,ckmax)] |"
 }
 lappend o "" "Least over the corners: [format %.3f $f5v] ns ($f5c)." ""
 lappend o "**F6, the output ripple** (run CHAR): the greatest distance of $outp from its rail while it holds a value, from 1 ns after the capture that set it to the next change, over the 14-edge data sequence at the \u00a712 point (D moving at most once a clock cycle, as data from a flop of the same clock), as a fraction of VDD. Beside it (run SHEET-H) the same measure on a sequence in which D pulses to the other value and back within each cycle that holds a value (a hazard on D), phases flat [format %.1f [dict get $crit h_flat]] ns: across the phase boundary (middle to middle of the two flat parts) or within either phase (a quarter to three quarters of its flat part), each shape after each shape and after a change, both values. The source paper reports about $PAPER_RIPPLE % for its 90 nm flop (compared, not a pass mark)." ""
@@ -294,7 +318,6 @@ lappend o "| run | make target | command | date |" "|---|---|---|---|"
 lappend o "| CHAR | make char-build | tclsh char/char.tcl -cell $cell (extracted netlist, corners [join $CN { }]) | [join [lsort -unique [lmap c $CN {set resdate($c)}]] {, }] |"
 lappend o "| LIB | make char-build | tclsh char/liberty.tcl -corner <corner> (build/lib) | [join [lsort -unique [lmap c $CN {set libdate($c)}]] {, }] |"
 lappend o "| LEF | make lef CELL=$cell | Magic lef write (build/$cell/$cell.lef) | $lefdate |"
-lappend o "| SHEET-F4 | make sheet-build | [dict get $S command] (part f4) | $sheetdate |"
 lappend o "| SHEET-H | make sheet-build | [dict get $S command] (part hazard) | $sheetdate |"
 lappend o "| SHEET-E | make sheet-build | [dict get $S command] (part energy) | $sheetdate |"
 lappend o ""

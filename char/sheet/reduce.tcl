@@ -5,40 +5,34 @@
 
 namespace eval ::ditap::sheet {}
 
-# F4 of one process. r: dict kind (active|inactive) -> b (0|1) -> {value T limited 0|1}
-# (T in ns; limited 0: the phase held at the greatest T searched, T is then that T).
-#  - per phase kind: the least T over the captured values (the value that fails first);
-#    limited when either value's search found a limit;
-#  - worst: the phase kind with the lesser T; the lowest clock rate that holds is
-#    1 / (2 x that T) (a clock of 50 % duty whose phases both hold), in MHz.
-proc ::ditap::sheet::f4_reduce {r} {
-    set out [dict create]
-    set per {}
-    foreach kind {active inactive} {
-        set vals {}; set lim 0
-        foreach b {0 1} {
-            lappend vals [dict get $r $kind $b value]
-            if {[dict get $r $kind $b limited]} { set lim 1 }
+# F4 of one process (the results file's f4 of its corner, char/kinds/flop.tcl): f4 is a dict
+# with "nom" (the search at the §12 input transition) and "maxtr" (the search at the CLK
+# max_transition, only at the corner at 125 C; {} elsewhere), each {slew s value P limited
+# 0|1 ...} (P in ns: the stated longest clock period; limited 0: it held at the greatest
+# period searched). The process's lowest clock rate is that of the lesser period (the
+# higher rate): both clock slews hold from it up. Returns {value P limited 0|1 row
+# nom|maxtr rate_mhz R}.
+proc ::ditap::sheet::f4_process {f4} {
+    set rows {nom}
+    if {[dict exists $f4 maxtr] && [llength [dict get $f4 maxtr]]} { lappend rows maxtr }
+    set w [::ditap::util::least [lmap r $rows { dict get $f4 $r value }]]
+    foreach r $rows {
+        if {[dict get $f4 $r value] == $w} {
+            return [dict create value $w limited [dict get $f4 $r limited] row $r rate_mhz [rate_mhz $w]]
         }
-        set v [::ditap::util::least $vals]
-        dict set out $kind [dict create value $v limited $lim]
-        lappend per $v
     }
-    set w [::ditap::util::least $per]
-    set wk [expr {[dict get $out active value] == $w ? "active" : "inactive"}]
-    dict set out worst [dict create kind $wk value $w limited [dict get $out $wk limited] rate_mhz [rate_mhz $w]]
-    return $out
 }
 
-proc ::ditap::sheet::rate_mhz {T} { return [expr {1.0e3 / (2.0 * $T)}] }
+# the clock rate (MHz) of a clock period P (ns)
+proc ::ditap::sheet::rate_mhz {P} { return [expr {1.0e3 / $P}] }
 
-# F4 over the processes: the least worst-phase T (the highest lowest clock rate). f4: dict
-# process -> the dict of f4_reduce. Returns {process T rate_mhz}.
+# F4 over the processes: the least period (the highest lowest clock rate). f4: dict
+# process -> the dict of f4_process. Returns {process P rate_mhz}.
 proc ::ditap::sheet::f4_overall {f4} {
     set vals {}
-    dict for {p x} $f4 { lappend vals [dict get $x worst value] }
+    dict for {p x} $f4 { lappend vals [dict get $x value] }
     set w [::ditap::util::least $vals]
-    dict for {p x} $f4 { if {[dict get $x worst value] == $w} { return [list $p $w [rate_mhz $w]] } }
+    dict for {p x} $f4 { if {[dict get $x value] == $w} { return [list $p $w [rate_mhz $w]] } }
 }
 
 # F5 over the corners: the least clock slew limit (ns); a corner whose search reached the

@@ -1,14 +1,12 @@
 #!/usr/bin/env tclsh
-# DITAP datasheet runs (the DITAP specification, §7 and §8 F4): ngspice benches on a flop's
-# extracted netlist whose figures the datasheet shows and the characterisation does not
-# measure. Benches in char/sheet/benches.tcl; ngspice sessions of char/lib/sim.tcl.
+# DITAP datasheet runs (the DITAP specification, §7): ngspice benches on a flop's extracted
+# netlist whose figures the datasheet shows and the characterisation does not measure (F4,
+# the lowest clock rate, is measured by the characterisation, char/kinds/flop.tcl). Benches
+# in char/sheet/benches.tcl; ngspice sessions of char/lib/sim.tcl.
 #
 #   tclsh char/sheet/runs.tcl -cell C -netlist F -kitdir $PDK_ROOT/ihp-sg13g2 -rundir D
-#                             -out FILE [-jobs 2] [-parts "f4 hazard energy"] [-cfg F]
+#                             -out FILE [-jobs 2] [-parts "hazard energy"] [-cfg F]
 #
-#  f4      the longest clock phase after which the flop still holds (F4), each clock phase
-#          (high, low) and captured value, at 125 C with the tt, ss and ff MOS sections at
-#          their corner VDD (char/corners.txt);
 #  hazard  the output ripple with D pulsing to the other value and back within the cycles
 #          that hold a value, at each corner of char/corners.txt;
 #  energy  energy per clock edge with D constant and per data bit with fixed-seed random
@@ -26,15 +24,15 @@ source [file join $top char lib sim.tcl]
 source [file join $top char lib util.tcl]
 source [file join $top char lib kitlib.tcl]
 
-proc usage {} { puts stderr "usage: runs.tcl -cell C -netlist F -kitdir D -rundir D -out F \[-jobs N\] \[-parts {f4 hazard energy}\] \[-cfg F\]"; exit 2 }
+proc usage {} { puts stderr "usage: runs.tcl -cell C -netlist F -kitdir D -rundir D -out F \[-jobs N\] \[-parts {hazard energy}\] \[-cfg F\]"; exit 2 }
 proc die {msg} { puts stderr "ERROR: $msg"; exit 2 }
-array set opt {-jobs 2 -parts {f4 hazard energy} -cfg {}}
+array set opt {-jobs 2 -parts {hazard energy} -cfg {}}
 if {[llength $argv] % 2} usage
 array set opt $argv
 foreach k {-cell -netlist -kitdir -rundir -out} { if {![info exists opt($k)]} usage }
 set cell $opt(-cell)
 if {![string is integer -strict $opt(-jobs)] || $opt(-jobs) < 1} { die "-jobs $opt(-jobs): a whole number of 1 or more" }
-foreach p $opt(-parts) { if {$p ni {f4 hazard energy}} { die "-parts: unknown part '$p' (f4 hazard energy)" } }
+foreach p $opt(-parts) { if {$p ni {hazard energy}} { die "-parts: unknown part '$p' (hazard energy)" } }
 set ::ditap::pool::max $opt(-jobs)
 set ::ditap::sim::kitdir $opt(-kitdir)
 set ::ditap::sim::plabel "runs.tcl"

@@ -2,7 +2,7 @@
 # (the DITAP specification, §5 and §7) with its plot.
 #   make sheet-build    for every cell whose characterisation data is of the kind flop:
 #                         build/sheet/<cell>/sheet.res   the datasheet runs (char/sheet/runs.tcl:
-#                                                        F4 at 125 C, the output ripple with D
+#                                                        the output ripple with D
 #                                                        pulses, energy per clock edge and per
 #                                                        data bit) on the extracted netlist
 #                         build/doc/<cell>.md            the page (char/sheet/page.tcl), from

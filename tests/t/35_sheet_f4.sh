@@ -2,15 +2,17 @@
 # F4 (the DITAP specification, §7 and §8: the lowest clock rate that still holds data at
 # 125 C) of each regenerated datasheet (build/doc/<cell>.md) against an independent
 # simulation: char/check/sheet/indep_sheet.tcl f4 (its own decks and measures, no code of
-# the datasheet runs) on the extracted netlist, per process (tt, ss, ff at 125 C) and clock
-# phase: the flop must hold after the page's longest phase (both captured values) and must
-# not hold after 1.25 x it.
-# Planted copies of the first cell's page at ff (the shortest phases, the fastest runs),
-# each failure naming its figure (expect_fail): the CLK high phase 1.06 x the page's (above
-# the independent deck's own limit, 1.02 to 1.04 x the page's there: it does not hold) and
-# 0.78 x it (the run at 1.25 x it, below that limit, still holds); the CLK low phase given as "> 1000.000" (held
-# at the greatest phase searched: the run at 1 ms does not hold); a garbled value; the F4
-# table removed; no page; no netlist.
+# the characteriser) on the extracted netlist, per row of the page's F4 table (a process at
+# 125 C and a CLK transition): a clock of 50 % duty at the page's lowest clock rate must
+# hold every capture, with the stimulus of the case "c-f4-hold-50pct"
+# (tests/fixtures/cases/c-f4-hold-50pct.md) at its output load and at the least load index
+# of the Liberty tables, and one at that rate / 1.25 must not; the corner at 125 C must have
+# a row at its Liberty CLK max_transition, and such a row must give that max_transition.
+# Planted copies of the first cell's page (expect_fail, each failure naming its figure): the
+# ff rate 0.83 x the page's (a longer period than the flop holds: it does not hold) and 1.3
+# x it (a rate / 1.25 that still holds); the ff rate given as "< 0.5" (a bound the flop
+# does not hold at); the ss row at the CLK max_transition with another slew, and without
+# that row; a garbled rate; the F4 table removed; no page; no netlist.
 # reads: build/doc/<cell>.md build/<cell>/<cell>.pex.spice build/lib/ditap_typ_1p20V_25C.lib build/lib/ditap_slow_1p08V_125C.lib build/lib/ditap_fast_1p32V_m40C.lib
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
@@ -27,16 +29,20 @@ for c in $cells; do t0=$(date +%s); expect pass "real_$c" ind "real_$c" "build/d
 c=$(echo "$cells" | head -n 1)
 P=build/doc/$c.md
 T4="| process at"
-H=$(awk -F'|' '/^\| process at/ { for (i = 2; i < NF; i++) if ($i ~ /CLK high/) { gsub(/^ +| +$/, "", $i); print $i }; exit }' "$P")
-L=$(awk -F'|' '/^\| process at/ { for (i = 2; i < NF; i++) if ($i ~ /CLK low/) { gsub(/^ +| +$/, "", $i); print $i }; exit }' "$P")
-[ -n "$H" ] && [ -n "$L" ] || { bad "no CLK high / CLK low columns in the F4 table of $P"; finish 35_sheet_f4; }
-x=$(pget "$P" "$T4" ff "$H")
-case $x in ''|*'>'*) bad "ff CLK high of $P is '$x': the planted cases need a phase found by the search"; finish 35_sheet_f4;; esac
-up=$(awk -v x="$x" 'BEGIN { printf "%.3f", x * 1.06 }'); dn=$(awk -v x="$x" 'BEGIN { printf "%.3f", x * 0.78 }')
-pset "$P" "$TEST_DIR/up.md" "$T4" ff "$H" "$up" && expect_fail up "FAIL F4 ff CLK high: does not hold after a phase of [0-9.]+ us, the page's longest T" ind up "$TEST_DIR/up.md" "$c" ff
-pset "$P" "$TEST_DIR/dn.md" "$T4" ff "$H" "$dn" && expect_fail dn "FAIL F4 ff CLK high: still holds after a phase of [0-9.]+ us, 1\.25 x the page's longest T" ind dn "$TEST_DIR/dn.md" "$c" ff
-pset "$P" "$TEST_DIR/bound.md" "$T4" ff "$L" "> 1000.000" && expect_fail bound "FAIL F4 ff CLK low: does not hold after a phase of 1000 us, the page.s bound" ind bound "$TEST_DIR/bound.md" "$c" ff
-pset "$P" "$TEST_DIR/garbled.md" "$T4" ss "$H" "5.8o3" && expect_fail garbled "FAIL page: F4 longest T, ss, CLK high is '5\.8o3', not a number" ind garbled "$TEST_DIR/garbled.md" "$c" ss
+R="lowest clock rate (kHz)"
+x=$(pget "$P" "$T4" ff "$R")
+case $x in ''|*'<'*) bad "ff lowest clock rate of $P is '$x': the planted cases need a rate found by the search"; finish 35_sheet_f4;; esac
+up=$(awk -v x="$x" 'BEGIN { printf "%.1f", x * 1.3 }'); dn=$(awk -v x="$x" 'BEGIN { printf "%.1f", x * 0.83 }')
+pset "$P" "$TEST_DIR/dn.md" "$T4" ff "$R" "$dn" && expect_fail dn "FAIL F4 ff, CLK transition [0-9.]+ ns, load [0-9.]+ pF: a 50 % clock at [0-9.]+ kHz does not hold \(the page's lowest clock rate\)" ind dn "$TEST_DIR/dn.md" "$c" ff
+pset "$P" "$TEST_DIR/up.md" "$T4" ff "$R" "$up" && expect_fail up "FAIL F4 ff, CLK transition [0-9.]+ ns: a 50 % clock at [0-9.]+ kHz, 1\.25 x the page's longest period, still holds at every load" ind up "$TEST_DIR/up.md" "$c" ff
+pset "$P" "$TEST_DIR/bound.md" "$T4" ff "$R" "< 0.5" && expect_fail bound "FAIL F4 ff, CLK transition [0-9.]+ ns, load [0-9.]+ pF: a 50 % clock at 0\.5 kHz does not hold \(the page's bound\)" ind bound "$TEST_DIR/bound.md" "$c" ff
+# the ss row at the CLK max_transition: another slew, and the row left out
+grep -q '^| ss | .* (CLK max_transition) |' "$P" || bad "$P has no ss row at the CLK max_transition"
+awk -F'|' 'BEGIN { OFS = "|" } /^\| ss \| .* \(CLK max_transition\) \|/ { $4 = " 1.0000 (CLK max_transition) " } { print }' "$P" > "$TEST_DIR/maxslew.md"
+expect_fail maxslew "FAIL F4 ss: the row at the CLK max_transition gives 1\.0000 ns, the Liberty's CLK max_transition is" ind maxslew "$TEST_DIR/maxslew.md" "$c" ss
+grep -v '^| ss | .* (CLK max_transition) |' "$P" > "$TEST_DIR/nomax.md"
+expect_fail nomax "FAIL F4 ss: the corner at 125 C has no row at its CLK max_transition" ind nomax "$TEST_DIR/nomax.md" "$c" ss
+pset "$P" "$TEST_DIR/garbled.md" "$T4" ff "$R" "31o7.2" && expect_fail garbled "FAIL page: F4 ff lowest clock rate is '31o7\.2', not a rate" ind garbled "$TEST_DIR/garbled.md" "$c" ff
 awk '/^\| process at/ { skip = 1 } skip && !/^\|/ { skip = 0 } !skip { print }' "$P" > "$TEST_DIR/notable.md"
 expect_fail notable "FAIL page .*notable\.md: no table after '\*\*F4,'" ind notable "$TEST_DIR/notable.md" "$c" ff
 expect_fail nopage "FAIL cannot read .*/nopage\.md" ind nopage "$TEST_DIR/nopage.md" "$c" ff

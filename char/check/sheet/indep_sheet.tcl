@@ -6,34 +6,52 @@
 # to check from the datasheet page itself, the corner rows from the specification (§2, §7,
 # §12) and the cell's clock edge, outputs and least load from its Liberty files.
 #
-#   tclsh indep_sheet.tcl f4|f5|f6 -page PAGE -net NETLIST -cell CELL -libdir DIR
-#                        -spec SPEC -out DIR [-corners "tt ss ff"] [-jobs 2]
+#   tclsh indep_sheet.tcl f4|f5|f5case|f6 -page PAGE -net NETLIST -cell CELL -libdir DIR
+#                        -spec SPEC -out DIR [-corners "tt ss ff"] [-jobs 2] [-rows FILE]
 #
-# f4  per process and clock phase (CLK high, CLK low), the page's longest phase T: the flop
-#     must hold after a phase of F4_UNDER x T (both captured values), and must not hold
-#     after a phase of F4_OVER x T (at least one captured value fails). This deck is milder
-#     than the datasheet run's (D moves 1 ns after the capture there 0.5 ns; the phase after
-#     the stretched one lasts 4 ns, there 5 ns): for dfpt_tspc_1 its own limit lay between
-#     1.02 and 1.06 x the page's T at every process and phase (2026-12-17). A T given as
-#     "> X" (held at the greatest phase searched) is run at X only, where both values must
-#     hold.
-#     Deck: the capturing edge E1 takes b after an edge E0 that took the opposite value;
-#     D moves to the opposite of b 1 ns after E1 and stays there; the stretched phase is the
-#     clock level after E1 (CLK high for a rising-edge flop) or the level before the next
-#     capturing edge E2; every other phase lasts 4 ns; the stretched phase's MOS section at
-#     the corner's VDD and the §7 temperature (125 C); slews the §12 input transition,
-#     output load the §12 output load. It holds when every output is on its side of VDD/2
-#     for b from 1 ns after E1 to the start of E2's ramp, and for the opposite value from
-#     1 ns after E2 to the end (4 ns + 1 ns after E2).
-# f5  per corner, the page's clock slew limit S: a sequence of captures at a CLK slew of
-#     F5_UNDER x S must capture every value, one at F5_OVER x S must not (a wrong value at
-#     VDD/2, or an output crossing VDD/2 other than at a change). "> X" is run at X only
-#     (it must capture). Deck: captures 1 0 0 1 1 0 1 0 0 1; D (slew 0.100 ns) moves in the
-#     middle of the flat part of the phase before the capturing edge for the 2nd, 4th and
-#     7th values and of the phase after the previous capture for the 6th, 8th and 10th
-#     (each direction both ways); every phase
-#     flat 2 ns after its ramp; each output at the least load index of the Liberty delay
-#     table (the load at which the limit is defined).
+# f4  per row of the page's F4 table (a process at 125 C and a CLK transition): a clock of 50 %
+#     duty at the row's lowest clock rate must hold (every capture), and one at that rate /
+#     F4_OVER must not (at least one capture wrong). A rate given as "< X" (the flop held
+#     at the greatest period searched) is run at X only, where it must hold. The corner at
+#     125 C (the §7 temperature) must have a row at its Liberty CLK max_transition, and a row
+#     so marked must give that CLK max_transition. The deck is that of the case
+#     "c-f4-hold-50pct" (tests/fixtures/cases/c-f4-hold-50pct.md): the MOS section of the
+#     process at its corner VDD and 125 C; every output loaded with the §12 output load (the
+#     case's) and, in a second run, with the least load index of the Liberty delay tables
+#     (where a floating output drifts fastest): both must hold, one must fail at the lower rate;
+#     CLK of 50 % duty at the rate, the row's CLK transition (the §12 input transition, or
+#     the CLK max_transition), the capturing edge first at 20 ns, before it CLK at its level
+#     before a capturing edge; D (slew the §12 input transition) at VDD from 0, so the first
+#     edge captures 1, and starting a ramp to the opposite of the value just captured 0.5 ns
+#     after the 50 % point of every capturing edge (later by the extra half ramp of a
+#     clock slower than the §12 input transition), so that the stored value and D always
+#     disagree; four periods. It holds when, for every capture, every output is on the
+#     side of VDD/2 of its value for the captured bit from 1 ns after the end of the
+#     capturing ramp until the start of the next capturing ramp (the next capture being
+#     right does not excuse an output that was wrong before it).
+# f5  per corner, the page's clock slew limit S and the long phase searched L (F5 table): a
+#     sequence of captures at a CLK slew of F5_UNDER x S must capture every value, with every
+#     phase flat 2 ns and, where the page gives L, also with every phase (50 % to 50 %) L
+#     long; at F5_OVER x S one of those runs must fail (a wrong value at VDD/2 before a
+#     capturing edge, or an output crossing VDD/2 other than at a change); with long phases
+#     one run at F5_OVER_LONG x S must fail (see below). "> X" is run at X
+#     only (it must capture). L must be half the period of the lowest clock rate of the
+#     process's row at the §12 input transition (F4 table) at a corner below 125 C, and "-"
+#     at a corner at 125 C or above. Deck: captures 1 0 0 1 1 0 1 0 0 1; D (slew 0.100 ns)
+#     moves in the middle of the flat part of the phase before the capturing edge for the
+#     2nd, 4th and 7th values and of the phase after the previous capture for the 6th, 8th
+#     and 10th (each direction both ways); each output at the least load index of the
+#     Liberty delay table (the load at which the limit is defined).
+# f5case  rows of a case file (-rows; tests/cases/sheet/f5_case.txt: the case
+#     "c-f5-clkslew-tt" and its other periods): per row of this cell, at the row's corner
+#     (or "corner@T": that corner's MOS section and VDD at T C),
+#     CLK slew (a number, or "maxtr": the Liberty CLK max_transition of that corner), clock
+#     period P (50 %; a number, or "f4": the period of the page's lowest clock rate of that
+#     corner at the §12 input transition), D moment F and output load: 40 captured bits (the case's bit string);
+#     the capturing edge's 50 % point at P x m, m = 1 .. 42, the other edge half a period
+#     later, before the first CLK at its level before a capturing edge; D at 0 from 0, bit k
+#     reached by a ramp (0.100 ns slew) that starts at P x (k + 1) + F x P and captured at
+#     P x (k + 2); every bit must be right at P x (k + 2) + 0.95 P.
 # f6  per corner, the output ripple at the §12 point (input transition, output load): a
 #     sequence of captures 1 1 1 0 0 0 1 0 1 1 0 0 1, D moving at most once a cycle (in the
 #     phase before the capturing edge, or in the phase after the previous capture), phases
@@ -46,8 +64,8 @@
 #     of the capturing edge that changes it (or the end), as a fraction of VDD; it must be
 #     within F6_TOL (relative) of the page's value, or 0.2 % of VDD, whichever is larger.
 # Simulator: ngspice -b, one thread, the kit's PSP OSDI files, cornerMOSlv.lib section of
-# the corner, .option reltol=1e-4 trtol=1 method=gear, largest time step 20 ps (f4: T/2000
-# as well, whichever is larger). With ngspice's default trtol (7) the f6 deck with D pulses
+# the corner, .option reltol=1e-4 trtol=1 method=gear, largest time step 20 ps (a clock
+# phase T of f4 and f5 long: T/2000 as well, whichever is larger). With ngspice's default trtol (7) the f6 deck with D pulses
 # gave 19.96 % at tt where trtol=1 gave 21.48 % and a 5 ps step 21.6 % (2026-12-17). Prints one line per case and the verdict "F4|F5|F6 PASS" or
 # "F4|F5|F6 FAIL: ..." naming each failed case; exit 0 on PASS, 1 on FAIL. A figure not
 # read from the page, a failed run, a missing file or tool is a FAIL.
@@ -55,22 +73,29 @@
 # the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
 fconfigure stdout -encoding utf-8
 fconfigure stderr -encoding utf-8
-set F4_UNDER 1.00
 set F4_OVER 1.25
 set F5_UNDER 0.97
 set F5_OVER 1.03
+# With the long phases the output that holds a value drifts slowly to VDD/2 near the clock
+# slew limit, reaching it at the capturing edge itself: the characterisation counts an
+# output that reaches VDD/2 during the capturing ramp as a failure, this check judges the
+# value before that ramp. The long-phase sequence of this check then held up to 1.6 to 3.7 %
+# above the characterisation's limit (dfnt_tspc_1 at ff, 2026-12-18; within 1 % elsewhere),
+# so where the page gives a long phase the run above the limit is at F5_OVER_LONG.
+set F5_OVER_LONG 1.05
 set F6_TOL 0.05
 set TWO_NS 2.0
 
-proc usage {} { puts stderr "usage: indep_sheet.tcl f4|f5|f6 -page F -net F -cell C -libdir D -spec F -out D \[-corners {..}\] \[-jobs N\]"; exit 2 }
+proc usage {} { puts stderr "usage: indep_sheet.tcl f4|f5|f5case|f6 -page F -net F -cell C -libdir D -spec F -out D \[-corners {..}\] \[-jobs N\] \[-rows F\]"; exit 2 }
 set part [lindex $argv 0]
-if {$part ni {f4 f5 f6}} usage
+if {$part ni {f4 f5 f5case f6}} usage
 set args [lrange $argv 1 end]
 if {[llength $args] % 2} usage
 array set opt {-corners {tt ss ff} -jobs 2}
 array set opt $args
 foreach k {-page -net -cell -libdir -spec -out} { if {![info exists opt($k)]} usage }
 set PART [string toupper $part]
+if {$part eq "f5case"} { set PART F5CASE; if {![info exists opt(-rows)]} usage }
 set NAME $PART; set WHAT case(s)
 source [file join [file dirname [file normalize [info script]]] verdict.tcl]
 
@@ -328,75 +353,106 @@ proc holds {w b a e vdd} {
 proc ck {t cap} { global CAPLVL; return [list $t [expr {$cap ? $CAPLVL : 1 - $CAPLVL}]] }
 
 # ---- F4 ------------------------------------------------------------------------------------
-proc f4deck {name c kind b T} {
-    global SEC VDDC T4 SLEW LOAD
-    set Q 4.0
-    set r [expr {$SLEW / 0.6}]
-    set nb [expr {1 - $b}]
-    set e0 2.0; set o0 [expr {$e0 + $Q}]; set e1 [expr {$o0 + $Q}]
-    if {$kind eq "after"} { set o1 [expr {$e1 + $T}]; set e2 [expr {$o1 + $Q}] } else { set o1 [expr {$e1 + $Q}]; set e2 [expr {$o1 + $T}] }
-    set o2 [expr {$e2 + $Q}]; set tend [expr {$o2 + 1.0}]
-    set clk [list [ck $e0 1] [ck $o0 0] [ck $e1 1] [ck $o1 0] [ck $e2 1] [ck $o2 0]]
-    set d [list [list [expr {$e0 + 1.0}] $b] [list [expr {$e1 + 1.0}] $nb]]
-    global CAPLVL
-    deck $name $SEC($c) $VDDC($c) $T4 $clk [expr {1 - $CAPLVL}] $d $nb $SLEW $SLEW $LOAD $tend [expr {max(0.02, $T / 2000.0)}]
-    return [list $e1 $e2 $tend $r]
+# is the page's CLK transition s (a number, maybe with a note after it) the value v, as printed?
+proc sameslew {s v} {
+    if {![regexp {^(\S+)} $s -> x] || ![string is double -strict $x]} { return 0 }
+    return [expr {abs($x - $v) <= 0.5e-4 + 1e-9}]
 }
-proc f4judge {name b times} {
+# the CLK max_transition of the Liberty file of corner c
+proc clkmaxtr {c} {
+    global LF cell
+    set k "cell($cell)/pin(CLK)/max_transition"
+    if {![dict exists $LF($c) $k] || ![string is double -strict [dict get $LF($c) $k]]} { stop "no CLK max_transition of $cell in the Liberty file of $c" }
+    return [dict get $LF($c) $k]
+}
+# the deck of the case c-f4-hold-50pct: period P (ns), CLK slew s
+set F4_T0 20.0
+set F4_N 4
+proc f4deck {name c s P load} {
+    global SEC VDDC T4 SLEW CAPLVL F4_T0 F4_N
+    set r [expr {$s / 0.6}]; set r0 [expr {$SLEW / 0.6}]
+    set clk {}; set d {}; set caps {}; set b 1
+    for {set m 0} {$m <= $F4_N} {incr m} {
+        set te [expr {$F4_T0 + $m * $P}]
+        lappend clk [ck $te 1]
+        if {$m == $F4_N} break
+        lappend clk [ck [expr {$te + $P / 2.0}] 0]
+        lappend caps [list $te $b]
+        # D starts its ramp 0.5 ns after the 50 % point (later by the extra half ramp of a
+        # slower clock); the event time is the D ramp's 50 % point
+        set b [expr {1 - $b}]
+        lappend d [list [expr {$te + 0.5 + ($r - $r0) / 2.0 + $r0 / 2.0}] $b]
+    }
+    set tend [expr {$F4_T0 + $F4_N * $P - $r / 2.0}]
+    deck $name $SEC($c) $VDDC($c) $T4 $clk [expr {1 - $CAPLVL}] $d 1 $s $SLEW $load $tend [expr {max(0.02, $P / 4000.0)}]
+    return [list $caps $P $r $tend]
+}
+# {held first-failure}: every capture held from 1 ns after its ramp to the next capturing ramp
+proc f4judge {name c info} {
     global VDDC
-    lassign $times e1 e2 tend r
-    set c [lindex [split $name _] 1]
+    lassign $info caps P r tend
     set w [wave $name]
-    set vdd $VDDC($c)
-    return [expr {[holds $w $b [expr {$e1 + 1.0}] [expr {$e2 - $r / 2.0}] $vdd] && [holds $w [expr {1 - $b}] [expr {$e2 + 1.0}] $tend $vdd]}]
+    foreach cb $caps {
+        lassign $cb te b
+        if {![holds $w $b [expr {$te + $r / 2.0 + 1.0}] [expr {$te + $P - $r / 2.0}] $VDDC($c)]} { return [list 0 "the capture of $b at [format %.6g $te] ns"] }
+    }
+    return [list 1 ""]
 }
-
 if {$part eq "f4"} {
     set rows [pagetable "**F4,"]
-    set decks {}
-    foreach c $opt(-corners) {
-        foreach lvl {high low} {
-            lassign [figure [pagecell $rows $c "CLK $lvl: longest T*" "F4 $c CLK $lvl"] "F4 longest T, $c, CLK $lvl"] Tus bounded
-            set T [expr {$Tus * 1000.0}]
-            # the stretched phase: the level after the capturing edge, or the one before it
-            set kind [expr {($lvl eq "high") == $CAPLVL ? "after" : "before"}]
-            set cases [list under [expr {$bounded ? $F4_UNDER * $T : $T}] 1]
-            if {$bounded} { lappend cases over [expr {$F4_OVER * $T}] 0 }
-            foreach {tag TT want} $cases {
-                foreach b {0 1} {
-                    set n f4_${c}_${lvl}_${tag}_$b
-                    set info($n) [f4deck $n $c $kind $b $TT]
-                    lappend decks $n
-                }
-                set case($c,$lvl,$tag) [list $TT $want $bounded]
+    set decks {}; set cases {}
+    set at125 {}
+    foreach c $opt(-corners) { if {$TC($c) >= $T4} { lappend at125 $c } }
+    set seenmax {}
+    set i 0
+    foreach r $rows {
+        incr i
+        set c [lindex [dict values $r] 0]
+        if {$c ni $opt(-corners)} continue
+        set st [pagecell [list $r] $c "* transition (ns)" "F4 $c CLK transition"]
+        if {![regexp {^(\S+)( \(CLK max_transition\))?$} $st -> s mx] || ![string is double -strict $s]} { stop "page: F4 $c CLK transition '$st'" }
+        if {$mx ne ""} {
+            lappend seenmax $c
+            set lm [clkmaxtr $c]
+            if {abs($s - $lm) > 0.5e-4 * max(1.0, $lm) + 0.0005} { bad "F4 $c: the row at the CLK max_transition gives $s ns, the Liberty's CLK max_transition is $lm ns" }
+        }
+        set rs [pagecell [list $r] $c "lowest clock rate (kHz)" "F4 $c lowest clock rate"]
+        set bounded 1
+        if {[regexp {^<\s*(\S+)$} $rs -> rs]} { set bounded 0 }
+        if {![string is double -strict $rs] || $rs <= 0} { stop "page: F4 $c lowest clock rate is '$rs', not a rate" }
+        set P [expr {1.0e6 / $rs}]
+        set lst [list under $P 1]
+        if {$bounded} { lappend lst over [expr {$F4_OVER * $P}] 0 }
+        foreach {tag PP want} $lst {
+            set ns {}
+            foreach load [lsort -real -unique [list $LOAD $LMIN]] {
+                set n f4_${c}_r${i}_${tag}_$load
+                set info($n) [f4deck $n $c $s $PP $load]
+                lappend decks $n; lappend ns [list $n $load]
             }
+            lappend cases [list $ns $c $s $PP $want $bounded]
         }
     }
+    foreach c $at125 { if {$c ni $seenmax} { bad "F4 $c: the corner at $T4 C has no row at its CLK max_transition" } }
+    if {![llength $decks]} { stop "page: no F4 row of the corners $opt(-corners)" }
     set failed [runall $decks]
-    foreach c $opt(-corners) {
-        foreach lvl {high low} {
-            foreach tag {under over} {
-                if {![info exists case($c,$lvl,$tag)]} continue
-                lassign $case($c,$lvl,$tag) TT want bounded
-                set held {}
-                foreach b {0 1} {
-                    set n f4_${c}_${lvl}_${tag}_$b
-                    if {$n in $failed} { bad "F4 $c CLK $lvl: the run at T = [format %.4g [expr {$TT / 1000.0}]] us, b = $b failed or stopped early ($n)"; set held {}; break }
-                    if {[catch {f4judge $n $b $info($n)} h]} { bad "F4 $c CLK $lvl: $n: $h"; set held {}; break }
-                    lappend held $h
-                }
-                if {[llength $held] != 2} continue
-                set Ts [format %.4g [expr {$TT / 1000.0}]]
-                if {$want} {
-                    if {[lindex $held 0] && [lindex $held 1]} { okl "F4 $c CLK $lvl: holds after a phase of $Ts us ([expr {$bounded ? "the page's longest T" : "the greatest T searched"}]; both captured values)" } else {
-                        bad "F4 $c CLK $lvl: does not hold after a phase of $Ts us, [expr {$bounded ? "the page's longest T" : "the page's bound (it held at the greatest T searched)"}] (captured 0: [lindex $held 0], captured 1: [lindex $held 1])"
-                    }
-                } else {
-                    if {![lindex $held 0] || ![lindex $held 1]} { okl "F4 $c CLK $lvl: fails after a phase of $Ts us ($F4_OVER x the page's T; captured 0 holds: [lindex $held 0], captured 1: [lindex $held 1])" } else {
-                        bad "F4 $c CLK $lvl: still holds after a phase of $Ts us, $F4_OVER x the page's longest T (both captured values)"
-                    }
-                }
-            }
+    foreach x $cases {
+        lassign $x ns c s PP want bounded
+        set rk [format %.1f [expr {1.0e6 / $PP}]]
+        set anyfail ""; set broken 0
+        foreach nl $ns {
+            lassign $nl n load
+            set what "F4 $c, CLK transition [format %.4g $s] ns, load $load pF: a 50 % clock at $rk kHz"
+            if {$n in $failed} { bad "$what: the run failed or stopped early ($n)"; set broken 1; continue }
+            if {[catch {f4judge $n $c $info($n)} h]} { bad "$what: $n: $h"; set broken 1; continue }
+            lassign $h held first
+            if {$want} {
+                if {$held} { okl "$what holds ([expr {$bounded ? "the page's lowest clock rate" : "the page's bound: it held at the greatest period searched"}])" } else { bad "$what does not hold ([expr {$bounded ? "the page's lowest clock rate" : "the page's bound"}]): $first is wrong before the next capture" }
+            } elseif {!$held && $anyfail eq ""} { set anyfail "load $load pF, $first" }
+        }
+        if {!$want && !$broken} {
+            set what "F4 $c, CLK transition [format %.4g $s] ns: a 50 % clock at $rk kHz"
+            if {$anyfail ne ""} { okl "$what ($F4_OVER x the page's period) fails: $anyfail" } else { bad "$what, $F4_OVER x the page's longest period, still holds at every load" }
         }
     }
     verdict
@@ -407,10 +463,10 @@ if {$part eq "f4"} {
 # capturing edge; "after": in the phase after the previous capture)
 set F5_BITS {1 0 0 1 1 0 1 0 0 1}
 set F5_WHEN {- before - before - after before after - after}
-proc f5deck {name c s} {
-    global SEC VDDC TC SLEW LMIN F5_BITS F5_WHEN TWO_NS CAPLVL
+# F: the flat part of every phase (ns)
+proc f5deck {name c s F} {
+    global SEC VDDC TC SLEW LMIN F5_BITS F5_WHEN CAPLVL
     set r [expr {$s / 0.6}]; set rd [expr {$SLEW / 0.6}]
-    set F $TWO_NS
     set P [expr {2.0 * ($F + $r)}]
     set t0 [expr {1.0 + $r / 2.0}]
     set clk {}; set d {}; set caps {}
@@ -424,7 +480,7 @@ proc f5deck {name c s} {
         if {$wn eq "after"} { lappend d [list [expr {$te - $P + $r / 2.0 + $F / 2.0}] [lindex $F5_BITS $k]] }
     }
     set tend [expr {[lindex $caps end] + $P - $r / 2.0}]
-    deck $name $SEC($c) $VDDC($c) $TC($c) $clk [expr {1 - $CAPLVL}] $d [lindex $F5_BITS 0] $s $SLEW $LMIN $tend 0.02
+    deck $name $SEC($c) $VDDC($c) $TC($c) $clk [expr {1 - $CAPLVL}] $d [lindex $F5_BITS 0] $s $SLEW $LMIN $tend [expr {max(0.02, ($F + $r) / 2000.0)}]
     return [list $caps $tend $r]
 }
 proc f5judge {name info} {
@@ -447,29 +503,122 @@ proc f5judge {name info} {
 }
 if {$part eq "f5"} {
     set rows [pagetable "**F5,"]
+    set f4rows [pagetable "**F4,"]
     set decks {}
     foreach c $opt(-corners) {
         lassign [figure [pagecell $rows $c "clock slew limit*" "F5 $c"] "F5 clock slew limit, $c"] S bounded
+        set lp [pagecell $rows $c "long phase searched*" "F5 $c long phase"]
+        # the long phase: half the period of the process's lowest clock rate at the §12 input
+        # transition (F4) at a corner below the F4 temperature; none at or above it
+        set want ""
+        if {$TC($c) < $T4} {
+            foreach r $f4rows {
+                if {[lindex [dict values $r] 0] ne $c} continue
+                if {![sameslew [pagecell [list $r] $c "* transition (ns)" "F4 $c"] $SLEW]} continue
+                set rs [pagecell [list $r] $c "lowest clock rate (kHz)" "F4 $c"]
+                regexp {^<\s*(\S+)$} $rs -> rs
+                if {[string is double -strict $rs] && $rs > 0} { set want [expr {0.5e6 / $rs}] }
+            }
+            if {$want eq ""} { stop "page: no F4 row of $c at the CLK transition [format %.4g $SLEW] ns" }
+            if {![string is double -strict $lp]} { bad "F5 $c: the long phase searched is '$lp'; the corner is below $T4 C, its phases must reach half the period of the lowest clock rate, [format %.1f $want] ns"; set lp $want } elseif {abs($lp - $want) > 0.002 * $want + 0.05} { bad "F5 $c: the long phase searched is $lp ns, half the period of the lowest clock rate (F4) is [format %.1f $want] ns" }
+        } elseif {$lp ne "-"} { bad "F5 $c: a long phase '$lp' at a corner at $T4 C or above (there F4 is found at the CLK max_transition)"; set lp "-" }
         set cases [list under [expr {$bounded ? $F5_UNDER * $S : $S}] 1]
-        if {$bounded} { lappend cases over [expr {$F5_OVER * $S}] 0 }
+        if {$bounded} { lappend cases over [expr {($lp eq "-" ? $F5_OVER : $F5_OVER_LONG) * $S}] 0 }
         foreach {tag s want} $cases {
-            set n f5_${c}_$tag
-            set info($n) [f5deck $n $c $s]
-            lappend decks $n
-            set case($n) [list $c $s $want $bounded]
+            set runs {}
+            foreach {ph F} [concat [list short $TWO_NS] [expr {$lp eq "-" ? {} : [list long [expr {max($TWO_NS, $lp - $s / 0.6)}]]}]] {
+                set n f5_${c}_${tag}_$ph
+                set info($n) [f5deck $n $c $s $F]
+                lappend decks $n; lappend runs $n
+            }
+            set case(f5_${c}_$tag) [list $c $s $want $bounded $runs]
         }
     }
     set failed [runall $decks]
-    foreach n $decks {
-        lassign $case($n) c s want bounded
-        set ss [format %.4g $s]
-        if {$n in $failed} { bad "F5 $c: the run at a CLK slew of $ss ns failed or stopped early ($n)"; continue }
-        if {[catch {f5judge $n $info($n)} ok]} { bad "F5 $c: $n: $ok"; continue }
-        if {$want} {
-            if {$ok} { okl "F5 $c: captures every value at a CLK slew of $ss ns" } else { bad "F5 $c: does not capture every value at a CLK slew of $ss ns, [expr {$bounded ? "$F5_UNDER x the page's limit" : "the page's bound (it captured at the greatest slew searched)"}]" }
-        } else {
-            if {!$ok} { okl "F5 $c: fails at a CLK slew of $ss ns, above the page's limit" } else { bad "F5 $c: still captures every value at a CLK slew of $ss ns, $F5_OVER x the page's limit" }
+    foreach c $opt(-corners) {
+        foreach tag {under over} {
+            if {![info exists case(f5_${c}_$tag)]} continue
+            lassign $case(f5_${c}_$tag) c s want bounded runs
+            set ss [format %.4g $s]
+            set res {}; set broken 0
+            foreach n $runs {
+                if {$n in $failed} { bad "F5 $c: the run at a CLK slew of $ss ns failed or stopped early ($n)"; set broken 1; break }
+                if {[catch {f5judge $n $info($n)} ok]} { bad "F5 $c: $n: $ok"; set broken 1; break }
+                lappend res [lindex [split $n _] end] $ok
+            }
+            if {$broken} continue
+            set allok [expr {[lsearch -exact [dict values $res] 0] < 0}]
+            set desc [join [lmap {ph ok} $res { string cat "$ph phases " [expr {$ok ? "capture" : "fail"}] }] ", "]
+            if {$want} {
+                if {$allok} { okl "F5 $c: captures every value at a CLK slew of $ss ns ($desc)" } else { bad "F5 $c: does not capture every value at a CLK slew of $ss ns, [expr {$bounded ? "$F5_UNDER x the page's limit" : "the page's bound (it captured at the greatest slew searched)"}] ($desc)" }
+            } else {
+                set ov [expr {[llength $runs] > 1 ? $F5_OVER_LONG : $F5_OVER}]
+                if {!$allok} { okl "F5 $c: fails at a CLK slew of $ss ns, above the page's limit ($desc)" } else { bad "F5 $c: still captures every value at a CLK slew of $ss ns, $ov x the page's limit ($desc)" }
+            }
         }
+    }
+    verdict
+}
+
+# ---- F5, the rows of a case --------------------------------------------------------------------
+set F5C_BITS 1101000011010000110100010000000011000011
+proc f5cdeck {name c temp s P F load} {
+    global SEC VDDC SLEW CAPLVL F5C_BITS
+    set n [string length $F5C_BITS]
+    set clk {}; set d {}
+    for {set m 1} {$m <= $n + 2} {incr m} { lappend clk [ck [expr {$P * $m}] 1] [ck [expr {$P * $m + $P / 2.0}] 0] }
+    set rd [expr {$SLEW / 0.6}]
+    for {set k 0} {$k < $n} {incr k} { lappend d [list [expr {$P * ($k + 1) + $F * $P + $rd / 2.0}] [string index $F5C_BITS $k]] }
+    set tend [expr {$P * ($n + 2) + 0.96 * $P}]
+    deck $name $SEC($c) $VDDC($c) $temp $clk [expr {1 - $CAPLVL}] $d 0 $s $SLEW $load $tend [expr {max(0.02, $P / 4000.0)}]
+}
+if {$part eq "f5case"} {
+    set rl [split [string trim [slurp $opt(-rows)]] \n]
+    set decks {}; set cases {}; set i 0
+    foreach l $rl {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        if {[llength $l] != 6} { stop "$opt(-rows): unparsed row '$l' (cell corner slew period F load)" }
+        lassign $l rc c sl P F load
+        if {$rc ne $cell} continue
+        # a corner, or corner@T: its MOS section and VDD at temperature T (C)
+        set temp ""
+        if {[regexp {^([^@]+)@(-?[0-9.]+)$} $c -> c temp]} {} elseif {[string match *@* $c]} { stop "$opt(-rows): corner '$c' of row '$l'" }
+        if {$c ni $opt(-corners)} { stop "$opt(-rows): corner '$c' of row '$l' is not among $opt(-corners)" }
+        if {$temp eq ""} { set temp $TC($c) }
+        if {$sl eq "maxtr"} { set s [clkmaxtr $c]; set sw "the CLK max_transition, $s ns" } elseif {[string is double -strict $sl]} { set s $sl; set sw "$s ns" } else { stop "$opt(-rows): slew '$sl' of row '$l'" }
+        if {$P eq "f4"} {
+            set P ""
+            foreach r [pagetable "**F4,"] {
+                if {[lindex [dict values $r] 0] ne $c || ![sameslew [pagecell [list $r] $c "* transition (ns)" "F4 $c"] $SLEW]} continue
+                set rs [pagecell [list $r] $c "lowest clock rate (kHz)" "F4 $c"]
+                if {[string is double -strict $rs] && $rs > 0} { set P [expr {1.0e6 / $rs}] }
+            }
+            if {$P eq ""} { stop "page: no F4 lowest clock rate of $c at the CLK transition [format %.4g $SLEW] ns (row '$l')" }
+        }
+        foreach x [list $P $F $load] { if {![string is double -strict $x]} { stop "$opt(-rows): '$x' of row '$l' is not a number" } }
+        set n f5case_[incr i]
+        f5cdeck $n $c $temp $s $P $F $load
+        lappend decks $n
+        set cw [expr {$temp == $TC($c) ? $c : "$c MOS section and VDD at $temp C"}]
+        lappend cases [list $n $c $s $P $F $load "$cw, CLK slew $sw, period [format %.6g $P] ns, D at $F of the period, load $load pF"]
+    }
+    if {![llength $decks]} { stop "$opt(-rows): no row of $cell" }
+    set failed [runall $decks]
+    set nb [string length $F5C_BITS]
+    foreach x $cases {
+        lassign $x n c s P F load what
+        if {$n in $failed} { bad "$what: the run failed or stopped early ($n)"; continue }
+        if {[catch {
+            set w [wave $n]
+            set wrong {}
+            for {set k 0} {$k < $nb} {incr k} {
+                set tx [expr {$P * ($k + 2) + 0.95 * $P}]
+                if {![holds $w [string index $F5C_BITS $k] $tx [expr {$tx + 0.001}] $VDDC($c)]} { lappend wrong $k }
+            }
+            set wrong
+        } wrong]} { bad "$what: $n: $wrong"; continue }
+        if {![llength $wrong]} { okl "$what: $nb of $nb bits right" } else { bad "$what: [llength $wrong] of $nb bits wrong (bits [join [lrange $wrong 0 7] { }])" }
     }
     verdict
 }

@@ -19,7 +19,11 @@
 #       the characterisation's slew_limit (<resdir>/<corner>/<cell>.res) nor above the
 #       page's limit; the page's limit ("> X" where the search captured at its greatest slew
 #       X) and max_transition must be those of the results file and the Liberty file as
-#       printed; the page's ripple (F6) that of the results file. Verdict "LIMIT PASS" or
+#       printed; the page's ripple (F6) that of the results file; the long phase of the
+#       limit search that of the results file (slew_long_phase); the F4 rows (one per search
+#       of the results file's f4: the §12 input transition, and the CLK max_transition where
+#       there is one) with the results file's CLK transition and lowest clock rate, and the
+#       row at the CLK max_transition with the Liberty's. Verdict "LIMIT PASS" or
 #       "LIMIT FAIL: ...".
 # Each failed figure is printed on a line "  FAIL <figure>: ..." and named in the verdict.
 # Exit 0 on PASS, 1 on FAIL (an unreadable input or a figure not found is a FAIL).
@@ -248,6 +252,7 @@ proc res {c} {
 }
 set r5 [table "| corner | clock slew limit*"]
 set r6 [table "| corner | ripple / VDD*"]
+set r4 [table "| process at*"]
 foreach c $CORNERS {
     set R [res $c]
     set lim [dict get $R slew_limit]
@@ -263,5 +268,28 @@ foreach c $CORNERS {
     }
     same "$c Liberty CLK max_transition (ns)" [cellof $r5 $c "Liberty CLK max_transition (ns)" "F5 $c"] $mt
     same "$c F6 ripple / VDD (%)" [cellof $r6 $c "ripple / VDD (%)" "F6 $c"] [dict get $R ripple] 100.0 "results file"
+    # the long phase of the limit search, and the F4 rows, as the results file has them
+    if {![dict exists $R slew_long_phase] || ![dict exists $R f4]} { bad "$c: the results file has no slew_long_phase or no f4"; continue }
+    set lp [cellof $r5 $c "long phase searched (ns)" "F5 $c"]
+    if {[dict get $R slew_long_phase] eq ""} {
+        if {$lp ne "-"} { bad "$c F5 long phase searched: page '$lp', the results file has none" } else { okl "$c F5 long phase searched: none" }
+    } else { same "$c F5 long phase searched (ns)" $lp [dict get $R slew_long_phase] 1.0 "results file" }
+    set f4 [dict get $R f4]
+    set prow {}
+    foreach r $r4 { if {[lindex [dict values $r] 0] eq $c} { lappend prow $r } }
+    set want [list nom]
+    if {[dict exists $f4 maxtr] && [llength [dict get $f4 maxtr]]} { lappend want maxtr }
+    if {[llength $prow] != [llength $want]} { bad "$c F4: [llength $prow] rows on the page, the results file has [llength $want] ($want)"; continue }
+    foreach r $prow k $want {
+        set x [dict get $f4 $k]
+        set st [dict get $r "CLK transition (ns)"]
+        if {$k eq "maxtr"} {
+            if {![regexp {^(\S+) \(CLK max_transition\)$} $st -> st]} { bad "$c F4: the second row's CLK transition '$st' is not marked (CLK max_transition)" }
+            same "$c F4 CLK transition of the row at the CLK max_transition (ns), against the Liberty" $st $mt
+        }
+        same "$c F4 $k CLK transition (ns)" $st [dict get $x slew] 1.0 "results file"
+        set rr [dict get $r "lowest clock rate (kHz)"]
+        if {[dict get $x limited]} { same "$c F4 $k lowest clock rate (kHz)" $rr [expr {1.0e6 / [dict get $x value]}] 1.0 "results file" } elseif {![regexp {^< (\S+)$} $rr -> v] || abs($v - 1.0e6 / [dict get $x value]) > 0.05} { bad "$c F4 $k: it held at the greatest period searched; the page has '$rr'" } else { okl "$c F4 $k: page '$rr'" }
+    }
 }
 verdict

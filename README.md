@@ -52,7 +52,7 @@ it with the committed views; it never writes views/.
 | build/char/<NETLIST>/ | ngspice runs of the characterisation (`make char-build`, NETLIST=pex or cdl, default pex); one results file per corner and cell, `<corner>/<cell>.res` |
 | build/lib/ | regenerated Liberty files, one per corner, from the extracted netlists (NETLIST=cdl writes build/lib-cdl/ instead) |
 | build/verilog/ditap.v | regenerated Verilog view, specify delays from the tt Liberty file |
-| build/sheet/<cell>/ | the datasheet runs of a flop (`make sheet-build`): F4 at 125 C, the output ripple with D pulses, energy per clock edge and per data bit; results in sheet.res |
+| build/sheet/<cell>/ | the datasheet runs of a flop (`make sheet-build`): the output ripple with D pulses, energy per clock edge and per data bit; results in sheet.res (F4, the lowest clock rate at 125 C, and F5, the clock slew limit, are measured by the characterisation and kept in its results files) |
 | build/doc/ | the regenerated datasheets, `<cell>.md` and its plot `<cell>_clkq.svg` (`make sheet-build`; `make doc-views`, run by `make lib`, copies them to views/doc) |
 | build/e/ | C4 co-simulation, C11 XOR and device counts, C13 (the characteriser on the kit's sg13g2_dfrbp_1 against the kit's Liberty: `e-c13`, build/e/c13/) and the total energy of OpenSTA against ngspice (`e-energy`, build/e/energy/) (`make e-build`) |
 | build/block/ | the ORFS run and its C6 sign-off runs (`make block-build`): libread/, flow/, sta/, drc/, lvs/, times.txt |
