@@ -3,6 +3,11 @@
 #
 #   bash tests/run.sh [--no-build] [NAME ...]
 #   bash tests/run.sh --list-unmet-tests [FILE]   (the failing tests that UNMET.md lists)
+#   bash tests/run.sh --list-unmet-cases [FILE]   (their failing cases: "NAME<tab>KEY" lines)
+#   bash tests/run.sh --judge-listed NAME OUTPUT [FILE]
+#       the listing rule of step 3 on the output OUTPUT of a failing run of test NAME,
+#       against the row of NAME in FILE (default UNMET.md): exit 0 when it is a listed
+#       miss, 1 when it fails the run; the lines it prints name the cases and keys
 #
 # 1. Build stage: `make build-all` (every area's build target, tests/tests.mk); its output
 #    goes to build/tests/build-all.out. It counts as one row of the verdict.
@@ -21,13 +26,27 @@
 #    fails the test, which is not run; such a failure fails the run even if UNMET.md lists
 #    the test (its verdict would be on old outputs).
 # 3. One line per test: PASS|FAIL name seconds; the tail of the output of each failure.
-#    A failing test listed in UNMET.md, section "## Failing test cases", as a row
-#    "- test `NAME`: reason" is a listed miss: it counts as failed but does not fail the run.
+#    A test listed in UNMET.md, section "## Failing test cases", has a row
+#    "- test `NAME`: reason" whose continuation lines "  case `KEY`" name the failing cases
+#    it covers, each by a stable key (a figure's name, cell, corner, table index, case
+#    label; no measured number). A test prints each failure it finds on one line that
+#    begins with "FAIL" (bad, and fail_case of tests/cases/expect_fail.sh); a keyed
+#    failure is "FAIL case `KEY`: message". A listed test that fails is a listed miss (it
+#    counts as failed but does not fail the run) only when all of these hold:
+#      - it ended by itself (a time-out is never a listed miss);
+#      - it printed at least one FAIL line, each of them keyed, each key one that its row
+#        names;
+#      - its last line is "NAME: N failure(s)" with N the number of its FAIL lines (a test
+#        that stopped before its end, or counted a failure it did not print, is not
+#        covered).
+#    Else it fails the run, and the runner names the test and each key not in the row,
+#    each unkeyed FAIL line, or what else was missing. A key of the row that did not fail
+#    is reported ("listed, did not fail") so that the row can shrink; it is no failure.
 #    A listed test that passes is reported so that its row can be removed.
 # 4. UNMET.md is printed (TESTS_PRINT_UNMET=0 leaves that to the caller, as .ci/run does),
 #    and the last line is "N passed, N failed".
-# Exit status: 1 on an unlisted failure, a stale-output failure, a failed build stage, or
-# when no test ran; else 0.
+# Exit status: 1 on an unlisted failure, a listed test failing beyond its row, a
+# stale-output failure, a failed build stage, or when no test ran; else 0.
 # --no-build leaves the build stage out; such a run is no CI verdict and says so.
 set -u
 TOP=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -49,14 +68,72 @@ unmet_tests() {
     sec && /^- test `[^`]+`:/ { s = $0; sub(/^- test `/, "", s); sub(/`.*/, "", s); print s }
   ' "$1"
 }
+# The failing cases of each listed test: "NAME<tab>KEY", one per continuation line
+# "  case `KEY`" of the test's row; $1: the file.
+unmet_cases() {
+  [ -f "$1" ] || return 0
+  awk '
+    /^## / { sec = ($0 ~ /^## Failing test cases[[:space:]]*$/); cur = ""; next }
+    !sec { next }
+    /^- test `[^`]+`:/ { cur = $0; sub(/^- test `/, "", cur); sub(/`.*/, "", cur); next }
+    /^- / || /^[[:space:]]*$/ { cur = ""; next }
+    cur != "" && /^  case `[^`]+`[[:space:]]*$/ { k = $0; sub(/^  case `/, "", k); sub(/`[[:space:]]*$/, "", k); print cur "\t" k }
+  ' "$1"
+}
+
+# judge_listed NAME OUTPUT FILE: the listing rule (step 3 of the header) on the output of
+# a failing run of the listed test NAME against its row in FILE. Prints one line per
+# finding; returns 0 for a listed miss, 1 when the failure is not covered by the row.
+judge_listed() {
+  local name=$1 out=$2 file=$3
+  if [ ! -f "$out" ]; then echo "no output: $out does not exist"; return 1; fi
+  awk -F'\t' -v name="$name" '
+    FILENAME == ARGV[1] { if ($1 == name && !($2 in ROW)) { ROW[$2] = 1; row[++nrow] = $2 }; next }
+    /^FAIL/ {
+      nf++
+      if (match($0, /^FAIL case `[^`]+`(:|$)/)) {
+        k = substr($0, 12); k = substr(k, 1, index(k, "`") - 1)
+        if (!(k in SEEN)) { SEEN[k] = 1; seen[++nseen] = k }
+        if (!(k in ROW) && !(k in NOTED)) { NOTED[k] = 1; notrow[++nnot] = $0 }
+      } else unk[++nunk] = $0
+    }
+    /[^[:space:]]/ { last = $0 }
+    END {
+      bad = 0
+      if (nrow == 0) { print "no case: UNMET.md names no failing case (\"  case `KEY`\" line) of test " name; bad = 1 }
+      if (nf == 0) { print "no FAIL line: the test failed and printed no failure, so no row can cover it"; bad = 1 }
+      for (i = 1; i <= nnot; i++) { x = notrow[i]; if (length(x) > 400) x = substr(x, 1, 400) "..."; print "not in its row: " x; bad = 1 }
+      for (i = 1; i <= nunk; i++) { x = unk[i]; if (length(x) > 400) x = substr(x, 1, 400) "..."; print "unkeyed failure: " x; bad = 1 }
+      want = name ": " nf " failure(s)"
+      if (last != want) { printf "count: the last line is \"%s\", not \"%s\" (the test stopped before its end, or counted failures it did not print)\n", last, want; bad = 1 }
+      n = 0
+      for (i = 1; i <= nseen; i++) if (seen[i] in ROW) n++
+      if (!bad) printf "covered: its %d FAIL line(s) are %d case(s), each named by its row\n", nf, n
+      for (i = 1; i <= nrow; i++) if (!(row[i] in SEEN)) print "listed, did not fail: case `" row[i] "` (the row can shrink)"
+      exit bad
+    }' <(unmet_cases "$file") "$out"
+}
 
 build=1
 names=()
+case "${1:-}" in
+  --list-unmet-tests) unmet_tests "${2:-$UNMET}"; exit 0 ;;
+  --list-unmet-cases) unmet_cases "${2:-$UNMET}"; exit 0 ;;
+  --judge-listed)
+    [ $# -ge 3 ] && [ $# -le 4 ] || { echo "usage: bash tests/run.sh --judge-listed NAME OUTPUT [FILE]" >&2; exit 2; }
+    jf=${4:-$UNMET}
+    if ! unmet_tests "$jf" | grep -qxF -- "$2"; then
+      echo "JUDGE REFUSED $2: not listed in $jf (\"- test \`$2\`: ...\" in \"## Failing test cases\")"; exit 1
+    fi
+    if j=$(judge_listed "$2" "$3" "$jf"); then echo "JUDGE LISTED MISS $2: every failure in $3 is a case its row in $jf names"; rc=0
+    else echo "JUDGE REFUSED $2: $3 holds failures its row in $jf does not name"; rc=1; fi
+    echo "$j" | sed 's/^/  /'
+    exit $rc ;;
+esac
 for a in "$@"; do
   case "$a" in
     --no-build) build=0 ;;
-    --list-unmet-tests) shift; unmet_tests "${1:-$UNMET}"; exit 0 ;;
-    -h|--help) sed -n '2,31p' "$0"; exit 0 ;;
+    -h|--help) awk 'NR == 1 { next } /^#/ { print; next } { exit }' "$0"; exit 0 ;;
     -*) echo "ERROR: run.sh: unknown option '$a'" >&2; exit 2 ;;
     *) names+=("${a%.sh}") ;;
   esac
@@ -64,7 +141,7 @@ done
 
 mkdir -p "$OUT"
 passed=0; failed=0; hard=0
-hard_names=(); listed_pass=(); listed_fail=(); stale_names=()
+hard_names=(); listed_pass=(); listed_fail=(); stale_names=(); beyond_names=()
 declare -A listed=()
 while IFS= read -r n; do [ -n "$n" ] && listed["$n"]=1; done < <(unmet_tests "$UNMET")
 
@@ -241,11 +318,21 @@ report_test() {
     return
   fi
   failed=$((failed + 1))
-  [ "$rc" = 124 ] || [ "$rc" = 137 ] && why=" (time-out after ${TIMEOUT}s)"
+  local tmo=0 j
+  [ "$rc" = 124 ] || [ "$rc" = 137 ] && { why=" (time-out after ${TIMEOUT}s)"; tmo=1; }
   [ -z "$why" ] && why=" (exit $rc)"
-  if [ -n "${listed[$name]:-}" ]; then
-    echo "FAIL $name ${dt}s${why} (listed miss in UNMET.md)"
-    listed_fail+=("$name")
+  if [ -n "${listed[$name]:-}" ] && [ "$tmo" = 1 ]; then
+    echo "FAIL $name ${dt}s${why} (listed in UNMET.md, but a time-out is no listed miss: this fails the run)"
+    hard=1; beyond_names+=("$name")
+  elif [ -n "${listed[$name]:-}" ]; then
+    if j=$(judge_listed "$name" "$OUT/$name.out" "$UNMET"); then
+      echo "FAIL $name ${dt}s${why} (listed miss in UNMET.md: each failure is a case its row names)"
+      listed_fail+=("$name")
+    else
+      echo "FAIL $name ${dt}s${why} (listed in UNMET.md, failing beyond its row: this fails the run)"
+      hard=1; beyond_names+=("$name")
+    fi
+    echo "$j" | sed "s/^/  $name: /"
   else
     echo "FAIL $name ${dt}s${why}"
     hard=1; hard_names+=("$name")
@@ -277,6 +364,7 @@ done
 [ ${#listed_fail[@]} -gt 0 ] && echo "Listed misses (failed, listed in UNMET.md): ${listed_fail[*]}"
 [ ${#listed_pass[@]} -gt 0 ] && echo "Listed in UNMET.md but passed (remove their rows): ${listed_pass[*]}"
 [ ${#hard_names[@]} -gt 0 ] && echo "Unlisted failures (these fail the run): ${hard_names[*]}"
+[ ${#beyond_names[@]} -gt 0 ] && echo "Listed in UNMET.md, failing beyond their rows (these fail the run): ${beyond_names[*]}"
 [ ${#stale_names[@]} -gt 0 ] && echo "Not run, reading build outputs that are not up to date (these fail the run): ${stale_names[*]}"
 if [ "$ran" -eq 0 ]; then
   echo "ERROR: no test ran"

@@ -24,6 +24,17 @@
 # re_quote TEXT
 #   TEXT with every character that is special in an extended regular expression escaped,
 #   so that a figure's key can be given as REGEX.
+# fail_case KEY MESSAGE
+#   A failure of the test named by a stable KEY (a figure's name, cell, corner, table index
+#   or case label; no measured number): prints "FAIL case `KEY`: MESSAGE" and counts it in
+#   `fails`. A test listed in UNMET.md as failing is a listed miss only when each failure
+#   it prints is such a line and its row names each KEY (tests/run.sh, step 3); an unkeyed
+#   failure ("FAIL: ...", from bad) is one that no row can cover. case_line KEY MESSAGE
+#   prints the line without counting it.
+# case_bad LABEL MESSAGE
+#   The failure of the case LABEL of a test: keyed "CASE_KEY case LABEL" (fail_case) when
+#   the test sets CASE_KEY (the cell and corner the case is on, as "dfnt_tspc_1 tt"), else
+#   "FAIL: LABEL: MESSAGE". expect_fail reports a planted case that was not caught with it.
 
 VERDICT_RE_DEFAULT='^[A-Z][A-Za-z0-9_ ]*:? (PASS|FAIL)([ :]|$)'
 
@@ -59,6 +70,14 @@ expect_fail() {
     echo "ok: $label: fails: $hit"
     return 0
   fi
-  echo "FAIL: $label: bad case, not the planted failure: $why (exit $rc; verdict: ${v:-none}; last line: $(tail -n 1 "$log"))"
-  fails=$((fails + 1)); return 1
+  case_bad "$label" "bad case, not the planted failure: $why (exit $rc; verdict: ${v:-none}; last line: $(tail -n 1 "$log"))"
+  return 1
+}
+
+case_line() { echo "FAIL case \`$1\`: $2"; }
+fail_case() { case_line "$1" "$2"; fails=$((fails + 1)); }
+
+case_bad() {
+  if [ -n "${CASE_KEY:-}" ]; then fail_case "$CASE_KEY case $1" "$1: $2"
+  else echo "FAIL: $1: $2"; fails=$((fails + 1)); fi
 }

@@ -5,9 +5,13 @@
 #  - ID is a "§N" section of the DITAP specification, an id of its machine-read tables of
 #    figures (§8), checks (§10) and faults (§11), or "test `NAME`" with tests/t/NAME.sh present;
 #    the ids are read from the specification itself, beside the repository (../shared/spec);
-#  - test rows stand only in "## Failing test cases", and tests/run.sh reads the same list.
-# Then eleven garbled copies of UNMET.md, each broken in one way, must each be refused for
-# that reason, and so must a missing UNMET.md and a missing specification.
+#  - test rows stand only in "## Failing test cases", and tests/run.sh reads the same list;
+#  - each test row names the failing cases it covers, at least one, on continuation lines
+#    "  case `KEY`" (a key without backquotes, named once in the row; a continuation line
+#    that begins with the word "case" is such a line), and tests/run.sh reads the same keys
+#    (--list-unmet-cases), on the real file and on a copy with two planted test rows.
+# Then seventeen garbled copies of UNMET.md, each broken in one way, must each be refused
+# for that reason, and so must a missing UNMET.md and a missing specification.
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$TOP" || exit 1
@@ -35,25 +39,44 @@ foreach need {F1 F11 C1 C12 P1 P5 D1 D8} {
 if {[llength $sections] < 14} { fail "the specification has [llength $sections] '## §N' sections, expected 14" }
 set fh [open $unmet]; set text [read $fh]; close $fh
 set in 0; set sec ""; set lineno 0; set nrows 0; set tests {}; set prev 0; set have_failing 0
+set curtest ""; set rowline 0; set cases {}
+# the end of a row: a test row names at least one failing case
+proc endrow {} {
+  global curtest rowline keys
+  if {$curtest ne "" && ![llength $keys]} { fail "line $rowline: test '$curtest' names no failing case (a continuation line \"  case `KEY`\")" }
+  set curtest ""; set keys {}
+}
+set keys {}
 foreach line [split $text \n] {
   incr lineno
   if {[regexp {^## (.*)$} $line -> h]} {
+    endrow
     set in 1; set sec [string trim $h]; set prev 0
     if {$sec eq "Failing test cases"} { set have_failing 1 }
     continue
   }
   if {!$in} continue
-  if {[string trim $line] eq ""} { set prev 0; continue }
+  if {[string trim $line] eq ""} { endrow; set prev 0; continue }
   if {[regexp {^  \S} $line]} {
     if {!$prev} { fail "line $lineno: continuation line with no row above: $line" }
+    if {[regexp {^  case\M} $line]} {
+      if {$curtest eq ""} { fail "line $lineno: case line outside a test row: $line" }
+      if {![regexp {^  case `([^`]+)`[ \t]*$} $line -> key] || [string trim $key] ne $key} {
+        fail "line $lineno: malformed case line (\"  case `KEY`\", a key without backquotes or outer blanks, nothing after it): $line"
+      }
+      if {$key in $keys} { fail "line $lineno: case `$key` listed twice in the row of test '$curtest'" }
+      lappend keys $key; lappend cases [list $curtest $key]
+    }
     continue
   }
+  endrow
   if {![regexp {^- (.*)$} $line -> body]} { fail "line $lineno: not a heading, row or continuation: $line" }
   if {[regexp {^test `([A-Za-z0-9_.-]+)`(.*)$} $body -> tname rest]} {
     if {$sec ne "Failing test cases"} { fail "line $lineno: test row outside '## Failing test cases'" }
     if {![file exists [file join $tdir $tname.sh]]} { fail "line $lineno: test '$tname' does not exist (tests/t/$tname.sh)" }
     if {$tname in $tests} { fail "line $lineno: test '$tname' listed twice" }
     lappend tests $tname
+    set curtest $tname; set rowline $lineno
   } elseif {[regexp {^§([0-9]+)(.*)$} $body -> n rest]} {
     if {$n ni $sections} { fail "line $lineno: §$n is not a section of the specification" }
   } elseif {[regexp {^([FCPD][0-9]+)(.*)$} $body -> id rest]} {
@@ -65,25 +88,38 @@ foreach line [split $text \n] {
   if {![regexp {^([ ][^:]*)?:[ ]+\S} $rest]} { fail "line $lineno: no ': reason' after the id and subject: $line" }
   incr nrows; set prev 1
 }
+endrow
 if {!$in} { fail "no '## ' section" }
 if {!$have_failing} { fail "no '## Failing test cases' section" }
 if {$nrows == 0 && [string length [string trim $text]] == 0} { fail "empty file" }
-puts "UNMET.md parsed: $nrows rows, [llength $tests] failing tests listed"
+puts "UNMET.md parsed: $nrows rows, [llength $tests] failing tests listed, naming [llength $cases] failing cases"
 foreach t $tests { puts "LISTED $t" }
+foreach c $cases { puts "CASE [lindex $c 0]\t[lindex $c 1]" }
 exit 0
 TCL
 
 check() { tclsh "$D/unmet_check.tcl" "$1" "$2" "$TOP/tests/t"; }
 
-# 1. The real file passes, and the runner reads the same list of failing tests.
+# 1. The real file passes, and the runner reads the same list of failing tests and the
+#    same failing cases of each.
 if out=$(check "$SPEC" UNMET.md); then
-  echo "$out" | grep -v '^LISTED '
+  echo "$out" | grep -vE '^(LISTED|CASE) '
   parser=$(echo "$out" | sed -n 's/^LISTED //p' | sort)
   runner=$(bash tests/run.sh --list-unmet-tests | sort)
   if [ "$parser" != "$runner" ]; then
     bad "tests/run.sh reads other failing tests than the format check: run.sh [$runner] check [$parser]"
   else
     echo "ok: tests/run.sh lists the same failing tests: [${runner//$'\n'/ }]"
+  fi
+  parser=$(echo "$out" | sed -n 's/^CASE //p' | LC_ALL=C sort)
+  runner=$(bash tests/run.sh --list-unmet-cases | LC_ALL=C sort)
+  if [ "$parser" != "$runner" ]; then
+    bad "tests/run.sh reads other failing cases than the format check: run.sh [${runner//$'\n'/; }] check [${parser//$'\n'/; }]"
+  elif [ -z "$runner" ]; then
+    bad "no failing case read from UNMET.md"
+  else
+    echo "ok: tests/run.sh reads the same $(echo "$runner" | wc -l) failing cases:"
+    echo "$runner" | sed 's/^/    /'
   fi
 else
   bad "UNMET.md does not parse: $out"
@@ -95,13 +131,19 @@ if [ "$(echo "$two" | wc -l)" -eq 2 ]; then
   t1=$(echo "$two" | sed -n 1p); t2=$(echo "$two" | sed -n 2p)
   # the real test rows (and their continuation lines) out first, then the two planted rows
   awk '/^- test `/ { skip = 1; next } skip && /^  [^ ]/ { next } { skip = 0; print }' UNMET.md | \
-    sed "/^## Failing test cases/a - test \`$t1\`: first listed case\\n  continued on a second line\\n- test \`$t2\`: second listed case" > "$D/two.md"
+    sed "/^## Failing test cases/a - test \`$t1\`: first listed case\\n  continued on a second line\\n  case \`cell_a tt: leakage when \"!CLK&D\"\`\\n  case \`cell_a tt case x_4.9: cell_rise[4][5]\`\\n- test \`$t2\`: second listed case\\n  case \`cell_b ss: D rise_power[2] when \"Q_N\"\`" > "$D/two.md"
+  want_cases=$(printf '%s\t%s\n' "$t1" 'cell_a tt: leakage when "!CLK&D"' "$t1" 'cell_a tt case x_4.9: cell_rise[4][5]' "$t2" 'cell_b ss: D rise_power[2] when "Q_N"' | LC_ALL=C sort)
   if out=$(check "$SPEC" "$D/two.md"); then
     parser=$(echo "$out" | sed -n 's/^LISTED //p' | sort)
     runner=$(bash tests/run.sh --list-unmet-tests "$D/two.md" | sort)
+    pcases=$(echo "$out" | sed -n 's/^CASE //p' | LC_ALL=C sort)
+    rcases=$(bash tests/run.sh --list-unmet-cases "$D/two.md" | LC_ALL=C sort)
     if [ "$parser" = "$(printf '%s\n' "$t1" "$t2" | sort)" ] && [ "$parser" = "$runner" ]; then
       echo "ok: a copy listing $t1 and $t2 is read alike by the check and tests/run.sh"
     else bad "a copy listing $t1 and $t2: check [$parser] run.sh [$runner]"; fi
+    if [ "$pcases" = "$want_cases" ] && [ "$rcases" = "$want_cases" ]; then
+      echo "ok: the copy's three failing cases are read alike by the check and tests/run.sh"
+    else bad "the copy's failing cases: expected [${want_cases//$'\n'/; }], check [${pcases//$'\n'/; }], run.sh [${rcases//$'\n'/; }]"; fi
   else bad "a copy listing two existing tests does not parse: $out"; fi
 else
   bad "fewer than two tests in tests/t to build the two-row case"
@@ -129,9 +171,16 @@ sed '0,/^## §/{s/^## §.*/&\n- C1 dfpt_tspc_1:/}' "$base" > "$g/noreason.md"
 with_row '- test `99_no_such_test`: a test that does not exist' > "$g/notest.md"
 sed "0,/^## §/{s/^## §.*/&\n- test \`$some_test\`: a test row outside its section/}" "$base" > "$g/testoutside.md"
 sed '0,/^## §/{s/^## §.*/&\nstray prose after the first heading/}' "$base" > "$g/prose.md"
-sed -e '/^## Failing test cases/d' -e '/^- test `/d' "$base" > "$g/nofailing.md"
+awk '/^## Failing test cases/ { next } /^- test `/ { skip = 1; next } skip && /^  [^ ]/ { next } { skip = 0; print }' "$base" > "$g/nofailing.md"
 : > "$g/empty.md"
 with_row "- C1 dfpt_tspc_1: a check row among the failing tests" > "$g/checkinfailing.md"
+# the failing cases of a test row ("  case `KEY`" continuation lines)
+with_row "- test \`$some_test\`: a listed test that names no failing case" > "$g/nocase.md"
+sed '0,/^## §/{s/^## §.*/&\n- C1 dfpt_tspc_1: a check row\n  case `dfpt_tspc_1 tt: cell_rise[4][5]`/}' "$base" > "$g/caseoutside.md"
+with_row "- test \`$some_test\`: a key twice\n  case \`dfpt_tspc_1 tt: cell_rise[4][5]\`\n  case \`dfpt_tspc_1 tt: cell_rise[4][5]\`" > "$g/casetwice.md"
+with_row "- test \`$some_test\`: a key not closed\n  case \`dfpt_tspc_1 tt: cell_rise[4][5]" > "$g/caseopen.md"
+with_row "- test \`$some_test\`: text after a key\n  case \`dfpt_tspc_1 tt: cell_rise[4][5]\` (8.1 ps)" > "$g/casetext.md"
+with_row "- test \`$some_test\`: an empty key\n  case \`\`" > "$g/caseempty.md"
 while IFS='|' read -r c why; do
   if cmp -s "$g/$c.md" UNMET.md; then bad "garbled case '$c' is not garbled (sed matched nothing)"; continue; fi
   refuse "$c" "$g/$c.md" "$why"
@@ -147,6 +196,12 @@ prose|not a heading, row or continuation
 nofailing|no '## Failing test cases' section
 empty|no '## ' section
 checkinfailing|only test rows stand
+nocase|names no failing case
+caseoutside|case line outside a test row
+casetwice|listed twice in the row
+caseopen|malformed case line
+casetext|malformed case line
+caseempty|malformed case line
 CASES
 refuse missing-file "$g/no-such-UNMET.md" "cannot read '"
 if out=$(check "$g/no-such-spec.md" UNMET.md); then bad "a missing specification was accepted"

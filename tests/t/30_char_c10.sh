@@ -18,6 +18,12 @@
 #   whose D and CLK nets are exchanged inside the cell (its edge probe finds no capturing
 #   clock edge);
 #   at ss and ff: cell_rise[2][2] 5.1 % above fails and 4.9 % passes.
+# Failures are keyed (tests/cases/char/lib.sh expect_keyed; tests/cases/expect_fail.sh):
+# each comparison out of limit on a line "FAIL case `<cell> <corner>: <figure>`" for the
+# committed file and "FAIL case `<cell> <corner> case <label>: <figure>`" for a planted
+# copy that must pass, a planted case that is not caught "FAIL case `<cell> <corner> case
+# <label>`", so that the row of this test in UNMET.md names each failing case it covers
+# (tests/run.sh, step 3).
 # reads: build/<cell>/<cell>.pex.spice
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
@@ -45,6 +51,7 @@ TEST_DIR=$BASE/$CELL; mkdir -p "$TEST_DIR"
 echo "== $CELL (captures at the $CE CLK edge)"
 for c in tt ss ff; do
   t0=$(date +%s)
+  CASE_KEY="$CELL $c"   # the key of a failing case (expect pass, expect_fail, case_bad)
   kl=$(awk -F'|' -v c="$c" '/^## §2/ {s = 1; next} /^## / {s = 0} s && NF > 6 { x = $2; gsub(/ /, "", x); if (x == c) { y = $3; gsub(/ /, "", y); print y } }' "$SPEC")
   [ -n "$kl" ] || { bad "corner $c not in the specification §2"; continue; }
   L=$LIBDIR/${kl/sg13g2_stdcell_/ditap_}.lib
@@ -53,7 +60,7 @@ for c in tt ss ff; do
     bad "independent simulation at $c failed: $(tail -n 2 "$TEST_DIR/sim_$c.out" | tr '\n' ' ')"; continue
   fi
   SIM=$TEST_DIR/sim_$c/sim.txt
-  expect pass real_$c CMP "$SIM" "$L"
+  expect_keyed "$CELL $c" real_$c CMP "$SIM" "$L"
   [ -s "$TEST_DIR/real_$c.out" ] || continue
   if [ $c = tt ]; then
     KR=$(tabkey "$L" $CELL Q_N $ARC cell_rise 4 5)
@@ -70,14 +77,14 @@ for c in tt ss ff; do
     [ -n "$s45" ] && [ -n "$s11" ] && [ -n "$t77" ] || { bad "simulated figures not read from real_tt.out"; continue; }
     for x in "rel_up_5.1 0.051 1 fail" "rel_up_4.9 0.049 1 pass" "rel_dn_5.1 0.051 -1 fail" "rel_dn_4.9 0.049 -1 pass"; do
       set -- $x; T=$(relT "$s45" "$2" "$3")
-      plant "$L" "$TEST_DIR/$1.lib" "$KR" set "$T" || { bad "$1: cannot make the copy"; continue; }
+      plant "$L" "$TEST_DIR/$1.lib" "$KR" set "$T" || { case_bad "$1" "cannot make the copy"; continue; }
       if [ "$4" = pass ]; then expect pass "$1" CMP "$SIM" "$TEST_DIR/$1.lib"
       else expect_fail "$1" "FAIL cell_rise\[4\]\[5\]: Liberty $(shown "$T")," CMP "$SIM" "$TEST_DIR/$1.lib"; fi
     done
     # where 2 ps rules: 5 % of the table value below 2 ps
     for x in "abs_up_2.1 0.0021 fail" "abs_up_1.9 0.0019 pass" "abs_dn_2.1 -0.0021 fail" "abs_dn_1.9 -0.0019 pass"; do
       set -- $x; T=$(awk -v s="$s11" -v a="$2" 'BEGIN { printf "%.9g", s + a }')
-      plant "$L" "$TEST_DIR/$1.lib" "$KF" set "$T" || { bad "$1: cannot make the copy"; continue; }
+      plant "$L" "$TEST_DIR/$1.lib" "$KF" set "$T" || { case_bad "$1" "cannot make the copy"; continue; }
       if [ "$3" = pass ]; then expect pass "$1" CMP "$SIM" "$TEST_DIR/$1.lib"
       else expect_fail "$1" "FAIL $F11\[1\]\[1\]: Liberty $(shown "$T"),.*limit 0.002\)" CMP "$SIM" "$TEST_DIR/$1.lib"; fi
     done
@@ -92,16 +99,16 @@ for c in tt ss ff; do
     awk '/^ *cell_rise \(/ { t = 1 } t && /index_1/ { sub(/, [0-9.]+"\);/, "\");"); t = 0 } { print }' "$L" > "$TEST_DIR/table_6x7.lib"
     nogo() {
       local name=$1 re=$2; shift 2
-      if bash char/check/indep.sh "$@" > "$TEST_DIR/$name.out" 2>&1; then bad "$name: the simulation ran"
+      if bash char/check/indep.sh "$@" > "$TEST_DIR/$name.out" 2>&1; then case_bad "$name" "the simulation ran"
       elif grep -qE "$re" "$TEST_DIR/$name.out"; then ok "$name: refused: $(grep -E "$re" "$TEST_DIR/$name.out" | head -n 1)"
-      else bad "$name: refused without naming /$re/: $(tail -n 1 "$TEST_DIR/$name.out")"; fi
+      else case_bad "$name" "refused without naming /$re/: $(tail -n 1 "$TEST_DIR/$name.out")"; fi
     }
     nogo table_6x7 "is 6 x 7, not 7 x 7" "$NET" $CELL tt "$TEST_DIR/table_6x7.lib" "$SPEC" "$TEST_DIR/sim_table_6x7" arcs
     nogo corner_xx "corner xx not read from the specification" "$NET" $CELL xx "$L" "$SPEC" "$TEST_DIR/sim_corner_xx" arcs
     # a netlist whose D and CLK nets are exchanged inside the cell (its port line kept):
     # the edge probe finds no clock edge at which it captures D
     awk 'tolower($1) == ".subckt" { print; next } { for (i = 2; i <= NF; i++) { if ($i == "CLK") $i = "D"; else if ($i == "D") $i = "CLK" } print }' "$NET" > "$TEST_DIR/swapped.spice"
-    if cmp -s "$NET" "$TEST_DIR/swapped.spice"; then bad "swapped: no CLK or D net in $NET"
+    if cmp -s "$NET" "$TEST_DIR/swapped.spice"; then case_bad swapped "no CLK or D net in $NET"
     else nogo edge_neither "edge probe: Q_N captured D at neither CLK edge" "$TEST_DIR/swapped.spice" $CELL tt "$L" "$SPEC" "$TEST_DIR/sim_swapped" arcs; fi
   else
     K=$(tabkey "$L" $CELL Q_N $ARC cell_rise 2 2); s=$(simv $c 'cell_rise[2][2]')
@@ -112,5 +119,5 @@ for c in tt ss ff; do
   echo "wall time of $CELL at $c: $(( $(date +%s) - t0 )) s"
 done
 done
-TEST_DIR=$BASE
+TEST_DIR=$BASE; CASE_KEY=""
 finish 30_char_c10

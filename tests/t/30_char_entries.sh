@@ -43,6 +43,16 @@
 # planted value (the check brackets the Liberty value; of setup, hold and pulse widths only
 # the planted figure's simulations, the other figures, unchanged in the copy, keep those of
 # the first simulation); the rest reuse the simulation.
+# Failures are keyed (tests/cases/char/lib.sh expect_keyed; tests/cases/expect_fail.sh):
+# each comparison of the committed file out of limit on a line "FAIL case `<cell> <corner>:
+# <figure>`" (the checker's name of the comparison), a planted case that is not caught
+# "FAIL case `<cell> <corner> case <label>`", so that the row of this test in UNMET.md
+# names each failing case it covers (tests/run.sh, step 3).
+# The listing rule on the real checker: a copy of the committed Liberty file with the D pin
+# internal rise_power and fall_power exchanged in every cell (a swapped sense that the
+# total energy check cannot see) is compared with each cell's simulation (no new
+# simulation), and its keyed failures, judged by `tests/run.sh --judge-listed` against
+# this test's row in UNMET.md, must be refused, naming a D pin energy of each cell.
 # reads: build/<cell>/<cell>.pex.spice build/char/pex/tt/<cell>.res build/char/pex/ss/<cell>.res build/char/pex/ff/<cell>.res
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
@@ -61,6 +71,28 @@ CELLS=$(char_cells) || bad "no characterised cell"
 [ "$fails" -eq 0 ] || finish $NAME
 BASE=$TEST_DIR
 
+# The listed-miss case (the runner's listing rule, tests/run.sh): a copy of the committed
+# Liberty file with the D pin internal rise_power and fall_power tables exchanged in every
+# cell, compared for each cell with the cell's simulation below; its keyed failures, as
+# this test would print them for the committed file, judged by `tests/run.sh
+# --judge-listed` against the row of this test in UNMET.md must be refused, naming a D
+# pin energy of each cell (each row names only the cases that fail now).
+DSWAP=$BASE/listed_dswap.lib
+rm -f "$BASE/listed_dswap.test.out"
+awk '
+  /^  cell \(/ { c = $0; sub(/^  cell \( *"?/, "", c); sub(/"? *\).*$/, "", c); p = "" }
+  /^ *pin *\(/ { p = $0; sub(/^ *pin *\( *"?/, "", p); sub(/"? *\).*$/, "", p) }
+  p == "D" && /^ *rise_power *\(/ { sub(/rise_power/, "fall_power"); n[c]++; print; next }
+  p == "D" && /^ *fall_power *\(/ { sub(/fall_power/, "rise_power"); n[c]++; print; next }
+  { print }
+  END { for (x in n) print x, n[x] > "/dev/stderr" }' "$L" > "$DSWAP" 2> "$BASE/listed_dswap.counts"
+for c in $CELLS; do
+  k=$(awk -v c="$c" '$1 == c { print $2 }' "$BASE/listed_dswap.counts")
+  if [ -z "$k" ] || [ $(( k % 2 )) -ne 0 ]; then
+    bad "listed_dswap: the D pin rise_power and fall_power of $c not exchanged in pairs (${k:-0} tables) in the copy of $L"; rm -f "$DSWAP"
+  fi
+done
+
 # every case of one cell $CELL, in TEST_DIR/<cell>/
 cell_entries() {
 NET=build/$CELL/$CELL.pex.spice
@@ -75,7 +107,15 @@ SIM=$TEST_DIR/sim/sim.txt
 RES=build/char/pex/$CORNER/$CELL.res
 [ -f "$RES" ] || bad "missing $RES (the unsettled leakage states of the characteriser)"
 CMP() { bash char/check/indep_cmp.sh "$1" "$2" $CELL entries ${RES_:-$RES}; }
-expect pass real CMP "$SIM" "$L"
+expect_keyed "$CELL $CORNER" real CMP "$SIM" "$L"
+# the listed-miss case: the same simulation against the copy with the D pin internal
+# rise_power and fall_power exchanged (made once for every cell, below), its failures keyed
+# as those of the committed file would be, judged after the last cell
+if [ -f "$DSWAP" ]; then
+  CMP "$SIM" "$DSWAP" > "$TEST_DIR/listed_dswap.out" 2>&1; rc_=$?
+  if [ $rc_ -ne 0 ]; then keyed_failures "$CELL $CORNER" real "$TEST_DIR/listed_dswap.out" $rc_ >> "$BASE/listed_dswap.test.out"
+  else case_bad listed_dswap "the copy with the D pin rise_power and fall_power exchanged passes the comparison"; fi
+fi
 grep -E '^  info leakage unsettled' "$TEST_DIR/real.out" | sed 's/^  info /unsettled leakage states of '"$CELL"' at '"$CORNER"': /'
 if ! bash char/check/indep_bisect.sh "$NET" $CELL "$CORNER" "$L" "$SPEC" "$TEST_DIR/bisect" > "$TEST_DIR/bisect.out" 2>&1; then
   bad "independent bisection failed: $(tail -n 2 "$TEST_DIR/bisect.out" | tr '\n' ' ')"
@@ -125,7 +165,7 @@ RE() { re_quote "$1"; }
 # comparator-only cases: NAME REGEX then a plant command on a copy TEST_DIR/NAME.lib
 lib_case() {
   local name=$1 re=$2; shift 2
-  if "$@"; then expect_fail "$name" "$re" CMP "$SIM" "$TEST_DIR/$name.lib"; else bad "$name: cannot make the copy"; fi
+  if "$@"; then expect_fail "$name" "$re" CMP "$SIM" "$TEST_DIR/$name.lib"; else case_bad "$name" "cannot make the copy"; fi
 }
 # the simulated value S of the figure NAME, as the real comparison printed it (planted
 # values are made from S, so that a case fails for its own figure whether or not the
@@ -190,7 +230,7 @@ lib_case dcap_range "FAIL D rise_capacitance_range least: Liberty" xchg dcap_ran
 # sense and edge, in the group of the cell (each substitution must change the copy)
 sense_case() {
   local name=$1 re=$2 from=$3 to=$4
-  if ! cellsed "$L" "$TEST_DIR/$name.lib" $CELL "$from" "$to"; then bad "$name: '$from' not found in cell $CELL of $L"; return; fi
+  if ! cellsed "$L" "$TEST_DIR/$name.lib" $CELL "$from" "$to"; then case_bad "$name" "'$from' not found in cell $CELL of $L"; return; fi
   expect_fail "$name" "$re" CMP "$SIM" "$TEST_DIR/$name.lib"
 }
 CKON=$([ $CE = rising ] && echo CLK || echo "!CLK"); XCKON=$([ $CE = rising ] && echo "!CLK" || echo CLK)
@@ -230,11 +270,11 @@ ipgroups() {   # MODE PIN [WHEN]: nowhen (the copy added) or drop (the group of 
 for p_ in CLK D; do
   if ipgroups nowhen $p_ > "$TEST_DIR/nowhen_$p_.lib"; then
     expect_fail nowhen_$p_ "FAIL $p_ internal_power without when: " CMP "$SIM" "$TEST_DIR/nowhen_$p_.lib"
-  else bad "nowhen_$p_: no internal_power group of pin $p_ in $L"; fi
+  else case_bad nowhen_$p_ "no internal_power group of pin $p_ in $L"; fi
 done
 if ipgroups drop D '!Q_N' > "$TEST_DIR/no_dgroup.lib"; then
   expect_fail no_dgroup 'missing:.*internal_power:D/when="!Q_N"\(0 groups\)' CMP "$SIM" "$TEST_DIR/no_dgroup.lib"
-else bad "no_dgroup: no internal_power group of pin D with when \"!Q_N\" in $L"; fi
+else case_bad no_dgroup "no internal_power group of pin D with when \"!Q_N\" in $L"; fi
 # a results file without its list of unsettled leakage states
 if [ -f "$RES" ]; then
   grep -v '^leak_unsettled ' "$RES" > "$TEST_DIR/no_unsettled.res"
@@ -258,9 +298,9 @@ pfx() {
 }
 sim_case() {
   local name=$1 parts=$2 re=$3; shift 3
-  "$@" || { bad "$name: cannot make the copy"; return; }
+  "$@" || { case_bad "$name" "cannot make the copy"; return; }
   if ! bash char/check/indep.sh "$NET" $CELL "$CORNER" "$TEST_DIR/$name.lib" "$SPEC" "$TEST_DIR/sim_$name" "$parts" > "$TEST_DIR/sim_$name.out" 2>&1; then
-    bad "$name: simulation failed: $(tail -n 1 "$TEST_DIR/sim_$name.out")"; return
+    case_bad "$name" "simulation failed: $(tail -n 1 "$TEST_DIR/sim_$name.out")"; return
   fi
   local kre; kre=$(pfx "$parts")
   grep -vE "$kre" "$SIM" > "$TEST_DIR/sim_$name.txt"
@@ -277,9 +317,9 @@ pass_case() {
   local label=$1 okre=$2 log=$TEST_DIR/$1.out rc new; shift 2
   "$@" > "$log" 2>&1; rc=$?
   new=$(grep -E '^  FAIL|missing:' "$log" | grep -vxF -f <(grep -E '^  FAIL|missing:' "$TEST_DIR/real.out"))
-  if ! grep -qE "^  ok   $okre" "$log"; then bad "$label: no ok line matches /$okre/: $(grep -E "${okre%%:*}" "$log" | head -n 1)"
-  elif [ -n "$new" ]; then bad "$label: failures beyond those of the real case: $(echo "$new" | head -n 2 | tr '\n' ' ')"
-  elif [ $rc -ne 0 ] && grep -qE '^ENTRIES PASS' "$TEST_DIR/real.out"; then bad "$label: exit $rc where the real case passes"
+  if ! grep -qE "^  ok   $okre" "$log"; then case_bad "$label" "no ok line matches /$okre/: $(grep -E "${okre%%:*}" "$log" | head -n 1)"
+  elif [ -n "$new" ]; then case_bad "$label" "failures beyond those of the real case: $(echo "$new" | head -n 2 | tr '\n' ' ')"
+  elif [ $rc -ne 0 ] && grep -qE '^ENTRIES PASS' "$TEST_DIR/real.out"; then case_bad "$label" "exit $rc where the real case passes"
   else ok "$label: judged: $(grep -E "^  ok   $okre" "$log" | head -n 1 | cut -c1-160)"; fi
 }
 # planted constraint values are made from the bisection's values v (indep_bisect.sh)
@@ -352,9 +392,26 @@ echo "wall time of $CELL at $CORNER: $(( $(date +%s) - t0 )) s"
 }
 for CELL in $CELLS; do
   TEST_DIR=$BASE/$CELL; mkdir -p "$TEST_DIR"
+  CASE_KEY="$CELL $CORNER"   # the key of a failing case of this cell (case_bad, expect_fail)
   edge_words $CELL || { bad "$CELL: no clock edge in cells/$CELL/char.tcl"; continue; }
   echo "== $CELL (captures at the $CE CLK edge) at $CORNER"
   cell_entries
 done
-TEST_DIR=$BASE
+TEST_DIR=$BASE; CASE_KEY=""
+# the listed-miss case, judged by the runner's own rule against the real UNMET.md
+if [ -f "$DSWAP" ]; then
+  J=$BASE/listed_dswap.test.out
+  touch "$J"; echo "$NAME: $(grep -c '^FAIL' "$J") failure(s)" >> "$J"
+  bash "$TOP/tests/run.sh" --judge-listed "$NAME" "$J" "$TOP/UNMET.md" > "$BASE/listed_dswap.judge.out" 2>&1; rc_=$?
+  miss=""
+  for c in $CELLS; do
+    grep -qE "^  not in its row: FAIL case \`$c $CORNER: D (rise|fall)_power" "$BASE/listed_dswap.judge.out" || miss="$miss $c"
+  done
+  if [ $rc_ -eq 1 ] && grep -q "^JUDGE REFUSED $NAME: " "$BASE/listed_dswap.judge.out" && [ -z "$miss" ]; then
+    ok "listed_dswap: the D pin rise_power and fall_power exchanged in every cell: refused by the listing rule of tests/run.sh against the row of $NAME, naming $(grep -c '^  not in its row: ' "$BASE/listed_dswap.judge.out") failing case(s) not in the row:"
+    grep -E '^  not in its row: ' "$BASE/listed_dswap.judge.out" | sed -E 's/^  not in its row: FAIL case (`[^`]*`).*/    \1/'
+  else
+    bad "listed_dswap: the D pin rise_power and fall_power exchanged in every cell: the listing rule (tests/run.sh --judge-listed, exit $rc_) did not refuse it naming a D pin energy of each cell (not named:${miss:- none}): $(head -n 3 "$BASE/listed_dswap.judge.out" | tr '\n' ' ')"
+  fi
+fi
 finish $NAME

@@ -35,6 +35,12 @@
 # The kit's values are read from the kit's Liberty files under $PDK_ROOT (nothing of the
 # kit is committed). The output-arc internal power is planted on the comparer's basis:
 # the kit's value less 0.5*C*VDD^2 (C the point's load index).
+# Failures are keyed (tests/cases/expect_fail.sh): each figure out of limit in the real
+# comparison of a corner on a line "FAIL case `sg13g2_dfrbp_1 <corner>: <figure>`" (the
+# comparer's name of the figure and its place in the kit's table), a planted case that does
+# not behave as required "FAIL case `sg13g2_dfrbp_1 case <label>`", so that the row of this
+# test in UNMET.md names each failing case it covers (tests/run.sh, step 3); a problem of
+# the real comparison or a stale result is unkeyed.
 # reads: build/e/c13/tt.txt build/e/c13/ss.txt build/e/c13/lib/c13_tt.lib build/e/c13/lib/c13_ss.lib build/e/c13/points.txt
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
@@ -86,10 +92,34 @@ for k in $CORNERS; do
   grep -E "^C13 $k [a-z_]+:" "$D/real_$k.out" | sed 's/^/    /'
   BASE[$k]=$rc2
 done
+# c13_keys CORNER: each figure out of limit in the real comparison of CORNER on a keyed line
+# "FAIL case `sg13g2_dfrbp_1 CORNER: FIGURE`" (the comparer's name of the figure, with its
+# place in the kit's table; not the point's index values or the measured values), so that
+# the row of this test in UNMET.md can name it; a problem of the comparison, or counts that
+# differ from its verdict line, is an unkeyed failure (no row can cover it)
+c13_keys() {
+  local k=$1 f=$D/real_$1.out v l name n=0 np=0 vn vp
+  v=$(grep -E "^C13 (PASS|FAIL) $k: " "$f" | tail -n 1)
+  while IFS= read -r l; do
+    name=$(printf '%s\n' "${l#  out of limit: }" | sed -E 's/ ours [^ ]+ (kit|against ours) [^ ]+ \(.*$//; s/ \([a-z_0-9]+ [-+.0-9e]+(, [a-z_0-9]+ [-+.0-9e]+)*\)$//')
+    fail_case "$CELL $k: $name" "real comparison: ${l#  out of limit: }"; n=$((n + 1))
+  done < <(grep '^  out of limit: ' "$f")
+  while IFS= read -r l; do bad "real comparison at $k: ${l#  }"; np=$((np + 1)); done < <(grep '^  problem: ' "$f")
+  vp=$(printf '%s\n' "$v" | sed -nE 's/^C13 FAIL [a-z]+: ([0-9]+) problem\(s\), ([0-9]+) figure\(s\) out of limit.*/\1/p')
+  vn=$(printf '%s\n' "$v" | sed -nE 's/^C13 FAIL [a-z]+: ([0-9]+) problem\(s\), ([0-9]+) figure\(s\) out of limit.*/\2/p')
+  if [[ "$v" == "C13 PASS "* ]] && [ $n -eq 0 ] && [ $np -eq 0 ]; then return 0; fi
+  [ "$vn" = "$n" ] && [ "$vp" = "$np" ] || bad "real comparison at $k: its verdict counts ${vp:-?} problem(s) and ${vn:-?} figure(s) out of limit, its output names $np and $n: ${v:0:200}"
+}
 bash $VER "$R" "$CORNERS" > "$D/verdict.out" 2>&1
 if [ $? -eq 0 ]; then ok "real comparison: $(head -n 1 "$D/verdict.out")"
-else bad "real comparison: $(head -n 1 "$D/verdict.out")"; sed 's/^/    /' "$D/verdict.out" | cut -c1-2000
+else
+  echo "real comparison: $(head -n 1 "$D/verdict.out")"
+  for k in $CORNERS; do c13_keys $k; done
+  # a corner that failed for another reason than its comparison (no result, stale points)
+  other=$(sed -n '2,$p' "$D/verdict.out" | grep -vE "^  C13 FAIL ($(echo $CORNERS | tr ' ' '|')): ")
+  [ -z "$other" ] || bad "real comparison: $(echo "$other" | tr '\n' ' ' | cut -c1-1000)"
 fi
+CASE_KEY=$CELL   # a planted case that is not caught: keyed "sg13g2_dfrbp_1 case LABEL"
 
 # ---- procedures ---------------------------------------------------------------------------------
 # fkey FILE GROUP COND SUB: the key (from "cell(" on) of the figure SUB of the one group GROUP
@@ -152,10 +182,10 @@ ok_case() {
   local label=$1 re=$2 k=$3 f=$4 rc hit
   cmp_run "$f" "$k" > "$D/$label.out" 2>&1; rc=$?
   local v; v=$(grep -E "$VERDICT_RE" "$D/$label.out" | tail -n 1)
-  [ -n "$v" ] || { bad "$label: no verdict line: $(tail -n 1 "$D/$label.out")"; return; }
+  [ -n "$v" ] || { case_bad "$label" "no verdict line: $(tail -n 1 "$D/$label.out")"; return; }
   hit=$(names_failure "$D/$label.out" "$re")
-  if [ -n "$hit" ]; then bad "$label: just inside the limit but named: $hit"; return; fi
-  if [ "${BASE[$k]}" = 0 ] && [ $rc -ne 0 ]; then bad "$label: expected to pass, exit $rc: ${v:0:300}"; return; fi
+  if [ -n "$hit" ]; then case_bad "$label" "just inside the limit but named: $hit"; return; fi
+  if [ "${BASE[$k]}" = 0 ] && [ $rc -ne 0 ]; then case_bad "$label" "expected to pass, exit $rc: ${v:0:300}"; return; fi
   ok "$label: passes (figure not named${BASE[$k]:+, exit $rc})"
 }
 # fac_cases NAME FIGURE_RE KEY KITVALUE HI LO: at tt, the figure KEY of ours set to

@@ -93,13 +93,15 @@ swap() {
 # expect pass LABEL CMD...: run CMD (output to TEST_DIR/LABEL.out); the case is ok when CMD
 # exits 0; its verdict line is shown. A planted case that must fail is no `expect fail`:
 # it is written expect_fail LABEL REGEX CMD..., with REGEX naming the planted figure, so
-# that a failure for another reason is not taken for it.
+# that a failure for another reason is not taken for it. With CASE_KEY set (the cell and
+# corner of the case), the failures are keyed as by expect_keyed "$CASE_KEY case LABEL".
 expect() {
   local want=$1 label=$2; shift 2
   if [ "$want" != pass ]; then
     bad "$label: 'expect $want' is no case: a planted case is written expect_fail LABEL REGEX CMD... (REGEX names the planted figure)"
     return 1
   fi
+  if [ -n "${CASE_KEY:-}" ]; then expect_keyed "$CASE_KEY case $label" "$label" "$@"; return; fi
   local log="$TEST_DIR/$label.out" rc
   "$@" > "$log" 2>&1; rc=$?
   local last; last=$(grep -E "$VERDICT_RE" "$log" | tail -n 1)
@@ -150,4 +152,42 @@ tabshift() {
   done < <(awk -f "$FLAT" "$in" | awk -F'\t' -v p="/$pre/values[" 'index($2, p) { sub(/^library\([^)]*\)\//, "", $2); print $2 }')
   [ "$n" -gt 0 ] || { echo "tabshift: no values under $pre" >&2; rm -f "$out".shift*; return 1; }
   mv "$out.shift$n" "$out"
+}
+
+# expect_keyed KEY LABEL CMD...: a comparison (char/check/indep_cmp.sh) that must pass, run
+# as by `expect pass`, whose failures are printed keyed (keyed_failures), so that a row of
+# UNMET.md can name each failing case (tests/run.sh, step 3). KEY names the cell and
+# corner ("dfnt_tspc_1 tt") and, for a planted copy, the case ("dfnt_tspc_1 tt case
+# rel_up_4.9").
+expect_keyed() {
+  local key=$1 label=$2; shift 2
+  local log="$TEST_DIR/$label.out" rc last k
+  "$@" > "$log" 2>&1; rc=$?
+  if [ $rc -eq 0 ]; then
+    last=$(grep -E "$VERDICT_RE" "$log" | tail -n 1)
+    ok "$label: passes: ${last:-$(tail -n 1 "$log")}"; return 0
+  fi
+  k=$(keyed_failures "$key" "$label" "$log" $rc)
+  echo "$k"
+  fails=$((fails + $(echo "$k" | grep -c '^FAIL')))
+  return 1
+}
+# keyed_failures KEY LABEL LOG RC: the keyed failure lines (case_line) of a
+# comparison whose output is LOG and exit status RC (not 0): one line "FAIL case `KEY:
+# NAME`: LABEL: ..." for each comparison out of limit (the checker's "  FAIL NAME: ..."
+# lines), and, when the verdict is not "<check> FAIL <cell>: N of M comparisons out of
+# limit" with N those lines (a figure missing on either side, an unreadable file, a
+# crash), one more line keyed "KEY: verdict".
+keyed_failures() {
+  local key=$1 label=$2 log=$3 rc=$4 last l name msg n=0 nv
+  last=$(grep -E "$VERDICT_RE" "$log" | tail -n 1)
+  [ -n "$last" ] || last=$(tail -n 1 "$log")
+  while IFS= read -r l; do
+    name=${l#  FAIL }; msg=${name#*: }; name=${name%%: *}
+    case_line "$key: $name" "$label: $msg"; n=$((n + 1))
+  done < <(grep -E '^  FAIL [^:]+: ' "$log")
+  nv=$(printf '%s\n' "$last" | sed -nE 's/^[A-Z0-9]+ FAIL [^:]*: ([0-9]+) of [0-9]+ comparisons out of limit$/\1/p')
+  if [ "$n" -eq 0 ] || [ "$nv" != "$n" ]; then
+    case_line "$key: verdict" "$label: exit $rc, $n comparison(s) out of limit printed; verdict: $last"
+  fi
 }

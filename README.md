@@ -11,7 +11,10 @@ Cells built so far (one row of 3.78 um, 9 sites of 0.48 um each; pins Q_N, CLK, 
 | dfpt_tspc_1 | positive-edge TSPC D flop, inverting: Q_N is the complement of D captured at the rising CLK edge | views/doc/dfpt_tspc_1.md |
 | dfnt_tspc_1 | negative-edge TSPC D flop, inverting: Q_N is the complement of D captured at the falling CLK edge | views/doc/dfnt_tspc_1.md |
 
-UNMET.md lists what the specification asks for and is not yet built or met.
+UNMET.md lists what the specification asks for and is not yet built or met, and every failing
+test case. A failing test listed there does not fail CI only while each of its failures is
+a case that its row names by key (`` case `KEY` ``, matching the test's
+`` FAIL case `KEY`: `` lines); any other failure of a listed test fails CI.
 
 ## On a fresh machine
 

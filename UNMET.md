@@ -11,8 +11,17 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - a row is `- ID subject: reason`. ID is a section of the DITAP specification (`§4`), a
   figure, check or fault id of its machine-read tables (`F1`..`F11`, `C1`..`C13`, `P1`..`P5`,
   `D1`..`D8`), or a test, `` test `NAME` `` for `tests/t/NAME.sh`; the reason is not empty;
-- test rows stand only in the section "Failing test cases": a test listed there that fails
-  counts as failed but does not fail CI (a listed miss); an unlisted failure fails CI.
+- test rows stand only in the section "Failing test cases", and each names the failing
+  cases it covers, at least one, each on a continuation line `` case `KEY` `` (indented by two
+  spaces; a continuation line that begins with the word "case" is such a line). KEY is the
+  stable key that the test prints on the failure's line, `` FAIL case `KEY`: message ``:
+  a figure's name, cell, corner, table index or case label, never a measured number;
+- a listed test that fails counts as failed but does not fail CI (a listed miss) only when
+  every failure it prints is keyed and its row names each key; any other failure of it
+  (another cell, entry, corner or case, one more than listed, an unkeyed failure, a test
+  that stops before its count line or times out) fails CI, as does an unlisted failure.
+  A case of a row that did not fail is reported, so that the row shrinks (`tests/run.sh`,
+  step 3 of its header).
 
 ## §3 Cell template
 - §3 bias rail pin: the Metal3 BIAS (and BIASP) rail, one y offset and one width defined once in the template, is not defined; the differential cells of §4 need it.
@@ -91,11 +100,68 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §13 CI order: the build stage runs cells-build, char-build, block-build, e-build in that order and stops at the first area that fails (tests/tests.mk); the staged order of §13 by cell group (central cells and the routed block, then the sequential cells' Liberty arcs, then the other cells) is not enforced, as only the single-edge flops dfpt_tspc_1 and dfnt_tspc_1 are built.
 
 ## Failing test cases
-- test `30_char_c10`: C10 of dfnt_tspc_1 at tt fails at fall_transition[7][7], above the clock slew limit (see the row of C10 above); with it the test's 4.9 % and 1.9 ps pass cases on dfnt_tspc_1 at tt fail too.
-- test `30_char_entries`: the independent simulation of every Liberty entry type, tt: 8 of 169 comparisons of dfnt_tspc_1 out of limit: the leakage of 4 states and cell_leakage_power (-35.2 pW in the Liberty, 7.5 pW simulated: states of a dynamic node that do not settle, see the §5 row of its leakage); CLK rise_power[2] when "D&Q_N" (-1.87 against -1.43 fJ) and CLK fall_power[2] when "!D&Q_N" (5.38 against 4.83 fJ), where the characteriser's 14-edge sequence holds no history like the independent one (the two benches set the state by different histories, and this cell's clock pin energy depends on them); fall_transition[7][7] above the clock slew limit (as C10). Every comparison of dfpt_tspc_1 passes.
-- test `30_char_entries_ss`: the same at ss: 8 of 168 comparisons of dfnt_tspc_1 out of limit: the leakage of 5 states; Q_N rise_power[4][5] (5.25 against 6.30 fJ) and [7][7] (4.44 against 6.29 fJ); CLK rise_power[2] when "D&Q_N" (-1.23 against -0.84 fJ). Every comparison of dfpt_tspc_1 passes.
-- test `30_char_entries_ff`: the same at ff: 3 of 169 comparisons of dfnt_tspc_1 out of limit: leakage when "CLK&D&!Q_N" (27.6 against 69.6 pW); CLK rise_power[2] and [5] when "D&Q_N" (-2.68 and -2.26 against -2.18 and -1.86 fJ). Every comparison of dfpt_tspc_1 passes.
-- test `40_c13_kit`: check C13 fails at tt and ss (see the row of C13 above: pin capacitance, CLK and D pin internal power, one hold point at ss); every planted case of the test behaves as required.
+- test `30_char_c10`: C10 of dfnt_tspc_1 at tt fails at fall_transition[7][7], above the clock slew limit (see the row of C10 above); with it the test's 4.9 % and 1.9 ps pass cases on dfnt_tspc_1 at tt fail too, each on that figure. Every other case of the test, on both cells at every corner, passes (cases: `TEST_JOBS=1 bash tests/run.sh --no-build 30_char_c10`, 2026-12-18).
+  case `dfnt_tspc_1 tt: fall_transition[7][7]`
+  case `dfnt_tspc_1 tt case rel_up_4.9: fall_transition[7][7]`
+  case `dfnt_tspc_1 tt case rel_dn_4.9: fall_transition[7][7]`
+  case `dfnt_tspc_1 tt case abs_up_1.9: fall_transition[7][7]`
+  case `dfnt_tspc_1 tt case abs_dn_1.9: fall_transition[7][7]`
+- test `30_char_entries`: the independent simulation of every Liberty entry type, tt: 8 of 169 comparisons of dfnt_tspc_1 out of limit: the leakage of 4 states and cell_leakage_power (-35.2 pW in the Liberty, 7.5 pW simulated: states of a dynamic node that do not settle, see the §5 row of its leakage); CLK rise_power[2] when "D&Q_N" (-1.87 against -1.43 fJ) and CLK fall_power[2] when "!D&Q_N" (5.38 against 4.83 fJ), where the characteriser's 14-edge sequence holds no history like the independent one (the two benches set the state by different histories, and this cell's clock pin energy depends on them); fall_transition[7][7] above the clock slew limit (as C10). Every comparison of dfpt_tspc_1 passes, and every planted case of the test behaves as required: the row names no other case, so any other failure fails CI (cases: `TEST_JOBS=1 bash tests/run.sh --no-build 30_char_entries`, 2026-12-18).
+  case `dfnt_tspc_1 tt: fall_transition[7][7]`
+  case `dfnt_tspc_1 tt: leakage when "!CLK&!D&Q_N"`
+  case `dfnt_tspc_1 tt: leakage when "!CLK&D&Q_N"`
+  case `dfnt_tspc_1 tt: leakage when "CLK&!D&Q_N"`
+  case `dfnt_tspc_1 tt: leakage when "CLK&D&!Q_N"`
+  case `dfnt_tspc_1 tt: cell_leakage_power`
+  case `dfnt_tspc_1 tt: CLK rise_power[2] when "D&Q_N"`
+  case `dfnt_tspc_1 tt: CLK fall_power[2] when "!D&Q_N"`
+- test `30_char_entries_ss`: the same at ss: 8 of 168 comparisons of dfnt_tspc_1 out of limit: the leakage of 5 states; Q_N rise_power[4][5] (5.25 against 6.30 fJ) and [7][7] (4.44 against 6.29 fJ); CLK rise_power[2] when "D&Q_N" (-1.23 against -0.84 fJ). Every comparison of dfpt_tspc_1 passes, and every planted case behaves as required (the row names no other case; cases: `TEST_JOBS=1 bash tests/run.sh --no-build 30_char_entries_ss`, 2026-12-18).
+  case `dfnt_tspc_1 ss: leakage when "!CLK&!D&!Q_N"`
+  case `dfnt_tspc_1 ss: leakage when "!CLK&!D&Q_N"`
+  case `dfnt_tspc_1 ss: leakage when "!CLK&D&Q_N"`
+  case `dfnt_tspc_1 ss: leakage when "CLK&D&!Q_N"`
+  case `dfnt_tspc_1 ss: leakage when "CLK&D&Q_N"`
+  case `dfnt_tspc_1 ss: Q_N rise_power[4][5]`
+  case `dfnt_tspc_1 ss: Q_N rise_power[7][7]`
+  case `dfnt_tspc_1 ss: CLK rise_power[2] when "D&Q_N"`
+- test `30_char_entries_ff`: the same at ff: 3 of 169 comparisons of dfnt_tspc_1 out of limit: leakage when "CLK&D&!Q_N" (27.6 against 69.6 pW); CLK rise_power[2] and [5] when "D&Q_N" (-2.68 and -2.26 against -2.18 and -1.86 fJ). Every comparison of dfpt_tspc_1 passes, and every planted case behaves as required (the row names no other case; cases: `TEST_JOBS=1 bash tests/run.sh --no-build 30_char_entries_ff`, 2026-12-18).
+  case `dfnt_tspc_1 ff: leakage when "CLK&D&!Q_N"`
+  case `dfnt_tspc_1 ff: CLK rise_power[2] when "D&Q_N"`
+  case `dfnt_tspc_1 ff: CLK rise_power[5] when "D&Q_N"`
+- test `40_c13_kit`: check C13 fails at tt and ss (see the row of C13 above: pin capacitance, CLK and D pin internal power, one hold point at ss), on the figures named below (the CI subset of points; `make e-c13 CHAR_JOBS=2` and `bash tests/run.sh --no-build 40_c13_kit`, 2026-12-18); every planted case of the test behaves as required (the row names no other case).
+  case `sg13g2_dfrbp_1 tt: D fall_capacitance_range[2]`
+  case `sg13g2_dfrbp_1 tt: CLK internal_power when !D&Q&!Q_N (kit (!D * RESET_B * Q * !Q_N)) fall_power[1]`
+  case `sg13g2_dfrbp_1 tt: CLK internal_power when !D&Q&!Q_N (kit (!D * RESET_B * Q * !Q_N)) fall_power[4]`
+  case `sg13g2_dfrbp_1 tt: CLK internal_power when !D&Q&!Q_N (kit (!D * RESET_B * Q * !Q_N)) fall_power[7]`
+  case `sg13g2_dfrbp_1 tt: CLK internal_power when D&Q&!Q_N (kit (D * RESET_B * Q * !Q_N)) fall_power[1]`
+  case `sg13g2_dfrbp_1 tt: CLK internal_power when D&Q&!Q_N (kit (D * RESET_B * Q * !Q_N)) fall_power[4]`
+  case `sg13g2_dfrbp_1 tt: D internal_power when !Q&Q_N (kit CLK) fall_power[1]`
+  case `sg13g2_dfrbp_1 tt: D internal_power when !Q&Q_N (kit CLK) fall_power[4]`
+  case `sg13g2_dfrbp_1 tt: D internal_power when Q&!Q_N (kit CLK) fall_power[1]`
+  case `sg13g2_dfrbp_1 tt: D internal_power when Q&!Q_N (kit CLK) fall_power[4]`
+  case `sg13g2_dfrbp_1 tt: D internal_power when !Q&Q_N (kit CLK) rise_power[1]`
+  case `sg13g2_dfrbp_1 tt: D internal_power when !Q&Q_N (kit CLK) rise_power[4]`
+  case `sg13g2_dfrbp_1 tt: D internal_power when Q&!Q_N (kit CLK) rise_power[1]`
+  case `sg13g2_dfrbp_1 tt: D internal_power when Q&!Q_N (kit CLK) rise_power[4]`
+  case `sg13g2_dfrbp_1 ss: CLK fall_capacitance`
+  case `sg13g2_dfrbp_1 ss: D fall_capacitance_range[2]`
+  case `sg13g2_dfrbp_1 ss: CLK internal_power when !D&Q&!Q_N (kit (!D * RESET_B * Q * !Q_N)) fall_power[1]`
+  case `sg13g2_dfrbp_1 ss: CLK internal_power when D&Q&!Q_N (kit (D * RESET_B * Q * !Q_N)) fall_power[1]`
+  case `sg13g2_dfrbp_1 ss: CLK internal_power when D&Q&!Q_N (kit (D * RESET_B * Q * !Q_N)) fall_power[4]`
+  case `sg13g2_dfrbp_1 ss: CLK internal_power when D&Q&!Q_N (kit (D * RESET_B * Q * !Q_N)) fall_power[7]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when !Q&Q_N (kit CLK) fall_power[1]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when !Q&Q_N (kit CLK) fall_power[4]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when !Q&Q_N (kit CLK) fall_power[7]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when Q&!Q_N (kit CLK) fall_power[1]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when Q&!Q_N (kit CLK) fall_power[4]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when Q&!Q_N (kit CLK) fall_power[7]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when !Q&Q_N (kit CLK) rise_power[1]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when !Q&Q_N (kit CLK) rise_power[4]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when !Q&Q_N (kit CLK) rise_power[7]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when Q&!Q_N (kit CLK) rise_power[1]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when Q&!Q_N (kit CLK) rise_power[4]`
+  case `sg13g2_dfrbp_1 ss: D internal_power when Q&!Q_N (kit CLK) rise_power[7]`
+  case `sg13g2_dfrbp_1 ss: D hold_rising fall_constraint[1][1]`
 
 ## Problems found in files the finder could not touch
 - §2 ngspice: ngspice 45 stopped with "Timestep too small" on some dfpt_tspc_1 decks whose largest time step was exactly 2 ps (3, 4 and 5 ps ran); the shared toolchain notes do not say so and are not this project's file. The characterisation now runs with a 50 ps largest step and trtol=1 (no stop seen); a deck that stops is a failed run in the characterisation and in the independent bench.
