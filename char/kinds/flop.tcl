@@ -142,15 +142,16 @@ proc ::ditap::flop::hist_layout {s F sd} {
     return [dict create r $r rd $rd P $P F $F act $act inact $inact dch $dch tend $tend]
 }
 
-# One run of the history sequence in session s. Returns {layout wave}.
-proc ::ditap::flop::hist_run {sess cfg s F sd loads key} {
+# One run of the history sequence in session s; ms: the largest time step (s), or "" for
+# 1 % of the clock ramp, at least 50 ps. Returns {layout wave}.
+proc ::ditap::flop::hist_run {sess cfg s F sd loads key {ms ""}} {
     variable BITS; variable ns
     set L [hist_layout $s $F $sd]
     set edges {}
     foreach a [dict get $L act] i [dict get $L inact] { lappend edges [list $a 1] [list $i 0] }
-    # largest time step: 1 % of the clock ramp, at least 50 ps; a long flat part (the
-    # long-phase runs of the clock slew limit) up to F/F4_STEPS
-    set ms [expr {max(50e-12, [dict get $L r] * $ns / 100.0, $F * $ns / $::ditap::flop::F4_STEPS)}]
+    # largest time step: 1 % of the clock ramp, at least 50 ps, unless the caller gives one
+    # (the long-phase runs of the clock slew limit)
+    if {$ms eq ""} { set ms [expr {max(50e-12, [dict get $L r] * $ns / 100.0)}] }
     set w [::ditap::sim::session_run $sess [dict create key $key \
         pwl [dict create [dict get $cfg clock] [clock_pwl $cfg $edges $s] [dict get $cfg data] [data_pwl [lindex $BITS 0] [dict get $L dch] $sd]] \
         loads $loads tstop [expr {[dict get $L tend] * $ns}] maxstep $ms]]
@@ -713,7 +714,9 @@ proc ::ditap::flop::bench_slewlim {dir c cfg cell key smin lmin slews} {
         set runs [list 2.0]
         if {$long ne ""} { lappend runs [expr {max(2.0, $long - $s / 0.6)}] }
         foreach F $runs {
-            lassign [::ditap::flop::hist_run $sess $cfg $s $F $::ditap::flop::NOM_SLEW $loads $key] L w
+            # the long phases: largest time step F/F4_STEPS (at least that of the short runs)
+            set ms [expr {$F > 2.0 ? max(50e-12, $s * 1e-9 / 60.0, $F * 1e-9 / $::ditap::flop::F4_STEPS) : ""}]
+            lassign [::ditap::flop::hist_run $sess $cfg $s $F $::ditap::flop::NOM_SLEW $loads $key $ms] L w
             foreach e [::ditap::flop::hist_events $cfg $L $w $vdd] {
                 if {[dict get $e edge] ne "active"} continue
                 dict for {p x} [dict get $e out] { if {![dict get $x ok50]} { return 0 } }

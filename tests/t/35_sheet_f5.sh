@@ -33,7 +33,7 @@ cells=$(sheet_cells)
 ind() { tclsh "$INDEP" f5 -page "$2" -net "build/$3/$3.pex.spice" -cell "$3" -libdir build/lib -spec "$SPEC" -out "$TEST_DIR/sim_$1" -corners "${4:-tt ss ff}" -jobs "${INDEP_JOBS:-2}"; }
 for c in $cells; do t0=$(date +%s); expect pass "real_$c" ind "real_$c" "build/doc/$c.md" "$c"; echo "wall time of real_$c: $(( $(date +%s) - t0 )) s"; done
 
-ind5c() { tclsh "$INDEP" f5case -page "$2" -net "build/$3/$3.pex.spice" -cell "$3" -libdir build/lib -spec "$SPEC" -out "$TEST_DIR/sim_$1" -corners tt -jobs "${INDEP_JOBS:-2}" -rows "$4"; }
+ind5c() { tclsh "$INDEP" f5case -page "$2" -net "build/$3/$3.pex.spice" -cell "$3" -libdir build/lib -spec "$SPEC" -out "$TEST_DIR/sim_$1" -corners "tt ss ff" -jobs "${INDEP_JOBS:-2}" -rows "$4"; }
 for c in $cells; do t0=$(date +%s); expect pass "case_$c" ind5c "case_$c" "build/doc/$c.md" "$c" tests/cases/sheet/f5_case.txt; echo "wall time of case_$c: $(( $(date +%s) - t0 )) s"; done
 
 c=$(echo "$cells" | head -n 1)

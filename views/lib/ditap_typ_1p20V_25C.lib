@@ -49,10 +49,16 @@
      a triangular pulse that passes gives its width.
    - CLK max_transition: the lesser of 0.95 x the clock slew limit (a guard: another data
      history may fail slightly below the limit this sequence finds) and the greatest table
-     slew. The
-     limit: the greatest clock slew (10-step bisection of log(slew) between the least index
-     and 20 ns) at which the history sequence (D moving in either clock phase, least load
-     index) captures every value right at VDD/2 with no other output crossing of VDD/2.
+     slew. The limit: the greatest clock slew (10-step bisection of log(slew) between the
+     least index and 20 ns) at which the history sequence (D moving in either clock phase,
+     least load index) captures every value right at VDD/2 and holds it to the next active
+     edge, with no other output crossing of VDD/2, with every clock phase flat for 2 ns
+     and, at a corner below 125 C, also with every clock phase as long as the longest phase
+     of the lowest clock rate the datasheet states for this corner's MOS section and VDD
+     (F4, at 125 C): after a slow clock edge a dynamic output can drift through the phase
+     that follows, so the limit holds for every clock from that rate up. At the corner at
+     125 C the datasheet's lowest clock rate is found at this CLK max_transition instead
+     (the results file of char/char.tcl holds both, f4 and slew_long_phase).
    - D max_transition: the greatest index of its constraint and power tables.
    - leakage: each state set by a capture and held up to 81.92 us, outputs loaded with 0.010 pF
      (the §12 output load); the supply power mean over
@@ -253,7 +259,7 @@ library (ditap_typ_1p20V_25C) {
     pin (CLK) {
       clock : true;
       direction : "input";
-      max_transition : 2.14489;
+      max_transition : 1.40558;
       capacitance : 0.00742602;
       rise_capacitance : 0.00742602;
       rise_capacitance_range (0.00563284, 0.00742602);
@@ -560,7 +566,7 @@ library (ditap_typ_1p20V_25C) {
     pin (CLK) {
       clock : true;
       direction : "input";
-      max_transition : 2.34364;
+      max_transition : 1.56756;
       capacitance : 0.00745666;
       rise_capacitance : 0.00645212;
       rise_capacitance_range (0.00555724, 0.00645212);

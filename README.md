@@ -16,6 +16,41 @@ test case. A failing test listed there does not fail CI only while each of its f
 a case that its row names by key (`` case `KEY` ``, matching the test's
 `` FAIL case `KEY`: `` lines); any other failure of a listed test fails CI.
 
+## Limits of the dynamic flops
+
+dfpt_tspc_1 and dfnt_tspc_1 are dynamic (TSPC) flops: they hold a value only while the clock
+runs, and after a slow clock edge a storage node can be left part-way, so that the held
+output drifts through the phase that follows. Two figures of each datasheet bound their use,
+and they are measured together (`make char-build`, 2026-12-18, char/kinds/flop.tcl):
+
+- F4, the lowest clock rate that holds data at 125 C, per process (the tt, ss and ff MOS
+  sections at their corner VDD): a 50 % clock, D disagreeing with the stored value through
+  both phases, the least output load of the tables (0.001 pF, where a floating output drifts
+  fastest), stated 10 % above the rate the search found. At the ss corner, which is at 125 C,
+  it is found again with the clock at the Liberty CLK max_transition and the higher rate is
+  stated: dfpt_tspc_1 tt 1104.5, ss 891.2, ff 6001.5 kHz; dfnt_tspc_1 tt 1888.5, ss 2396.9,
+  ff 11154.5 kHz. Below these rates the flops lose data.
+- F5 and the Liberty CLK max_transition (0.95 x F5, at most 2.5074 ns), per corner of the
+  DITAP specification, §2: the clock slew limit is searched with short clock phases and, at
+  the tt and ff corners, with phases as long as those of the lowest clock rate of F4, so the
+  CLK max_transition holds for every clock from that rate up: dfpt_tspc_1 tt 1.5676, ss
+  2.5074, ff 0.7406 ns; dfnt_tspc_1 tt 1.4056, ss 2.5074, ff 0.6965 ns. At ss the phases are
+  bounded by F4 at the CLK max_transition instead.
+
+What these figures do not cover, said plainly:
+- They hold at the three corners of §2 only: tt at 25 C, ss at 125 C, ff at -40 C. The tt
+  and ff MOS sections at 125 C are no corner, and there the flops lose data at clock slews far
+  below the tt and ff CLK max_transition: dfpt_tspc_1 at 0.9 ns with a 200 ns clock and
+  dfnt_tspc_1 at 0.9 ns with a 20 ns clock (tt, 125 C), dfpt_tspc_1 at 0.4 ns and dfnt_tspc_1
+  at 0.3 ns with a 20 ns clock (ff, 125 C). These rows are tests/cases/sheet/f5_hot.txt, and
+  tests/t/35_sheet_f5.sh checks that each loses data. No Liberty file of this library can say
+  so: a design that may run a typical or fast die hot must keep the clock slew at these flops
+  below those values by its own constraint.
+- The clock slew limit and F4 are searched with the data sequences written in
+  char/kinds/flop.tcl and checked with the independent sequences of
+  char/check/sheet/indep_sheet.tcl and the rows of the case that found the long-phase drift
+  (tests/cases/sheet/f5_case.txt); other data patterns are not proven.
+
 ## On a fresh machine
 
     make lib          # builds the library: every cell from its Tcl layout source, then views/

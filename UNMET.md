@@ -43,7 +43,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - §4 Release 2: none of its cells is built (static master-slave and C-element dual-edge flops, the pulse-clocked split-output TSPC flop with its XNOR pulse generator, scan and reset variants).
 
 ## §5 Views of every cell
-- §5 dfpt_tspc_1 Liberty, table points above the clock slew limit: the §5 rule "each table value is the worst over the data histories the cell can see" cannot hold where the cell does not capture every history: at tt the Q_N tables at clock slew 2.5074 ns (load 0.001 pF: 4 of 8 histories fail), at ff at 1.263 and 2.5074 ns (every load), are the worst over the histories that capture; at ff the setup, hold and low-pulse entries at those clock slews, where no capture was found, repeat the value of the next lower clock slew (at least the triangular pulse). CLK max_transition (tt 2.344, ff 0.921 ns: 0.95 x the clock slew limit) stops a timing tool below them; the results files name each point (beyond_limit). The same holds for dfnt_tspc_1 at the same clock slews (tt 2.5074 ns; ff 1.263 and 2.5074 ns; CLK max_transition tt 2.145, ff 0.849 ns).
+- §5 dfpt_tspc_1 Liberty, table points above the clock slew limit: the §5 rule "each table value is the worst over the data histories the cell can see" cannot hold where the cell does not capture every history: at tt the Q_N tables at clock slew 2.5074 ns (load 0.001 pF: 4 of 8 histories fail), at ff at 1.263 and 2.5074 ns (every load), are the worst over the histories that capture; at ff the setup, hold and low-pulse entries at those clock slews, where no capture was found, repeat the value of the next lower clock slew (at least the triangular pulse). CLK max_transition (tt 1.568, ff 0.741 ns: 0.95 x the clock slew limit, make char-build 2026-12-18) stops a timing tool below them; the results files name each point (beyond_limit). The same holds for dfnt_tspc_1 at the same clock slews (tt 2.5074 ns; ff 1.263 and 2.5074 ns; CLK max_transition tt 1.406, ff 0.697 ns).
 - §5 dfpt_tspc_1 Liberty, leakage: at ss and ff the state CLK&D&Q_N does not settle by the rule of the Liberty header while Q_N still holds its value (a dynamic node drifts); its value is the least window mean while Q_N is right.
 - §5 dfnt_tspc_1 Liberty, leakage: states that do not settle by the rule of the Liberty header while Q_N holds (tt 2, ss 3, ff 1 of 8) take the least window mean while Q_N is right, and for this cell that mean is negative in the first windows (charge that the last clock edge pushed onto a floating node drains into VDD): their leakage_power values are negative (down to -506 pW at ff), and cell_leakage_power at tt is -35 pW (make char-build, 2026-12-17). A state of a dynamic flop held in one clock phase has no settled leakage; the Liberty header's rule does not give a usable value for it.
 - §5 dfdet_tspc_1: no view (CDL, layout source, LEF, Verilog model, Liberty tt/ss/ff, datasheet).
@@ -67,7 +67,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - F2 post-extraction clk-to-Q of dfdet_tspc_1 beside sg13g2_dfrbp_1, tt and ss: not reported (cell not built; no bench).
 - F3 post-extraction energy per clock edge and per data bit: not reported (cell not built; no bench).
 - F4 lowest clock rate holding data at 125 C, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built.
-- F5 clock slew limit, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc, and CLK max_transition in Liberty); dfdet_tspc_1 and dfdet_tspc_2 are not built.
+- F5 clock slew limit, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc, and CLK max_transition in Liberty); dfdet_tspc_1 and dfdet_tspc_2 are not built. The limit is searched at the three corners of §2 only: with the tt and ff MOS sections at 125 C, which are no corner, the flops lose data at clock slews far below the tt and ff CLK max_transition (0.9 ns at tt and 0.3 to 0.4 ns at ff with a 20 ns or 200 ns clock, rows of tests/cases/sheet/f5_hot.txt that test 35_sheet_f5 requires to lose data, 2026-12-18; README.md, "Limits of the dynamic flops"); no Liberty file can state that limit.
 - F6 output ripple / VDD, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 beside the source paper's about 10 % (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built. With D pulsing to the other value and back within a cycle that holds a value (a hazard on D), Q_N of the single-edge flops moves about 21 % (dfpt_tspc_1) and 24 % (dfnt_tspc_1) of VDD (make sheet-build, 2026-12-17), beyond the paper's about 10 %; the characterisation's F6 (5 to 6 %) covers D moving at most once a cycle.
 - F7 DETFF capture under Monte Carlo: not run (dfdet_tspc_1 not built; no Monte Carlo bench).
 - F8 PFD dead zone and offset under Monte Carlo: not run (pfd_tspc_1 not built).
@@ -84,7 +84,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - C6 block: the block of §9 is the spine block only (dfpt_tspc_1 sampling a kit delay line, dfnt_tspc_1 taking the samples again at the falling clock edge); the full block needs the cells of §4 not yet built.
 - §10 cells other than dfpt_tspc_1 and dfnt_tspc_1: C1, C2, C3, C4 or C5 (as §10 states for each cell), C7 to C11: not run; the cells are not built.
 - C5 dcodly_diff_1, dcodly_diff_2, biasmir_1, d2s_1, dcocap_1, dcocap_2, dcocap_4, biasfeed_1: no stated swing or DC test (cells not built).
-- C10 dfpt_tspc_1 and dfnt_tspc_1: test 30_char_c10 fails on dfnt_tspc_1 at tt: fall_transition[7][7] (CLK slew 2.5074 ns, load 0.3 pF, above the CLK max_transition of 2.145 ns) is 3.354 ns in the Liberty and 1.227 ns in the independent simulation. The characteriser measures the 20-80 % time of a history whose floating Q_N had sagged to 0.925 V, below 80 % of VDD, before the clock edge; the independent simulation counts that history as one that does not capture right and leaves it out. The two definitions differ above the clock slew limit. The test's cases on dfpt_tspc_1, and on dfnt_tspc_1 at ss and ff, pass; as the test fails, C10 is not claimed for either cell.
+- C10 dfpt_tspc_1 and dfnt_tspc_1: test 30_char_c10 fails on dfnt_tspc_1 at tt: fall_transition[7][7] (CLK slew 2.5074 ns, load 0.3 pF, above the CLK max_transition of 1.406 ns) is 3.354 ns in the Liberty and 1.227 ns in the independent simulation. The characteriser measures the 20-80 % time of a history whose floating Q_N had sagged to 0.925 V, below 80 % of VDD, before the clock edge; the independent simulation counts that history as one that does not capture right and leaves it out. The two definitions differ above the clock slew limit. The test's cases on dfpt_tspc_1, and on dfnt_tspc_1 at ss and ff, pass; as the test fails, C10 is not claimed for either cell.
 - C6 cells other than dfpt_tspc_1 and dfnt_tspc_1: not in the block and no Liberty file of theirs read by OpenSTA; the cells are not built.
 - C12 on a machine with 2 cores: not met. `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of main at 8656aef (2026-12-17, started 21:04) had spent 16 minutes on the characterisation of dfnt_tspc_1 alone (2 ngspice jobs) and was still in it; the tests, run beside it on 2 other cores (`taskset -c 2,3 bash tests/run.sh --no-build`), took 9 minutes for their first 19 of 61 (10_cell_c1_drc 292 s, 10_cell_c2_abut 367 s). With two characterised cells, the datasheet runs, the kit abutment arrangement and the independent entry checks of two cells at three corners, a 2-core run is well over the 60 minutes of C12. Simulations that several tests repeat (the entry checks, C10 and D6 simulate the same arcs each on their own) are not shared.
 - C13 the characteriser run on the kit's sg13g2_dfrbp_1 (kit CDL, RESET_B high) against the kit's published Liberty: not met (make e-c13 and make e-c13 C13_POINTS=all, 2026-12-17; reports/char-vs-kit.md). Within their limits at tt and ss: delay (0.90 to 1.00 of the kit's), transition, setup, min_pulse_width, output internal power per event (0.84 to 0.92), leakage. Out: D fall_capacitance_range greatest state 0.65 (tt) and 0.64 (ss) of the kit's, CLK fall_capacitance 1.51 at ss; CLK pin internal power on falls in the states with Q high (least 0.51; the kit's values depend on Q, ours on D against Q only; cause not established); D pin internal power with CLK high, rise 0.17 to 0.63 and fall 1.6 to 2.6 of the kit's while rise plus fall agrees (1.03 to 1.19): the two files split the event's energy differently between the D edges; at ss hold fall [1][1] (-29 against -46 ps) and, with every point, [3][4]. The kit's CDL has no wiring capacitance while the kit's Liberty comes from an extracted cell (about 3 fJ of the CLK rise energy). In CI the comparison runs at a fixed subset of the kit's index points (slews 1, 4, 7; loads 1, 4, 7; constraint slews 1, 4; pulse-width slews 1, 4; pin-energy slews 1, 4, 7), to keep CI within C12.

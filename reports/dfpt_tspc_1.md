@@ -11,6 +11,10 @@ Runs named below:
   f89b61c, 2026-12-17: 41 passed, 0 failed, wall time 504 s (the specification's C12 limit
   is 60 minutes). Every check result below is from a test of that run.
 - **CHAR2**: the characterisation, described under "Timing and power" below.
+- **CHAR3**: `make char-build CHAR_JOBS=8`, 2026-12-18: the same benches as CHAR2 for every
+  table, with the lowest clock rate at 125 C (F4) and the clock slew limit (F5) measured
+  together (char/kinds/flop.tcl: the limit searched with clock phases up to the longest
+  phase of F4 at tt and ff; F4 at ss also at the CLK max_transition).
 - **CI-e56a972**: `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of main
   at commit e56a972, pinned to 2 cores, 2026-12-17: wall time 1494 s (the specification's C12
   limit is 60 minutes; the build stage took 999 s of it), 48 passed, 2 failed: 40_c13_kit
@@ -88,7 +92,7 @@ fails the check, and `make pex` then writes no .pex.spice.
 ## Timing and power (post-extraction, run CHAR2)
 Run **CHAR2**: `make char-build CHAR_JOBS=5` (char/char.tcl on the extracted netlist at tt,
 ss and ff, then char/liberty.tcl), 2026-12-17, 1231 ngspice runs at most per corner, 4 min 32 s
-wall on 5 jobs; its Liberty files are the committed views/lib files. How each entry is
+wall on 5 jobs; the committed views/lib files are those of run CHAR3 (the same table values, and the CLK max_transition of CHAR3). How each entry is
 measured is written in the header of each Liberty file. Tables on the kit's own index
 values: 7 x 7 delay, transition and power (to 2.5074 ns and 0.3 pF), 4 x 4 setup and hold,
 min_pulse_width on the kit's 4 clock slews.
@@ -104,13 +108,16 @@ At the DITAP specification, §12 point (input transition 0.100 ns, load 0.010 pF
 Setup and hold: 10 % CLK->Q_N push-out, with Q_N watched until 0.5 ns after the clock edge
 that ends a 5 ns high phase (half the §12 ref_clk period), 13-step bisection, 0.010 pF.
 
-| corner | clock slew limit (F5), data moving in either phase | CLK max_transition (0.95 x F5, at most 2.5074 ns) | least CLK high / low pulse at 0.0186 ns | output ripple at the §12 point (F6) | leakage, mean of 8 states |
+| corner | clock slew limit (F5), data moving in either phase, run CHAR3 | CLK max_transition (0.95 x F5, at most 2.5074 ns), run CHAR3 | least CLK high / low pulse at 0.0186 ns | output ripple at the §12 point (F6) | leakage, mean of 8 states |
 |---|---|---|---|---|---|
-| tt | 2.467 ns | 2.344 ns | 83.3 / 107.7 ps | 4.96 % of VDD | 86.0 pW |
+| tt | 1.650 ns | 1.568 ns | 83.3 / 107.7 ps | 4.96 % of VDD | 86.0 pW |
 | ss | 4.845 ns | 2.5074 ns | 128.4 / 162.6 ps | 4.76 % of VDD | 533.5 pW |
-| ff | 0.970 ns | 0.921 ns | 61.3 / 69.8 ps | 4.98 % of VDD | 165.4 pW |
+| ff | 0.780 ns | 0.741 ns | 61.3 / 69.8 ps | 4.98 % of VDD | 165.4 pW |
 
 The source paper reports about 10 % ripple for its 90 nm flop (compared, not a pass mark).
+The clock slew limit holds for every clock from the lowest clock rate of the datasheet up
+(F4, run CHAR3: 1104.5 kHz tt, 891.2 kHz ss at the CLK max_transition, 6001.5 kHz ff, at
+125 C); README.md, "Limits of the dynamic flops", says what it does not cover.
 Pin capacitance (greatest state): CLK 7.46 fF, D 3.44 fF at tt. Above the clock slew limit
 the cell does not capture every data history: the table points there are listed in UNMET.md.
 

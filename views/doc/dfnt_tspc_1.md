@@ -10,7 +10,7 @@ DITAP library for ihp-sg13g2. One page per flop (the DITAP specification, §5 an
 
 | pin | direction | capacitance at tt (fF) | max_transition tt/ss/ff (ns) |
 |---|---|---|---|
-| CLK | input, clock | 7.43 | 2.145 / 2.507 / 0.8488 |
+| CLK | input, clock | 7.43 | 1.406 / 2.507 / 0.6965 |
 | D | input | 3.48 | 2.507 / 2.507 / 2.507 |
 | Q_N | output, load up to 0.3 pF | - | - |
 
@@ -34,25 +34,26 @@ Energy, run SHEET-E: ngspice on the extracted netlist, clock period 1.000 ns (§
 
 ## Dynamic flop figures (the DITAP specification, §7 and §8)
 
-**F4, the lowest clock rate that still holds data at 125 C** (run SHEET-F4): ngspice on the extracted netlist with each MOS section at its corner's VDD and 125 C (the ss row of §2 is the specification's 125 C corner; tt and ff are given at 125 C too). One clock phase is stretched to T, the others last 5.0 ns; D moves to the opposite of the captured value 0.5 ns after the capture (past the hold time), so that it disagrees with the stored value through the stretched phase; both captured values. The flop holds when Q_N stays on its side of VDD/2 through the stretched phase and the next capture is right. Longest T that holds: 10-step bisection of log(T) between 5.0 ns and 1000 us (the passing end, within 1.2 %); per phase the lesser over the captured values. Lowest clock rate = 1 / (2 x the longest T of the worse phase): a 50 % clock whose phases both hold.
+**F4, the lowest clock rate that still holds data at 125 C** (run CHAR): ngspice on the extracted netlist with each corner's MOS section at its VDD and 125 C (the ss row of §2 is the specification's 125 C corner; tt and ff are given at 125 C too). A clock of 50 % duty; D leaves each captured value 0.5 ns after the end of the clock ramp (past the hold time), so that it disagrees with the stored value through both phases and each capture takes the other value; 4 captures; every output loaded with 0.001 pF, the least load index of the Liberty tables, where a floating output drifts fastest (the §12 output load, 0.010 pF, holds longer); D transition 0.100 ns. The flop holds when Q_N stays on its side of VDD/2 from 1 ns after the end of each capture's clock ramp to the start of the next capture's ramp: the two phases are judged together, as a droop in one carries into the next. Longest period that holds: 10-step bisection of log(period) between 10 ns and 2000 us (the passing end, within 1.2 %). The lowest clock rate is 1.10 x the rate of that period (a guard: the same bench with ngspice's default tolerance, reltol 1e-3, held only up to a period 3 % shorter). Each process at CLK transition 0.100 ns (§12), and the corner at 125 C also at its Liberty CLK max_transition (run LIB): its lowest clock rate is the higher of its two rows, so that every CLK transition up to the max_transition holds from that rate up. The last column: where an output first went wrong at the failing end of the search.
 
-| process at 125 C | VDD (V) | CLK high: longest T (us) | CLK low: longest T (us) | worse phase | lowest clock rate (kHz) |
+| process at 125 C | VDD (V) | CLK transition (ns) | longest period that holds (us) | lowest clock rate (kHz) | first wrong beyond it |
 |---|---|---|---|---|---|
-| tt | 1.20 | 0.4805 | 1.938 | CLK high | 1040.6 |
-| ss | 1.08 | 2.58 | 14.36 | CLK high | 193.8 |
-| ff | 1.32 | 0.08135 | 0.3441 | CLK high | 6146.6 |
+| tt | 1.20 | 0.1000 | 0.5825 | 1888.5 | Q_N after capturing 0, CLK high |
+| ss | 1.08 | 0.1000 | 3.482 | 315.9 | Q_N after capturing 0, CLK high |
+| ss | 1.08 | 2.5074 (CLK max_transition) | 0.4589 | 2396.9 | Q_N after capturing 0, CLK high |
+| ff | 1.32 | 0.1000 | 0.09862 | 11154.5 | Q_N after capturing 0, CLK high |
 
-Worst over the processes: 6146.6 kHz (ff), a clock phase of 0.08135 us at most.
+Lowest clock rate of each process (the higher of its rows): tt 1888.5 kHz, ss 2396.9 kHz, ff 11154.5 kHz. Highest over the processes: 11154.5 kHz (ff).
 
-**F5, the clock slew limit** (run CHAR): the greatest CLK slew at which a 14-edge data sequence with D moving in either clock phase, least load index, captures every value right at VDD/2; 10-step bisection of log(slew) up to 20 ns ("> 20 ns" where it captures at 20 ns). The Liberty CLK max_transition (run LIB) is 0.95 x the limit, at most the greatest table slew; it is never above the limit (a check of the library).
+**F5, the clock slew limit** (run CHAR): the greatest CLK slew at which a 14-edge data sequence with D moving in either clock phase, least load index, captures every value right at VDD/2 and holds it to the next capture, with every clock phase flat for 2 ns and, at each corner below 125 C, also with every phase (50 % to 50 %) as long as the longest phase of its process's lowest clock rate (F4): after a slow clock edge an output that holds its value can drift through the phase that follows, so the limit holds for every clock from that rate up. At the corner at 125 C the search has the short phases, and F4 is found at its CLK max_transition instead. 10-step bisection of log(slew) up to 20 ns ("> 20 ns" where it captures at 20 ns). The Liberty CLK max_transition (run LIB) is 0.95 x the limit, at most the greatest table slew; it is never above the limit (a check of the library).
 
-| corner | clock slew limit (ns) | Liberty CLK max_transition (ns) |
-|---|---|---|
-| tt | 2.258 | 2.1449 |
-| ss | 4.314 | 2.5074 |
-| ff | 0.893 | 0.8488 |
+| corner | clock slew limit (ns) | long phase searched (ns) | Liberty CLK max_transition (ns) |
+|---|---|---|---|
+| tt | 1.480 | 264.8 | 1.4056 |
+| ss | 4.314 | - | 2.5074 |
+| ff | 0.733 | 44.8 | 0.6965 |
 
-Least over the corners: 0.893 ns (ff).
+Least over the corners: 0.733 ns (ff).
 
 **F6, the output ripple** (run CHAR): the greatest distance of Q_N from its rail while it holds a value, from 1 ns after the capture that set it to the next change, over the 14-edge data sequence at the §12 point (D moving at most once a clock cycle, as data from a flop of the same clock), as a fraction of VDD. Beside it (run SHEET-H) the same measure on a sequence in which D pulses to the other value and back within each cycle that holds a value (a hazard on D), phases flat 2.0 ns: across the phase boundary (middle to middle of the two flat parts) or within either phase (a quarter to three quarters of its flat part), each shape after each shape and after a change, both values. The source paper reports about 10 % for its 90 nm flop (compared, not a pass mark).
 
@@ -74,10 +75,9 @@ Run LIB: the Liberty cell_rise (solid) and cell_fall (dashed) tables at CLK tran
 
 | run | make target | command | date |
 |---|---|---|---|
-| CHAR | make char-build | tclsh char/char.tcl -cell dfnt_tspc_1 (extracted netlist, corners tt ss ff) | 2026-12-17 |
-| LIB | make char-build | tclsh char/liberty.tcl -corner <corner> (build/lib) | 2026-12-17 |
-| LEF | make lef CELL=dfnt_tspc_1 | Magic lef write (build/dfnt_tspc_1/dfnt_tspc_1.lef) | 2026-12-17 |
-| SHEET-F4 | make sheet-build | tclsh char/sheet/runs.tcl -cell dfnt_tspc_1 -parts {f4 hazard energy} (part f4) | 2026-12-17 |
-| SHEET-H | make sheet-build | tclsh char/sheet/runs.tcl -cell dfnt_tspc_1 -parts {f4 hazard energy} (part hazard) | 2026-12-17 |
-| SHEET-E | make sheet-build | tclsh char/sheet/runs.tcl -cell dfnt_tspc_1 -parts {f4 hazard energy} (part energy) | 2026-12-17 |
+| CHAR | make char-build | tclsh char/char.tcl -cell dfnt_tspc_1 (extracted netlist, corners tt ss ff) | 2026-12-18 |
+| LIB | make char-build | tclsh char/liberty.tcl -corner <corner> (build/lib) | 2026-12-18 |
+| LEF | make lef CELL=dfnt_tspc_1 | Magic lef write (build/dfnt_tspc_1/dfnt_tspc_1.lef) | 2026-12-18 |
+| SHEET-H | make sheet-build | tclsh char/sheet/runs.tcl -cell dfnt_tspc_1 -parts {hazard energy} (part hazard) | 2026-12-18 |
+| SHEET-E | make sheet-build | tclsh char/sheet/runs.tcl -cell dfnt_tspc_1 -parts {hazard energy} (part energy) | 2026-12-18 |
 
