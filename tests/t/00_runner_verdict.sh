@@ -8,7 +8,8 @@
 # The listing rule (step 3 of run.sh's header): a listed test that fails is a listed miss
 # only when each failure it prints is keyed ("FAIL case `KEY`: ...") with a key that its
 # row names ("  case `KEY`" lines), and its last line counts its FAIL lines. Planted on the
-# failing cases of the row of 30_char_entries (8 comparisons of dfnt_tspc_1 at tt):
+# failing cases of the row of 30_char_entries (8 comparisons of dfnt_tspc_1 at tt; rows 3 to
+# 5 of the case c-listed-miss, tests/fixtures/cases/c-listed-miss.md, are among them):
 #   failing on exactly the listed keys -> exit 0 (listed miss);  one key more (9 of 169)
 #   -> exit 1, naming the test and the key;  a key of another cell (dfpt_tspc_1) -> 1;
 #   a key that only another test's row names -> 1;  an unkeyed failure beside the keyed

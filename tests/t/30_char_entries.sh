@@ -48,7 +48,8 @@
 # <figure>`" (the checker's name of the comparison), a planted case that is not caught
 # "FAIL case `<cell> <corner> case <label>`", so that the row of this test in UNMET.md
 # names each failing case it covers (tests/run.sh, step 3).
-# The listing rule on the real checker: a copy of the committed Liberty file with the D pin
+# The listing rule on the real checker (row 2 of the case c-listed-miss,
+# tests/fixtures/cases/c-listed-miss.md): a copy of the committed Liberty file with the D pin
 # internal rise_power and fall_power exchanged in every cell (a swapped sense that the
 # total energy check cannot see) is compared with each cell's simulation (no new
 # simulation), and its keyed failures, judged by `tests/run.sh --judge-listed` against

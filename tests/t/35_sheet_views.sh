@@ -74,8 +74,8 @@ for x in "svg_1.01 1.0101 fail" "svg_0.99 1.0099 pass"; do
   if [ "$3" = pass ]; then expect pass "$1" $CMP "$d" build/doc
   else expect_fail "$1" "FAIL ${c}_clkq\.svg: line [0-9]+: figure committed $(re_quote "$n"), regenerated $(re_quote "$px")" $CMP "$d" build/doc; fi
 done
-d=$(case_dir word); sed -i '0,/worse phase/s//better phase/' "$d/$c.md"
-expect_fail word "FAIL $c\.md: line [0-9]+: text differs: .*better phase" $CMP "$d" build/doc
+d=$(case_dir word); sed -i '0,/the higher of its rows/s//the lower of its rows/' "$d/$c.md"
+expect_fail word "FAIL $c\.md: line [0-9]+: text differs: .*lower of its rows" $CMP "$d" build/doc
 d=$(case_dir date); sed -i -E 's/[0-9]{4}-[0-9]{2}-[0-9]{2}/1999-01-01/g' "$d/$c.md"
 cmp -s "$d/$c.md" "$R" && bad "date: nothing planted"
 expect pass date $CMP "$d" build/doc
