@@ -11,6 +11,8 @@
 #   make char CELL=<cell>                the characterisation results of one cell only
 # Runs go to build/char/<NETLIST>/, at most CHAR_JOBS ngspice processes at a time (one
 # thread each); char/char.tcl prints per cell and corner how many ngspice runs are done.
+# The cells run one after another: their bench folders (<corner>/<bench>) are shared, so
+# `make -j` on char-build mixes the runs of two cells (seen 2026-12-18); use CHAR_JOBS.
 # Every output here is a file target with its sources as prerequisites, so `make -q` on
 # it tells whether it is older than its sources; the results files take the time the run
 # started, so a source edited during a run leaves them older than that source.

@@ -55,7 +55,8 @@ namespace eval ::ditap::flop {
     variable F4_GUARD 1.10    ;# the stated lowest clock rate is F4_GUARD x the rate found: the same
                                # bench with ngspice's default tolerance (reltol 1e-3) held at a
                                # clock period up to 3 % shorter than with reltol 1e-4 (dfpt_tspc_1
-                               # and dfnt_tspc_1 at ss, 2026-12-18)
+                               # and dfnt_tspc_1 at ss, 2026-12-18, with a deck written for
+                               # that comparison outside the build: no make target reruns it)
     variable ns 1e-9
 }
 
@@ -587,7 +588,8 @@ proc ::ditap::flop::bench_mpw {dir c cfg cell key kind sc} {
 # the next (a storage node floats through both), so the phases are judged together, never
 # added. Every output at load (the least load index of the tables: a floating output drifts
 # fastest at the least load; dfnt_tspc_1 at ff and 125 C held a 130 ns period at 0.010 pF and
-# lost data at 100 ns with 0.001 pF, 2026-12-18); D slew the §12 input transition; largest
+# lost data at 100 ns with 0.001 pF, 2026-12-18, with a deck outside the build that no make
+# target reruns); D slew the §12 input transition; largest
 # time step max(50 ps, P/2/F4_STEPS).
 # Returns {ok 1} or {ok 0 capture m bit b phase active|inactive output p}: the first wrong
 # sample's capture, captured bit and clock phase.
@@ -685,7 +687,8 @@ proc ::ditap::flop::clk_maxtr {limit slews} {
 #    §12 input transition and the least load, found first): after a slow inactive edge, an output that
 #    holds its value can drift towards the other rail through the phase that follows (on
 #    dfpt_tspc_1 at tt with a 2.34 ns clock slew, Q_N crossed VDD/2 6.5 ns into a 10 ns
-#    phase, 2026-12-18), so the limit falls as the phases grow, and the phases of every clock
+#    phase: the case c-f5-clkslew-tt, tests/fixtures/cases/c-f5-clkslew-tt.md, whose rows
+#    tests/t/35_sheet_f5.sh runs), so the limit falls as the phases grow, and the phases of every clock
 #    down to the lowest clock rate that the datasheet states must hold.
 # Each output at the least table load (where a race through a slow clock edge is least
 # damped: on dfpt_tspc_1 at tt a 2.5074 ns clock slew failed at 0.001 pF and passed at

@@ -7,7 +7,12 @@
 #   the Liberty CLK max_transition 0.1 % above the limit at one corner only (ff, page made
 #   to agree) fails, 0.1 % below passes; the page's limit 0.002 ns off; the page's
 #   max_transition off; the page's ripple off; a results file whose search captured at its
-#   greatest slew while the page gives a number; a results file without slew_limit, with a
+#   greatest slew while the page gives a number; the page's long phase searched one printed
+#   unit above and below the results file's at tt, "-" at tt, and given at ss where the
+#   results file has none; the page's F4 lowest clock rate at tt one printed unit above and
+#   below, garbled at ff; the ss F4 row at the CLK max_transition with another slew than the
+#   Liberty's, without its mark, left out; a results file without f4; a results file without
+#   slew_limit, with a
 #   garbled one, none at all; no F5 table on the page.
 # reads: build/doc/<cell>.md build/lib/ditap_typ_1p20V_25C.lib build/lib/ditap_slow_1p08V_125C.lib build/lib/ditap_fast_1p32V_m40C.lib build/char/pex/tt/<cell>.res build/char/pex/ss/<cell>.res build/char/pex/ff/<cell>.res
 set -u
@@ -47,6 +52,27 @@ v=$(pget "$P" "$T5" ss "Liberty CLK max_transition (ns)"); y=$(awk -v v="$v" 'BE
 pset "$P" "$TEST_DIR/mt.md" "$T5" ss "Liberty CLK max_transition (ns)" "$y" && expect_fail mt "FAIL ss Liberty CLK max_transition \(ns\): page $(re_quote "$y")," chk "$TEST_DIR/mt.md" "$c"
 v=$(pget "$P" "$T6" ff "ripple / VDD (%)"); y=$(awk -v v="$v" 'BEGIN { printf "%.2f", v + 0.02 }')
 pset "$P" "$TEST_DIR/f6.md" "$T6" ff "ripple / VDD (%)" "$y" && expect_fail f6 "FAIL ff F6 ripple / VDD \(%\): page $(re_quote "$y")," chk "$TEST_DIR/f6.md" "$c"
+# the long phase of the limit search and the F4 rows, against the results files and the Liberty
+T4="| process at"
+v=$(pget "$P" "$T5" tt "long phase searched (ns)")
+for x in "up 0.1" "dn -0.1"; do
+  set -- $x; y=$(awk -v v="$v" -v d="$2" 'BEGIN { printf "%.1f", v + d }')
+  pset "$P" "$TEST_DIR/long_$1.md" "$T5" tt "long phase searched (ns)" "$y" && expect_fail "long_$1" "FAIL tt F5 long phase searched \(ns\): page $(re_quote "$y")," chk "$TEST_DIR/long_$1.md" "$c"
+done
+pset "$P" "$TEST_DIR/long_none.md" "$T5" tt "long phase searched (ns)" "-" && expect_fail long_none "FAIL tt F5 long phase searched \(ns\): the page has '-', not a number" chk "$TEST_DIR/long_none.md" "$c"
+pset "$P" "$TEST_DIR/long_ss.md" "$T5" ss "long phase searched (ns)" "500.0" && expect_fail long_ss "FAIL ss F5 long phase searched: page '500\.0', the results file has none" chk "$TEST_DIR/long_ss.md" "$c"
+v=$(pget "$P" "$T4" tt "lowest clock rate (kHz)")
+for x in "up 0.1" "dn -0.1"; do
+  set -- $x; y=$(awk -v v="$v" -v d="$2" 'BEGIN { printf "%.1f", v + d }')
+  pset "$P" "$TEST_DIR/f4_$1.md" "$T4" tt "lowest clock rate (kHz)" "$y" && expect_fail "f4_$1" "FAIL tt F4 nom lowest clock rate \(kHz\): page $(re_quote "$y")," chk "$TEST_DIR/f4_$1.md" "$c"
+done
+pset "$P" "$TEST_DIR/f4_garbled.md" "$T4" ff "lowest clock rate (kHz)" "60o1.5" && expect_fail f4_garbled "FAIL ff F4 nom lowest clock rate \(kHz\): the page has '60o1\.5', not a number" chk "$TEST_DIR/f4_garbled.md" "$c"
+awk -F'|' 'BEGIN { OFS = "|" } /^\| ss \| .* \(CLK max_transition\) \|/ { $4 = " 2.5000 (CLK max_transition) " } { print }' "$P" > "$TEST_DIR/f4_maxslew.md"
+expect_fail f4_maxslew "FAIL ss F4 CLK transition of the row at the CLK max_transition \(ns\), against the Liberty: page 2\.5000," chk "$TEST_DIR/f4_maxslew.md" "$c"
+sed 's/ (CLK max_transition) |/ |/' "$P" > "$TEST_DIR/f4_nomark.md"
+expect_fail f4_nomark "FAIL ss F4: the second row's CLK transition '[0-9.]+' is not marked \(CLK max_transition\)" chk "$TEST_DIR/f4_nomark.md" "$c"
+grep -v '^| ss | .* (CLK max_transition) |' "$P" > "$TEST_DIR/f4_norow.md"
+expect_fail f4_norow "FAIL ss F4: 1 rows on the page, the results file has 2" chk "$TEST_DIR/f4_norow.md" "$c"
 # results files
 resdir() { rm -rf "$TEST_DIR/$1"; mkdir -p "$TEST_DIR/$1"; cp -r build/char/pex/tt build/char/pex/ss build/char/pex/ff "$TEST_DIR/$1/" 2> /dev/null; for k in tt ss ff; do find "$TEST_DIR/$1/$k" -mindepth 1 -type d -exec rm -rf {} +; done; echo "$TEST_DIR/$1"; }
 d=$(resdir res_unlimited); sed -i 's/^slew_limited 1$/slew_limited 0/' "$d/ss/$c.res"
@@ -57,6 +83,8 @@ d=$(resdir res_garbled); sed -i 's/^slew_limit .*/slew_limit 2.4x7/' "$d/ff/$c.r
 expect_fail res_garbled "FAIL .*/ff/$c\.res: slew_limit is '2\.4x7', not a number" chk "$P" "$c" build/lib "$d"
 d=$(resdir res_missing); rm -f "$d/ss/$c.res"
 expect_fail res_missing "FAIL cannot read .*/ss/$c\.res" chk "$P" "$c" build/lib "$d"
+d=$(resdir res_nof4); sed -i '/^f4 /d' "$d/ss/$c.res"
+expect_fail res_nof4 "FAIL ss: the results file has no slew_long_phase or no f4" chk "$P" "$c" build/lib "$d"
 awk '/^\| corner \| clock slew limit/ { skip = 1 } skip && !/^\|/ { skip = 0 } !skip { print }' "$P" > "$TEST_DIR/notable.md"
 expect_fail notable "FAIL page: no line '\| corner \| clock slew limit\*'" chk "$TEST_DIR/notable.md" "$c"
 finish 35_sheet_limit

@@ -68,6 +68,8 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - F3 post-extraction energy per clock edge and per data bit: not reported (cell not built; no bench).
 - F4 lowest clock rate holding data at 125 C, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built.
 - F5 clock slew limit, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc, and CLK max_transition in Liberty); dfdet_tspc_1 and dfdet_tspc_2 are not built. The limit is searched at the three corners of §2 only: with the tt and ff MOS sections at 125 C, which are no corner, the flops lose data at clock slews far below the tt and ff CLK max_transition (0.9 ns at tt and 0.3 to 0.4 ns at ff with a 20 ns or 200 ns clock, rows of tests/cases/sheet/f5_hot.txt that test 35_sheet_f5 requires to lose data, 2026-12-18; README.md, "Limits of the dynamic flops"); no Liberty file can state that limit.
+- F5 independent check of the limit from above: where the search had long phases (tt, ff), char/check/sheet/indep_sheet.tcl f5 requires its run at 1.05 x the page's limit to fail, not 1.03 x as with short phases only. Its own long-phase sequence held up to 3.7 % above the characteriser's limit (dfnt_tspc_1 at ff, test 35_sheet_f5, 2026-12-18): near the limit the held output reaches VDD/2 during the capturing ramp, which the characteriser counts as a failure and this check, judging the value before that ramp, does not. The two judgements are not aligned; a limit found up to 5 % too low at tt or ff would pass this check.
+- F4 guard: the stated lowest clock rate is 1.10 x the rate found, from a spread of up to 3 % between ngspice tolerances (reltol 1e-3 against 1e-4) measured with a deck outside the build (2026-12-18); no make target reruns that comparison.
 - F6 output ripple / VDD, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 beside the source paper's about 10 % (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built. With D pulsing to the other value and back within a cycle that holds a value (a hazard on D), Q_N of the single-edge flops moves about 21 % (dfpt_tspc_1) and 24 % (dfnt_tspc_1) of VDD (make sheet-build, 2026-12-17), beyond the paper's about 10 %; the characterisation's F6 (5 to 6 %) covers D moving at most once a cycle.
 - F7 DETFF capture under Monte Carlo: not run (dfdet_tspc_1 not built; no Monte Carlo bench).
 - F8 PFD dead zone and offset under Monte Carlo: not run (pfd_tspc_1 not built).
