@@ -100,10 +100,10 @@ foreach c $CN {
     set rf [file join $opt(-resdir) $c $cell.res]
     set R($c) [readkv $rf "characterisation results"]
     need $R($c) $rf slew_limit slew_limited slew_long_phase ripple criteria [list f4 nom value] [list f4 nom found] \
-        [list f4 nom limited] [list f4 nom slew] [list f4 nom load] [list f4 nom fail] [list f4 maxtr] \
+        [list f4 nom limited] [list f4 nom slew] [list f4 nom load] [list f4 nom fail] [list f4 nom fail_period] [list f4 maxtr] \
         [list criteria f4_temp] [list criteria f4_dmove] [list criteria f4_pmin] [list criteria f4_pmax] \
         [list criteria f4_iters] [list criteria f4_cycles] [list criteria f4_guard]
-    if {[llength [dict get $R($c) f4 maxtr]]} { need $R($c) $rf [list f4 maxtr value] [list f4 maxtr found] [list f4 maxtr limited] [list f4 maxtr slew] [list f4 maxtr fail] }
+    if {[llength [dict get $R($c) f4 maxtr]]} { need $R($c) $rf [list f4 maxtr value] [list f4 maxtr found] [list f4 maxtr limited] [list f4 maxtr slew] [list f4 maxtr fail] [list f4 maxtr fail_period] }
     set resdate($c) [fdate $rf]
     set kl [dict get $corners $c kitlib]
     set lf [file join $opt(-libdir) [string map {sg13g2_stdcell_ ditap_} $kl].lib]
@@ -219,11 +219,16 @@ proc fj {x} {
     if {$s eq "-0.00"} { set s 0.00 }
     return $s
 }
-# an F4 row's longest period that held and its lowest clock rate, with the search bound:
-# "> P" and "< rate" where it held at the greatest period searched
-proc f4row {x} {
-    if {[dict get $x limited]} { return [list [us [dict get $x found]] [khz [dict get $x value]]] }
-    return [list "> [us [dict get $x found]]" "< [khz [dict get $x value]]"]
+# an F4 row's longest period that held, its lowest clock rate, and the rate at and below
+# which data is lost: the failing end of the search (fail_period) with the guard g, the rate
+# of g x that period; with the search bound ("> P", "< rate", "-") where it held at the
+# greatest period searched
+proc f4row {x g} {
+    if {[dict get $x limited]} {
+        if {![string is double -strict [dict get $x fail_period]]} { die "f4: a search that found a limit has no failing period" }
+        return [list [us [dict get $x found]] [khz [dict get $x value]] [khz [expr {$g * [dict get $x fail_period]}]]]
+    }
+    return [list "> [us [dict get $x found]]" "< [khz [dict get $x value]]" -]
 }
 # where the outputs first went wrong at the failing end of an F4 search
 proc f4fail {x} {
@@ -282,17 +287,18 @@ lappend o ""
 lappend o "## Dynamic flop figures (the DITAP specification, \u00a77 and \u00a78)" ""
 set cr $R([lindex $CN 0],crit)
 set t4 [format %g [dict get $cr f4_temp]]
-lappend o "**F4, the lowest clock rate that still holds data at $t4 C** (run CHAR): ngspice on the extracted netlist with each corner's MOS section at its VDD and $t4 C (the ss row of \u00a72 is the specification's $t4 C corner; tt and ff are given at $t4 C too). A clock of 50 % duty; D leaves each captured value [format %.1f [dict get $cr f4_dmove]] ns after the end of the clock ramp (past the hold time), so that it disagrees with the stored value through both phases and each capture takes the other value; [dict get $cr f4_cycles] captures; every output loaded with [format %.3f [dict get $R([lindex $CN 0]) f4 nom load]] pF, the least load index of the Liberty tables, where a floating output drifts fastest (the \u00a712 output load, [format %.3f $NOM_LOAD] pF, holds longer); D transition [format %.3f $NOM_SLEW] ns. The flop holds when $outp stays on its side of VDD/2 from 1 ns after the end of each capture's clock ramp to the start of the next capture's ramp: the two phases are judged together, as a droop in one carries into the next. Longest period that holds: [dict get $cr f4_iters]-step bisection of log(period) between [format %g [dict get $cr f4_pmin]] ns and [us [dict get $cr f4_pmax]] us (the passing end, within 1.2 %). The lowest clock rate is [format %.2f [dict get $cr f4_guard]] x the rate of that period (a guard: with ngspice's default tolerance, reltol 1e-3, a 50 % clock deck held only up to a period 3 % shorter at ss; 2026-12-18, a deck written for that comparison, which no make target reruns). Each process at $CLK transition [format %.3f $NOM_SLEW] ns (\u00a712), and the corner at $t4 C also at its Liberty $CLK max_transition (run LIB): its lowest clock rate is the higher of its two rows, so that every $CLK transition up to the max_transition holds from that rate up. The last column: where an output first went wrong at the failing end of the search." ""
-lappend o "| process at $t4 C | VDD (V) | $CLK transition (ns) | longest period that holds (us) | lowest clock rate (kHz) | first wrong beyond it |"
-lappend o "|---|---|---|---|---|---|"
+set g4 [num [dict get $cr f4_guard] "criteria f4_guard"]
+lappend o "**F4, the lowest clock rate that still holds data at $t4 C** (run CHAR): ngspice on the extracted netlist with each corner's MOS section at its VDD and $t4 C (the ss row of \u00a72 is the specification's $t4 C corner; tt and ff are given at $t4 C too). A clock of 50 % duty; D leaves each captured value [format %.1f [dict get $cr f4_dmove]] ns after the end of the clock ramp (past the hold time), so that it disagrees with the stored value through both phases and each capture takes the other value; [dict get $cr f4_cycles] captures; every output loaded with [format %.3f [dict get $R([lindex $CN 0]) f4 nom load]] pF, the least load index of the Liberty tables, where a floating output drifts fastest (the \u00a712 output load, [format %.3f $NOM_LOAD] pF, holds longer); D transition [format %.3f $NOM_SLEW] ns. The flop holds when $outp stays on its side of VDD/2 from 1 ns after the end of each capture's clock ramp to the start of the next capture's ramp: the two phases are judged together, as a droop in one carries into the next. Longest period that holds: [dict get $cr f4_iters]-step bisection of log(period) between [format %g [dict get $cr f4_pmin]] ns and [us [dict get $cr f4_pmax]] us (the passing end; the failing end is within 1.2 % of it; in a row that gives a rate that loses data, the first step, at [us [dict get $cr f4_pmax]] us, lost data too). Each row states two rates, each with a guard of [format %.2f $g4] (with ngspice's default tolerance, reltol 1e-3, a 50 % clock deck held only up to a period 3 % shorter at ss than with reltol 1e-4; 2026-12-18, a deck written for that comparison, which no make target reruns): the lowest clock rate, [format %.2f $g4] x the rate of the longest period that holds, from which up (to [format %g [expr {1.0e3 / [dict get $cr f4_pmin]}]] MHz, the least period searched) the flop holds data at every $CLK transition up to the row's and every output load from the least up; and the rate of [format %.2f $g4] x the failing end's period, at and below which (down to [format %g [expr {1.0e6 / [dict get $cr f4_pmax]}]] kHz, the greatest period searched) it loses data at the row's $CLK transition and the least load (the search, like this statement, takes a longer period to drift further). Between the two rates the search does not decide: the flop can hold or lose data there. Each process at $CLK transition [format %.3f $NOM_SLEW] ns (\u00a712), and the corner at $t4 C also at its Liberty $CLK max_transition (run LIB): the lowest clock rate of a process is the higher of its rows, so that every $CLK transition up to the max_transition holds from that rate up, while a clock with a $CLK transition of [format %.3f $NOM_SLEW] ns holds down to the lowest clock rate of its own row. The last column: where an output first went wrong at the failing end of the search." ""
+lappend o "| process at $t4 C | VDD (V) | $CLK transition (ns) | longest period that holds (us) | lowest clock rate (kHz) | loses data at and below (kHz) | first wrong beyond it |"
+lappend o "|---|---|---|---|---|---|---|"
 foreach c $CN {
     foreach r {nom maxtr} {
         set x [dict get $R($c) f4 $r]
         if {![llength $x]} continue
-        lassign [f4row $x] pv rv
+        lassign [f4row $x $g4] pv rv lv
         set sl [format %.4f [dict get $x slew]]
         if {$r eq "maxtr"} { append sl " (CLK max_transition)" }
-        lappend o "| $c | [format %.2f [dict get $corners $c vdd]] | $sl | $pv | $rv | [f4fail $x] |"
+        lappend o "| $c | [format %.2f [dict get $corners $c vdd]] | $sl | $pv | $rv | $lv | [f4fail $x] |"
     }
 }
 set pr [join [lmap c $CN { string cat "$c " [khz [dict get $f4all $c value]] " kHz" }] ", "]

@@ -9,6 +9,11 @@
 # measures is exactly N: 3599 s (just inside) and 3600 s (at the limit) must pass, 3601 s
 # (just past) must fail, each naming C12 and the seconds. It runs with an empty HOME and
 # with HOME unset. With magic off PATH it stops before make test.
+# C12 is judged on 2 cores: .ci/run runs make test on the first two CPUs of its affinity
+# list. With a `taskset` on PATH that prints a chosen list and records the CPUs it is given,
+# the lists 0-7, 3,5-6,9 and 2 must give 0,1, 3,5 and 2, named in the C12 row; a garbled list
+# (0-x) and a reversed range (7-3) must stop CI before make test, as must taskset off PATH;
+# with the real taskset, make test must see at most 2 CPUs (nproc).
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/00_ci_verdict}
@@ -76,4 +81,44 @@ case=tool-missing; f0=$fails; mk_tree "3 passed, 0 failed" 0; nomagic=$(path_wit
 run env HOME="$emptyhome" PATH="$nomagic"
 expect 1 "0 passed, 1 failed" '^ERROR: missing tool: magic'
 echo "$out" | grep -q '^PASS planted' && bad "case $case: make test ran although a tool is missing"
+
+# fake_taskset LIST: `taskset -pc PID` prints "pid PID's current affinity list: LIST";
+# `taskset -c CPUS CMD..` writes CPUS to $faket/pinned and runs CMD
+faket=$TEST_DIR/faketaskset
+fake_taskset() {
+  rm -rf "$faket"; mkdir -p "$faket"
+  cat > "$faket/taskset" <<EOS
+#!/usr/bin/env bash
+case "\${1:-}" in
+  -pc) echo "pid \$2's current affinity list: $1" ;;
+  -c) echo "\$2" > "$faket/pinned"; shift 2; exec "\$@" ;;
+  *) echo "fake taskset: unexpected arguments \$*" >&2; exit 1 ;;
+esac
+EOS
+  chmod +x "$faket/taskset"
+}
+pinned_is() { [ "$(cat "$faket/pinned" 2>/dev/null)" = "$1" ] || bad "case $case: make test ran on CPUs '$(cat "$faket/pinned" 2>/dev/null)', expected '$1'"; }
+for x in "0-7 0,1 2 8" "3,5-6,9 3,5 2 4" "2 2 1 1"; do
+  set -- $x
+  case=pin-$1; f0=$fails; mk_tree "3 passed, 0 failed" 0; fake_taskset "$1"
+  run env HOME="$emptyhome" PATH="$faket:$PATH"
+  expect 0 "4 passed, 0 failed" "^== the tests run on CPU\(s\) $2: $3 of the $4 this run may use" "^PASS C12 CI run within 60 minutes on $3 core\(s\) "
+  pinned_is "$2"
+done
+for l in 0-x 7-3; do
+  case=garbled-$l; f0=$fails; mk_tree "3 passed, 0 failed" 0; fake_taskset "$l"
+  run env HOME="$emptyhome" PATH="$faket:$PATH"
+  expect 1 "0 passed, 1 failed" "^ERROR: cannot read the CPUs this run may use: taskset -pc printed 'pid [0-9]+'s current affinity list: $l'"
+  echo "$out" | grep -q '^PASS planted' && bad "case $case: make test ran although the CPU list is garbled"
+done
+case=taskset-missing; f0=$fails; mk_tree "3 passed, 0 failed" 0; notaskset=$(path_without taskset)
+run env HOME="$emptyhome" PATH="$notaskset"
+expect 1 "0 passed, 1 failed" '^ERROR: missing tool: taskset'
+echo "$out" | grep -q '^PASS planted' && bad "case $case: make test ran although taskset is missing"
+# the real taskset: make test sees at most 2 CPUs
+case=real-taskset; f0=$fails; mk_tree "3 passed, 0 failed" 0
+printf 'test:\n\t@echo "make test sees $$(nproc) CPUs"; echo "PASS planted 0s"; echo "3 passed, 0 failed"\n' > "$T/Makefile"
+run env HOME="$emptyhome"
+want=$(nproc); [ "$want" -gt 2 ] && want=2
+expect 0 "4 passed, 0 failed" "^make test sees $want CPUs\$"
 finish 00_ci_verdict

@@ -10,7 +10,9 @@
 #   greatest slew while the page gives a number; the page's long phase searched one printed
 #   unit above and below the results file's at tt, "-" at tt, and given at ss where the
 #   results file has none; the page's F4 lowest clock rate at tt one printed unit above and
-#   below, garbled at ff; the ss F4 row at the CLK max_transition with another slew than the
+#   below, garbled at ff; the page's F4 rate that loses data at tt one printed unit above
+#   and below, garbled and "-" at ff; a results file without the failing period of the F4
+#   search; the ss F4 row at the CLK max_transition with another slew than the
 #   Liberty's, without its mark, left out; a results file without f4; a results file without
 #   slew_limit, with a
 #   garbled one, none at all; no F5 table on the page.
@@ -54,19 +56,25 @@ v=$(pget "$P" "$T6" ff "ripple / VDD (%)"); y=$(awk -v v="$v" 'BEGIN { printf "%
 pset "$P" "$TEST_DIR/f6.md" "$T6" ff "ripple / VDD (%)" "$y" && expect_fail f6 "FAIL ff F6 ripple / VDD \(%\): page $(re_quote "$y")," chk "$TEST_DIR/f6.md" "$c"
 # the long phase of the limit search and the F4 rows, against the results files and the Liberty
 T4="| process at"
-v=$(pget "$P" "$T5" tt "long phase searched (ns)")
-for x in "up 0.1" "dn -0.1"; do
-  set -- $x; y=$(awk -v v="$v" -v d="$2" 'BEGIN { printf "%.1f", v + d }')
-  pset "$P" "$TEST_DIR/long_$1.md" "$T5" tt "long phase searched (ns)" "$y" && expect_fail "long_$1" "FAIL tt F5 long phase searched \(ns\): page $(re_quote "$y")," chk "$TEST_DIR/long_$1.md" "$c"
-done
+# off_by_unit TAG TABLE ROW COLUMN FIGURE: copies of the page with that cell one printed unit
+# (0.1) above and below; each must fail naming "ROW FIGURE COLUMN"
+off_by_unit() {
+  local tag=$1 tab=$2 row=$3 col=$4 fig=$5 v x y
+  v=$(pget "$P" "$tab" "$row" "$col")
+  for x in "up 0.1" "dn -0.1"; do
+    set -- $x; y=$(awk -v v="$v" -v d="$2" 'BEGIN { printf "%.1f", v + d }')
+    pset "$P" "$TEST_DIR/${tag}_$1.md" "$tab" "$row" "$col" "$y" && expect_fail "${tag}_$1" "FAIL $row $fig $(re_quote "$col"): page $(re_quote "$y")," chk "$TEST_DIR/${tag}_$1.md" "$c"
+  done
+}
+off_by_unit long "$T5" tt "long phase searched (ns)" F5
 pset "$P" "$TEST_DIR/long_none.md" "$T5" tt "long phase searched (ns)" "-" && expect_fail long_none "FAIL tt F5 long phase searched \(ns\): the page has '-', not a number" chk "$TEST_DIR/long_none.md" "$c"
 pset "$P" "$TEST_DIR/long_ss.md" "$T5" ss "long phase searched (ns)" "500.0" && expect_fail long_ss "FAIL ss F5 long phase searched: page '500\.0', the results file has none" chk "$TEST_DIR/long_ss.md" "$c"
-v=$(pget "$P" "$T4" tt "lowest clock rate (kHz)")
-for x in "up 0.1" "dn -0.1"; do
-  set -- $x; y=$(awk -v v="$v" -v d="$2" 'BEGIN { printf "%.1f", v + d }')
-  pset "$P" "$TEST_DIR/f4_$1.md" "$T4" tt "lowest clock rate (kHz)" "$y" && expect_fail "f4_$1" "FAIL tt F4 nom lowest clock rate \(kHz\): page $(re_quote "$y")," chk "$TEST_DIR/f4_$1.md" "$c"
-done
+off_by_unit f4 "$T4" tt "lowest clock rate (kHz)" "F4 nom"
 pset "$P" "$TEST_DIR/f4_garbled.md" "$T4" ff "lowest clock rate (kHz)" "60o1.5" && expect_fail f4_garbled "FAIL ff F4 nom lowest clock rate \(kHz\): the page has '60o1\.5', not a number" chk "$TEST_DIR/f4_garbled.md" "$c"
+L="loses data at and below (kHz)"
+off_by_unit f4l "$T4" tt "$L" "F4 nom"
+pset "$P" "$TEST_DIR/f4l_garbled.md" "$T4" ff "$L" "49o1.2" && expect_fail f4l_garbled "FAIL ff F4 nom loses data at and below \(kHz\): the page has '49o1\.2', not a number" chk "$TEST_DIR/f4l_garbled.md" "$c"
+pset "$P" "$TEST_DIR/f4l_none.md" "$T4" ff "$L" "-" && expect_fail f4l_none "FAIL ff F4 nom loses data at and below \(kHz\): the page has '-', not a number" chk "$TEST_DIR/f4l_none.md" "$c"
 awk -F'|' 'BEGIN { OFS = "|" } /^\| ss \| .* \(CLK max_transition\) \|/ { $4 = " 2.5000 (CLK max_transition) " } { print }' "$P" > "$TEST_DIR/f4_maxslew.md"
 expect_fail f4_maxslew "FAIL ss F4 CLK transition of the row at the CLK max_transition \(ns\), against the Liberty: page 2\.5000," chk "$TEST_DIR/f4_maxslew.md" "$c"
 sed 's/ (CLK max_transition) |/ |/' "$P" > "$TEST_DIR/f4_nomark.md"
@@ -85,6 +93,8 @@ d=$(resdir res_missing); rm -f "$d/ss/$c.res"
 expect_fail res_missing "FAIL cannot read .*/ss/$c\.res" chk "$P" "$c" build/lib "$d"
 d=$(resdir res_nof4); sed -i '/^f4 /d' "$d/ss/$c.res"
 expect_fail res_nof4 "FAIL ss: the results file has no slew_long_phase or no f4" chk "$P" "$c" build/lib "$d"
+d=$(resdir res_nofail); sed -i 's/ fail_period [0-9.e+-]*/ fail_period {}/' "$d/ss/$c.res"
+expect_fail res_nofail "FAIL ss F4 nom: the results file has f4_guard '[0-9.]+' and fail_period ''" chk "$P" "$c" build/lib "$d"
 awk '/^\| corner \| clock slew limit/ { skip = 1 } skip && !/^\|/ { skip = 0 } !skip { print }' "$P" > "$TEST_DIR/notable.md"
 expect_fail notable "FAIL page: no line '\| corner \| clock slew limit\*'" chk "$TEST_DIR/notable.md" "$c"
 finish 35_sheet_limit

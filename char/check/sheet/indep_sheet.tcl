@@ -6,19 +6,23 @@
 # to check from the datasheet page itself, the corner rows from the specification (§2, §7,
 # §12) and the cell's clock edge, outputs and least load from its Liberty files.
 #
-#   tclsh indep_sheet.tcl f4|f5|f5case|f6 -page PAGE -net NETLIST -cell CELL -libdir DIR
+#   tclsh indep_sheet.tcl f4|f4case|f5|f5case|f6 -page PAGE -net NETLIST -cell CELL -libdir DIR
 #                        -spec SPEC -out DIR [-corners "tt ss ff"] [-jobs 2] [-rows FILE]
+#                        [-readme README]
 #
 # f4  per row of the page's F4 table (a process at 125 C and a CLK transition): a clock of 50 %
-#     duty at the row's lowest clock rate must hold (every capture), and one at that rate /
-#     F4_OVER must not (at least one capture wrong). A rate given as "< X" (the flop held
-#     at the greatest period searched) is run at X only, where it must hold. The corner at
+#     duty at the row's lowest clock rate must hold (every capture) at every load run, and
+#     one at the row's rate at and below which data is lost must not at the least load (at
+#     least one capture wrong); that rate must lie below the lowest clock rate. A rate given
+#     as "< X" (the flop held at the greatest period searched) is run at X only, where it
+#     must hold, and its row must lose data at no rate ("-"). The corner at
 #     125 C (the §7 temperature) must have a row at its Liberty CLK max_transition, and a row
 #     so marked must give that CLK max_transition. The deck is that of the case
 #     "c-f4-hold-50pct" (tests/fixtures/cases/c-f4-hold-50pct.md): the MOS section of the
 #     process at its corner VDD and 125 C; every output loaded with the §12 output load (the
 #     case's) and, in a second run, with the least load index of the Liberty delay tables
-#     (where a floating output drifts fastest): both must hold, one must fail at the lower rate;
+#     (where a floating output drifts fastest): both must hold; the lower rate is run at the
+#     least load, where it must fail;
 #     CLK of 50 % duty at the rate, the row's CLK transition (the §12 input transition, or
 #     the CLK max_transition), the capturing edge first at 20 ns, before it CLK at its level
 #     before a capturing edge; D (slew the §12 input transition) at VDD from 0, so the first
@@ -29,6 +33,21 @@
 #     side of VDD/2 of its value for the captured bit from 1 ns after the end of the
 #     capturing ramp until the start of the next capturing ramp (the next capture being
 #     right does not excuse an output that was wrong before it).
+# f4case  rows of a case file (-rows; tests/cases/sheet/f4_rows.txt: the case
+#     "c-f4-below-rate" and rows around the page's rates), each "cell process slew rate
+#     load": the process's MOS section and VDD at 125 C, the CLK transition (ns, or "maxtr":
+#     the Liberty CLK max_transition of that corner), the clock rate (kHz) and the output
+#     load (pF). Per row of this cell, the
+#     case's stimulus (f4cdeck below) is run, and what the page's F4 table and the F4 table
+#     of the README (-readme; under "## Limits of the dynamic flops") say of the row must
+#     agree with it: a row's lowest clock rate says that the flop holds at every rate from it
+#     up, at every CLK transition up to the row's and every load from the least load index
+#     up; its rate at which data is lost says that the flop loses data at every rate up to
+#     it, at the row's CLK transition and the least load; both within the periods the search
+#     ran, as the page and the README state them. A run that the tables say holds
+#     must hold, one they say loses data must lose it, and where they say neither the row
+#     is printed with the rows it lies between. The README's rows must be the page's, figure
+#     for figure.
 # f5  per corner, the page's clock slew limit S and the long phase searched L (F5 table): a
 #     sequence of captures at a CLK slew of F5_UNDER x S must capture every value, with every
 #     phase flat 2 ns and, where the page gives L, also with every phase (50 % to 50 %) L
@@ -73,7 +92,6 @@
 # the output in UTF-8 whatever the locale (CI runs with LC_ALL=C)
 fconfigure stdout -encoding utf-8
 fconfigure stderr -encoding utf-8
-set F4_OVER 1.25
 set F5_UNDER 0.97
 set F5_OVER 1.03
 # With the long phases the output that holds a value drifts slowly to VDD/2 near the clock
@@ -86,9 +104,9 @@ set F5_OVER_LONG 1.05
 set F6_TOL 0.05
 set TWO_NS 2.0
 
-proc usage {} { puts stderr "usage: indep_sheet.tcl f4|f5|f5case|f6 -page F -net F -cell C -libdir D -spec F -out D \[-corners {..}\] \[-jobs N\] \[-rows F\]"; exit 2 }
+proc usage {} { puts stderr "usage: indep_sheet.tcl f4|f4case|f5|f5case|f6 -page F -net F -cell C -libdir D -spec F -out D \[-corners {..}\] \[-jobs N\] \[-rows F\] \[-readme F\]"; exit 2 }
 set part [lindex $argv 0]
-if {$part ni {f4 f5 f5case f6}} usage
+if {$part ni {f4 f4case f5 f5case f6}} usage
 set args [lrange $argv 1 end]
 if {[llength $args] % 2} usage
 array set opt {-corners {tt ss ff} -jobs 2}
@@ -96,6 +114,7 @@ array set opt $args
 foreach k {-page -net -cell -libdir -spec -out} { if {![info exists opt($k)]} usage }
 set PART [string toupper $part]
 if {$part eq "f5case"} { set PART F5CASE; if {![info exists opt(-rows)]} usage }
+if {$part eq "f4case"} { set PART F4CASE; if {![info exists opt(-rows)] || ![info exists opt(-readme)]} usage }
 set NAME $PART; set WHAT case(s)
 source [file join [file dirname [file normalize [info script]]] verdict.tcl]
 
@@ -421,11 +440,17 @@ if {$part eq "f4"} {
         if {[regexp {^<\s*(\S+)$} $rs -> rs]} { set bounded 0 }
         if {![string is double -strict $rs] || $rs <= 0} { stop "page: F4 $c lowest clock rate is '$rs', not a rate" }
         set P [expr {1.0e6 / $rs}]
+        set ls [pagecell [list $r] $c "loses data at and below (kHz)" "F4 $c rate that loses data"]
         set lst [list under $P 1]
-        if {$bounded} { lappend lst over [expr {$F4_OVER * $P}] 0 }
+        if {$bounded} {
+            if {![string is double -strict $ls] || $ls <= 0} { stop "page: F4 $c loses data at and below '$ls', not a rate" }
+            if {$ls >= $rs} { bad "F4 $c, CLK transition [format %.4g $s] ns: the page loses data at and below $ls kHz, not below its lowest clock rate $rs kHz" }
+            lappend lst over [expr {1.0e6 / $ls}] 0
+        } elseif {$ls ne "-"} { bad "F4 $c, CLK transition [format %.4g $s] ns: the lowest clock rate is a bound ('< $rs'), yet the page loses data at and below '$ls'" }
         foreach {tag PP want} $lst {
             set ns {}
-            foreach load [lsort -real -unique [list $LOAD $LMIN]] {
+            # it holds at every load from the least up; it loses data at the least load
+            foreach load [expr {$want ? [lsort -real -unique [list $LOAD $LMIN]] : [list $LMIN]}] {
                 set n f4_${c}_r${i}_${tag}_$load
                 set info($n) [f4deck $n $c $s $PP $load]
                 lappend decks $n; lappend ns [list $n $load]
@@ -451,9 +476,201 @@ if {$part eq "f4"} {
             } elseif {!$held && $anyfail eq ""} { set anyfail "load $load pF, $first" }
         }
         if {!$want && !$broken} {
-            set what "F4 $c, CLK transition [format %.4g $s] ns: a 50 % clock at $rk kHz"
-            if {$anyfail ne ""} { okl "$what ($F4_OVER x the page's period) fails: $anyfail" } else { bad "$what, $F4_OVER x the page's longest period, still holds at every load" }
+            set what "F4 $c, CLK transition [format %.4g $s] ns, load $LMIN pF: a 50 % clock at $rk kHz"
+            if {$anyfail ne ""} { okl "$what (the page's rate at and below which data is lost) fails: $anyfail" } else { bad "$what, the page's rate at and below which data is lost, still holds" }
         }
+    }
+    verdict
+}
+
+# ---- F4, the rows of a case ------------------------------------------------------------------
+# The stimulus of the case "c-f4-below-rate" (tests/fixtures/cases/c-f4-below-rate.md): a
+# clock of 50 % duty, linear ramps rail to rail over the row's CLK transition / 0.6, CLK at its
+# level before a capturing edge until the first capturing ramp starts at F4C_T0; D at 1 from
+# 0, and F4C_DMOVE after the end of each capturing clock ramp a ramp of D (the §12 input
+# transition) to the other value, so that each capture takes the other value; F4C_N captures,
+# each judged from 1 ns after the end of its clock ramp to the start of the next capturing
+# ramp. Largest time step: the period / F4C_STEPS, and no more than a hundredth of a clock
+# ramp (rail to rail) of 2 ns or longer; at least 20 ps (the case's step). The case found
+# that larger steps moved the answer by up to 0.09 VDD on its decks. On these decks (gear,
+# trtol 1), against 20 ps (2026-12-18): with a CLK transition of 0.05 to 1 ns the period /
+# 5000 moved the least distance of Q_N from VDD/2 by at most 0.007 VDD (16 rows of the
+# two cells at 0.05, 0.1 and 1 ns; a run at 200 kHz took 8 s instead of 324 s); at 2.5074 ns it moved it by 0.022 VDD (dfpt_tspc_1 at 713 kHz: -0.039 against
+# -0.017 VDD) and a hundredth of the clock ramp, 42 ps, by at most 0.001 VDD (-0.018; and
+# dfnt_tspc_1 at 1917.5 kHz -0.015 against -0.015, where the period / 5000 gave -0.010).
+set F4C_T0 4.0
+set F4C_N 6
+set F4C_DMOVE 0.5
+set F4C_STEPS 5000
+proc f4cdeck {name c s P load} {
+    global SEC VDDC T4 SLEW CAPLVL F4C_T0 F4C_N F4C_DMOVE F4C_STEPS
+    set r [expr {$s / 0.6}]; set rd [expr {$SLEW / 0.6}]
+    set clk {}; set d {}; set caps {}; set b 1
+    for {set m 0} {$m <= $F4C_N} {incr m} {
+        set te [expr {$F4C_T0 + $r / 2.0 + $m * $P}]
+        lappend clk [ck $te 1]
+        if {$m == $F4C_N} break
+        lappend clk [ck [expr {$te + $P / 2.0}] 0]
+        lappend caps [list $te $b]
+        set b [expr {1 - $b}]
+        lappend d [list [expr {$te + $r / 2.0 + $F4C_DMOVE + $rd / 2.0}] $b]
+    }
+    set tend [expr {$F4C_T0 + $F4C_N * $P}]
+    set step [expr {$P / $F4C_STEPS}]
+    if {$r >= 2.0} { set step [expr {min($step, $r / 100.0)}] }
+    deck $name $SEC($c) $VDDC($c) $T4 $clk [expr {1 - $CAPLVL}] $d 1 $s $SLEW $load $tend [expr {max(0.02, $step)}]
+    return [list $caps $P $r]
+}
+# {least where}: the least distance from VDD/2, as a fraction of VDD, of an output on the
+# side of its value over the judged windows (negative: on the wrong side), and where
+proc f4cmeasure {name c info} {
+    global VDDC outs OUTN
+    lassign $info caps P r
+    set w [wave $name]; set vdd $VDDC($c)
+    set least ""; set at ""
+    foreach cb $caps {
+        lassign $cb te b
+        foreach o $OUTN p [dict keys $outs] f [dict values $outs] {
+            lassign [span $w $o [expr {$te + $r / 2.0 + 1.0}] [expr {$te + $P - $r / 2.0}]] lo hi
+            set dd [expr {([oval $f $b] ? $lo - $vdd / 2.0 : $vdd / 2.0 - $hi) / $vdd}]
+            if {$least eq "" || $dd < $least} { set least $dd; set at "$p after the capture of $b at [format %.6g $te] ns" }
+        }
+    }
+    return [list $least $at]
+}
+# The F4 rows of a table (list of dicts header -> cell) of this cell, in one form: a list of
+# {process slew marked rate lost}, rate the lowest clock rate (from which up it holds; "< X"
+# is X), lost the rate at and below which data is lost ("" for "-"). src names the table.
+proc f4rowsof {rows src} {
+    set out {}
+    foreach r $rows {
+        set c [lindex [dict values $r] 0]
+        if {[dict exists $r cell]} { set c [dict get $r "process at $::T4 C"] }
+        set st ""; set rs ""; set ls ""
+        dict for {h v} $r {
+            if {[string match "* transition (ns)" $h]} { set st $v }
+            if {$h eq "lowest clock rate (kHz)"} { set rs $v }
+            if {$h eq "loses data at and below (kHz)"} { set ls $v }
+        }
+        if {![regexp {^(\S+)( \(CLK max_transition\))?$} $st -> sl mk] || ![string is double -strict $sl]} { stop "$src: F4 $c CLK transition '$st'" }
+        regexp {^<\s*(\S+)$} $rs -> rs
+        if {![string is double -strict $rs] || $rs <= 0} { stop "$src: F4 $c lowest clock rate is '$rs', not a rate" }
+        if {$ls eq "-"} { set ls "" } elseif {![string is double -strict $ls] || $ls <= 0} { stop "$src: F4 $c loses data at and below '$ls', not a rate" }
+        lappend out [list $c $sl [expr {$mk ne ""}] $rs $ls]
+    }
+    return $out
+}
+# the periods the search ran (ns), {least greatest}, from the text of src matching re (two
+# numbers: ns, us)
+proc f4range {file re src} {
+    if {![regexp $re [slurp $file] -> a b] || ![string is double -strict $a] || ![string is double -strict $b] || $a <= 0 || $b * 1000.0 <= $a} { stop "$src: the periods the F4 search ran are not stated" }
+    return [list $a [expr {$b * 1000.0}]]
+}
+# what F4 rows say of a run at process c, CLK transition s (ns), rate f (kHz), load (pF),
+# within the periods range {least greatest} (ns) the search ran (none outside them):
+# {holds TEXT}, {loses TEXT}, {none TEXT} or {both TEXT}. A row's lowest clock rate holds at
+# every CLK transition up to the row's and every load from the least up; its rate that
+# loses data is said of the row's CLK transition at the least load.
+proc f4claim {frows c s f load range} {
+    global LMIN
+    lassign $range pmin pmax
+    set P [expr {1.0e6 / $f}]
+    if {$P < $pmin * (1 - 1e-9) || $P > $pmax * (1 + 1e-9)} { return [list none "the period [format %.6g $P] ns is outside the periods the search ran, [format %g $pmin] ns to [format %g [expr {$pmax / 1000.0}]] us"] }
+    set h {}; set l {}; set near {}
+    foreach x $frows {
+        lassign $x p t mk rate lost
+        if {$p ne $c} continue
+        set tw "[format %.4f $t] ns[expr {$mk ? " (CLK max_transition)" : ""}]"
+        if {$s <= $t + 0.5e-4 && $load >= $LMIN - 1e-9 && $f >= $rate - 1e-9} { lappend h "its row $p at $tw holds from $rate kHz" }
+        if {$lost ne "" && abs($s - $t) <= 0.5e-4 && abs($load - $LMIN) <= 1e-9 && $f <= $lost + 1e-9} { lappend l "its row $p at $tw loses data at and below $lost kHz" }
+        if {abs($s - $t) <= 0.5e-4} { lappend near "its row $p at $tw: holds from $rate kHz, loses data at and below [expr {$lost eq "" ? "no rate" : "$lost kHz"}][expr {abs($load - $LMIN) > 1e-9 ? " (said of the least load, $LMIN pF)" : ""}]" }
+    }
+    if {[llength $h] && [llength $l]} { return [list both "[join $h {; }]; [join $l {; }]"] }
+    if {[llength $h]} { return [list holds [join $h "; "]] }
+    if {[llength $l]} { return [list loses [join $l "; "]] }
+    return [list none [expr {[llength $near] ? [join $near "; "] : "no row of $c at this CLK transition"}]]
+}
+# the first table after the heading "## Limits of the dynamic flops" of the README whose
+# header starts "| cell |": its rows of this cell
+proc readmerows {f} {
+    global cell
+    if {![file readable $f]} { stop "cannot read $f" }
+    set lines [split [slurp $f] \n]
+    set i [lsearch -exact $lines "## Limits of the dynamic flops"]
+    if {$i < 0} { stop "$f: no heading '## Limits of the dynamic flops'" }
+    set head {}; set rows {}
+    for {set j [expr {$i + 1}]} {$j < [llength $lines]} {incr j} {
+        set l [string trim [lindex $lines $j]]
+        if {[string match "## *" $l]} break
+        if {![llength $head]} {
+            if {[string match "| cell |*" $l]} { set head [lmap x [lrange [split $l |] 1 end-1] {string trim $x}] }
+            continue
+        }
+        if {![string match "|*" $l]} break
+        set cells [lmap x [lrange [split $l |] 1 end-1] {string trim $x}]
+        if {[string match "---*" [lindex $cells 0]]} continue
+        if {[llength $cells] != [llength $head]} { stop "$f: a row of the F4 table has [llength $cells] cells, the header [llength $head]" }
+        set r [dict create]
+        foreach h $head x $cells { dict set r $h $x }
+        if {[dict get $r cell] eq $cell} { lappend rows $r }
+    }
+    if {![llength $head]} { stop "$f: no table '| cell | ...' under '## Limits of the dynamic flops'" }
+    foreach h [list cell "process at $::T4 C" "CLK transition (ns)" "lowest clock rate (kHz)" "loses data at and below (kHz)"] {
+        if {$h ni $head} { stop "$f: the F4 table under '## Limits of the dynamic flops' has no column '$h'" }
+    }
+    if {![llength $rows]} { stop "$f: the F4 table has no row of $cell" }
+    return $rows
+}
+if {$part eq "f4case"} {
+    set prow [f4rowsof [pagetable "**F4,"] "page $opt(-page)"]
+    set rrow [f4rowsof [readmerows $opt(-readme)] $opt(-readme)]
+    set prange [f4range $opt(-page) {bisection of log\(period\) between (\S+) ns and (\S+) us} "page $opt(-page)"]
+    set rrange [f4range $opt(-readme) {the periods the search runs, (\S+) ns to (\S+) us} $opt(-readme)]
+    # the README states the datasheet's rows
+    set pk [lsort [lmap x $prow {lrange $x 0 2}]]; set rk [lsort [lmap x $rrow {lrange $x 0 2}]]
+    if {$pk ne $rk} { bad "F4 of $cell: the README's rows ($rk) are not the datasheet's ($pk)" }
+    foreach x $rrow {
+        set y [lsearch -inline -exact -index 0 [lsearch -all -inline -exact -index 1 $prow [lindex $x 1]] [lindex $x 0]]
+        if {$y eq ""} continue
+        foreach i {3 4} what {"lowest clock rate" "loses data at and below"} {
+            if {[lindex $x $i] ne [lindex $y $i]} { bad "F4 of $cell, [lindex $x 0] at [lindex $x 1] ns, $what: README '[lindex $x $i]', datasheet '[lindex $y $i]'" }
+        }
+    }
+    set decks {}; set cases {}; set i 0
+    foreach l [split [string trim [slurp $opt(-rows)]] \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "#"} continue
+        if {[llength $l] != 5} { stop "$opt(-rows): unparsed row '$l' (cell process slew rate load)" }
+        lassign $l rc c sl f load
+        if {$rc ne $cell} continue
+        if {$c ni $opt(-corners)} { stop "$opt(-rows): process '$c' of row '$l' is not among $opt(-corners)" }
+        if {$sl eq "maxtr"} { set s [clkmaxtr $c] } elseif {[string is double -strict $sl] && $sl > 0} { set s $sl } else { stop "$opt(-rows): CLK transition '$sl' of row '$l'" }
+        foreach x [list $f $load] { if {![string is double -strict $x] || $x <= 0} { stop "$opt(-rows): '$x' of row '$l' is not a positive number" } }
+        set n f4case_[incr i]
+        set info($n) [f4cdeck $n $c $s [expr {1.0e6 / $f}] $load]
+        lappend decks $n
+        lappend cases [list $n $c $s $f $load "F4 $c at $T4 C, CLK transition [format %.4f $s] ns, a 50 % clock at $f kHz, load $load pF"]
+    }
+    if {![llength $decks]} { stop "$opt(-rows): no row of $cell" }
+    set failed [runall $decks]
+    foreach x $cases {
+        lassign $x n c s f load what
+        if {$n in $failed} { bad "$what: the run failed or stopped early ($n)"; continue }
+        if {[catch {f4cmeasure $n $c $info($n)} m]} { bad "$what: $n: $m"; continue }
+        lassign $m least at
+        set held [expr {$least > 0}]
+        set res "[expr {$held ? "holds" : "loses data"}] (least distance of the output from VDD/2 [format %.3f $least] VDD, $at)"
+        set ok 1; set said {}
+        foreach src {datasheet README} fr [list $prow $rrow] rg [list $prange $rrange] {
+            lassign [f4claim $fr $c $s $f $load $rg] cl txt
+            switch -- $cl {
+                both { bad "$what: the $src says both: $txt"; set ok 0 }
+                holds { if {!$held} { bad "$what $res; the $src says it holds: $txt"; set ok 0 } else { lappend said "the $src says it holds ($txt)" } }
+                loses { if {$held} { bad "$what $res; the $src says it loses data: $txt"; set ok 0 } else { lappend said "the $src says it loses data ($txt)" } }
+                none { lappend said "the $src says neither ($txt)" }
+            }
+        }
+        if {$ok} { okl "$what $res; [join $said {; }]" }
     }
     verdict
 }

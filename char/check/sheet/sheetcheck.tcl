@@ -22,8 +22,10 @@
 #       printed; the page's ripple (F6) that of the results file; the long phase of the
 #       limit search that of the results file (slew_long_phase); the F4 rows (one per search
 #       of the results file's f4: the §12 input transition, and the CLK max_transition where
-#       there is one) with the results file's CLK transition and lowest clock rate, and the
-#       row at the CLK max_transition with the Liberty's. Verdict "LIMIT PASS" or
+#       there is one) with the results file's CLK transition, lowest clock rate and the rate at
+#       and below which data is lost (the guard f4_guard x the failing end's period, "-" where
+#       the search held at its greatest period), and the row at the CLK max_transition with the
+#       Liberty's. Verdict "LIMIT PASS" or
 #       "LIMIT FAIL: ...".
 # Each failed figure is printed on a line "  FAIL <figure>: ..." and named in the verdict.
 # Exit 0 on PASS, 1 on FAIL (an unreadable input or a figure not found is a FAIL).
@@ -290,6 +292,17 @@ foreach c $CORNERS {
         same "$c F4 $k CLK transition (ns)" $st [dict get $x slew] 1.0 "results file"
         set rr [dict get $r "lowest clock rate (kHz)"]
         if {[dict get $x limited]} { same "$c F4 $k lowest clock rate (kHz)" $rr [expr {1.0e6 / [dict get $x value]}] 1.0 "results file" } elseif {![regexp {^< (\S+)$} $rr -> v] || abs($v - 1.0e6 / [dict get $x value]) > 0.05} { bad "$c F4 $k: it held at the greatest period searched; the page has '$rr'" } else { okl "$c F4 $k: page '$rr'" }
+        # the rate at and below which data is lost: the guard x the failing end's period
+        set lc "loses data at and below (kHz)"
+        if {![dict exists $r $lc]} { bad "$c F4 $k: the page's F4 table has no column '$lc'"; continue }
+        set lr [dict get $r $lc]
+        if {[dict get $x limited]} {
+            set g [expr {[dict exists $R criteria f4_guard] ? [dict get $R criteria f4_guard] : ""}]
+            set fp [expr {[dict exists $x fail_period] ? [dict get $x fail_period] : ""}]
+            if {![string is double -strict $g] || ![string is double -strict $fp]} { bad "$c F4 $k: the results file has f4_guard '$g' and fail_period '$fp'"; continue }
+            same "$c F4 $k loses data at and below (kHz)" $lr [expr {1.0e6 / ($g * $fp)}] 1.0 "results file"
+            if {[string is double -strict $lr] && [string is double -strict $rr] && $lr >= $rr} { bad "$c F4 $k: the page loses data at and below $lr kHz, not below its lowest clock rate $rr kHz" }
+        } elseif {$lr ne "-"} { bad "$c F4 $k: it held at the greatest period searched, so no rate loses data; the page has '$lr'" } else { okl "$c F4 $k: page '$lr'" }
     }
 }
 verdict

@@ -14,7 +14,7 @@
 # and, from tests/cases/char/lib.sh, plant, libval and tabkey for planted Liberty copies.
 # (bad, ok, finish and expect_fail come from there too)
 . "$TOP/tests/cases/char/lib.sh"
-VERDICT_RE='^(F4|F5|F5CASE|F6|POINT|LIMIT|DOC|UNIT|PAGE) (PASS|FAIL)'
+VERDICT_RE='^(F4|F4CASE|F5|F5CASE|F6|POINT|LIMIT|DOC|UNIT|PAGE) (PASS|FAIL)'
 SPEC=${SPEC:-${DITAP_SPEC:-$TOP/../shared/spec/ditap-specification.md}}
 SHEETCHECK="$TOP/char/check/sheet/sheetcheck.tcl"
 INDEP="$TOP/char/check/sheet/indep_sheet.tcl"

@@ -26,16 +26,39 @@ and they are measured together (`make char-build`, 2026-12-18, char/kinds/flop.t
 - F4, the lowest clock rate that holds data at 125 C, per process (the tt, ss and ff MOS
   sections at their corner VDD): a 50 % clock, D disagreeing with the stored value through
   both phases, the least output load of the tables (0.001 pF, where a floating output drifts
-  fastest), stated 10 % above the rate the search found. At the ss corner, which is at 125 C,
-  it is found again with the clock at the Liberty CLK max_transition and the higher rate is
-  stated: dfpt_tspc_1 tt 1104.5, ss 891.2, ff 6001.5 kHz; dfnt_tspc_1 tt 1888.5, ss 2396.9,
-  ff 11154.5 kHz. Below these rates the flops lose data.
+  fastest). The search finds the longest period that holds and, within 1.2 % beyond it, one
+  that loses data. Each row of the table below (and of the datasheet's F4 table) states two
+  rates, each 10 % away from the search's (a guard for the solver's tolerance): the lowest
+  clock rate, 1.10 x the rate found, from which up the flop holds data at every CLK
+  transition up to the row's and every output load from the least up; and the rate of 1.10
+  x the failing period, at and below which it loses data at the row's CLK transition and the
+  least load. Both are said of the periods the search runs, 10 ns to 2000 us (100 MHz down
+  to 0.5 kHz). Between the two rates the flops can hold or lose data. At the ss corner, which
+  is at 125 C, the search runs at a CLK transition of 0.100 ns and again at the Liberty CLK
+  max_transition: the higher rate is the process's lowest clock rate and holds at every CLK
+  transition up to the max_transition, while a clock with a 0.100 ns transition holds down
+  to the lowest clock rate of its own row.
 - F5 and the Liberty CLK max_transition (0.95 x F5, at most 2.5074 ns), per corner of the
   DITAP specification, §2: the clock slew limit is searched with short clock phases and, at
   the tt and ff corners, with phases as long as those of the lowest clock rate of F4, so the
   CLK max_transition holds for every clock from that rate up: dfpt_tspc_1 tt 1.5676, ss
   2.5074, ff 0.7406 ns; dfnt_tspc_1 tt 1.4056, ss 2.5074, ff 0.6965 ns. At ss the phases are
   bounded by F4 at the CLK max_transition instead.
+
+The F4 rows (`make char-build`, 2026-12-18; tests/t/35_sheet_f4.sh compares them with the
+datasheets and runs the rows of tests/cases/sheet/f4_rows.txt, among them those of the case
+c-f4-below-rate, against what they say):
+
+| cell | process at 125 C | CLK transition (ns) | lowest clock rate (kHz) | loses data at and below (kHz) |
+|---|---|---|---|---|
+| dfpt_tspc_1 | tt | 0.1000 | 1104.5 | 902.0 |
+| dfpt_tspc_1 | ss | 0.1000 | 168.0 | 137.2 |
+| dfpt_tspc_1 | ss | 2.5074 (CLK max_transition) | 891.2 | 727.8 |
+| dfpt_tspc_1 | ff | 0.1000 | 6001.5 | 4901.1 |
+| dfnt_tspc_1 | tt | 0.1000 | 1888.5 | 1542.2 |
+| dfnt_tspc_1 | ss | 0.1000 | 315.9 | 258.0 |
+| dfnt_tspc_1 | ss | 2.5074 (CLK max_transition) | 2396.9 | 1957.4 |
+| dfnt_tspc_1 | ff | 0.1000 | 11154.5 | 9109.4 |
 
 What these figures do not cover, said plainly:
 - They hold at the three corners of §2 only: tt at 25 C, ss at 125 C, ff at -40 C. The tt
@@ -61,7 +84,10 @@ views/doc) from the sources, and the library GDS build/views/ditap.gds (GDS is n
 committed). The characterisation is its long part: it prints, per cell and corner, how many
 ngspice runs are done of at most how many (`char.tcl: dfpt_tspc_1 tt: 250 of at most 1231
 ngspice runs done`). `.ci/run` calls `make test`, which rebuilds everything under build/ and compares
-it with the committed views; it never writes views/.
+it with the committed views; it never writes views/. It runs `make test` on two CPUs of the
+machine (the first two it may use), as the DITAP specification, §10 C12 asks for a CI run
+within 60 minutes on a machine with 2 cores: the wall time it prints and its C12 row are a
+C12 measurement wherever it runs, and the row names the number of cores.
 
 ## Tree
 

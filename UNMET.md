@@ -69,7 +69,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - F4 lowest clock rate holding data at 125 C, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built.
 - F5 clock slew limit, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 (views/doc, and CLK max_transition in Liberty); dfdet_tspc_1 and dfdet_tspc_2 are not built. The limit is searched at the three corners of §2 only: with the tt and ff MOS sections at 125 C, which are no corner, the flops lose data at clock slews far below the tt and ff CLK max_transition (0.9 ns at tt and 0.3 to 0.4 ns at ff with a 20 ns or 200 ns clock, rows of tests/cases/sheet/f5_hot.txt that test 35_sheet_f5 requires to lose data, 2026-12-18; README.md, "Limits of the dynamic flops"); no Liberty file can state that limit.
 - F5 independent check of the limit from above: where the search had long phases (tt, ff), char/check/sheet/indep_sheet.tcl f5 requires its run at 1.05 x the page's limit to fail, not 1.03 x as with short phases only. Its own long-phase sequence held up to 3.7 % above the characteriser's limit (dfnt_tspc_1 at ff, test 35_sheet_f5, 2026-12-18): near the limit the held output reaches VDD/2 during the capturing ramp, which the characteriser counts as a failure and this check, judging the value before that ramp, does not. The two judgements are not aligned; a limit found up to 5 % too low at tt or ff would pass this check.
-- F4 guard: the stated lowest clock rate is 1.10 x the rate found, from a spread of up to 3 % between ngspice tolerances (reltol 1e-3 against 1e-4) measured with a deck outside the build (2026-12-18); no make target reruns that comparison.
+- F4 guard: the stated lowest clock rate is 1.10 x the rate found, and the rate at and below which data is lost that of 1.10 x the search's failing period, from a spread of up to 3 % between ngspice tolerances (reltol 1e-3 against 1e-4) measured with a deck outside the build (2026-12-18); no make target reruns that comparison.
 - F6 output ripple / VDD, each dynamic flop: reported for dfpt_tspc_1 and dfnt_tspc_1 beside the source paper's about 10 % (views/doc); dfdet_tspc_1 and dfdet_tspc_2 are not built. With D pulsing to the other value and back within a cycle that holds a value (a hazard on D), Q_N of the single-edge flops moves about 21 % (dfpt_tspc_1) and 24 % (dfnt_tspc_1) of VDD (make sheet-build, 2026-12-17), beyond the paper's about 10 %; the characterisation's F6 (5 to 6 %) covers D moving at most once a cycle.
 - F7 DETFF capture under Monte Carlo: not run (dfdet_tspc_1 not built; no Monte Carlo bench).
 - F8 PFD dead zone and offset under Monte Carlo: not run (pfd_tspc_1 not built).
@@ -88,7 +88,6 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - C5 dcodly_diff_1, dcodly_diff_2, biasmir_1, d2s_1, dcocap_1, dcocap_2, dcocap_4, biasfeed_1: no stated swing or DC test (cells not built).
 - C10 dfpt_tspc_1 and dfnt_tspc_1: test 30_char_c10 fails on dfnt_tspc_1 at tt: fall_transition[7][7] (CLK slew 2.5074 ns, load 0.3 pF, above the CLK max_transition of 1.406 ns) is 3.354 ns in the Liberty and 1.227 ns in the independent simulation. The characteriser measures the 20-80 % time of a history whose floating Q_N had sagged to 0.925 V, below 80 % of VDD, before the clock edge; the independent simulation counts that history as one that does not capture right and leaves it out. The two definitions differ above the clock slew limit. The test's cases on dfpt_tspc_1, and on dfnt_tspc_1 at ss and ff, pass; as the test fails, C10 is not claimed for either cell.
 - C6 cells other than dfpt_tspc_1 and dfnt_tspc_1: not in the block and no Liberty file of theirs read by OpenSTA; the cells are not built.
-- C12 on a machine with 2 cores: not met. `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of main at 8656aef (2026-12-17, started 21:04) had spent 16 minutes on the characterisation of dfnt_tspc_1 alone (2 ngspice jobs) and was still in it; the tests, run beside it on 2 other cores (`taskset -c 2,3 bash tests/run.sh --no-build`), took 9 minutes for their first 19 of 61 (10_cell_c1_drc 292 s, 10_cell_c2_abut 367 s). With two characterised cells, the datasheet runs, the kit abutment arrangement and the independent entry checks of two cells at three corners, a 2-core run is well over the 60 minutes of C12. Simulations that several tests repeat (the entry checks, C10 and D6 simulate the same arcs each on their own) are not shared. Not measured again on 2 cores since; on 8 cores, `HOME=$(mktemp -d) bash .ci/run` on a clean clone of main at c3aeba5 (2026-12-18) took 1936 s, the build stage 1251 s of it, 59 passed and 5 failed (the five listed tests, each on the cases its row names only).
 - C13 the characteriser run on the kit's sg13g2_dfrbp_1 (kit CDL, RESET_B high) against the kit's published Liberty: not met (make e-c13 and make e-c13 C13_POINTS=all, 2026-12-17; reports/char-vs-kit.md). Within their limits at tt and ss: delay (0.90 to 1.00 of the kit's), transition, setup, min_pulse_width, output internal power per event (0.84 to 0.92), leakage. Out: D fall_capacitance_range greatest state 0.65 (tt) and 0.64 (ss) of the kit's, CLK fall_capacitance 1.51 at ss; CLK pin internal power on falls in the states with Q high (least 0.51; the kit's values depend on Q, ours on D against Q only; cause not established); D pin internal power with CLK high, rise 0.17 to 0.63 and fall 1.6 to 2.6 of the kit's while rise plus fall agrees (1.03 to 1.19): the two files split the event's energy differently between the D edges; at ss hold fall [1][1] (-29 against -46 ps) and, with every point, [3][4]. The kit's CDL has no wiring capacitance while the kit's Liberty comes from an extracted cell (about 3 fJ of the CLK rise energy). In CI the comparison runs at a fixed subset of the kit's index points (slews 1, 4, 7; loads 1, 4, 7; constraint slews 1, 4; pulse-width slews 1, 4; pin-energy slews 1, 4, 7), to keep CI within C12.
 
 ## §11 Faults
