@@ -42,7 +42,7 @@
 #     of the README (-readme; under "## Limits of the dynamic flops") say of the row must
 #     agree with it: a row's lowest clock rate says that the flop holds at every rate from it
 #     up, at every CLK transition up to the row's and every load from the least load index
-#     up; its rate at which data is lost says that the flop loses data at every rate up to
+#     of the Liberty delay table to the §12 output load; its rate at which data is lost says that the flop loses data at every rate up to
 #     it, at the row's CLK transition and the least load; both within the periods the search
 #     ran, as the page and the README state them. A run that the tables say holds
 #     must hold, one they say loses data must lose it, and where they say neither the row
@@ -449,7 +449,7 @@ if {$part eq "f4"} {
         } elseif {$ls ne "-"} { bad "F4 $c, CLK transition [format %.4g $s] ns: the lowest clock rate is a bound ('< $rs'), yet the page loses data at and below '$ls'" }
         foreach {tag PP want} $lst {
             set ns {}
-            # it holds at every load from the least up; it loses data at the least load
+            # it holds at every load from the least to the §12 output load; it loses data at the least load
             foreach load [expr {$want ? [lsort -real -unique [list $LOAD $LMIN]] : [list $LMIN]}] {
                 set n f4_${c}_r${i}_${tag}_$load
                 set info($n) [f4deck $n $c $s $PP $load]
@@ -569,10 +569,11 @@ proc f4range {file re src} {
 # what F4 rows say of a run at process c, CLK transition s (ns), rate f (kHz), load (pF),
 # within the periods range {least greatest} (ns) the search ran (none outside them):
 # {holds TEXT}, {loses TEXT}, {none TEXT} or {both TEXT}. A row's lowest clock rate holds at
-# every CLK transition up to the row's and every load from the least up; its rate that
+# every CLK transition up to the row's and every load from the least to the §12 output load
+# (LOAD); its rate that
 # loses data is said of the row's CLK transition at the least load.
 proc f4claim {frows c s f load range} {
-    global LMIN
+    global LMIN LOAD
     lassign $range pmin pmax
     set P [expr {1.0e6 / $f}]
     if {$P < $pmin * (1 - 1e-9) || $P > $pmax * (1 + 1e-9)} { return [list none "the period [format %.6g $P] ns is outside the periods the search ran, [format %g $pmin] ns to [format %g [expr {$pmax / 1000.0}]] us"] }
@@ -581,7 +582,7 @@ proc f4claim {frows c s f load range} {
         lassign $x p t mk rate lost
         if {$p ne $c} continue
         set tw "[format %.4f $t] ns[expr {$mk ? " (CLK max_transition)" : ""}]"
-        if {$s <= $t + 0.5e-4 && $load >= $LMIN - 1e-9 && $f >= $rate - 1e-9} { lappend h "its row $p at $tw holds from $rate kHz" }
+        if {$s <= $t + 0.5e-4 && $load >= $LMIN - 1e-9 && $load <= $LOAD + 1e-9 && $f >= $rate - 1e-9} { lappend h "its row $p at $tw holds from $rate kHz" }
         if {$lost ne "" && abs($s - $t) <= 0.5e-4 && abs($load - $LMIN) <= 1e-9 && $f <= $lost + 1e-9} { lappend l "its row $p at $tw loses data at and below $lost kHz" }
         if {abs($s - $t) <= 0.5e-4} { lappend near "its row $p at $tw: holds from $rate kHz, loses data at and below [expr {$lost eq "" ? "no rate" : "$lost kHz"}][expr {abs($load - $LMIN) > 1e-9 ? " (said of the least load, $LMIN pF)" : ""}]" }
     }

@@ -30,7 +30,9 @@ and they are measured together (`make char-build`, 2026-12-18, char/kinds/flop.t
   that loses data. Each row of the table below (and of the datasheet's F4 table) states two
   rates, each 10 % away from the search's (a guard for the solver's tolerance): the lowest
   clock rate, 1.10 x the rate found, from which up the flop holds data at every CLK
-  transition up to the row's and every output load from the least up; and the rate of 1.10
+  transition up to the row's and every output load from 0.001 pF to the output load of §12,
+  0.010 pF (at 0.3 pF, ss and the CLK max_transition, Q_N is still switching 1 ns after the
+  clock ramp, where the judged span starts, so the check counts a loss); and the rate of 1.10
   x the failing period, at and below which it loses data at the row's CLK transition and the
   least load. Both are said of the periods the search runs, 10 ns to 2000 us (100 MHz down
   to 0.5 kHz). Between the two rates the flops can hold or lose data. At the ss corner, which

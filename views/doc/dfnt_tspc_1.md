@@ -34,7 +34,7 @@ Energy, run SHEET-E: ngspice on the extracted netlist, clock period 1.000 ns (§
 
 ## Dynamic flop figures (the DITAP specification, §7 and §8)
 
-**F4, the lowest clock rate that still holds data at 125 C** (run CHAR): ngspice on the extracted netlist with each corner's MOS section at its VDD and 125 C (the ss row of §2 is the specification's 125 C corner; tt and ff are given at 125 C too). A clock of 50 % duty; D leaves each captured value 0.5 ns after the end of the clock ramp (past the hold time), so that it disagrees with the stored value through both phases and each capture takes the other value; 4 captures; every output loaded with 0.001 pF, the least load index of the Liberty tables, where a floating output drifts fastest (the §12 output load, 0.010 pF, holds longer); D transition 0.100 ns. The flop holds when Q_N stays on its side of VDD/2 from 1 ns after the end of each capture's clock ramp to the start of the next capture's ramp: the two phases are judged together, as a droop in one carries into the next. Longest period that holds: 10-step bisection of log(period) between 10 ns and 2000 us (the passing end; the failing end is within 1.2 % of it; in a row that gives a rate that loses data, the first step, at 2000 us, lost data too). Each row states two rates, each with a guard of 1.10 (with ngspice's default tolerance, reltol 1e-3, a 50 % clock deck held only up to a period 3 % shorter at ss than with reltol 1e-4; 2026-12-18, a deck written for that comparison, which no make target reruns): the lowest clock rate, 1.10 x the rate of the longest period that holds, from which up (to 100 MHz, the least period searched) the flop holds data at every CLK transition up to the row's and every output load from the least up; and the rate of 1.10 x the failing end's period, at and below which (down to 0.5 kHz, the greatest period searched) it loses data at the row's CLK transition and the least load (the search, like this statement, takes a longer period to drift further). Between the two rates the search does not decide: the flop can hold or lose data there. Each process at CLK transition 0.100 ns (§12), and the corner at 125 C also at its Liberty CLK max_transition (run LIB): the lowest clock rate of a process is the higher of its rows, so that every CLK transition up to the max_transition holds from that rate up, while a clock with a CLK transition of 0.100 ns holds down to the lowest clock rate of its own row. The last column: where an output first went wrong at the failing end of the search.
+**F4, the lowest clock rate that still holds data at 125 C** (run CHAR): ngspice on the extracted netlist with each corner's MOS section at its VDD and 125 C (the ss row of §2 is the specification's 125 C corner; tt and ff are given at 125 C too). A clock of 50 % duty; D leaves each captured value 0.5 ns after the end of the clock ramp (past the hold time), so that it disagrees with the stored value through both phases and each capture takes the other value; 4 captures; every output loaded with 0.001 pF, the least load index of the Liberty tables, where a floating output drifts fastest (the §12 output load, 0.010 pF, holds longer); D transition 0.100 ns. The flop holds when Q_N stays on its side of VDD/2 from 1 ns after the end of each capture's clock ramp to the start of the next capture's ramp: the two phases are judged together, as a droop in one carries into the next. Longest period that holds: 10-step bisection of log(period) between 10 ns and 2000 us (the passing end; the failing end is within 1.2 % of it; in a row that gives a rate that loses data, the first step, at 2000 us, lost data too). Each row states two rates, each with a guard of 1.10 (with ngspice's default tolerance, reltol 1e-3, a 50 % clock deck held only up to a period 3 % shorter at ss than with reltol 1e-4; 2026-12-18, a deck written for that comparison, which no make target reruns): the lowest clock rate, 1.10 x the rate of the longest period that holds, from which up (to 100 MHz, the least period searched) the flop holds data at every CLK transition up to the row's and every output load from the least, 0.001 pF, to the §12 output load, 0.010 pF (the loads the independent check runs; a larger load delays the output past the start of the judged span); and the rate of 1.10 x the failing end's period, at and below which (down to 0.5 kHz, the greatest period searched) it loses data at the row's CLK transition and the least load (the search, like this statement, takes a longer period to drift further). Between the two rates the search does not decide: the flop can hold or lose data there. Each process at CLK transition 0.100 ns (§12), and the corner at 125 C also at its Liberty CLK max_transition (run LIB): the lowest clock rate of a process is the higher of its rows, so that every CLK transition up to the max_transition holds from that rate up, while a clock with a CLK transition of 0.100 ns holds down to the lowest clock rate of its own row. The last column: where an output first went wrong at the failing end of the search.
 
 | process at 125 C | VDD (V) | CLK transition (ns) | longest period that holds (us) | lowest clock rate (kHz) | loses data at and below (kHz) | first wrong beyond it |
 |---|---|---|---|---|---|---|
