@@ -37,12 +37,12 @@
 #     "c-f4-below-rate" and rows around the page's rates), each "cell process slew rate
 #     load": the process's MOS section and VDD at 125 C, the CLK transition (ns, or "maxtr":
 #     the Liberty CLK max_transition of that corner), the clock rate (kHz) and the output
-#     load (pF). Per row of this cell, the
-#     case's stimulus (f4cdeck below) is run, and what the page's F4 table and the F4 table
-#     of the README (-readme; under "## Limits of the dynamic flops") say of the row must
-#     agree with it: a row's lowest clock rate says that the flop holds at every rate from it
-#     up, at every CLK transition up to the row's and every load from the least load index
-#     of the Liberty delay table to the §12 output load; its rate at which data is lost says that the flop loses data at every rate up to
+#     load (pF). Per row of this cell, the case's stimulus (f4cdeck below) is run, and what
+#     the page's F4 table and the F4 table of the README (-readme; under "## Limits of the
+#     dynamic flops") say of the row must agree with it: a row's lowest clock rate says that
+#     the flop holds at every rate from it up, at every CLK transition up to the row's and
+#     every load from the least load index of the Liberty delay table to the §12 output
+#     load; its rate at which data is lost says that the flop loses data at every rate up to
 #     it, at the row's CLK transition and the least load; both within the periods the search
 #     ran, as the page and the README state them. A run that the tables say holds
 #     must hold, one they say loses data must lose it, and where they say neither the row
@@ -495,8 +495,8 @@ if {$part eq "f4"} {
 # that larger steps moved the answer by up to 0.09 VDD on its decks. On these decks (gear,
 # trtol 1), against 20 ps (2026-12-18): with a CLK transition of 0.05 to 1 ns the period /
 # 5000 moved the least distance of Q_N from VDD/2 by at most 0.007 VDD (16 rows of the
-# two cells at 0.05, 0.1 and 1 ns; a run at 200 kHz took 8 s instead of 324 s); at 2.5074 ns it moved it by 0.022 VDD (dfpt_tspc_1 at 713 kHz: -0.039 against
-# -0.017 VDD) and a hundredth of the clock ramp, 42 ps, by at most 0.001 VDD (-0.018; and
+# two cells at 0.05, 0.1 and 1 ns; a run at 200 kHz took 8 s instead of 324 s); at 2.5074
+# ns it moved it by 0.022 VDD (dfpt_tspc_1 at 713 kHz: -0.039 against -0.017 VDD) and a hundredth of the clock ramp, 42 ps, by at most 0.001 VDD (-0.018; and
 # dfnt_tspc_1 at 1917.5 kHz -0.015 against -0.015, where the period / 5000 gave -0.010).
 set F4C_T0 4.0
 set F4C_N 6
@@ -570,8 +570,7 @@ proc f4range {file re src} {
 # within the periods range {least greatest} (ns) the search ran (none outside them):
 # {holds TEXT}, {loses TEXT}, {none TEXT} or {both TEXT}. A row's lowest clock rate holds at
 # every CLK transition up to the row's and every load from the least to the §12 output load
-# (LOAD); its rate that
-# loses data is said of the row's CLK transition at the least load.
+# (LOAD); its rate that loses data is said of the row's CLK transition at the least load.
 proc f4claim {frows c s f load range} {
     global LMIN LOAD
     lassign $range pmin pmax

@@ -32,9 +32,9 @@ and they are measured together (`make char-build`, 2026-12-18, char/kinds/flop.t
   clock rate, 1.10 x the rate found, from which up the flop holds data at every CLK
   transition up to the row's and every output load from 0.001 pF to the output load of §12,
   0.010 pF (at 0.3 pF, ss and the CLK max_transition, Q_N is still switching 1 ns after the
-  clock ramp, where the judged span starts, so the check counts a loss); and the rate of 1.10
-  x the failing period, at and below which it loses data at the row's CLK transition and the
-  least load. Both are said of the periods the search runs, 10 ns to 2000 us (100 MHz down
+  clock ramp, where the judged span starts, so the check counts a loss: a row of
+  tests/cases/sheet/f4_rows.txt, 2026-12-18); and the rate of 1.10 x the failing period, at
+  and below which it loses data at the row's CLK transition and the least load. Both are said of the periods the search runs, 10 ns to 2000 us (100 MHz down
   to 0.5 kHz). Between the two rates the flops can hold or lose data. At the ss corner, which
   is at 125 C, the search runs at a CLK transition of 0.100 ns and again at the Liberty CLK
   max_transition: the higher rate is the process's lowest clock rate and holds at every CLK
