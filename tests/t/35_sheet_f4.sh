@@ -28,7 +28,7 @@
 # and losing data at 650.0 kHz, on the case's row at 713.0 kHz, which loses data; a README
 # figure one printed unit off the datasheet's; a README without its F4 table, with a garbled
 # rate, and none; an unparsed row.
-# reads: build/doc/<cell>.md build/<cell>/<cell>.pex.spice build/lib/ditap_typ_1p20V_25C.lib build/lib/ditap_slow_1p08V_125C.lib build/lib/ditap_fast_1p32V_m40C.lib README.md tests/cases/sheet/f4_rows.txt
+# reads: build/doc/<cell>.md build/<cell>/<cell>.pex.spice build/lib/ditap_typ_1p20V_25C.lib build/lib/ditap_slow_1p08V_125C.lib build/lib/ditap_fast_1p32V_m40C.lib
 set -u
 TOP=${TOP:-$(cd "$(dirname "$0")/../.." && pwd)}
 TEST_DIR=${TEST_DIR:-$TOP/build/tests/35_sheet_f4}
