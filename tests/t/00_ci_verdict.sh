@@ -7,7 +7,9 @@
 # The C12 limit (3600 s in .ci/run) is planted with a `date` on PATH whose first `date +%s`
 # is the real time and whose later ones are that time plus N s, so that the wall time .ci/run
 # measures is exactly N: 3599 s (just inside) and 3600 s (at the limit) must pass, 3601 s
-# (just past) must fail, each naming C12 and the seconds. It runs with an empty HOME and
+# (just past) must fail, each naming C12 and the seconds; with a row of UNMET.md listing
+# C12, 3601 s is a listed miss (counted, exit 0, also not hiding a failing make test) and
+# 3600 s passes with a note that the row does not hold. It runs with an empty HOME and
 # with HOME unset. With magic off PATH it stops before make test.
 # C12 is judged on 2 cores: .ci/run runs make test on the first two CPUs of its affinity
 # list. With a `taskset` on PATH that prints a chosen list and records the CPUs it is given,
@@ -76,6 +78,20 @@ expect 0 "4 passed, 0 failed" '^PASS C12 CI run within 60 minutes .*: 3600 s$' '
 case=over-60-minutes; f0=$fails; mk_tree "3 passed, 0 failed" 0; fake_date 3601
 run env HOME="$emptyhome" PATH="$fake:$PATH"
 expect 1 "3 passed, 1 failed" '^FAIL C12 CI run within 60 minutes .*: 3601 s$' '^CI wall time: 3601 s' 'make test exit status: 1 \(CI fails\)'
+
+# UNMET.md listing C12: past the limit a listed miss (counted, exit 0); within it a note
+# that the row does not hold
+mk_row() { printf '# UNMET\n\n## §10 Sign-off checks\n- C12 on a machine with 2 cores: not met: 3700 s (a planted row)\n\n## Failing test cases\n' > "$T/UNMET.md"; }
+case=over-60-listed; f0=$fails; mk_tree "3 passed, 0 failed" 0; mk_row; fake_date 3601
+run env HOME="$emptyhome" PATH="$fake:$PATH"
+expect 0 "3 passed, 1 failed" '^FAIL C12 CI run within 60 minutes .*: 3601 s$' '^C12 is a listed miss \(UNMET\.md: - C12 on a machine with 2 cores'
+echo "$out" | grep -q 'CI fails' && bad "case $case: a listed C12 failed CI"
+case=within-60-listed; f0=$fails; mk_tree "3 passed, 0 failed" 0; mk_row; fake_date 3600
+run env HOME="$emptyhome" PATH="$fake:$PATH"
+expect 0 "4 passed, 0 failed" '^PASS C12 CI run within 60 minutes .*: 3600 s$' '^NOTE: C12 is met in this run, and UNMET\.md lists it as a miss'
+case=over-60-listed-tests-fail; f0=$fails; mk_tree "3 passed, 1 failed" 1; mk_row; fake_date 3601
+run env HOME="$emptyhome" PATH="$fake:$PATH"
+expect 1 "3 passed, 2 failed" '^FAIL C12 CI run within 60 minutes .*: 3601 s$' 'make test exit status: [1-9] \(CI fails\)'
 
 case=tool-missing; f0=$fails; mk_tree "3 passed, 0 failed" 0; nomagic=$(path_without magic)
 run env HOME="$emptyhome" PATH="$nomagic"

@@ -89,7 +89,10 @@ ngspice runs done`). `.ci/run` calls `make test`, which rebuilds everything unde
 it with the committed views; it never writes views/. It runs `make test` on two CPUs of the
 machine (the first two it may use), as the DITAP specification, §10 C12 asks for a CI run
 within 60 minutes on a machine with 2 cores: the wall time it prints and its C12 row are a
-C12 measurement wherever it runs, and the row names the number of cores.
+C12 measurement wherever it runs, and the row names the number of cores. C12 is not met on
+the machine this project is built on (8 Xeon CPUs at 2.0 GHz): a run on a clean clone at
+3770867 took 4199 s, 70 minutes, on two of them (2026-12-18). UNMET.md lists it, and
+`.ci/run` counts C12 as failed and, while that row stands, as a listed miss.
 
 ## Tree
 

@@ -88,6 +88,7 @@ Format, read by `tests/t/00_unmet_format.sh` and `tests/run.sh`:
 - C5 dcodly_diff_1, dcodly_diff_2, biasmir_1, d2s_1, dcocap_1, dcocap_2, dcocap_4, biasfeed_1: no stated swing or DC test (cells not built).
 - C10 dfpt_tspc_1 and dfnt_tspc_1: test 30_char_c10 fails on dfnt_tspc_1 at tt: fall_transition[7][7] (CLK slew 2.5074 ns, load 0.3 pF, above the CLK max_transition of 1.406 ns) is 3.354 ns in the Liberty and 1.227 ns in the independent simulation. The characteriser measures the 20-80 % time of a history whose floating Q_N had sagged to 0.925 V, below 80 % of VDD, before the clock edge; the independent simulation counts that history as one that does not capture right and leaves it out. The two definitions differ above the clock slew limit. The test's cases on dfpt_tspc_1, and on dfnt_tspc_1 at ss and ff, pass; as the test fails, C10 is not claimed for either cell.
 - C6 cells other than dfpt_tspc_1 and dfnt_tspc_1: not in the block and no Liberty file of theirs read by OpenSTA; the cells are not built.
+- C12 on a machine with 2 cores: not met on this machine. `bash .ci/run` on a clean clone of main at 3770867 (2026-12-18), which runs the tests on 2 of the machine's 8 CPUs (Intel Xeon at 2.0 GHz; the other CPUs idle but for about a minute of tests): 4199 s, past the 3600 s of C12; the build stage took 2171 s of it (the characterisation of the two cells 1299 s), and the slowest tests 35_sheet_f5 609 s, 35_sheet_f4 590 s, 30_char_entries 455 s, 30_char_entries_ff 427 s, 30_char_entries_ss 419 s, two at a time; 58 passed and 5 failed (the listed tests, each on the cases its row names). `.ci/run` counts C12 in every run; while this row stands, a run past 60 minutes is a listed miss, and a run within them prints that the row does not hold on its machine.
 - C13 the characteriser run on the kit's sg13g2_dfrbp_1 (kit CDL, RESET_B high) against the kit's published Liberty: not met (make e-c13 and make e-c13 C13_POINTS=all, 2026-12-17; reports/char-vs-kit.md). Within their limits at tt and ss: delay (0.90 to 1.00 of the kit's), transition, setup, min_pulse_width, output internal power per event (0.84 to 0.92), leakage. Out: D fall_capacitance_range greatest state 0.65 (tt) and 0.64 (ss) of the kit's, CLK fall_capacitance 1.51 at ss; CLK pin internal power on falls in the states with Q high (least 0.51; the kit's values depend on Q, ours on D against Q only; cause not established); D pin internal power with CLK high, rise 0.17 to 0.63 and fall 1.6 to 2.6 of the kit's while rise plus fall agrees (1.03 to 1.19): the two files split the event's energy differently between the D edges; at ss hold fall [1][1] (-29 against -46 ps) and, with every point, [3][4]. The kit's CDL has no wiring capacitance while the kit's Liberty comes from an extracted cell (about 3 fJ of the CLK rise energy). In CI the comparison runs at a fixed subset of the kit's index points (slews 1, 4, 7; loads 1, 4, 7; constraint slews 1, 4; pulse-width slews 1, 4; pin-energy slews 1, 4, 7), to keep CI within C12.
 
 ## §11 Faults
